@@ -48,7 +48,7 @@ vt4 trim4 0 0
 
 * BLOCKS
 xbias iref ipfa iint2 vdd 0 budra_bias
-xint1 vinp vinn v1p v1n atp atn trim0 trim1 trim2 trim3 trim4 c1_short tp_on ipfa vrefp vrefn vdd 0 budra_int1
+xint1 vinp vinn v1p v1n atp atn trim0 trim1 trim2 trim3 trim4 c1_short tp_on ipfa vrefp vrefn cmfb cmfb vdd 0 budra_int1
 xdac v1p v1n code_p code_p_b code_n code_n_b ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
 """
 
@@ -56,7 +56,7 @@ xdac v1p v1n code_p code_p_b code_n code_n_b ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd
 # second integrator and the adders out. Their operating point needs source
 # stepping at every solution, which made the trim ten times slower.
 LOADS = """
-xint2 v1p v1n v2p v2n legs_on c2_short iint2 vdd 0 budra_int2
+xint2 v1p v1n v2p v2n legs_on c2_short iint2 vrefp vrefn vdd 0 budra_int2
 xadd v2p v2n ddp1 ddp2 ddn1 ddn2 vrefp vrefn hip hin lop lon 0 budra_adder
 """
 

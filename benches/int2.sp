@@ -30,6 +30,8 @@ xload_n outn vadder vss adder_load
 vdd_dut vdd_dut 0 {vdd}
 vdd vdd 0 {vdd}
 vadder vadder 0 0.55
+vrp vrefp 0 {vrefp}
+vrn vrefn 0 {vrefn}
 vv1 v1 0 0.5
 
 * INTEGRATOR IN CONVERSION MODE
@@ -38,7 +40,7 @@ vv1n v1n 0 dc 0.5 ac 0.5 180
 vlegs legs_on 0 {vdd}
 vshort c2_short 0 0
 ibias_dut 0 ibias_dut {iref}
-xdut v1p v1n v2p v2n legs_on c2_short ibias_dut vdd_dut 0 budra_int2
+xdut v1p v1n v2p v2n legs_on c2_short ibias_dut vrefp vrefn vdd_dut 0 budra_int2
 xload_dut_p v2p vadder 0 adder_load
 xload_dut_n v2n vadder 0 adder_load
 
@@ -46,7 +48,7 @@ xload_dut_n v2n vadder 0 adder_load
 vlegs_test legs_test 0 0
 vshort_test short_test 0 {vdd}
 ibias_test 0 ibias_test {iref}
-xtest v1 v1 test_p test_n legs_test short_test ibias_test vdd 0 budra_int2
+xtest v1 v1 test_p test_n legs_test short_test ibias_test vrefp vrefn vdd 0 budra_int2
 xload_test_p test_p vadder 0 adder_load
 xload_test_n test_n vadder 0 adder_load
 

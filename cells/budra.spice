@@ -2,8 +2,8 @@
 
 * ANALOG
 xbias iref ipfa iint2 vdd vss budra_bias
-xint1 vinp vinn v1p v1n atp atn trim0 trim1 trim2 trim3 trim4 c1_short tp_on ipfa vrefp vrefn vdd vss budra_int1
-xint2 v1p v1n v2p v2n legs_on c2_short iint2 vdd vss budra_int2
+xint1 vinp vinn v1p v1n atp atn trim0 trim1 trim2 trim3 trim4 c1_short tp_on ipfa vrefp vrefn cmfb cmfb vdd vss budra_int1
+xint2 v1p v1n v2p v2n legs_on c2_short iint2 vrefp vrefn vdd vss budra_int2
 xdac v1p v1n code_p code_p_b code_n code_n_b ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd vss budra_dac
 xadd v2p v2n ddp1 ddp2 ddn1 ddn2 vrefp vrefn hip hin lop lon vss budra_adder
 

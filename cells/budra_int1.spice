@@ -1,4 +1,4 @@
-.subckt budra_int1 vinp vinn v1p v1n atp atn trim0 trim1 trim2 trim3 trim4 c1_short tp_on ibias vrefp vrefn vdd vss
+.subckt budra_int1 vinp vinn v1p v1n atp atn trim0 trim1 trim2 trim3 trim4 c1_short tp_on ibias vrefp vrefn cmfb_out cmfb_in vdd vss
 
 * INPUT RESISTORS
 * 73.7u/1u: 19 kOhm, with the 1 kOhm source gives Rin = 20 kOhm
@@ -53,21 +53,23 @@ xtb snn ibias trim0 trim1 trim2 trim3 trim4 vdd vss budra_int1_tail
 xtc vpb ibias trim0 trim1 trim2 trim3 trim4 vdd vss budra_int1_tail
 
 * CMFB
+* The amplifier's output (cmfb_out) and the sink gates (cmfb_in) are separate pins,
+* joined at the top level, so that a testbench can break the common-mode loop.
 * sinks take the 10 uA a side of common-mode current from the input and DAC
 * 4u/16u: low gm and large area, because their noise current lands on v1 unshaped
-xmcsp v1p vcmfb vss vss sg13_lv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmcsn v1n vcmfb vss vss sg13_lv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcsp v1p cmfb_in vss vss sg13_lv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcsn v1n cmfb_in vss vss sg13_lv_nmos w=4u l=16u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * v1p and v1n gates in parallel against the 0.48 V reference; L = 1u for a small offset in v1's common mode
 xmca ncm v1p ncs vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmcb ncm v1n ncs vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmcr vcmfb vref ncs vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcr cmfb_out vref ncs vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 4u/1u mirror load of the common-mode amplifier
 xmcl1 ncm ncm vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmcl2 vcmfb ncm vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmcl2 cmfb_out ncm vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * 20 units: 2.8 uA tail, fixed against the trim code
 xmct ncs ibias vss vss sg13_lv_nmos w=20u l=2u ng=20 as=6.8p ad=6.8p ps=53.6u pd=53.6u
 * dominant pole of the common-mode loop
-xccm vcmfb vss cap_cmim w=15u l=15u
+xccm cmfb_out vss cap_cmim w=15u l=15u
 * 0.48 V = VREFN + 0.35 (VREFP - VREFN), low enough to leave the PMOS tails 67 mV at ss_cold
 xrva vrefn vref vss rppd w=0.5u l=134.4u b=0
 xrvb vref vrefp vss rppd w=0.5u l=249.6u b=0

@@ -1,4 +1,4 @@
-.subckt budra_int2 v1p v1n v2p v2n legs_on c2_short ibias vdd vss
+.subckt budra_int2 v1p v1n v2p v2n legs_on c2_short ibias vrefp vrefn vdd vss
 
 * CONTROL INVERTERS
 xlegs_off_n legs_off legs_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
