@@ -49,3 +49,8 @@ run:
 # RESULTS OF THE LAST SIGN-OFF RUN
 results:
 	$(PYTHON) tools/results.py build/signoff/budra/spec/table.md doc/results.md
+
+# CROSSED CORNERS, OUTSIDE CI
+.PHONY: crossed
+crossed:
+	$(PYTHON) tools/crossed.py

@@ -159,19 +159,21 @@ def admittance_sweep(codes=range(32), name="sweep"):
 
 
 def margins(code, name="margins"):
-    """Headroom of the PFA's current sources at a code, in volts past saturation."""
+    """Voltage across the PFA's current sources at a code: the PMOS tails from vdd
+    to the PMOS sources, the NMOS tails with their code switches from the NMOS
+    sources to ground. Node voltages only, so that an extracted core reads the same."""
     lines = [set_code(code), "op",
-             "echo \"@ptail $&@n.xint1.xmptp.nsg13_lv_pmos[vds] $&@n.xint1.xmptp.nsg13_lv_pmos[vdss]\"",
-             "echo \"@ntail $&@n.xint1.xta.xm0.nsg13_lv_nmos[vds] $&@n.xint1.xta.xm0.nsg13_lv_nmos[vdss]\"",
+             "let ptail = v(vdd) - v(xint1.spp)",
+             "let ntail = v(xint1.snp)",
+             "echo \"@tails $&ptail $&ntail\"",
              "echo \"@cm $&v(v1p) $&v(v1n)\""]
     rows = ngspice.run(name, FIXTURE + tester() + control(lines))
     try:
-        pvds, pvdss = rows["ptail"][0]
-        nvds, nvdss = rows["ntail"][0]
-        v1p, v1n = rows["cm"][0]
+        (ptail, ntail), = rows["tails"]
+        (v1p, v1n), = rows["cm"]
     except (KeyError, ValueError) as error:
         raise ngspice.SimulationError(f"{name}: operating point not read") from error
-    return {"ptail": abs(pvds) - abs(pvdss), "ntail": nvds - nvdss, "v1cm": (v1p + v1n) / 2}
+    return {"ptail": ptail, "ntail": ntail, "v1cm": (v1p + v1n) / 2}
 
 
 def operating_point(body, code, name):

@@ -27,8 +27,8 @@ def main():
     print(f"max_step = {max(steps):.5f}")
     print(f"gmr1_code0 = {sweep[0]:.5f}")
     print(f"gmr1_code31 = {sweep[31]:.5f}")
-    print(f"ptail_margin_mv = {1e3 * margin['ptail']:.1f}")
-    print(f"ntail_margin_mv = {1e3 * margin['ntail']:.1f}")
+    print(f"ptail_vds_mv = {1e3 * margin['ptail']:.1f}")
+    print(f"ntail_vds_mv = {1e3 * margin['ntail']:.1f}")
     print(f"v1_cm = {margin['v1cm']:.4f}")
 
 

@@ -1,4 +1,5 @@
-"""Transient fixture of the whole modulator, shared by the dc and sine benches."""
+"""Transient fixture of the whole modulator, shared by the dc, sine, startup and
+overload benches."""
 
 import sys
 from pathlib import Path
@@ -17,10 +18,7 @@ FIXTURE = """
 .include {root}/cells/budra.spice
 
 * SUPPLIES AND REFERENCES
-vdd vdd 0 {{vdd}}
-vrp vrefp 0 {{vrefp}}
-vrn vrefn 0 {{vrefn}}
-iiref vdd iref {{iref}}
+{supplies}
 
 * MIXER OUTPUT MODEL, 1 KOHM A SIDE
 vip ip 0 {positive}
@@ -29,7 +27,7 @@ rsp ip vinp 1k
 rsn in vinn 1k
 
 * CLOCK, RESET AND PINS
-vclk clock 0 pulse(0 {{vdd}} {half} 100p 100p {high} {period})
+vclk clock 0 pulse(0 {{vdd}} {clock_delay} 100p 100p {high} {period})
 rclk clock clk 50
 vrst rst_n 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
 vtest test 0 0
@@ -37,6 +35,18 @@ vtest test 0 0
 xdut vinp vinn vrefp vrefn iref clk rst_n test trim0 trim1 trim2 trim3 trim4 code_p code_n atp atn vdd 0 budra
 {options}
 """
+
+STEADY = """vdd vdd 0 {vdd}
+vrp vrefp 0 {vrefp}
+vrn vrefn 0 {vrefn}
+iiref vdd iref {iref}"""
+
+# VREFP rises with VDD and stops at its working value, so no DAC switch sees a
+# reference above its well.
+RAMPED = """vdd vdd 0 pwl(0 0 {ramp} {{vdd}})
+vrp vrefp 0 pwl(0 0 {{{ramp} * vrefp / vdd}} {{vrefp}})
+vrn vrefn 0 pwl(0 0 {{{ramp} * vrefn / vdd}} {{vrefn}})
+iiref vdd iref pwl(0 0 {ramp} {{iref}})"""
 
 # reltol = 1e-3 keeps the 290 PSP devices within the sine bench's time. cshunt puts
 # 0.1 fF on every node, far below the wire loads, and stops the step collapse that
@@ -46,29 +56,35 @@ FAST = ".option method=gear reltol=1e-3 vntol=1e-5 cshunt=1e-16"
 SAFE = ".option method=gear reltol=1e-4 cshunt=1e-16"
 
 
-def trim_sources(code):
-    return "\n".join(f"vt{bit} trim{bit} 0 {'{vdd}' if code >> bit & 1 else 0}" for bit in range(5))
+def trim_sources(code, ramp=0.0):
+    high = f"pwl(0 0 {ramp} {{vdd}})" if ramp else "{vdd}"
+    return "\n".join(f"vt{bit} trim{bit} 0 {high if code >> bit & 1 else 0}" for bit in range(5))
 
 
-def run(name, code, cycles, positive, negative):
+def run(name, code, cycles, positive, negative, ramp=0.0):
+    """Reset for RESET_CYCLES, then convert for cycles. With a ramp (seconds, a
+    whole number of periods), the supplies, references and high pins rise from zero
+    and the clock starts once they are up. Returns the code at every clock after
+    reset, the supply power in mW (each reference current counted at VDD) and the
+    sampling instants."""
     try:
-        return _run(name, code, cycles, positive, negative, FAST)
+        return _run(name, code, cycles, positive, negative, ramp, FAST)
     except ngspice.SimulationError:
         log = ngspice.workdir() / f"{name}.log"
         if not log.exists() or "Timestep too small" not in log.read_text():
             raise
         print(f"{name}: timestep too small, repeated with {SAFE}", file=sys.stderr)
-        return _run(name + "_safe", code, cycles, positive, negative, SAFE)
+        return _run(name + "_safe", code, cycles, positive, negative, ramp, SAFE)
 
 
-def _run(name, code, cycles, positive, negative, options):
-    """Reset for RESET_CYCLES, then convert for cycles. Returns the code at every
-    clock after reset and the supply power in mW, each reference current counted at VDD."""
-    release = RESET_CYCLES * PERIOD
-    stop = (RESET_CYCLES + cycles + 0.75) * PERIOD
-    fixture = FIXTURE.format(root=ROOT, positive=positive, negative=negative, half=PERIOD / 2,
-                             high=PERIOD / 2 - 100e-12, period=PERIOD, release=release,
-                             release_end=release + 1e-9, trim=trim_sources(code), options=options)
+def _run(name, code, cycles, positive, negative, ramp, options):
+    release = ramp + RESET_CYCLES * PERIOD
+    stop = ramp + (RESET_CYCLES + cycles + 0.75) * PERIOD
+    supplies = RAMPED.format(ramp=ramp) if ramp else STEADY
+    fixture = FIXTURE.format(root=ROOT, supplies=supplies, positive=positive, negative=negative,
+                             clock_delay=ramp + PERIOD / 2, high=PERIOD / 2 - 100e-12, period=PERIOD,
+                             release=release, release_end=release + 1e-9, trim=trim_sources(code, ramp),
+                             options=options)
     control = f"""
 .control
 save v(code_p) v(code_n) i(vdd) i(vrp)
@@ -84,12 +100,16 @@ wrdata {name}_codes.txt v(code_p) v(code_n)
     if "power" not in rows:
         raise ngspice.SimulationError(f"{name}: supply current not measured")
     idd, ivrefp = rows["power"][0]
+    # both sources deliver current, so ngspice reads both negative
+    if idd >= 0 or ivrefp >= 0:
+        raise ngspice.SimulationError(f"{name}: supply currents read {idd:.4g} A and {ivrefp:.4g} A, "
+                                      "a source that sinks current")
     vdd = ngspice.param("vdd")
-    power_mw = 1e3 * vdd * (max(-idd, 0) + max(-ivrefp, 0))
+    power_mw = -1e3 * vdd * (idd + ivrefp)
     data = np.loadtxt(ngspice.workdir() / f"{name}_codes.txt")
     time, code_p, code_n = data[:, 0], data[:, 1], data[:, 3]
-    # rising edges at (n + 1/2) T; sample half a period later
-    instants = (np.arange(RESET_CYCLES, RESET_CYCLES + cycles) + 1.0) * PERIOD
+    # rising edges at (n + 1/2) T after the ramp; sample half a period later
+    instants = ramp + (np.arange(RESET_CYCLES, RESET_CYCLES + cycles) + 1.0) * PERIOD
     if instants[-1] > time[-1]:
         raise ngspice.SimulationError(f"{name}: transient ended early")
     half = vdd / 2

@@ -28,6 +28,10 @@ def workdir():
 def run(name, body, timeout=1800):
     """Run a deck and return the 'tag value value ...' rows that it echoes,
     keyed by tag. A deck marks the rows that the caller wants with '@'."""
+    if ".control" not in body:
+        raise SimulationError(f"{name}: deck has no .control block")
+    # one thread a run, because signoff runs many benches side by side
+    body = body.replace(".control", ".control\nset num_threads=1", 1)
     folder = workdir()
     deck = folder / f"{name}.sp"
     deck.write_text(f"{name}\n" + "\n".join(header_lines()) + "\n" + body + "\n.end\n")

@@ -35,6 +35,21 @@ def settled_mean(code, ratio=RATIO):
     return float(np.dot(code[-weights.size:], weights))
 
 
+def settling_index(code, target, tolerance, hold, ratio=RATIO):
+    """First code index from which the sinc3 output stays within tolerance of
+    target to the end of the record, with at least hold outputs after it. Raises
+    if the output never settles that way within the record."""
+    if hold < 1:
+        raise ValueError("hold must be at least one output")
+    filtered = sinc3(code, ratio)
+    outside = np.flatnonzero(np.abs(filtered - target) > tolerance)
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if filtered.size - first < hold:
+        raise ValueError(f"sinc3 output not settled within {tolerance} of {target} "
+                         f"for the last {hold} outputs of the record")
+    return first + 3 * (ratio - 1)
+
+
 def sine_fit(signal, frequency, rate):
     """Least-squares amplitude, phase and offset of a sine of known frequency."""
     signal = np.asarray(signal, dtype=float)

@@ -52,3 +52,34 @@ def test_sine_fit_known_answer_and_sign():
 def test_short_or_garbled_input_fails(bad):
     with pytest.raises(ValueError):
         sinc3.sinc3(bad)
+
+
+def test_settling_index_known_answer():
+    # 100 zeros, then a step or 0, +1 repeated (mean 0.5, nulled exactly by sinc3):
+    # the output is exact once the 190-tap window holds only the new input, at code 289
+    step = np.concatenate([np.zeros(100), np.ones(300)])
+    assert sinc3.settling_index(step, 1.0, 1e-9, hold=100) == 289
+    code = np.concatenate([np.zeros(100), np.tile([0.0, 1.0], 250)])
+    assert sinc3.settling_index(code, 0.5, 1e-9, hold=100) == 289
+    assert sinc3.settling_index(-code, -0.5, 1e-9, hold=100) == 289
+    # a record that starts settled returns the first filter output
+    assert sinc3.settling_index(np.tile([1.0, 0.0], 300), 0.5, 1e-9, hold=100) == 189
+
+
+def test_settling_index_wider_tolerance_settles_earlier():
+    code = np.concatenate([np.zeros(100), np.tile([0.0, 1.0], 250)])
+    assert 189 < sinc3.settling_index(code, 0.5, 0.015, hold=100) < 289
+
+
+def test_settling_index_fails_when_not_settled():
+    code = np.concatenate([np.zeros(100), np.tile([0.0, 1.0], 250)])
+    with pytest.raises(ValueError):
+        sinc3.settling_index(code, 0.25, 0.015, hold=100)
+    with pytest.raises(ValueError):
+        sinc3.settling_index(code, 0.5, 1e-9, hold=400)
+    garbled = code.copy()
+    garbled[300] = np.nan
+    with pytest.raises(ValueError):
+        sinc3.settling_index(garbled, 0.5, 0.015, hold=100)
+    with pytest.raises(ValueError):
+        sinc3.settling_index(code[:100], 0.5, 0.015, hold=10)
