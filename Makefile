@@ -7,9 +7,9 @@ endif
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all logic clean
+.PHONY: all logic layout clean
 
-all: logic
+all: logic layout
 
 # LOGIC
 logic: cells/budra_logic.spice
@@ -24,6 +24,21 @@ cells/budra_logic.spice: build/logic/budra_logic.json tools/spice_netlist.py
 
 clean:
 	rm -rf build/logic
+
+# LAYOUT
+# Magic draws budra_int1 from the kit's generators, then the GDS gets the EXTBlock that Magic leaves out
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/budra_int1.gds
+
+build/layout/budra_int1.gds: layout/budra_int1.tcl layout/extblock.py
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/budra_int1.tcl < /dev/null > build/layout/magic.log 2>&1
+	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 # SIGN-OFF AND TESTS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
