@@ -270,28 +270,21 @@ set pmos_right [expr {$x + 1.0}]
 tap_strip pmos n 1.0 $pmos_right -5.6 vdd
 row_paint pmos nwell 0.0 -6.4 [expr {$pmos_right + 1.0}] 5.2
 
-# PFA PMOS PAIR
-# each 8u/1u finger pair sits in its own well tied to its source (body on source)
-row_new pfap
-set x 6.0
-foreach unit {x a b b a a b b a x} {
-    switch $unit {
-        a { place_mos pfap $x pmos 8 1 2 {v1p spp v1p} v1n }
-        b { place_mos pfap $x pmos 8 1 2 {v1n spn v1n} v1p }
-        x { place_mos pfap $x pmos 8 1 2 {vdd vdd vdd} vdd }
-    }
-    own_well pfap $x 1 2 8 1
-    set x [expr {$x + 6.5}]
-}
-
 # RESISTORS
-# degeneration strips side by side, then R1p and R1n, then the 0.48 V divider in series pieces
+# Each strip of R1 and of the degeneration is two series halves in a common centroid,
+# a b b a between shorted dummies; the halves meet through a track above the row.
 row_new res
 set x 3.0
-place_rppd res $x 1 107 snn snp;    set x [expr {$x + 3.0}]
-place_rppd res $x 1 107 spn spp;    set x [expr {$x + 3.0}]
-place_rppd res $x 1 73.7 v1p vinp;  set x [expr {$x + 3.0}]
-place_rppd res $x 1 73.7 v1n vinn;  set x [expr {$x + 4.0}]
+foreach {piece l top bottom} {
+    dummy 53.5 vss vss  dn 53.5 rdn_mid snp  dp 53.5 rdp_mid spp  dp 53.5 rdp_mid spn  dn 53.5 rdn_mid snn  dummy 53.5 vss vss
+    dummy 36.85 vss vss  ap 36.85 r1p_mid vinp  an 36.85 r1n_mid vinn  an 36.85 r1n_mid v1n  ap 36.85 r1p_mid v1p  dummy 36.85 vss vss
+} {
+    place_rppd res $x 1 $l $top $bottom
+    set x [expr {$x + 3.0}]
+}
+
+# 0.48 V divider in series pieces of 33.6u and 31.2u, joined by straps at alternate ends
+set x [expr {$x + 1.0}]
 set head [expr {33.6 / 2.0 + 0.24}]
 foreach {k top bottom} {0 "" vrefn  1 "" ""  2 "" ""  3 "" vref} {
     place_rppd res $x 0.5 33.6 $top $bottom
@@ -306,6 +299,19 @@ foreach k {0 1 2 3 4 5 6 7} {
     set x [expr {$x + 2.5}]
 }
 
+# PFA PMOS PAIR, RIGHT OF THE RESISTORS
+# each 8u/1u finger pair sits in its own well tied to its source (body on source)
+set x [expr {$x + 5.0}]
+foreach unit {x a b b a a b b a x} {
+    switch $unit {
+        a { place_mos res $x pmos 8 1 2 {v1p spp v1p} v1n }
+        b { place_mos res $x pmos 8 1 2 {v1n spn v1n} v1p }
+        x { place_mos res $x pmos 8 1 2 {vdd vdd vdd} vdd }
+    }
+    own_well res $x 1 2 8 1
+    set x [expr {$x + 6.5}]
+}
+
 # MIM CAPACITORS
 # C1 as a b b a, a = xc1a/xc1c (top plate v1p), b = xc1b/xc1d (top plate v1n); then the CMFB pole cap
 row_new mim
@@ -318,7 +324,7 @@ place_mim mim [expr {$x - 8.0}] 15 cmfb_out vss
 
 # CHANNELS AND ROW HEIGHTS
 # Tracks of pins that come from below fill a channel from the bottom, those from above from the top.
-set order {unit0 unit1 unit2 unit3 nmos pmos pfap res mim}
+set order {unit0 unit1 unit2 unit3 nmos pmos res mim}
 set track_pitch 0.6
 set nchan [expr {[llength $order] + 1}]
 for {set c 0} {$c < $nchan} {incr c} { set below($c) {}; set above($c) {} }
