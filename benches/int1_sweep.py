@@ -9,10 +9,10 @@ from budra import ngspice, trim  # noqa: E402
 import front_end  # noqa: E402
 
 # rppd lengths at w = 1u, from the kit's rppd at tt (258 Ohm/um and 70 Ohm of heads,
-# the ratio of R1's 19 kOhm at 73.7u to a DAC element's 64 kOhm at 248.9u)
+# the ratio of R1's 19 kOhm at 73.7u to a DAC element's 64 kOhm at 248.9u); SET_L gives 5 uA at tt
 SOURCE_L = "3.62u"
 DAC_L = "124.3u"
-BIAS_L = "2330u"
+SET_L = "60u"
 
 FIXTURE = f"""
 * SUPPLIES AND REFERENCES
@@ -22,13 +22,19 @@ vrn vrefn 0 {{vrefn}}
 vmid mid 0 {{(vrefp + vrefn) / 2}}
 
 * 5 UA INTO IBIAS
-* set by an rppd from a 3.3 V bench supply, then an NMOS and a PMOS mirror
-vhigh high 0 3.3
-xrbias high nref 0 rppd w=1u l={BIAS_L} b=0
-xmnref nref nref 0 0 sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmnout pref nref 0 0 sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmpref pref pref vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmpout ibias pref vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* constant-gm source on an rppd, 1:4 NMOS pair under a PMOS mirror, so that the current
+* follows 1/R^2 over the corners as the macro's own bias does; the nodesets start it
+xnone nb nb 0 0 sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xnfour pb nb src 0 sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xnfour2 pb nb src 0 sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xnfour3 pb nb src 0 sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xnfour4 pb nb src 0 sg13_lv_nmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xrset src 0 0 rppd w=1u l={SET_L} b=0
+xpdio pb pb vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpcore nb pb vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xpout ibias_in pb vdd vdd sg13_lv_pmos w=8u l=4u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+vsense ibias_in ibias 0
+.nodeset v(pb)=0.65 v(nb)=0.5
 
 * 1 KOHM SOURCE A SIDE AT THE INPUT COMMON MODE
 vcm cm 0 {{vcm}}
@@ -62,7 +68,7 @@ def sweep(codes=range(32), name="int1_sweep"):
         lines += [front_end.set_code(code)]
         for tag, sign in (("ihi", 1), ("ilo", -1)):
             lines += [f"alter vforce dc = {sign * front_end.FORCE}", "op", f"echo \"@{tag} {code} $&i(vforce)\""]
-        lines += ["alter vforce dc = 0", "op", f"echo \"@cm {code} $&v(v1p) $&v(v1n) $&i(vhigh)\""]
+        lines += ["alter vforce dc = 0", "op", f"echo \"@cm {code} $&v(v1p) $&v(v1n) $&i(vsense)\""]
     rows = ngspice.run(name, FIXTURE + front_end.control(lines))
     high = {int(r[0]): r[1] for r in rows.get("ihi", [])}
     low = {int(r[0]): r[1] for r in rows.get("ilo", [])}
@@ -79,17 +85,19 @@ def sweep(codes=range(32), name="int1_sweep"):
 def main():
     gmr1, common = sweep()
     for code in range(32):
-        v1p, v1n, ihigh = common[code]
+        v1p, v1n, ibias = common[code]
         print(f"code {code:2d}: Gm*R1 {gmr1[code]:.5f}, v1p {v1p:.4f} V, v1n {v1n:.4f} V", file=sys.stderr)
     steps = [abs(gmr1[code + 1] - gmr1[code]) for code in range(31)]
-    v1p, v1n, ihigh = common[0]
+    v1p, v1n, ibias = common[0]
+    if ibias < 1e-6:
+        raise ngspice.SimulationError(f"bias source did not start ({1e6 * ibias:.3f} uA)")
     below = [code for code in range(32) if gmr1[code] <= trim.TARGET]
     print(f"max_step = {max(steps):.5f}")
     print(f"gmr1_code0 = {gmr1[0]:.5f}")
     print(f"gmr1_code31 = {gmr1[31]:.5f}")
     print(f"highest_code_below_target = {max(below) if below else -1}")
     print(f"v1_cm = {(v1p + v1n) / 2:.4f}")
-    print(f"ibias_ua = {-1e6 * ihigh:.3f}")
+    print(f"ibias_ua = {1e6 * ibias:.3f}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,3 @@
-# Magic script: draws budra_int1 from the kit's device generators and writes build/layout/budra_int1.gds.
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/budra_int1.tcl
-#
-# Every device terminal leaves its row as a Metal2 line, straight up or down, to its own Metal3
-# track in the channel beside the row. Each net has one vertical Metal4 spine left of the rows,
-# and every track of that net runs left to it. Metal1 stays inside the devices and the tap strips.
-
 drc off
 box 0 0 0 0
 
@@ -57,7 +50,9 @@ proc mos {type w l nf {guard 0}} {
 
 # ROWS
 # A row holds device records in its own coordinates (x along the row, y = 0 on the device
-# centre line) and the pins that leave it: {net x y up|down}.
+# centre line) and the pins that leave it: {net x y up|down}. Every pin leaves its row as a
+# straight Metal2 line to a Metal3 track of its net in the channel above or below. Each net
+# has one Metal4 spine left of the rows, and all its tracks run to it.
 array set rows {}
 proc row_new {name} {
     global rows
@@ -172,6 +167,7 @@ proc rppd_strap {row x1 x2 y} { row_paint $row metal2 $x1 [expr {$y - 0.15}] $x2
 # TopMetal1 tab and a TopVia1, each stacked down to Metal2.
 proc place_mim {row x size top bottom} {
     global rows
+    # the generator stops cap_cmim at 30 um a side, which the kit's rules do not
     set cell [devcell cap_cmim w $size l $size lmax 40 wmax 40]
     lappend rows($row,cells) [list $cell $x 0]
     set h [expr {$size / 2.0 + 0.6}]

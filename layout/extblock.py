@@ -1,9 +1,4 @@
-"""Add EXTBlock (111/0) over every rppd in a GDS written by Magic, in place.
-
-Magic's GDS output for IHP SG13G2 leaves EXTBlock out, and without it the kit's
-extraction sees no resistor. The block is drawn over the resistor's pSD, as the
-kit's own rppd PCell draws it. Run with $PYTHON_EXE (it needs the klayout module).
-"""
+"""Adds EXTBlock (111/0) over the pSD of every rppd in a GDS from Magic, which leaves it out."""
 import sys
 
 import klayout.db as db
