@@ -29,21 +29,24 @@ xmtin tp_on_b tp_on vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.6
 xmtip tp_on_b tp_on vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * PFA NMOS HALVES
-* 10u/1u: moderate inversion at 5 uA, L = 1u for matching and output resistance
-xmnp v1p v1n snp vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmnn v1n v1p snn vss sg13_lv_nmos w=10u l=1u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* 10u/1u: moderate inversion at 5 uA, L = 1u for matching and output resistance;
+* two 5u fingers a side, drawn as a common centroid between dummies. Narrower fingers
+* cost the NMOS tails headroom: 2.5u fingers left them 57 mV at ss_cold, 5u fingers 69 mV
+* (trim bench on the schematic, signoff sim at ss_cold).
+xmnp v1p v1n snp vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+xmnn v1n v1p snn vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 * 28 kOhm between the sources: degeneration linearises Gm and sets the trim slope, with no DC drop
 xrdn snp snn vss rppd w=1u l=107u b=0
 
 * PFA PMOS HALVES
 * 64u/1u in 8u fingers with the body on the source: low Vsg keeps the tails in saturation at ss_cold
-xmpp v1p v1n spp spp sg13_lv_pmos w=64u l=1u ng=8 as=21.8p ad=21.8p ps=133u pd=133u
-xmpn v1n v1p spn spn sg13_lv_pmos w=64u l=1u ng=8 as=21.8p ad=21.8p ps=133u pd=133u
+xmpp v1p v1n spp spp sg13_lv_pmos w=64u l=1u ng=8 as=12.16p ad=21.76p ps=67.04u pd=133.44u
+xmpn v1n v1p spn spn sg13_lv_pmos w=64u l=1u ng=8 as=12.16p ad=21.76p ps=67.04u pd=133.44u
 xrdp spp spn vss rppd w=1u l=107u b=0
 * 64u/4u tails mirror the trimmed current one to one from xmpd; the area keeps their flicker noise off v1
-xmptp spp vpb vdd vdd sg13_lv_pmos w=64u l=4u ng=8 as=21.8p ad=21.8p ps=133u pd=133u
-xmptn spn vpb vdd vdd sg13_lv_pmos w=64u l=4u ng=8 as=21.8p ad=21.8p ps=133u pd=133u
-xmpd vpb vpb vdd vdd sg13_lv_pmos w=64u l=4u ng=8 as=21.8p ad=21.8p ps=133u pd=133u
+xmptp spp vpb vdd vdd sg13_lv_pmos w=64u l=4u ng=8 as=12.16p ad=21.76p ps=67.04u pd=133.44u
+xmptn spn vpb vdd vdd sg13_lv_pmos w=64u l=4u ng=8 as=12.16p ad=21.76p ps=67.04u pd=133.44u
+xmpd vpb vpb vdd vdd sg13_lv_pmos w=64u l=4u ng=8 as=12.16p ad=21.76p ps=67.04u pd=133.44u
 
 * TRIM MIRROR
 * 36 units take the 5 uA reference, so a unit is 0.14 uA and I = (21 + code) * 0.14 uA

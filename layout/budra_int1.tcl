@@ -220,9 +220,9 @@ place_mos nmos 27.0 nmos 2 1 1 {ncm ncs} v1n
 place_mos nmos 38.0 nmos 4 16 1 {v1n vss} cmfb_in
 set x 50.0
 
-# common centroid d a b b a d, 5u fingers
-foreach half {d a b b a d} {
-    switch $half {
+# common centroid a b b a in 5u fingers between dummies
+foreach unit {d a b b a d} {
+    switch $unit {
         a { place_mos nmos $x nmos 5 1 1 {v1p snp} v1n }
         b { place_mos nmos $x nmos 5 1 1 {v1n snn} v1p }
         d { place_mos nmos $x nmos 5 1 1 {vss vss} vss }
@@ -298,7 +298,7 @@ foreach k {0 1 2 3 4 5 6 7} {
 # PFA PMOS PAIR, RIGHT OF THE RESISTORS
 # each 8u/1u finger pair sits in its own well tied to its source (body on source)
 set x [expr {$x + 5.0}]
-foreach unit {x a b b a a b b a x} {
+foreach unit {x a b b a b a a b x} {
     switch $unit {
         a { place_mos res $x pmos 8 1 2 {v1p spp v1p} v1n }
         b { place_mos res $x pmos 8 1 2 {v1n spn v1n} v1p }
@@ -336,6 +336,25 @@ foreach row $order {
         }
     }
     incr r
+}
+
+# Both nets of a differential pair run side by side between two vss tracks, so that both see
+# the same neighbours: v1, the inputs and the PFA's sources.
+set pairs {{v1p v1n} {vinp vinn} {snp snn} {spp spn}}
+proc shield {nets} {
+    global pairs
+    set out {}
+    foreach pair $pairs {
+        set here [lmap net $pair { expr {$net in $nets ? $net : [continue]} }]
+        if {$here eq ""} { continue }
+        set nets [lmap net $nets { expr {$net in $pair ? [continue] : $net} }]
+        set out [concat $out vss:[lindex $pair 0]:1 $here vss:[lindex $pair 0]:2]
+    }
+    return [concat $out $nets]
+}
+for {set c 0} {$c < $nchan} {incr c} {
+    set below($c) [shield $below($c)]
+    set above($c) [shield $above($c)]
 }
 
 set y 0.0
@@ -393,10 +412,28 @@ foreach row $order {
     incr r
 }
 
+# shield tracks cover the pair tracks beside them
+for {set c 0} {$c < $nchan} {incr c} {
+    foreach side {below above} {
+        foreach pair $pairs {
+            foreach net $pair {
+                if {![info exists span($c,$side,$net)]} { continue }
+                foreach end {1 2} { foreach x $span($c,$side,$net) { extend "$c,$side,vss:[lindex $pair 0]:$end" $x } }
+            }
+        }
+    }
+}
+
 # spines, one per net, left of the rows
 set nets {}
-foreach key [array names span] { lassign [split $key ,] c side net; if {[lsearch -exact $nets $net] < 0} { lappend nets $net } }
-set nets [lsort $nets]
+foreach key [array names span] {
+    lassign [split $key ,] c side net
+    set net [lindex [split $net :] 0]
+    if {[lsearch -exact $nets $net] < 0} { lappend nets $net }
+}
+# the spines of each pair side by side between two alike quiet nets, so that both see the same neighbours
+set first {atp vinp v1p v1n vinn atn  trim0 snp snn trim1  trim2 spp spn trim3}
+set nets [concat $first [lsort [lmap net $nets { expr {$net in $first ? [continue] : $net} }]]]
 set spine_x {}
 set i 0
 foreach net $nets {
@@ -405,8 +442,9 @@ foreach net $nets {
 }
 array set spine_span {}
 foreach key [array names span] {
-    lassign [split $key ,] c side net
-    set ty $track($c,$side,$net)
+    lassign [split $key ,] c side track_net
+    set ty $track($c,$side,$track_net)
+    set net [lindex [split $track_net :] 0]
     set sx [dict get $spine_x $net]
     lassign $span($key) lo hi
     hline metal3 $ty $sx $hi
