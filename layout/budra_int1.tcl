@@ -43,8 +43,8 @@ proc devcell {device args} {
     return $cellcache($key)
 }
 
-proc mos {type w l nf {guard 0}} {
-    return [devcell sg13_lv_$type w $w l $l nf $nf m 1 guard $guard topc 1 botc 0 \
+proc mos {type w l nf} {
+    return [devcell sg13_lv_$type w $w l $l nf $nf m 1 guard 0 topc 1 botc 0 \
         conn_gates 1 viagate 0 viasrc 100 viadrn 100]
 }
 
@@ -61,14 +61,12 @@ proc row_new {name} {
     set rows($name,paint) {}
     set rows($name,top) 0.0
     set rows($name,bottom) 0.0
-    set rows($name,right) 0.0
 }
 
-proc row_extent {name top bottom right} {
+proc row_extent {name top bottom} {
     global rows
     set rows($name,top) [expr {max($rows($name,top), $top)}]
     set rows($name,bottom) [expr {min($rows($name,bottom), $bottom)}]
-    set rows($name,right) [expr {max($rows($name,right), $right)}]
 }
 
 proc row_pin {name net x y dir} {
@@ -84,17 +82,15 @@ proc row_paint {name args} {
 # A MOS in a row. columns: one net per source/drain column, left to right (the generator puts
 # the drain on column 0). Long devices send drains up and sources down, with the gate via
 # between columns 0 and 1; short ones send both columns down and the gate up from the middle.
-proc place_mos {row x type w l nf columns gate {updown ""} {guard 0}} {
+proc place_mos {row x type w l nf columns gate} {
     global rows
-    set cell [mos $type $w $l $nf $guard]
+    set cell [mos $type $w $l $nf]
     lappend rows($row,cells) [list $cell $x 0]
     set pitch [expr {$l + 0.38}]
     set short [expr {$l < 0.5}]
     for {set k 0} {$k <= $nf} {incr k} {
         set cx [expr {$x + ($k - $nf / 2.0) * $pitch}]
-        if {$updown ne ""} {
-            set dir [lindex $updown $k]
-        } elseif {$short || $k % 2} {
+        if {$short || $k % 2} {
             set dir down
         } else {
             set dir up
@@ -112,10 +108,7 @@ proc place_mos {row x type w l nf columns gate {updown ""} {guard 0}} {
     row_paint $row via1 [expr {$gx - 0.1}] [expr {$gy - 0.1}] [expr {$gx + 0.1}] [expr {$gy + 0.1}]
     row_paint $row metal2 [expr {$gx - 0.15}] [expr {$gy - 0.15}] [expr {$gx + 0.15}] [expr {$gy + 0.15}]
     row_pin $row $gate $gx $gy up
-    set half [expr {($nf * $pitch) / 2.0 + 0.6}]
-    set top [expr {$w / 2.0 + ($guard ? 0.7 : 0.45)}]
-    row_extent $row $top [expr {-$w / 2.0 - ($guard ? 0.7 : 0.1)}] [expr {$x + $half}]
-    return $cell
+    row_extent $row [expr {$w / 2.0 + 0.45}] [expr {-$w / 2.0 - 0.1}]
 }
 
 # A well of its own around one PMOS, with an n-tap strip under it tied to source column k.
@@ -132,7 +125,7 @@ proc own_well {row x l nf w k} {
     row_paint $row metal1 [expr {$cx - 0.15}] [expr {$ty - 0.15}] [expr {$cx + 0.15}] [expr {$ty + 0.15}]
     row_paint $row via1 [expr {$cx - 0.1}] [expr {$ty - 0.1}] [expr {$cx + 0.1}] [expr {$ty + 0.1}]
     row_paint $row metal2 [expr {$cx - 0.15}] [expr {$ty - 0.15}] [expr {$cx + 0.15}] [expr {$ty + 0.15}]
-    row_extent $row [expr {$w / 2.0 + 1.0}] [expr {$ty - 0.6}] [expr {$x + $half}]
+    row_extent $row [expr {$w / 2.0 + 1.0}] [expr {$ty - 0.6}]
 }
 
 # Substrate or well tap strip under a row, tied to net with a pin at its left end.
@@ -146,7 +139,7 @@ proc tap_strip {row type x1 x2 y net} {
     row_paint $row via1 [expr {$vx - 0.1}] [expr {$y - 0.1}] [expr {$vx + 0.1}] [expr {$y + 0.1}]
     row_paint $row metal2 [expr {$vx - 0.15}] [expr {$y - 0.15}] [expr {$vx + 0.15}] [expr {$y + 0.15}]
     row_pin $row $net $vx $y down
-    row_extent $row 0 [expr {$y - 0.4}] $x2
+    row_extent $row 0 [expr {$y - 0.4}]
 }
 
 # An rppd strip: pins at both heads, the upper one up, the lower one down, or none where a
@@ -158,7 +151,7 @@ proc place_rppd {row x w l top bottom} {
     set head [expr {$l / 2.0 + 0.24}]
     if {$top ne ""} { row_pin $row $top $x $head up }
     if {$bottom ne ""} { row_pin $row $bottom $x [expr {-$head}] down }
-    row_extent $row [expr {$head + 0.3}] [expr {-$head - 0.3}] [expr {$x + 1.5}]
+    row_extent $row [expr {$head + 0.3}] [expr {-$head - 0.3}]
 }
 
 proc rppd_strap {row x1 x2 y} { row_paint $row metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}] }
@@ -181,21 +174,34 @@ proc place_mim {row x size top bottom} {
         foreach kind {via4 via3 via2} { row_paint $row stack $kind $px $py }
         row_pin $row $net $px $py down
     }
-    row_extent $row $h [expr {$py - 1.2}] [expr {$x + $h}]
+    row_extent $row $h [expr {$py - 1.2}]
 }
 
 # UNIT MIRROR ROWS
 # 1u/2u NMOS units: 36 for the reference, 3 x 52 for the trimmed tails, 20 for the CMFB tail.
-# Tails a, b and c are interleaved unit by unit in every bit; a row ends in dummies.
+# Tails a, b and c are interleaved unit by unit in every bit, the reference and CMFB units
+# are spread evenly among them, and a row ends in dummies.
 set tail_out {a snp b snn c vpb}
-set units {}
+set tails {}
 foreach {bit count} {5 16 4 8 3 4 2 2 1 1 0 21} {
     for {set i 0} {$i < $count} {incr i} {
-        foreach tail {a b c} { lappend units "xt${tail}_n$bit" }
+        foreach tail {a b c} { lappend tails "xt${tail}_n$bit" }
     }
 }
-for {set i 0} {$i < 18} {incr i} { lappend units ibias ncs ibias }
-lappend units ncs ncs
+set others {}
+for {set i 0} {$i < 18} {incr i} { lappend others ibias ncs ibias }
+lappend others ncs ncs
+set units {}
+set total [expr {[llength $tails] + [llength $others]}]
+set n_other [llength $others]
+for {set i 0} {$i < $total} {incr i} {
+    if {($i + 1) * $n_other / $total > $i * $n_other / $total} {
+        set others [lassign $others unit]
+    } else {
+        set tails [lassign $tails unit]
+    }
+    lappend units $unit
+}
 
 set unit_pitch 3.4
 for {set r 0} {$r < 4} {incr r} {
@@ -244,7 +250,7 @@ foreach {tail out} $tail_out {
 tap_strip nmos p 0.0 [expr {$x + 1.0}] -3.6 vss
 
 # PMOS ROW IN THE VDD WELL: TAILS, CMFB LOADS, RESET SWITCH, TEST TAPS
-# tails p, n and the diode d in 8u/4u finger pairs, d p n n p d p n n p d ... with dummies
+# tails p, n and the diode d in 8u/4u finger pairs, p n d d n p twice between dummies x
 row_new pmos
 set x 8.0
 foreach unit {x p n d d n p p n d d n p x} {
