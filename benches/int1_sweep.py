@@ -8,8 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from budra import ngspice, trim  # noqa: E402
 import front_end  # noqa: E402
 
-# rppd lengths at w = 1u, from the kit's rppd at tt (258 Ohm/um and 70 Ohm of heads,
-# the ratio of R1's 19 kOhm at 73.7u to a DAC element's 64 kOhm at 248.9u); SET_L gives 5 uA at tt
+# rppd lengths at w = 1u for 1 kOhm and 32 kOhm, scaled from the netlist's R1 (19 kOhm at 73.7u)
+# and DAC element (64 kOhm at 248.9u): 258 Ohm/um and 70 Ohm of heads. SET_L gives 5.07 uA at tt.
 SOURCE_L = "3.62u"
 DAC_L = "124.3u"
 SET_L = "60u"
