@@ -31,3 +31,18 @@ Whole-circuit runs stopped with 'timestep too small' 0.3 to 0.5 ns after a falli
 
 ## Noise analysis could not find its operating point
 After v1 moved to 0.48 V, the .noise run stopped at its own DC solution ('timestep too small' at vinp, frequency 0), because ngspice's noise analysis does not step the sources as a plain operating point does. The noise and node-admittance runs now solve the operating point first and pass every node voltage to the analysis as a .nodeset (benches/front_end.py).
+
+## Generator guard ring broke pSD.i
+The PFA PMOS were first drawn with the generator's own guard ring, and the kit's DRC deck reported 20 pSD.i errors (pSD must enclose the PMOS gate by 0.30 um), because the ring's nSD sits too close to the gate ends. Each PMOS unit now has its own n-well with a drawn n-tap strip tied to its source, which the body-on-source PFA halves need anyway.
+
+## Magic's rppd did not extract as a device
+Magic writes rppd without the EXTBlock layer (111/0), so the first extraction found none of the block's resistors. layout/extblock.py adds EXTBlock over each rppd's pSD after Magic writes the GDS.
+
+## Via pads under the MIMs below minimum area
+The lone Metal3 and Metal4 pads in the via stacks under the MIM plates failed M3.d and M4.d (0.144 um2). The pads are now 0.4 um square.
+
+## Narrow NMOS fingers took the NMOS tails' headroom
+Drawing the PFA NMOS pair as a common centroid needs at least two fingers a side. With 2.5 um fingers the NMOS tails kept only 57 mV beyond saturation at ss_cold, against 84 mV for the first cut's single 10 um finger. Two 5 um fingers a side keep 69 mV at ss_cold and 101 mV at tt (trim bench, `signoff sim` on the schematic at each corner, on the layout branch before the margins were read from node voltages).
+
+## Single-resistor bias in the block bench
+The first int1_sweep bench fed ibias from a current set by one rppd, which moves as 1/R, while the current of the macro's constant-gm reference moves about as 1/R squared. At ss_cold Gm*R1 then reached 1.70 at code 31 and the largest step was 0.061. The bench now feeds the block from a constant-gm source on rppd and reads 0.0154 at ss_cold.
