@@ -46,6 +46,11 @@ run:
 	signoff sim signoff/budra.toml sine --corner tt
 	$(PYTHON) tools/plot_sine.py build/signoff/budra.sim.sine/spec/sine/tt/sine_decimated.txt doc/sine_tt.png
 
+# LOOP STUDY
+.PHONY: loop
+loop:
+	$(PYTHON) tools/loop_study.py --doc doc/loop.md
+
 # RESULTS OF THE LAST SIGN-OFF RUN
 results:
 	$(PYTHON) tools/results.py build/signoff/budra/spec/table.md doc/results.md

@@ -1,23 +1,51 @@
 .subckt budra_adder v2p v2n ddp1 ddp2 ddn1 ddn2 vrefp vrefn hip hin lop lon vss
 
 * UPPER THRESHOLD, +50 MV
-* weights 0.857 (v2), 0.04 + 0.04 (direct DAC), 0.0625 (threshold), 20 kOhm at the node
-xhv2p v2p hip vss rppd w=1u l=90.5u b=0
-xhd1p ddp1 hip vss rppd w=0.5u l=984u b=0
-xhd2p ddp2 hip vss rppd w=0.5u l=984u b=0
-xhthp vrefn hip vss rppd w=0.5u l=630u b=0
-xhv2n v2n hin vss rppd w=1u l=90.5u b=0
-xhd1n ddn1 hin vss rppd w=0.5u l=984u b=0
-xhd2n ddn2 hin vss rppd w=0.5u l=984u b=0
-xhthn vrefp hin vss rppd w=0.5u l=630u b=0
+* weights 0.7935 (v2), 0.072 + 0.072 (direct DAC), 0.0625 (threshold), 20 kOhm at the node
+xhv2p v2p hip vss rppd w=1u l=97.85u b=0 ; 25.2 kOhm
+xhd1p ddp1 hip vss budra_adder_direct_leg
+xhd2p ddp2 hip vss budra_adder_direct_leg
+xhthp vrefn hip vss budra_adder_threshold_leg
+xhv2n v2n hin vss rppd w=1u l=97.85u b=0
+xhd1n ddn1 hin vss budra_adder_direct_leg
+xhd2n ddn2 hin vss budra_adder_direct_leg
+xhthn vrefp hin vss budra_adder_threshold_leg
 
 * LOWER THRESHOLD, -50 MV
-xlv2p v2p lop vss rppd w=1u l=90.5u b=0
-xld1p ddp1 lop vss rppd w=0.5u l=984u b=0
-xld2p ddp2 lop vss rppd w=0.5u l=984u b=0
-xlthp vrefp lop vss rppd w=0.5u l=630u b=0
-xlv2n v2n lon vss rppd w=1u l=90.5u b=0
-xld1n ddn1 lon vss rppd w=0.5u l=984u b=0
-xld2n ddn2 lon vss rppd w=0.5u l=984u b=0
-xlthn vrefn lon vss rppd w=0.5u l=630u b=0
+xlv2p v2p lop vss rppd w=1u l=97.85u b=0
+xld1p ddp1 lop vss budra_adder_direct_leg
+xld2p ddp2 lop vss budra_adder_direct_leg
+xlthp vrefp lop vss budra_adder_threshold_leg
+xlv2n v2n lon vss rppd w=1u l=97.85u b=0
+xld1n ddn1 lon vss budra_adder_direct_leg
+xld2n ddn2 lon vss budra_adder_direct_leg
+xlthn vrefn lon vss budra_adder_threshold_leg
 .ends budra_adder
+
+* The long legs are drawn as one strip each but netlisted as eight pieces,
+* because the kit's rppd lumps a strip's capacitance at its two ends and
+* would hide the delay of the leg.
+
+* direct DAC leg, 278 kOhm in eight pieces
+.subckt budra_adder_direct_leg a b vss
+xr1 a n1 vss rppd w=0.5u l=67.72u b=0
+xr2 n1 n2 vss rppd w=0.5u l=67.72u b=0
+xr3 n2 n3 vss rppd w=0.5u l=67.72u b=0
+xr4 n3 n4 vss rppd w=0.5u l=67.72u b=0
+xr5 n4 n5 vss rppd w=0.5u l=67.72u b=0
+xr6 n5 n6 vss rppd w=0.5u l=67.72u b=0
+xr7 n6 n7 vss rppd w=0.5u l=67.72u b=0
+xr8 n7 b vss rppd w=0.5u l=67.72u b=0
+.ends budra_adder_direct_leg
+
+* threshold leg, 320 kOhm in eight pieces
+.subckt budra_adder_threshold_leg a b vss
+xr1 a n1 vss rppd w=0.5u l=78.05u b=0
+xr2 n1 n2 vss rppd w=0.5u l=78.05u b=0
+xr3 n2 n3 vss rppd w=0.5u l=78.05u b=0
+xr4 n3 n4 vss rppd w=0.5u l=78.05u b=0
+xr5 n4 n5 vss rppd w=0.5u l=78.05u b=0
+xr6 n5 n6 vss rppd w=0.5u l=78.05u b=0
+xr7 n6 n7 vss rppd w=0.5u l=78.05u b=0
+xr8 n7 b vss rppd w=0.5u l=78.05u b=0
+.ends budra_adder_threshold_leg

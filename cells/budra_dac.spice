@@ -28,8 +28,9 @@ xmp out in vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u p
 xmn out in vrefn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends budra_dac_switch
 
-* direct-path switch, loaded only by 500 kOhm legs
+* direct-path switch into two 278 kOhm legs, about 1 kOhm each way, so the
+* two levels of a leg differ by well under 1 % of its weight
 .subckt budra_dac_direct out in vrefp vrefn vdd vss
-xmp out in vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmn out in vrefn vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmp out in vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmn out in vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends budra_dac_direct
