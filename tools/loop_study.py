@@ -2,13 +2,18 @@
 """Loop study: target NTF, coefficient fit and the six RC and Gm*R1 conditions."""
 
 import argparse
+import os
 import sys
 import time
 from dataclasses import replace
 from multiprocessing import Pool
 from pathlib import Path
 
-import numpy as np
+# one thread a process: the matrices are small, and threads only add load
+for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(variable, "1")
+
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -17,7 +22,7 @@ from budra import loop  # noqa: E402
 
 SAMPLES = 2 ** 15
 TONE = 31e3
-TONES = (29e3, 31e3, 33e3)
+TONES = (27e3, 29e3, 31e3, 33e3, 35e3)
 LEVEL = -3.0
 RC_VALUES = (0.8, 1.0, 1.2)
 GMR1_VALUES = (0.95, 0.995)
@@ -25,7 +30,7 @@ MSA_GRID = (-6.0, -4.0, -3.0, -2.5, -2.0, -1.5, -1.0, -0.5, 0.0)
 MSA_DROP = 6.0
 CURVE = tuple(range(-80, 1, 5))
 R2_VALUES = (150e3, 200e3, 250e3, 300e3)
-GBW_VALUES = (75e6, 100e6, 125e6, 150e6, 200e6, 250e6, 400e6, 1e9)
+GBW_VALUES = (75e6, 100e6, 125e6, 150e6, 200e6, 250e6, 1e9)
 DC_INPUTS = (0.0, 1e-4, 1e-3, 3e-3, 1e-2)
 AIM = 78.0
 REQUIRED = 76.0
