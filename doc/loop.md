@@ -1,26 +1,206 @@
 # Loop and signal scaling
 
-Budra is a second-order continuous-time loop with a tri-level quantizer, sampled at 32 MHz, with the DAC half a clock period late. This note records where the first cut's values differ from the plan, and why.
+Budra is a second-order continuous-time loop with a tri-level quantizer, clocked at 32 MHz. We set its coefficients from a discrete-time target NTF and fit the continuous-time loop to it with the loop's whole excess delay. The fit, the time-step model of the loop and the study over RC and Gm*R1 are in budra/loop.py and tools/loop_study.py. `make loop` runs the study and rewrites the generated section at the end of this note.
 
-## Input feedforward removed
-The plan fed the input to the adders through 200 kOhm legs for a unity signal transfer. The adder nodes carry the full, unshaped quantization error in band (about 3.6 mVrms for a 100 mV level), and those legs return about 1 % of it to the 1 kOhm source, where the loop cannot shape it. We removed the input feedforward (second review, case 3). The adders now sum v2, the direct DAC path and the threshold only, with weights that add up to exactly 1 at a 20 kOhm node impedance.
+With the drawn values below, the worst of the six study conditions (RC 0.8, 1.0 and 1.2 of nominal, each with a trimmed Gm*R1 of 0.95 and 0.995) gives 77.3 dB SQNR at -3 dBFS and 31 kHz, at RC 1.2 and Gm*R1 0.95. That meets the 76 dB that the loop needs and misses the 78 dB aim of the loop budget (Budra architecture, section Budgets) by 0.7 dB. The maximum stable amplitude is -2 dBFS at RC 0.8 and -1 dBFS in the other conditions. These figures come from `make loop` on commit 2d49360 (about 7 minutes on one core).
 
-| leg | weight | resistor (rppd) |
+## Target
+
+The target is synthesizeNTF(2, 64, opt=1, H_inf=2.5) from pydsm, a second-order NTF with its zeros moved to 144 kHz. simulateDSM with nlev = 3 (levels -2, 0 and +2, so full scale is 2) is the ideal reference. One pydsm unit is 50 mV differential at the comparators, so the thresholds at +-50 mV are pydsm's +-1 and one step of the code is 100 mV there. Full scale at the input (0.5 V differential amplitude) and one DAC level (0.8 V into 32 kOhm) give the same current, so a pydsm input of 2 is 0 dBFS.
+
+We tried out-of-band gains from 2.25 to 3. Above 2.5 the loop at RC 0.8 is more aggressive than the target and loses its maximum stable amplitude and more of v2's swing. Below 2.5 the loop at RC 1.2 loses in-band suppression. 2.5 gave the best worst case with the smallest v2 at RC 0.8.
+
+## Loop values
+
+| part | value | block |
 |---|---|---|
-| v2 | 0.857 | 23.3 kOhm |
-| direct DAC, two legs a side | 0.04 each | 500 kOhm each |
-| threshold (to VREFN or VREFP) | 0.0625 | 320 kOhm |
+| Rin | 20 kOhm a side (1 kOhm source and 19 kOhm rppd) | budra_int1 |
+| RDAC | 32 kOhm a node at every code | budra_dac |
+| C1 | 8 pF | budra_int1 |
+| R2 | 250 kOhm | budra_int2 |
+| C2 | 57 fF | budra_int2 |
+| Cz, across R2 | 240 fF | budra_int2 |
+| Rg, resonator | T network a side, 7.35 MOhm transresistance (below) | budra_int2 |
+| adder v2 leg | 25.2 kOhm, weight 0.7935 | budra_adder |
+| adder direct legs | two a side, 278 kOhm each, weight 0.072 each | budra_adder |
+| adder threshold leg | 320 kOhm, weight 0.0625 | budra_adder |
+| direct-path switches | 2u/0.13u PMOS, 1u/0.13u NMOS | budra_dac |
 
-The threshold legs give +-50 mV differential at the comparators (0.0625 x 0.8 V), so one level is 100 mV there. The direct path gives 0.064 V a level, which compensates the half-period excess delay.
+The adder nodes stay at 20 kOhm, so the second integrator sees the same load as in the first cut (two 25.2 kOhm legs an output, against 23.3 kOhm). The second integrator is not redrawn here. Its R2, C2, Cz and Rg are for its own cell.
 
-## Second integrator
-The v2 weight rose from 0.5 to 0.857, so C2 rose from about 70 fF to 160 fF for the same double-integration gain, and Cz is 640 fF (Cz/C2 = 4). R2 stays at 150 kOhm, because a smaller R2 loads v1 and lowers the first integrator's in-band gain. The larger C2 also makes the OTA's feedback capacitor far larger than its wiring.
+## Fit
 
-## Coefficients
-The values were picked from a tri-level time-step simulation of the loop (tools/loop_study.py), with the first integrator at Gm*R1 = 0.99 and R2's in-band load on v1. It gives 77.0 dB SQNR at -3 dBFS and 31 kHz at nominal RC, and 71.3 dB and 67.1 dB with every RC product at 0.8 and 1.2 of nominal (the run of `python3 tools/loop_study.py`, 16384 samples, quantization only). The RC corners therefore still miss the plan's 78 dB, and the resonator leg that the plan adds for them is not in the first cut. Both stand in signoff/pending until the model's SNDR row is built.
+The loop's sampled response to one DAC level, at the adder at each decision, is fitted to the impulse response of L1 = 1 - 1/NTF, scaled to volts. The free values are C2, Cz, the direct weight and Rg, with R2 fixed. The fit is made under these conditions:
 
-## First integrator common mode
-The PFA's common-mode feedback holds v1 at 0.48 V rather than the plan's 0.5 V. The reference is a divider between VREFN and VREFP. The 20 mV gives the PMOS tails their margin at ss_cold (67 mV beyond saturation at the trimmed code), and the NMOS tails keep 84 mV there (trim bench in the CI run on a526c7f). The second integrator's summing nodes follow v1's common mode, because R2 carries no DC current.
+- every RC product at 1.03 of nominal, because the slow side of the RC window loses more SQNR than the fast side gains
+- the first integrator at Gm*R1 = 1 in test mode, so the leak that R2 and Rg put on v1 in conversion is in the fit (no trim code removes it)
+- the second integrator's amplifier at 150 MHz gain-bandwidth with 50 fF on its summing node
+- the DAC and the direct path switching half a period plus 1 ns after the decision
+- the adder nodes with their distributed legs, from the rppd model card
+
+The feedback factor of the second integrator is C2/(C2 + Cz + 50 fF) = 0.16, so its closed-loop bandwidth is about 25 MHz and its delay is a large part of the excess delay of the Cz path.
+
+tests/test_loop.py holds the drawn values to the target within 5 % of the largest of the first 12 target samples at RC 1.03 and within 15 % at nominal RC, and checks that a factor of 2 on C2, Cz or R2, or a sign on Cz or the direct path, breaks the 15 % limit.
+
+## Timing
+
+The comparators decide at the falling clock edge. The logic registers the decision at the rising edge, and the DAC and the direct path switch after the clock-to-DAC delay. The model uses 1 ns for that delay in every condition, which is its limit at ss_cold, so the loop has 15.6 ns from the switch to the next decision at the fast corners too.
+
+## Adder
+
+Each adder node sums v2, two direct legs and a threshold leg at 20 kOhm. The direct and threshold legs are each drawn as one rppd strip but netlisted as eight series pieces, because the kit's rppd puts all of a strip's capacitance at its two ends. The direct legs are kept at 278 kOhm, so a leg is a distributed line of about 14 ns (RC), and its step has reached the node well before the next decision.
+
+The adder bench (benches/adder.py) drives the direct-path switches of budra_dac from inverters with their code edge 1 ns after the clock, loads each node with a budra_cmp running on the 32 MHz clock and the top level's wire estimates, and steps v2 through 200 Ohm. It reads the node resistance from a 1 uA probe, the time constant from the v2 step, and the fraction of a direct-path step that has arrived at the next falling edge. Figures from `signoff sim signoff/budra.toml adder --corner X` on commit 7c420b4:
+
+| corner | node resistance | time constant | capacitance | direct step at the next decision | direct weight | v2 weight |
+|---|---|---|---|---|---|---|
+| tt | 20.26 kOhm | 1.46 ns | 72 fF | 99.26 % | 0.0727 | 0.791 |
+| ss_cold | 22.10 kOhm | 1.60 ns | 73 fF | 98.79 % | 0.0725 | 0.792 |
+| ff_hot | 18.46 kOhm | 1.34 ns | 72 fF | 99.57 % | 0.0728 | 0.791 |
+
+The model's adder uses 30 fF for the comparator and its wire on each node, which gives 1.53 ns and 1.85 ns at RC 1.0 and 1.21, so the model is slower than the bench at tt and ss_cold. At RC 0.81 it assumes 99.7 % where ff_hot measures 99.57 %, which is below the study's resolution. The project's row adder_direct_settled holds the bench to at least 97.8 %, the model's figure at RC 1.21, so an adder slower than the study assumes fails CI.
+
+The precharge of the comparators at the rising edge lifts the nodes' common mode by about 190 mV and moves the difference by up to 57 mV, depending on the previous decision. Both decay with the node's time constant and are below 0.1 mV at the next decision. The evaluation at the falling edge kicks the nodes by 120 mV common mode and about 16 mV differential, after the decision. The nodes rest at 0.56 V.
+
+## Resonator
+
+The resonator feeds v2 back to v1 cross-coupled (v2n to v1p, v2p to v1n), which is negative feedback because v2p - v2n integrates v1p - v1n. It puts the loop's zeros at 144 kHz. A plain 7.35 MOhm rppd leg would be about 14 mm of 0.5 um strip with about 1.4 pF on it, a distributed delay of microseconds. Each side is therefore a T network:
+
+| arm | value |
+|---|---|
+| from v2 (v2n for the v1p side) | 100 kOhm |
+| between the two sides' middle nodes | 32 kOhm (16 kOhm a side) |
+| to v1 | 1 MOhm, netlisted as eight pieces |
+
+Its transresistance is 100k + 1M + 100k x 1M / 16k = 7.35 MOhm. v1 sees about 1.01 MOhm into the leg, which is in the fit and in every condition of the study. v2 sees about 116 kOhm. The leg carries the difference between v2's and v1's common modes into v1 (70 mV over 1.1 MOhm with the first cut's 0.55 V at v2), which the PFA's common-mode feedback takes up. Test mode must open the leg with R2 and Cz.
+
+## R2
+
+R2 loads v1, so a larger R2 leaves the first integrator's pole lower and the SQNR higher, while its own noise, referred to the input through the gain of about 2 from the input to v1 at the band edge, grows with the square root of R2. The generated R2 table refits the loop at each R2 and combines its worst SQNR with the noise estimate (35.6 uV from the rest of the front end, R2's own scaled from 10 uV at 150 kOhm). 250 kOhm gives the best combined figure, 38 uV of noise and 76.4 dB SNR at -3 dBFS. 150 kOhm loses about 2 dB of worst SQNR for 0.9 uV less noise, and 300 kOhm gains nothing. At 250 kOhm a trimmed Gm*R1 of 0.95 to 0.995 is 0.895 to 0.937 in conversion.
+
+## Second integrator's amplifier
+
+The study runs the amplifier at 60 dB DC gain, the least allowed, as a single pole at the stated gain-bandwidth, with 50 fF on each summing node. The loop is fitted at 150 MHz. The worst of the six conditions holds 76 dB from about 100 MHz to 250 MHz (generated table). Below that range the Cz path is too late at RC 0.8, and above it the fit's compensation of the amplifier's delay is too much at RC 1.2. The amplifier's gain-bandwidth must therefore stay within 100 to 250 MHz over the corners with this fit, and a design that lands elsewhere needs the fit repeated at its own figure. The amplifier must also drive v2 to the peaks below, about 300 mV a side at RC 0.8.
 
 ## Signal levels
-In the loop study at -3 dBFS and nominal RC (`python3 tools/loop_study.py`), v1 peaks at 45 mV and v2 at 270 mV, both differential, so the PFA sees about 22 mV a side, well inside its linear range. With every RC product at 0.8 of nominal the peaks grow to 124 mV and 610 mV, which is one more reason to revisit the coefficients when the model is built.
+
+At -3 dBFS v1 peaks at about 50 mV differential at nominal RC and 77 mV at RC 0.8, so the PFA sees at most about 40 mV a side. v2 peaks at about 365 mV at nominal RC, 600 mV at RC 0.8 and 320 mV at RC 1.2 (six-condition table). The adder nodes swing about 0.8 times v2 around 0.56 V.
+
+## Small inputs
+
+The tri-level loop has a dead zone. The resonator limits the DC gain from the input to v2 to about Rg/Rin = 370, so a DC input below about 170 uV differential (3.4e-4 of full scale) leaves both adders inside their thresholds and the code at 0 for good. The pydsm target has the same dead zone, and its SQNR at -40 to -60 dBFS is only 6 to 7 dB better than the loop's at its worst condition (ideal row of the curve), so the low-level behaviour belongs mostly to a tri-level quantizer with this NTF rather than to the continuous-time loop. The front end's own noise, added as a seeded white input, does not dither it away. At a -3 dBFS, 125 kHz sine the code rests at 0 for up to 17 cycles where the sine crosses zero, against 14 for the first cut's loop in the same model (the transistor run of the first cut showed about 13). The new loop therefore does not shrink the dead zone. The dynamic range that the stretch row asks for will need dither or more quantizer levels, which this loop does not have.
+
+## Changes from the first cut
+
+- The loop is fitted to a target NTF with a resonator, and the first cut's C2 of 160 fF and Cz of 640 fF at 150 kOhm become 57 fF and 240 fF at 250 kOhm.
+- The direct path is one leg of 278 kOhm a switch and adder (weight 0.072) instead of 500 kOhm (0.04), and the long legs are netlisted in eight pieces.
+- The first cut's study scaled every resistor and every capacitor by its RC factor, so its RC 0.8 and 1.2 were RC products of 0.64 and 1.44. The study now scales each by the square root, as the kit's corners move rppd and cap_cmim together.
+
+## What the study leaves out
+
+The study is quantization only. It has no comparator offset, DAC mismatch, thermal noise (except in the one noisy row), amplifier slewing or clipping, or PFA nonlinearity. It has not been run on transistors with the new values, because the second integrator's cell still holds the first cut's R2, C2 and Cz and has no resonator leg.
+
+## Study results
+
+<!-- generated by tools/loop_study.py, begin -->
+Run of `python3 tools/loop_study.py` (32768 samples, Hann window, 256 in-band bins, quantization only, 422 s).
+
+### Target
+
+synthesizeNTF(2, 64, opt=1, H_inf=2.5): zeros at z = 0.999598 +-j0.028337 (144.3 kHz), poles at 0.2337 +-j0.2787. simulateDSM with nlev = 3 gives 81.4 dB at -3 dBFS and 31 kHz.
+
+### Coefficients
+
+| value | fit | drawn |
+|---|---|---|
+| C2 | 56.7 fF | 57 fF |
+| Cz | 241.4 fF | 240 fF |
+| Rg, transresistance | 7.39 MOhm | 7.35 MOhm |
+| direct weight, each of two legs | 0.0720 | 0.0720 |
+
+The fit's largest error over 48 samples is 1.0 % of the target's largest sample. Adder volts at the first decisions after one level, target and drawn values (RC 1.03 and nominal):
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| target | -0.1532 | -0.2195 | -0.2856 | -0.3515 | -0.4171 | -0.4823 |
+| RC 1.03 | -0.1521 | -0.1948 | -0.2682 | -0.3386 | -0.4082 | -0.4768 |
+| RC 1.0 | -0.1537 | -0.2019 | -0.2796 | -0.3541 | -0.4277 | -0.5003 |
+
+### Adder in the model
+
+| RC | node time constant | direct step at the next decision |
+|---|---|---|
+| 0.81 | 1.24 ns | 99.7 % |
+| 1.0 | 1.53 ns | 99.1 % |
+| 1.21 | 1.85 ns | 97.8 % |
+
+### Six conditions
+
+Second integrator's amplifier at 60 dB and 150 MHz, clock to DAC 1 ns, -3 dBFS at 31 kHz. Peaks are differential.
+
+| RC | Gm*R1 trimmed | Gm*R1 in conversion | SQNR | peak v1 | peak v2 | longest run of code 0 | MSA |
+|---|---|---|---|---|---|---|---|
+| 0.8 | 0.95 | 0.895 | 80.0 dB | 77 mV | 602 mV | 25 | -2.0 dBFS |
+| 0.8 | 0.995 | 0.937 | 81.4 dB | 78 mV | 603 mV | 26 | -2.0 dBFS |
+| 1.0 | 0.95 | 0.895 | 79.9 dB | 50 mV | 369 mV | 28 | -1.0 dBFS |
+| 1.0 | 0.995 | 0.937 | 81.0 dB | 50 mV | 364 mV | 27 | -1.0 dBFS |
+| 1.2 | 0.95 | 0.895 | 77.3 dB | 39 mV | 321 mV | 29 | -1.0 dBFS |
+| 1.2 | 0.995 | 0.938 | 78.2 dB | 40 mV | 324 mV | 29 | -1.0 dBFS |
+
+Worst: 77.3 dB at RC 1.2, Gm*R1 0.95 (aim 78 dB, required 76 dB). Each SQNR above is the mean noise power of records at 27, 29, 31, 33, 35 kHz. The grid below has one record at 31 kHz a point. MSA is its highest amplitude, walking up, before the SQNR first falls more than 6 dB below the best reached on the way, which is where the quantizer overloads and the states grow.
+
+| RC | Gm*R1 | -6 | -4 | -3 | -2.5 | -2 | -1.5 | -1 | -0.5 | 0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.8 | 0.95 | 80.6 | 80.0 | 79.8 | 78.9 | 76.2 | 71.8 | 67.7 | 67.7 | 53.8 |
+| 0.8 | 0.995 | 81.9 | 81.5 | 80.4 | 80.2 | 77.6 | 73.4 | 68.9 | 65.6 | 55.0 |
+| 1.0 | 0.95 | 76.1 | 78.0 | 80.0 | 80.2 | 78.9 | 77.8 | 75.8 | 72.3 | 49.0 |
+| 1.0 | 0.995 | 76.6 | 80.0 | 82.0 | 80.0 | 80.6 | 79.2 | 77.7 | 73.2 | 49.0 |
+| 1.2 | 0.95 | 72.2 | 75.2 | 77.3 | 78.7 | 78.5 | 79.4 | 78.0 | 70.6 | 45.4 |
+| 1.2 | 0.995 | 73.3 | 77.1 | 78.9 | 78.2 | 79.7 | 79.0 | 78.3 | 71.7 | 45.2 |
+
+### SQNR curve at RC 1.2, Gm*R1 0.95
+
+| input | -80 | -70 | -60 | -50 | -40 | -30 | -20 | -10 | 0 |
+|---|---|---|---|---|---|---|---|---|---|
+| SQNR, dB | code 0 only | code 0 only | 13.1 | 25.8 | 28.1 | 46.2 | 59.6 | 71.5 | 45.4 |
+| longest run of 0 | 32768 | 32768 | 118 | 164 | 113 | 76 | 57 | 30 | 23 |
+| with front-end noise, dB | code 0 only | -1.6 | 13.1 | 21.8 | 28.1 | 44.0 | 55.2 | 66.7 | 45.6 |
+| ideal target, dB | code 0 only | code 0 only | 20.6 | 31.3 | 34.8 | 51.4 | 65.0 | 72.1 | 51.6 |
+
+The noisy row adds the front end's noise as a seeded white input, 76 nV/sqrt(Hz). The ideal row is simulateDSM on the target. At -3 dBFS and 125 kHz, RC 1.0 and Gm*R1 0.99, the longest run of code 0 is 17 cycles, against 14 for the first cut's loop in the same model.
+
+DC inputs at the same condition, highest in-band tone and the mean code:
+
+| DC input, FS | highest tone in band | mean code |
+|---|---|---|
+| 0 | -240.0 dBFS | 0.00000 |
+| 0.0001 | -240.0 dBFS | 0.00000 |
+| 0.001 | -82.8 dBFS | 0.00101 |
+| 0.003 | -74.0 dBFS | 0.00302 |
+| 0.01 | -87.0 dBFS | 0.01007 |
+
+### R2
+
+Each R2 has its own fit. Noise is input-referred, 100 Hz to 250 kHz, 35.6 uV from the rest of the front end and R2's own scaled from 10 uV at 150 kOhm.
+
+| R2 | C2 | Cz | worst SQNR | noise | SNR | SQNR and noise |
+|---|---|---|---|---|---|---|
+| 150 kOhm | 90 fF | 353 fF | 75.9 dB | 37.0 uV | 76.6 dB | 73.2 dB |
+| 200 kOhm | 69 fF | 287 fF | 77.2 dB | 37.4 uV | 76.5 dB | 73.8 dB |
+| 250 kOhm | 57 fF | 241 fF | 77.8 dB | 37.9 uV | 76.4 dB | 74.1 dB |
+| 300 kOhm | 48 fF | 208 fF | 77.6 dB | 38.3 uV | 76.3 dB | 73.9 dB |
+
+### Amplifier bandwidth
+
+Coefficients fitted at 150 MHz, amplifier at 60 dB.
+
+| GBW | worst SQNR of six |
+|---|---|
+| 75 MHz | 75.1 dB |
+| 100 MHz | 76.1 dB |
+| 125 MHz | 77.4 dB |
+| 150 MHz | 77.3 dB |
+| 200 MHz | 77.0 dB |
+| 250 MHz | 76.2 dB |
+| 1000 MHz | 74.6 dB |
+<!-- generated by tools/loop_study.py, end -->
