@@ -31,6 +31,8 @@ MSA_DROP = 6.0
 CURVE = tuple(range(-80, 1, 5))
 R2_VALUES = (150e3, 200e3, 250e3, 300e3)
 GBW_VALUES = (75e6, 100e6, 125e6, 150e6, 200e6, 250e6, 1e9)
+# the amplifier is fast where the passives are fast and slow where they are slow
+TRACKED = ((0.8, 300e6), (0.8, 1e9), (1.2, 100e6), (1.2, 75e6))
 DC_INPUTS = (0.0, 1e-4, 1e-3, 3e-3, 1e-2)
 AIM = 78.0
 REQUIRED = 76.0
@@ -197,6 +199,11 @@ def study(jobs):
         for (g, _), result in zip(gbw_jobs, gbw_results):
             gbw_table.setdefault(g, []).append(None if result is None else result[0])
         report["gbw"] = gbw_table
+        tracked_jobs = [(rc, g, loop.Condition(rc=rc, gmr1=gmr1, gbw=g)) for rc, g in TRACKED for gmr1 in GMR1_VALUES]
+        tracked = averaged(pool, [(design, c) for _, _, c in tracked_jobs])
+        report["tracked"] = {}
+        for (rc, g, _), result in zip(tracked_jobs, tracked):
+            report["tracked"].setdefault((rc, g), []).append(None if result is None else result[0])
     return report
 
 
@@ -352,6 +359,15 @@ def render(report, seconds):
     ]
     for gbw, values in report["gbw"].items():
         lines.append(f"| {gbw / 1e6:.0f} MHz | {worst_of(values):.1f} dB |")
+    lines += [
+        "",
+        "With the bandwidth following the corner, worst of the two Gm*R1 values:",
+        "",
+        "| RC | GBW | SQNR |",
+        "|---|---|---|",
+    ]
+    for (rc, gbw), values in report["tracked"].items():
+        lines.append(f"| {rc} | {gbw / 1e6:.0f} MHz | {worst_of(values):.1f} dB |")
     return "\n".join(lines) + "\n"
 
 
