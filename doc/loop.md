@@ -44,7 +44,7 @@ tests/test_loop.py holds the drawn values to the target within 5 % of the larges
 
 ## Timing
 
-The comparators decide at the falling clock edge. The logic registers the decision at the rising edge, and the DAC and the direct path switch after the clock-to-DAC delay. The model uses 1 ns for that delay in every condition, which is its limit at ss_cold, so the loop has 15.6 ns from the switch to the next decision at the fast corners too.
+The comparators decide at the falling clock edge. The logic registers the decision at the rising edge, and the DAC and the direct path switch after the clock-to-DAC delay. The model uses 1 ns for that delay in every condition, which is its limit at ss_cold, so it gives the loop 14.6 ns from the switch to the next decision at every corner.
 
 ## Adder
 
@@ -80,7 +80,7 @@ R2 loads v1, so a larger R2 leaves the first integrator's pole lower and the SQN
 
 ## Second integrator's amplifier
 
-The study runs the amplifier at 60 dB DC gain, the least allowed, as a single pole at the stated gain-bandwidth, with 50 fF on each summing node. The loop is fitted at 150 MHz. The worst of the six conditions holds 76 dB from about 100 MHz to 250 MHz (generated table). Below that range the Cz path is too late at RC 0.8, and above it the fit's compensation of the amplifier's delay is too much at RC 1.2. At the locked corners the amplifier is fast where the passives are fast, and then the loop holds 80 dB at RC 0.8 with 1 GHz and 76.6 dB at RC 1.2 with 75 MHz. The harmful pairings are a fast amplifier with slow passives and the reverse, which the crossed corner ff_hot_wcs produces. The amplifier's gain-bandwidth should therefore stay within 100 to 250 MHz over the corners with this fit, and a design that lands elsewhere needs the fit repeated at its own figure. The amplifier must also drive v2 to the peaks below, about 300 mV a side at RC 0.8.
+The study runs the amplifier at 60 dB DC gain, the least allowed, as a single pole at the stated gain-bandwidth, with 50 fF on each summing node. The loop is fitted at 150 MHz. The worst of the six conditions holds 76 dB from about 100 MHz to 250 MHz (generated table). Below that range the Cz path is too late at RC 0.8, and above it the fit's compensation of the amplifier's delay is too much at RC 1.2. At the locked corners the amplifier is fast where the passives are fast, and then the loop holds 80 dB at RC 0.8 with 1 GHz and 76.6 dB at RC 1.2 with 75 MHz. The harmful pairings are a fast amplifier with slow passives and the reverse, which the crossed corners ff_hot_wcs and ss_cold_bcs produce. The amplifier's gain-bandwidth should therefore stay within 100 to 250 MHz over the corners with this fit, and a design that lands elsewhere needs the fit repeated at its own figure. The amplifier must also drive v2 to the peaks below, about 300 mV a side at RC 0.8.
 
 ## Signal levels
 
