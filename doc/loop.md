@@ -58,6 +58,8 @@ The adder bench (benches/adder.py) drives the direct-path switches of budra_dac 
 | ss_cold | 22.10 kOhm | 1.60 ns | 73 fF | 98.79 % | 0.0725 | 0.792 |
 | ff_hot | 18.46 kOhm | 1.34 ns | 72 fF | 99.57 % | 0.0728 | 0.791 |
 
+At the crossed corners (`signoff sim signoff/crossed/budra_crossed.toml adder --corner X` on commit 21c3171) the bench reads 1.64 ns and 98.76 % at ff_hot_wcs and 1.31 ns and 99.58 % at ss_cold_bcs, so the adder follows the passives, not the transistors.
+
 The model's adder uses 30 fF for the comparator and its wire on each node, which gives 1.53 ns and 1.85 ns at RC 1.0 and 1.21, so the model is slower than the bench at tt and ss_cold. At RC 0.81 it assumes 99.7 % where ff_hot measures 99.57 %, which is below the study's resolution. The project's row adder_direct_settled holds the bench to at least 97.8 %, the model's figure at RC 1.21, so an adder slower than the study assumes fails CI.
 
 The precharge of the comparators at the rising edge lifts the nodes' common mode by about 190 mV and moves the difference by up to 57 mV, depending on the previous decision. Both decay with the node's time constant and are below 0.1 mV at the next decision. The evaluation at the falling edge kicks the nodes by 120 mV common mode and about 16 mV differential, after the decision. The nodes rest at 0.56 V.
