@@ -1,123 +1,158 @@
 .subckt budra_int2 v1p v1n v2p v2n legs_on c2_short ibias vrefp vrefn vdd vss
+xnetwork v1p v1n sum_p sum_n v2p v2n reference hold hold_b legs_on c2_short vrefp vrefn vdd vss budra_int2_network
+xamplifier sum_p sum_n v2p v2n v2p v2n reference hold hold_b ibias vdd vss budra_int2_ota
+.ends budra_int2
+
+
+* Passives, switches and references around the amplifier. The amplifier's
+* outputs drive v2p and v2n, so a testbench can open the loop between them.
+.subckt budra_int2_network v1p v1n sum_p sum_n v2p v2n reference hold hold_b legs_on c2_short vrefp vrefn vdd vss
 
 * CONTROL INVERTERS
-xlegs_off_n legs_off legs_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
+xlegs_off_n legs_off legs_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xlegs_off_p legs_off legs_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xc2_open_n c2_open c2_short vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum inverter
-xc2_open_p c2_open c2_short vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_b_n hold_b c2_short vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhold_b_p hold_b c2_short vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xhold_buffer_n hold hold_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhold_buffer_p hold hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * INPUT LEGS
 * v1p feeds sum_p, whose C2 returns from v2n
 xleg_switch_p v1p leg_p legs_on legs_off vdd vss budra_int2_leg_switch
 xleg_switch_n v1n leg_n legs_on legs_off vdd vss budra_int2_leg_switch
-xr2_p leg_p sum_p vss rppd w=0.5u l=294.6u b=0 ; 150 kOhm
+xr2_p leg_p sum_p vss rppd w=0.5u l=294.6u b=0 ; R2 150 kOhm
 xr2_n leg_n sum_n vss rppd w=0.5u l=294.6u b=0
-xcz_p sum_p v1p cap_cmim w=20.6u l=20.6u ; 640 fF
+xcz_p sum_p v1p cap_cmim w=20.6u l=20.6u ; Cz 640 fF
 xcz_n sum_n v1n cap_cmim w=20.6u l=20.6u
 
-* FEEDBACK CAPACITORS AND RESET
-xc2_p sum_p v2n cap_cmim w=10.27u l=10.27u ; 160 fF
+* RESONATOR LEGS
+* v2n returns to v1p and v2p to v1n, opened in test like R2
+xrg_switch_p v1p rg_p legs_on legs_off vdd vss budra_int2_leg_switch
+xrg_switch_n v1n rg_n legs_on legs_off vdd vss budra_int2_leg_switch
+xrg_p rg_p v2n vss budra_int2_line l=982u ; Rg 4 MOhm, eight pieces of 500 kOhm
+xrg_n rg_n v2p vss budra_int2_line l=982u
+
+* FEEDBACK CAPACITORS
+xc2_p sum_p v2n cap_cmim w=10.27u l=10.27u ; C2 160 fF
 xc2_n sum_n v2p cap_cmim w=10.27u l=10.27u
-xc2_switch_p sum_p v2n c2_short c2_open vdd vss budra_int2_switch
-xc2_switch_n sum_n v2p c2_short c2_open vdd vss budra_int2_switch
 
-* AMPLIFIER
-xamplifier sum_p sum_n v2p v2n v2p v2n ibias vdd vss budra_int2_ota
-.ends budra_int2
+* RESET AND TEST
+* The stages have no tail on the output side, so the amplifier amplifies common
+* mode. A short across each C2 would close a positive common-mode loop through
+* it. Reset and test therefore short sum_p to sum_n and v2p to v2n instead, which
+* also empties C2, and hold the summing nodes at 0.48 V.
+xsum_short sum_p sum_n hold hold_b vdd vss budra_int2_switch
+xout_short v2p v2n hold hold_b vdd vss budra_int2_switch
+xhold_sum_p sum_p reference_sum hold hold_b vdd vss budra_int2_switch
+xhold_sum_n sum_n reference_sum hold hold_b vdd vss budra_int2_switch
+
+* REFERENCES
+* 0.48 V = VREFN + 0.35 (VREFP - VREFN), v1's common mode
+* 0.55 V = VREFN + 0.4375 (VREFP - VREFN), the output common mode
+xref_low vrefn reference_sum vss rppd w=0.5u l=134.4u b=0
+xref_mid reference_sum reference vss rppd w=0.5u l=33.6u b=0
+xref_high reference vrefp vss rppd w=0.5u l=216u b=0
+.ends budra_int2_network
 
 
-* Series switch of R2. Both devices are barely above threshold at 0.5 V
+* Series switch of a leg. Both devices are barely above threshold at 0.48 V
 * and ss_cold, so they are wide.
 .subckt budra_int2_leg_switch a b on off vdd vss
 xn a on b vss sg13_lv_nmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 xp a off b vdd sg13_lv_pmos w=32u l=0.13u ng=1 as=10.88p ad=10.88p ps=64.68u pd=64.68u
 .ends budra_int2_leg_switch
 
-* Reset switch across C2. Tens of kOhm at ss_cold still settle C2 in a few ns.
+* Reset and hold switch
 .subckt budra_int2_switch a b on off vdd vss
 xn a on b vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xp a off b vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends budra_int2_switch
 
+* Long rppd leg in eight pieces, so its capacitance is spread along it
+.subckt budra_int2_line a b vss l=982u
+xr1 a n1 vss rppd w=0.5u l={l} b=0
+xr2 n1 n2 vss rppd w=0.5u l={l} b=0
+xr3 n2 n3 vss rppd w=0.5u l={l} b=0
+xr4 n3 n4 vss rppd w=0.5u l={l} b=0
+xr5 n4 n5 vss rppd w=0.5u l={l} b=0
+xr6 n5 n6 vss rppd w=0.5u l={l} b=0
+xr7 n6 n7 vss rppd w=0.5u l={l} b=0
+xr8 n7 b vss rppd w=0.5u l={l} b=0
+.ends budra_int2_line
 
-* Fully differential two-stage amplifier, outp - outn = A*(inp - inn).
-* The output common mode is sensed at sensep and sensen, which the
-* integrator ties to outp and outn. They are separate pins so that a
-* testbench can break both loops at the outputs.
-.subckt budra_int2_ota inp inn outp outn sensep sensen ibias vdd vss
 
-* Mirrors are ratioed with m on one finger size per family, because the
-* current density of these models changes strongly with finger width. The
-* NMOS unit is 2u/2u and the PMOS unit 4u/1u (4u/0.35u in the CMFB
-* mirror), 5 uA each.
+* Two-stage inverter amplifier, outp - outn = A*(inp - inn). Each side is two
+* inverters. The first stage's inverters share a current-limited supply and a
+* current-limited ground, so their current comes from the bias and not from the
+* 0.48 V input. The second stage's inverters share a current-limited supply. The
+* output common mode is sensed at sensep and sensen, separate pins so that a
+* testbench can break both loops at the outputs, and steers part of the first
+* stage's supply current.
+.subckt budra_int2_ota inp inn outp outn sensep sensen reference hold hold_b ibias vdd vss
+
+* Mirrors are ratioed in fingers of one size per family: NMOS 4u/2u and
+* PMOS 8u/0.5u, 5 uA each.
 
 * BIAS
-xbias_diode ibias ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA, two mirror units
-xbias_sink bias_p ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xbias_p_diode bias_p bias_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA
-
-* cascode gates
-xcascode_n_source cascode_n bias_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA
-* The cascode gate is a cascode-type diode plus 0.2 V in rppd, so the sinks
-* keep 0.2 V across their drains at every corner.
-xcascode_n_shift cascode_n cascode_n_diode vss rppd w=0.5u l=78.6u b=0 ; 40 kOhm
-xcascode_n_diode cascode_n_diode cascode_n_diode vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; same density as the sink cascodes
-xcascode_p_sink cascode_p ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 5 uA
-xcascode_p_diode cascode_p cascode_p vdd vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; fold nodes about 0.25 V below vdd
-
-* The sinks are long and wide for output resistance at 0.2 V, so they get
-* their own diode of the same size.
-xsink_source sink_gate bias_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA
-xsink_diode sink_gate sink_gate vss vss sg13_lv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xbias_diode ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u ; 10 uA
+xbias_sink bias_p ibias vss vss sg13_lv_nmos w=8u l=2u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xbias_p_diode bias_p bias_p vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=5.44p ps=33.4u pd=33.4u
 
 * FIRST STAGE
-xtail tail ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 30 uA
-xinput_p fold_p inp tail vss sg13_lv_nmos w=5u l=0.5u ng=1 m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; weak inversion for gm, L for gain
-xinput_n fold_n inn tail vss sg13_lv_nmos w=5u l=0.5u ng=1 m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-
-* top sources, all under the CMFB
-xtop_p fold_p cmfb vdd vdd sg13_lv_pmos w=4u l=0.35u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; about 25 uA, short for a light CMFB node
-xtop_n fold_n cmfb vdd vdd sg13_lv_pmos w=4u l=0.35u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* folded branches
-xfold_cascode_p first_p cascode_p fold_p vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA
-xfold_cascode_n first_n cascode_p fold_n vdd sg13_lv_pmos w=4u l=0.5u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsink_cascode_p first_p cascode_n low_p vss sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 10 uA
-xsink_cascode_n first_n cascode_n low_n vss sg13_lv_nmos w=4u l=1u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xsink_p low_p sink_gate vss vss sg13_lv_nmos w=8u l=4u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 10 uA
-xsink_n low_n sink_gate vss vss sg13_lv_nmos w=8u l=4u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* The PMOS halves take the 0.48 V summing nodes directly and share a current-
+* limited supply, which the CMFB steers. The NMOS halves would be in strong
+* inversion at 0.48 V at ff_hot, so their gates take the signal through
+* a capacitor and their DC from a replica diode, which also sets their current.
+xfirst_source first_high bias_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 5 uA fixed
+xfirst_steer first_high cmfb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=5 as=6.8p ad=6.8p ps=43.4u pd=43.4u ; about 6 uA from the CMFB
+xfirst_p_p first_p inp first_high first_high sg13_lv_pmos w=32u l=1u ng=8 as=10.9p ad=10.9p ps=69.4u pd=69.4u
+xfirst_p_n first_n inn first_high first_high sg13_lv_pmos w=32u l=1u ng=8 as=10.9p ad=10.9p ps=69.4u pd=69.4u
+xfirst_n_p low_p gate_p vss vss sg13_lv_nmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u ; 5 uA, long for flicker noise
+xfirst_n_n low_n gate_n vss vss sg13_lv_nmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
+* The NMOS output resistance of this kit hardly grows with L, so the NMOS
+* halves are cascoded. The cascode gate is a cascode-type diode plus 0.15 V in
+* rppd, which leaves the halves about 0.15 V at every corner.
+xcascode_p first_p cascode low_p vss sg13_lv_nmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
+xcascode_n first_n cascode low_n vss sg13_lv_nmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
+xcascode_source cascode bias_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 5 uA
+xcascode_shift cascode cascode_diode vss rppd w=0.5u l=59u b=0 ; 30 kOhm
+xcascode_diode cascode_diode cascode_diode vss vss sg13_lv_nmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
+xcouple_p inp gate_p cap_cmim w=18.2u l=18.2u ; 500 fF
+xcouple_n inn gate_n cap_cmim w=18.2u l=18.2u
+xgate_bias_p first_gate gate_p vss budra_int2_line l=491u ; 2 MOhm, the coupling corner near 100 kHz
+xgate_bias_n first_gate gate_n vss budra_int2_line l=491u
+xfirst_gate_source first_gate bias_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 5 uA
+xfirst_gate_diode first_gate first_gate vss vss sg13_lv_nmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
 
 * SECOND STAGE
-xdriver_p outp first_p vss vss sg13_lv_nmos w=5u l=1u ng=1 m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; first stage output near 0.4 V
-xdriver_n outn first_n vss vss sg13_lv_nmos w=5u l=1u ng=1 m=2 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-xload_p outp bias_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 45 uA for gm against 11.7 kOhm
-xload_n outn bias_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=9 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* PMOS wells on vdd: the body effect raises the PMOS source node at ff_hot,
+* which keeps the output's upper swing
+xsecond_source second_high bias_p vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=43.5p ad=43.5p ps=267u pd=267u ; 80 uA
+xsecond_n_p outp first_p vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xsecond_n_n outn first_n vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xsecond_p_p outp first_p second_high vdd sg13_lv_pmos w=128u l=1u ng=16 as=43.5p ad=43.5p ps=267u pd=267u
+xsecond_p_n outn first_n second_high vdd sg13_lv_pmos w=128u l=1u ng=16 as=43.5p ad=43.5p ps=267u pd=267u
 
-* Miller compensation with nulling resistor
-xmiller_p first_p zero_p cap_cmim w=10.9u l=10.9u ; 180 fF, GBW above 150 MHz
-xmiller_n first_n zero_n cap_cmim w=10.9u l=10.9u
-xnulling_p zero_p outp vss rppd w=1u l=5.7u b=0 ; 1.5 kOhm, about 1/gm of the driver
+* MILLER COMPENSATION
+xmiller_p first_p zero_p cap_cmim w=9.9u l=9.9u ; 150 fF
+xmiller_n first_n zero_n cap_cmim w=9.9u l=9.9u
+xnulling_p zero_p outp vss rppd w=1u l=5.7u b=0 ; 1.5 kOhm
 xnulling_n zero_n outn vss rppd w=1u l=5.7u b=0
 
+* In reset and test the summing nodes are shorted, so the first stage's offset
+* alone would rail its outputs apart. They are shorted too.
+xfirst_short first_p first_n hold hold_b vdd vss budra_int2_switch
+
 * COMMON-MODE FEEDBACK
-xsense_p sensep common_mode vss rppd w=0.5u l=589u b=0 ; 300 kOhm, light load on the outputs
+xsense_p sensep common_mode vss rppd w=0.5u l=589u b=0 ; 300 kOhm
 xsense_n sensen common_mode vss rppd w=0.5u l=589u b=0
-xsense_bypass_p sensep common_mode cap_cmim w=7u l=7u ; minimum MIM
+xsense_bypass_p sensep common_mode cap_cmim w=7u l=7u
 xsense_bypass_n sensen common_mode cap_cmim w=7u l=7u
-
-* Half of the 0.55 V reference comes from vdd and half from a 5 uA copy
-* of ibias in the divider's 50 kOhm. A low supply then offsets a high
-* rppd at ss_cold, and the reverse at ff_hot.
-xreference_top vdd reference vss rppd w=0.5u l=432.5u b=0 ; 220 kOhm
-xreference_bottom reference vss vss rppd w=0.5u l=128.6u b=0 ; 65 kOhm
-xreference_source reference bias_p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA
-
-* The pair is degenerated to keep the CM loop near the DM loop's speed.
-xcm_tail_a cm_source_a ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 10 uA
-xcm_tail_b cm_source_b ibias vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcm_degeneration cm_source_a cm_source_b vss rppd w=0.5u l=78.6u b=0 ; 40 kOhm
-xcm_sense cmfb common_mode cm_source_a vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small gate load on the sense node
-xcm_reference cm_return reference cm_source_b vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcm_diode cmfb cmfb vdd vdd sg13_lv_pmos w=4u l=0.35u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; top sources mirror 3:1
-xcm_return cm_return cm_return vdd vdd sg13_lv_pmos w=4u l=0.35u ng=1 m=2 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcm_tail cm_source ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA
+xcm_sense cmfb common_mode cm_source vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xcm_reference vdd reference cm_source vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+* The steering mirror is 2.5:1, so the pair is balanced when the NMOS halves
+* take their nominal current and the output sits at the reference. Short
+* devices keep the mirror pole far above the loop's crossover.
+xcm_diode cmfb cmfb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 .ends budra_int2_ota
