@@ -144,13 +144,17 @@ xnulling_n zero_n outn vss rppd w=1u l=5.7u b=0
 xfirst_short first_p first_n hold hold_b vdd vss budra_int2_switch
 
 * COMMON-MODE FEEDBACK
-xsense_p sensep common_mode vss rppd w=0.5u l=589u b=0 ; 300 kOhm
-xsense_n sensen common_mode vss rppd w=0.5u l=589u b=0
-xsense_bypass_p sensep common_mode cap_cmim w=7u l=7u
-xsense_bypass_n sensen common_mode cap_cmim w=7u l=7u
-xcm_tail cm_source ibias vss vss sg13_lv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA
-xcm_sense cmfb common_mode cm_source vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xcm_reference vdd reference cm_source vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xsense_p sensep common_mode vss rppd w=0.5u l=196.4u b=0 ; 100 kOhm
+xsense_n sensen common_mode vss rppd w=0.5u l=196.4u b=0
+xsense_bypass_p sensep common_mode cap_cmim w=10u l=10u ; 150 fF, well above the pair's gate
+xsense_bypass_n sensen common_mode cap_cmim w=10u l=10u
+* Split tails with rppd between them halve the pair's transconductance, which
+* keeps the loop's crossover well below the second stage's common-mode pole.
+xcm_tail_a cm_source_a ibias vss vss sg13_lv_nmos w=2.2u l=2u ng=1 as=0.75p ad=0.75p ps=5.08u pd=5.08u ; 2.5 uA
+xcm_tail_b cm_source_b ibias vss vss sg13_lv_nmos w=2.2u l=2u ng=1 as=0.75p ad=0.75p ps=5.08u pd=5.08u
+xcm_degeneration cm_source_a cm_source_b vss rppd w=0.5u l=49u b=0 ; 25 kOhm
+xcm_sense cmfb common_mode cm_source_a vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
+xcm_reference vdd reference cm_source_b vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 * The steering mirror is 2.5:1, so the pair is balanced when the NMOS halves
 * take their nominal current and the output sits at the reference. Short
 * devices keep the mirror pole far above the loop's crossover.
