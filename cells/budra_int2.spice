@@ -110,12 +110,12 @@ xfirst_p_n first_n inn first_high first_high sg13_lv_pmos w=32u l=1u ng=8 as=10.
 xfirst_n_p low_p gate_p vss vss sg13_lv_nmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u ; 5 uA, long for flicker noise
 xfirst_n_n low_n gate_n vss vss sg13_lv_nmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
 * The NMOS output resistance of this kit hardly grows with L, so the NMOS
-* halves are cascoded. The cascode gate is a cascode-type diode plus 0.15 V in
-* rppd, which leaves the halves about 0.15 V at every corner.
+* halves are cascoded. The cascode gate is a cascode-type diode plus 0.19 V in
+* rppd, which leaves the halves 0.13 to 0.22 V across the corners.
 xcascode_p first_p cascode low_p vss sg13_lv_nmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
 xcascode_n first_n cascode low_n vss sg13_lv_nmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
 xcascode_source cascode bias_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 5 uA
-xcascode_shift cascode cascode_diode vss rppd w=0.5u l=59u b=0 ; 30 kOhm
+xcascode_shift cascode cascode_diode vss rppd w=0.5u l=75u b=0 ; 38 kOhm
 xcascode_diode cascode_diode cascode_diode vss vss sg13_lv_nmos w=16u l=2u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
 xcouple_p inp gate_p cap_cmim w=18.2u l=18.2u ; 500 fF
 xcouple_n inn gate_n cap_cmim w=18.2u l=18.2u
@@ -125,17 +125,18 @@ xfirst_gate_source first_gate bias_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.
 xfirst_gate_diode first_gate first_gate vss vss sg13_lv_nmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
 
 * SECOND STAGE
-* PMOS wells on vdd: the body effect raises the PMOS source node at ff_hot,
-* which keeps the output's upper swing
+* The PMOS wells are on vdd, so the body effect raises the PMOS source node at
+* ff_hot and keeps the output's upper swing. The PMOS halves are short, because
+* their gates load the first stage's outputs.
 xsecond_source second_high bias_p vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16 as=43.5p ad=43.5p ps=267u pd=267u ; 80 uA
-xsecond_n_p outp first_p vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xsecond_n_n outn first_n vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
-xsecond_p_p outp first_p second_high vdd sg13_lv_pmos w=128u l=1u ng=16 as=43.5p ad=43.5p ps=267u pd=267u
-xsecond_p_n outn first_n second_high vdd sg13_lv_pmos w=128u l=1u ng=16 as=43.5p ad=43.5p ps=267u pd=267u
+xsecond_n_p outp first_p vss vss sg13_lv_nmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=26u pd=26u
+xsecond_n_n outn first_n vss vss sg13_lv_nmos w=12u l=1u ng=3 as=4.08p ad=4.08p ps=26u pd=26u
+xsecond_p_p outp first_p second_high vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=21.8p ad=21.8p ps=133u pd=133u
+xsecond_p_n outn first_n second_high vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=21.8p ad=21.8p ps=133u pd=133u
 
 * MILLER COMPENSATION
-xmiller_p first_p zero_p cap_cmim w=9.9u l=9.9u ; 150 fF
-xmiller_n first_n zero_n cap_cmim w=9.9u l=9.9u
+xmiller_p first_p zero_p cap_cmim w=8.1u l=8.1u ; 100 fF
+xmiller_n first_n zero_n cap_cmim w=8.1u l=8.1u
 xnulling_p zero_p outp vss rppd w=1u l=5.7u b=0 ; 1.5 kOhm
 xnulling_n zero_n outn vss rppd w=1u l=5.7u b=0
 
@@ -148,11 +149,11 @@ xsense_p sensep common_mode vss rppd w=0.5u l=196.4u b=0 ; 100 kOhm
 xsense_n sensen common_mode vss rppd w=0.5u l=196.4u b=0
 xsense_bypass_p sensep common_mode cap_cmim w=10u l=10u ; 150 fF, well above the pair's gate
 xsense_bypass_n sensen common_mode cap_cmim w=10u l=10u
-* Split tails with rppd between them halve the pair's transconductance, which
+* Split tails with rppd between them cut the pair's transconductance by three, which
 * keeps the loop's crossover well below the second stage's common-mode pole.
 xcm_tail_a cm_source_a ibias vss vss sg13_lv_nmos w=2.2u l=2u ng=1 as=0.75p ad=0.75p ps=5.08u pd=5.08u ; 2.5 uA
 xcm_tail_b cm_source_b ibias vss vss sg13_lv_nmos w=2.2u l=2u ng=1 as=0.75p ad=0.75p ps=5.08u pd=5.08u
-xcm_degeneration cm_source_a cm_source_b vss rppd w=0.5u l=49u b=0 ; 25 kOhm
+xcm_degeneration cm_source_a cm_source_b vss rppd w=0.5u l=98u b=0 ; 50 kOhm
 xcm_sense cmfb common_mode cm_source_a vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 xcm_reference vdd reference cm_source_b vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=17.4u pd=17.4u
 * The steering mirror is 2.5:1, so the pair is balanced when the NMOS halves
