@@ -52,6 +52,9 @@ xhold_sum_n sum_n reference_sum hold hold_b vdd vss budra_int2_switch
 xref_low vrefn reference_sum vss rppd w=0.5u l=134.4u b=0
 xref_mid reference_sum reference vss rppd w=0.5u l=33.6u b=0
 xref_high reference vrefp vss rppd w=0.5u l=216u b=0
+* In reset and test the summing nodes hang on this node, which must then be an
+* AC ground for their common mode, or C2 feeds the output's common mode back.
+xref_decap reference_sum vss cap_cmim w=25.7u l=25.7u ; 1 pF
 .ends budra_int2_network
 
 
