@@ -143,17 +143,13 @@ def main():
     figures["pfa_cm"] = margin(*loop_gain("conversion_pfa", 1), "PFA common-mode")
 
     print(f"code = {chosen.code}")
-    names = {"int2_dm": "int2_dm", "pfa_cm": "pfa_cm"}
-    names.update({f"int2_cm_{mode}": f"int2_cm_pm_{mode}" for mode in MODES})
     for key, (pm, ugf, low) in figures.items():
-        stem = names[key]
-        if stem.startswith("int2_cm_pm_"):
-            print(f"{stem}_deg = {pm:.2f}")
-            stem = stem.replace("_pm", "")
+        if key.startswith("int2_cm_"):
+            print(f"int2_cm_pm_{key[len('int2_cm_'):]}_deg = {pm:.2f}")
         else:
-            print(f"{stem}_pm_deg = {pm:.2f}")
-        print(f"{stem}_ugf_mhz = {ugf / 1e6:.3f}")
-        print(f"{stem}_low_gain_db = {20 * np.log10(low):.1f}")
+            print(f"{key}_pm_deg = {pm:.2f}")
+        print(f"{key}_ugf_mhz = {ugf / 1e6:.3f}")
+        print(f"{key}_low_gain_db = {20 * np.log10(low):.1f}")
     print(f"int2_cm_pm_deg = {min(figures[f'int2_cm_{mode}'][0] for mode in MODES):.2f}")
 
 if __name__ == "__main__":
