@@ -85,12 +85,13 @@ xr8 n7 b vss rppd w=0.5u l={l} b=0
 
 
 * Two-stage inverter amplifier, outp - outn = A*(inp - inn). Each side is two
-* inverters. The first stage's inverters share a current-limited supply and a
-* current-limited ground, so their current comes from the bias and not from the
-* 0.48 V input. The second stage's inverters share a current-limited supply. The
-* output common mode is sensed at sensep and sensen, separate pins so that a
-* testbench can break both loops at the outputs, and steers part of the first
-* stage's supply current.
+* inverters, so the current of each stage comes from the bias and not from the
+* 0.48 V input: the first stage's PMOS halves share a current-limited supply and
+* its NMOS halves are mirrors whose gates take the signal through capacitors,
+* and the second stage's inverters share a current-limited supply. The output
+* common mode is sensed at sensep and sensen, separate pins so that a testbench
+* can break both loops at the outputs, and steers part of the first stage's
+* supply current.
 .subckt budra_int2_ota inp inn outp outn sensep sensen reference hold hold_b ibias vdd vss
 
 * Mirrors are ratioed in fingers of one size per family: NMOS 4u/2u and
