@@ -28,8 +28,8 @@ First review
    * - DR3
      - Inverter stages with summing nodes at 0.6 V starve at ss_cold and draw milliamps at ff_hot.
      - serious
-     - v1 at 0.5 V, bias-set currents. The first cut's second integrator uses a folded cascode instead of inverters (see ``doc/failures.md``), and is listed as a miss.
-     - ``int2`` bench supply current per corner; crossed corners, later
+     - v1 at 0.48 V. The second integrator's inverters take their current from current-limited supplies set by the bias, not from the 0.48 V input.
+     - ``int2`` bench supply current per corner; crossed corners (``make crossed``, ``doc/crossed_corners.md``)
    * - DR4
      - PFA PMOS half without headroom at ss_cold.
      - serious
@@ -39,7 +39,7 @@ First review
      - One trim over temperature fails with a fixed-current bias.
      - serious
      - Constant-gm reference on rppd feeds the trim mirror.
-     - crossed-corner run, later (listed)
+     - ``trim_temperature`` bench: trim at tt, then the held code at -20 and 85 C with 1.08 and 1.32 V (row one_trim_over_temperature)
    * - DR6
      - Trim window placed too low for the fast corner.
      - serious
@@ -48,8 +48,8 @@ First review
    * - DR7
      - A railed first integrator latches during reset with the input held.
      - serious
-     - Reset shorts C1 and C2, and the PFA's current is set by its tails.
-     - start-up bench, later (listed)
+     - Reset shorts C1, the second integrator is reset differentially, and the PFA's current is set by its tails.
+     - ``startup`` bench (+0.5 FS held through the supply ramp and reset, every corner); ``overload`` bench (1.5 FS for 5 us, then +0.5 FS, at tt)
    * - DR8
      - A 20 us transient step misreads a code at 1.005 as 0.985.
      - serious
@@ -93,8 +93,8 @@ First review
    * - DR16
      - VREFP before VDD forward-biases the DAC's PMOS wells.
      - minor
-     - The DAC PMOS bodies are on VDD; the datasheet will give the power-up order.
-     - start-up bench, later (listed)
+     - The DAC PMOS bodies are on VDD, and VREFP is applied with or after VDD.
+     - ``startup`` bench, VREFP ramped with VDD
 
 Second review
 -------------
@@ -127,9 +127,44 @@ Second review
      - No bench holds one trim code over temperature and supply.
      - serious
      - A bench that trims at tt and keeps the code over -20 to 85 C and 1.08 to 1.32 V.
-     - not built yet (listed in ``signoff/pending``)
+     - ``trim_temperature`` bench, row one_trim_over_temperature
    * - 5
      - Test with reset low is defined twice, and a step that hardly moves v1 makes the trim pick code 31.
      - serious
      - Test with rst_n low shorts C1 and opens the legs. The trim fails on a reading below 0.5 or on readings that stop rising.
      - ``tests/test_trim.py``; logic bench checks the mode outputs
+
+Review of the revision
+----------------------
+
+A review of the revised plan (loop resynthesis, inverter-based second integrator, trim over temperature, drawn core) added four cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR17
+     - The adder nodes' pole and the distributed delay of long direct legs leave only about 80 % of a direct-path step at the next decision, which a fit with half a period of delay and no adder does not see.
+     - serious
+     - The fit and the loop study include the adder's settling and the amplifier's bandwidth. Every rppd leg above about 200 kOhm is netlisted as eight pieces, and the direct legs are 278 kOhm.
+     - ``adder`` bench at every corner (row adder_direct_settled); loop study over six conditions (``make loop``, ``tests/test_loop.py``); model SNDR row, later (listed)
+   * - DR18
+     - Shorting C2 of a two-stage pseudo-differential integrator closes a positive common-mode loop, which latches the outputs in test and reset.
+     - serious
+     - Reset and test short sum_p to sum_n and v2p to v2n, with the summing nodes held at the 0.48 V reference, instead of shorting C2.
+     - ``stability`` bench, common-mode loop in conversion, test and reset, every corner; ``startup`` bench
+   * - DR19
+     - A 30 uV noise plan cannot come from the second integrator, because the front end gives about 35 uV.
+     - minor
+     - Noise is budgeted at about 38 uV, and R2 is chosen from the loop study's trade between SQNR and noise (250 kOhm).
+     - ``noise`` bench; the R2 table in ``doc/loop.md``
+   * - DR20
+     - A start-up bench with VREFP tied to VDD signs off a state the part never has.
+     - minor
+     - VREFP ramps with VDD and stops at 1.0 V.
+     - ``startup`` bench
