@@ -1,10 +1,10 @@
 Budra second integrator: open-loop gain, loop gains, operating point
 
 * LOADS AND NETWORK
-* Adder load, two 23.3 kOhm legs and 50 fF on each output
+* Adder load, two 25.2 kOhm legs and 50 fF on each output
 .subckt adder_load out vadder vss
-xleg_a out vadder vss rppd w=0.5u l=45.8u b=0
-xleg_b out vadder vss rppd w=0.5u l=45.8u b=0
+xleg_a out vadder vss rppd w=1u l=97.85u b=0
+xleg_b out vadder vss rppd w=1u l=97.85u b=0
 cwire out vss 50f
 .ends adder_load
 

@@ -20,21 +20,26 @@ xhold_buffer_p hold hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.
 * v1p feeds sum_p, whose C2 returns from v2n
 xleg_switch_p v1p leg_p legs_on legs_off vdd vss budra_int2_leg_switch
 xleg_switch_n v1n leg_n legs_on legs_off vdd vss budra_int2_leg_switch
-xr2_p leg_p sum_p vss rppd w=0.5u l=294.6u b=0 ; R2 150 kOhm
-xr2_n leg_n sum_n vss rppd w=0.5u l=294.6u b=0
-xcz_p sum_p v1p cap_cmim w=20.6u l=20.6u ; Cz 640 fF
-xcz_n sum_n v1n cap_cmim w=20.6u l=20.6u
+xr2_p leg_p sum_p vss budra_int2_line l=61.19u ; R2 250 kOhm, eight pieces
+xr2_n leg_n sum_n vss budra_int2_line l=61.19u
+xcz_p sum_p v1p cap_cmim w=12.6u l=12.6u ; Cz 240 fF
+xcz_n sum_n v1n cap_cmim w=12.6u l=12.6u
 
 * RESONATOR LEGS
 * v2n returns to v1p and v2p to v1n, opened in test like R2
 xrg_switch_p v1p rg_p legs_on legs_off vdd vss budra_int2_leg_switch
 xrg_switch_n v1n rg_n legs_on legs_off vdd vss budra_int2_leg_switch
-xrg_p rg_p v2n vss budra_int2_line l=982u ; Rg 4 MOhm, eight pieces of 500 kOhm
-xrg_n rg_n v2p vss budra_int2_line l=982u
+* A T network a side gives 7.35 MOhm of transresistance from 1.1 MOhm of rppd:
+* 100 kOhm from v2, 32 kOhm between the two middle nodes, 1 MOhm to v1.
+xrg_series_p rg_p rg_mid_p vss budra_int2_line l=244.78u ; 1 MOhm, eight pieces
+xrg_series_n rg_n rg_mid_n vss budra_int2_line l=244.78u
+xrg_source_p rg_mid_p v2n vss rppd w=0.5u l=195.82u b=0 ; 100 kOhm
+xrg_source_n rg_mid_n v2p vss rppd w=0.5u l=195.82u b=0
+xrg_shunt rg_mid_p rg_mid_n vss rppd w=0.5u l=62.66u b=0 ; 32 kOhm
 
 * FEEDBACK CAPACITORS
-xc2_p sum_p v2n cap_cmim w=10.27u l=10.27u ; C2 160 fF
-xc2_n sum_n v2p cap_cmim w=10.27u l=10.27u
+xc2_p sum_p v2n cap_cmim w=6.11u l=6.11u ; C2 57 fF
+xc2_n sum_n v2p cap_cmim w=6.11u l=6.11u
 
 * RESET AND TEST
 * The stages have no tail on the output side, so the amplifier amplifies common
