@@ -25,6 +25,14 @@ xr2_n leg_n sum_n vss budra_int2_line l=61.19u
 xcz_p sum_p v1p cap_cmim w=12.6u l=12.6u ; Cz 240 fF
 xcz_n sum_n v1n cap_cmim w=12.6u l=12.6u
 
+* V1 DAMPING
+* The drawn PFA's source nodes carry enough wiring capacitance to bypass the
+* degeneration above about 20 MHz, so its negative conductance there exceeds the
+* loss of the v1 nodes. 20 kOhm in series with 1.6 pF across v1 restores a
+* positive conductance above 5 MHz and adds almost none in the band.
+xdamp_r v1p damp vss rppd w=1u l=77.86u b=0 ; 20 kOhm
+xdamp_c damp v1n cap_cmim w=32.6u l=32.6u ; 1.6 pF
+
 * RESONATOR LEGS
 * v2n returns to v1p and v2p to v1n, opened in test like R2
 xrg_switch_p v1p rg_p legs_on legs_off vdd vss budra_int2_leg_switch

@@ -94,8 +94,8 @@ def main():
     benches = args.bench or list(BENCHES)
     corners = list(CORNERS)
     command, done = run(benches, corners, args.jobs, args.out)
-    Path(args.out).mkdir(parents=True, exist_ok=True)
-    (Path(args.out) / "crossed.log").write_text(done.stdout + done.stderr)
+    # signoff refuses an --out folder that holds files of others, so the log goes beside it
+    Path(args.out + ".log").write_text(done.stdout + done.stderr)
     figures, rows = parse(done.stdout, benches, corners)
     missing = [(bench, corner) for bench in benches for corner in corners if (bench, corner) not in figures]
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()

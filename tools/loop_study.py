@@ -31,8 +31,11 @@ MSA_DROP = 6.0
 CURVE = tuple(range(-80, 1, 5))
 R2_VALUES = (150e3, 200e3, 250e3, 300e3)
 GBW_VALUES = (75e6, 100e6, 125e6, 150e6, 200e6, 250e6, 1e9)
-# the amplifier is fast where the passives are fast and slow where they are slow
-TRACKED = ((0.8, 300e6), (0.8, 1e9), (1.2, 100e6), (1.2, 75e6))
+# the amplifier is fast where the passives are fast and slow where they are slow;
+# the last five pairs are the drawn amplifier's gain-bandwidth with the adder load
+# (int2 bench) at ff_hot, tt, ss_cold, ff_hot_lv and ff_hot_wcs
+TRACKED = ((0.8, 300e6), (0.8, 1e9), (1.2, 100e6), (1.2, 75e6),
+           (0.8, 97e6), (1.0, 111e6), (1.2, 117e6), (0.8, 86e6), (1.2, 89e6))
 DC_INPUTS = (0.0, 1e-4, 1e-3, 3e-3, 1e-2)
 AIM = 78.0
 REQUIRED = 76.0

@@ -20,8 +20,8 @@ ngspice prints six significant digits, so v(atp) and v(atn) printed apart gave t
 ## Second integrator operating point and trim run time
 The second integrator's amplifier needs source stepping for every DC solution, which made one trim take several minutes. In test mode R2 is open and Cz carries no DC, so the DC readings now leave the second integrator and the adders out. The noise and node-admittance runs, which need them, still include them.
 
-## Second integrator is not inverter-based
-An inverter stage with its input at the 0.5 V summing node needs a PMOS Vsg of about 0.65 V at ss_cold, and 1.08 V leaves 0.58 V. The first cut therefore uses an NMOS-input folded cascode followed by NMOS common-source stages. This misses the specification's inverter-based second integrator and is listed in signoff/pending.
+## First second integrator was not inverter-based
+An inverter stage with its input at the 0.5 V summing node needs a PMOS Vsg of about 0.65 V at ss_cold, and 1.08 V leaves 0.58 V. The first cut therefore used an NMOS-input folded cascode followed by NMOS common-source stages, which missed the specification's inverter-based second integrator. The revision replaces it with two inverter stages a side, whose currents come from current-limited supplies set by the bias, with the first stage's NMOS halves AC-coupled (see the entries on the second integrator below).
 
 ## Whole-circuit transient too slow
 The 700-cycle sine did not finish within the bench's 20 minutes with gear integration at reltol = 1e-4. Almost all of the time is device evaluation of about 290 PSP transistors, at about 120 time points a clock cycle. The whole-circuit runs now use reltol = 1e-3 and vntol = 10 uV (see the next entry), and the sine record is 490 cycles after reset: the sinc3 fill, 40 cycles of loop start-up and one period of the 125 kHz tone. That run takes about 11 minutes at tt, trim included, with nothing else on the machine (`signoff sim signoff/budra.toml sine --corner tt`).
@@ -46,3 +46,34 @@ Drawing the PFA NMOS pair as a common centroid needs at least two fingers a side
 
 ## Single-resistor bias in the block bench
 The first int1_sweep bench fed ibias from a current set by one rppd, which moves as 1/R, while the current of the macro's constant-gm reference moves about as 1/R squared. At ss_cold Gm*R1 then reached 1.70 at code 31 and the largest step was 0.061. The bench now feeds the block from a constant-gm source on rppd and reads 0.0154 at ss_cold.
+
+## Second integrator, NMOS halves starved by a tail
+The first inverter-based amplifier put a tail under the first stage's NMOS halves. Their drains were left 0.12 V, and the stage gave 30 dB. The tail was removed, and the first stage's current is set by a current-limited supply on its PMOS side.
+
+## Second integrator, NMOS halves DC-coupled at 0.48 V
+With their gates on the 0.48 V summing nodes, the NMOS halves needed 0.31 V of saturation voltage at ff_hot against 0.23 V available, and the gain fell to 27 dB. Their gates now take the signal through 500 fF and their DC through 2 MOhm of rppd from a replica diode, which also sets their current.
+
+## Second integrator, NMOS output resistance
+Going from L = 4 um to 8 um moved the NMOS halves' output conductance only from 2.1 to 1.8 uS, because this kit's NMOS output conductance hardly falls with L, and the first stage stayed near 35 dB. The NMOS halves are now cascoded, with the cascode gate a diode plus about 0.19 V of rppd.
+
+## Second integrator, output stage in triode at ff_hot
+The second-stage PMOS was in triode at ff_hot. Its wells moved to vdd and its NMOS became narrower. A 128u/1u PMOS then held the gain-bandwidth near 60 MHz whatever the Miller capacitor, so it became 64u/0.5u.
+
+## Second integrator, common-mode margin with the real adder
+The common-mode loop had 38 degrees of margin with the real adders, against 55 to 60 degrees with the block bench's adder model. A 300 kOhm and 75 fF sense network made a pole-zero pair, and the crossover sat near the second stage's common-mode pole. The sense is now 100 kOhm and 150 fF a side and the sensing pair is degenerated. The 0.48 V hold node, an 87 kOhm divider tap, also fed C2's charge back into the common mode in reset (47 degrees at ss_cold), and 1 pF of decoupling there raised it to 58.5 degrees.
+
+## Loop fit with an ideal amplifier
+A fit with an ideal second-integrator amplifier lost about 3.6 dB at RC 0.8 once a 150 MHz amplifier was in the loop study. The integrator's feedback factor is about 0.16, so its closed-loop bandwidth of about 25 MHz delays the Cz path. The amplifier's bandwidth is now part of the fit.
+
+## Loop fit with the trimmed leak
+A fit that included the trimmed first-integrator leak (Gm*R1 of 0.97) drove the resonator out (Rg to its bound) and lost 2 to 3 dB. The fit now takes Gm*R1 = 1 in test mode, which keeps only the leak that R2 and Rg add in conversion.
+
+## Resonator as one long leg
+A plain resonator leg of 7 to 8 MOhm would be about 14 mm of rppd with microseconds of distributed delay. It is a T network a side instead: 100 kOhm from v2, 32 kOhm between the two middle nodes and 1 MOhm to v1, 7.35 MOhm of transresistance from 1.1 MOhm of rppd.
+
+## First loop study scaled RC twice
+The first cut's loop study scaled every resistor and every capacitor by the RC factor, so its RC 0.8 and 1.2 cases were really RC products of 0.64 and 1.44. The present study scales each by the square root of the factor.
+
+## Extracted core doubled the whole-circuit run time
+The drawn budra_int1 extracts as 309 transistors (unit devices of the interleaved trim arrays, and dummies) and about 1,000 wiring capacitors, against about 40 transistors in its schematic. With the new second integrator and the eight-piece rppd legs, a whole-circuit run took about 3.2 s of CPU a clock cycle at tt, against 1.4 s for the first cut. The whole-circuit runs now print every 2 ns instead of 0.5 ns, which also caps ngspice's internal step at 2 ns. A 76-cycle run at tt then took 186 s against 244 s, with the same codes at every clock.
+

@@ -82,7 +82,7 @@ R2 loads v1, so a larger R2 leaves the first integrator's pole lower and the SQN
 
 ## Second integrator's amplifier
 
-The study runs the amplifier at 60 dB DC gain, the least allowed, as a single pole at the stated gain-bandwidth, with 50 fF on each summing node. The loop is fitted at 150 MHz. The worst of the six conditions holds 76 dB from about 100 MHz to 250 MHz (generated table). Below that range the Cz path is too late at RC 0.8, and above it the fit's compensation of the amplifier's delay is too much at RC 1.2. At the locked corners the amplifier is fast where the passives are fast, and then the loop holds 80 dB at RC 0.8 with 1 GHz and 76.6 dB at RC 1.2 with 75 MHz. The harmful pairings are a fast amplifier with slow passives and the reverse, which the crossed corners ff_hot_wcs and ss_cold_bcs produce. The amplifier's gain-bandwidth should therefore stay within 100 to 250 MHz over the corners with this fit, and a design that lands elsewhere needs the fit repeated at its own figure. The amplifier must also drive v2 to the peaks below, about 300 mV a side at RC 0.8.
+The study runs the amplifier at 60 dB DC gain, the least allowed, as a single pole at the stated gain-bandwidth, with 50 fF on each summing node. The loop is fitted at 150 MHz. The worst of the six conditions holds 76 dB from about 100 MHz to 250 MHz (generated table). Below that range the Cz path is too late at RC 0.8, and above it the fit's compensation of the amplifier's delay is too much at RC 1.2. At the locked corners the amplifier is fast where the passives are fast, and then the loop holds 80 dB at RC 0.8 with 1 GHz and 76.6 dB at RC 1.2 with 75 MHz. The harmful pairings are a fast amplifier with slow passives and the reverse, which the crossed corners ff_hot_wcs and ss_cold_bcs produce. The amplifier's gain-bandwidth should therefore stay within 100 to 250 MHz over the corners with this fit, and a design that lands elsewhere needs the fit repeated at its own figure. The amplifier must also drive v2 to the peaks below, about 300 mV a side at RC 0.8. The drawn amplifier (cells/budra_int2.spice) measures 111 MHz at tt, 117 MHz at ss_cold and 97 MHz at ff_hot with the adder load, and 86 to 120 MHz at the crossed corners (int2 bench, `signoff sim` at each corner). Fast passives meet a slower amplifier at ff_hot, so that pairing is the loop's worst: 76.5 dB at RC 0.8 and 97 MHz, 77.1 dB at RC 1.2 and 117 MHz, and 76.1 dB at the crossed ff_hot_lv (RC 0.8, 86 MHz), each the worse of the two Gm*R1 values (the last rows of the generated bandwidth table).
 
 ## Signal levels
 
@@ -100,7 +100,7 @@ The tri-level loop has a dead zone. The resonator limits the DC gain from the in
 
 ## What the study leaves out
 
-The study is quantization only. It has no comparator offset, DAC mismatch, thermal noise (except in the one noisy row), amplifier slewing or clipping, or PFA nonlinearity. It has not been run on transistors with the new values, because the second integrator's cell still holds the first cut's R2, C2 and Cz and has no resonator leg.
+The study is quantization only. It has no comparator offset, DAC mismatch, thermal noise (except in the one noisy row), amplifier slewing or clipping, or PFA nonlinearity. The whole circuit on transistors runs these values in the dc, sine, startup and overload benches.
 
 ## Study results
 
