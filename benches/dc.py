@@ -9,7 +9,8 @@ from budra import ngspice, sinc3, trim  # noqa: E402
 import front_end  # noqa: E402
 import whole  # noqa: E402
 
-CYCLES = 300
+# the sinc3 window (190 cycles) after 60 cycles of the loop's start-up from reset
+CYCLES = 250
 
 
 def main():

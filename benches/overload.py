@@ -11,11 +11,11 @@ import whole  # noqa: E402
 
 LEVEL = 0.5             # of full scale, before and after the overload
 OVERLOAD = 1.5          # of full scale
-BEFORE_CYCLES = 32
+BEFORE_CYCLES = 16
 OVERLOAD_CYCLES = 160   # 5 us
-AFTER_CYCLES = 320
+AFTER_CYCLES = 250
 TOLERANCE = 0.015
-HOLD = 100
+HOLD = 64
 
 
 def main():

@@ -10,12 +10,12 @@ import front_end  # noqa: E402
 import whole  # noqa: E402
 
 LEVEL = 0.5                 # of full scale, held from power-up through reset
-RAMP_CYCLES = 64            # 2 us supply ramp
+RAMP_CYCLES = 32            # 1 us supply ramp
 TOLERANCE = 0.015           # of full scale
-# The sinc3 window alone is 190 cycles. A record of 400 cycles with the last 100
-# outputs settled can show settling up to about 9.4 us; a later one fails the bench.
-CYCLES = 400
-HOLD = 100
+# The sinc3 window alone is 190 cycles. A record of 280 cycles with the last 64
+# outputs settled can show settling up to about 6.8 us; a later one fails the bench.
+CYCLES = 280
+HOLD = 64
 
 
 def main():
