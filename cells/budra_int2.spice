@@ -138,6 +138,11 @@ xcouple_p inp gate_p cap_cmim w=18.2u l=18.2u ; 500 fF
 xcouple_n inn gate_n cap_cmim w=18.2u l=18.2u
 xgate_bias_p first_gate gate_p vss budra_int2_line l=491u ; 2 MOhm, the coupling corner near 100 kHz
 xgate_bias_n first_gate gate_n vss budra_int2_line l=491u
+* The 2 MOhm legs take microseconds to charge the gates after power-up, and the
+* amplifier's outputs sit at ground until they do. Reset and test therefore tie
+* the gates to the replica's diode.
+xgate_reset_p gate_p first_gate hold hold_b vdd vss budra_int2_switch
+xgate_reset_n gate_n first_gate hold hold_b vdd vss budra_int2_switch
 xfirst_gate_source first_gate bias_p vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u ; 5 uA
 xfirst_gate_diode first_gate first_gate vss vss sg13_lv_nmos w=16u l=8u ng=4 as=5.44p ad=5.44p ps=34.7u pd=34.7u
 

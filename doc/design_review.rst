@@ -23,7 +23,7 @@ First review
    * - DR2
      - Loop scaling did not close with a one-stage second amplifier and adder weights above 1.
      - serious
-     - One level is 100 mV at the comparators, adder weights sum to 1 with a 0.857 v2 weight, and the second integrator's amplifier has two stages.
+     - One level is 100 mV at the comparators, adder weights sum to 1 with a 0.79 v2 weight, and the second integrator's amplifier has two inverter stages.
      - ``int2`` bench (DC gain and GBW with the adder load); model SNDR row, later
    * - DR3
      - Inverter stages with summing nodes at 0.6 V starve at ss_cold and draw milliamps at ff_hot.
@@ -58,8 +58,8 @@ First review
    * - DR9
      - The RC corner is never trimmed and costs 3 dB of SQNR.
      - serious
-     - Resonator and coefficients from a tri-level simulation. The first cut has no resonator leg.
-     - model SNDR row at the corners, later (listed)
+     - Resonator (a T network a side, 7.35 MOhm) and coefficients fitted to a target NTF, held over RC 0.8 to 1.2 in a tri-level time-step study.
+     - loop study over six conditions (``make loop``, worst 77.3 dB SQNR); model SNDR row at the corners, later (listed)
    * - DR10
      - A linear SQNR formula was optimistic.
      - serious

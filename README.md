@@ -66,26 +66,34 @@ The plot below is the sine bench's sinc3 output in that run, against the input t
 
 ## Benches
 
-Every bench that runs the PFA in its working range runs the production trim at its own corner first. The dc and sine benches run the whole circuit (every block on transistors, the logic as kit standard cells) with a 1 kOhm source a side, a 32 MHz clock with 100 ps edges through 50 Ohm, and 16 cycles of reset.
+Every bench that runs the PFA in its working range runs the production trim at its own corner first. The whole-circuit benches (dc, sine, startup, overload) run every block on transistors, budra_int1 from its extracted layout and the logic as kit standard cells, with a 1 kOhm source a side, a 32 MHz clock with 100 ps edges through 50 Ohm, and 16 cycles of reset.
 
 | bench | runs | corners | figures |
 |---|---|---|---|
-| trim | production trim on budra_int1 with the DAC and test pins, then Gm*R1 of all 32 codes from the node conductance | all | trim.gmr1, trim.max_step, code, tail margins |
+| trim | production trim on budra_int1 with the DAC and test pins, then Gm*R1 of all 32 codes from the node conductance | all | trim.gmr1, trim.max_step, code, tail voltages |
 | gmr_spread | Gm*R1 at code 0 by DC points | tt, 30 samples | gmr_spread.gmr1 |
+| trim_temperature | trim at the corner, then the held code at -20 and 85 C with 1.08 and 1.32 V | tt | trim_temperature.gmr1_highest, gmr1_lowest |
 | offset | budra_cmp from 20 kOhm sources, binary search | tt, 30 samples | offset.offset_mv, delay_ns |
 | noise | .noise of the open front end at the trimmed code, 100 Hz to 250 kHz | tt | noise.irn_uvrms |
-| dc | whole circuit at -0.5, 0 and +0.5 FS, 300 cycles, sinc3-weighted mean | all | dc.error_pct_fs |
-| sine | whole circuit, -3 dBFS at 125 kHz, 490 cycles, sinc3 amplitude against the input through the same sinc3 | tt | sine.amplitude_error_pct_fs, sine.supply_mw |
 | node_admittance | .ac conductance of the v1 nodes in conversion at the trimmed code | all | node_admittance.min_conductance_req |
-| int2 | second integrator with the adder load | all | int2.dc_gain_db, gbw_mhz, phase margins |
+| int2 | second integrator with the adder load | all | int2.dc_gain_db, gbw_mhz, supply current, common modes |
+| stability | loop gains by Tian probes at the trimmed code: the second integrator's differential loop, its common-mode loop in conversion, test and reset, and the PFA's common-mode loop | all | stability.int2_dm_pm_deg, int2_cm_pm_deg, pfa_cm_pm_deg |
+| adder | adder nodes with comparator loads: resistance, time constant, direct-path step at the next decision | all | adder.direct_settled_pct, tau_ns |
+| dc | whole circuit at -0.5, 0 and +0.5 FS, 250 cycles, sinc3-weighted mean | all | dc.error_pct_fs |
+| sine | whole circuit, -3 dBFS at 125 kHz, 490 cycles, sinc3 amplitude against the input through the same sinc3 | tt | sine.amplitude_error_pct_fs, sine.supply_mw |
+| startup | whole circuit, 1 us ramp of VDD with VREFP stopping at 1.0 V, +0.5 FS held through reset, 280 cycles | all | startup.settle_us |
+| overload | whole circuit, +0.5 FS, then 1.5 FS for 5 us, then +0.5 FS | tt | overload.recovery_us |
 | bias | bias block, operating point and a 10 us supply ramp | all | bias.ipfa_start_ua |
 | logic_tran | generated logic netlist on transistors | all | logic_tran.errors |
+| int1_sweep | budra_int1 alone with rppd loads and a constant-gm bias, Gm*R1 of all 32 codes (signoff/budra_int1.toml) | all | int1_sweep.max_step |
+
+The settling figures of the startup and overload benches count from reset release, or from the end of the overload, to the first sinc3 output that stays within 1.5 % FS of +0.5 FS. The sinc3 window alone is 190 cycles (5.94 us), so no figure can be lower.
 
 ## Set-up and use
 
 The tools come with the machine: ngspice, Yosys, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command, which this project needs and does not contain. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows listed in `signoff/pending`.
 
-The Python packages are in requirements.txt (numpy, scipy, pytest, matplotlib).
+The Python packages are in requirements.txt (numpy, scipy, pytest, matplotlib, pydsm). pydsm builds from source against Debian's libopenblas-dev, which `.ci/run` installs. Magic and KLayout draw and check the layout.
 
 Main job, the whole modulator at typical on a -3 dBFS, 125 kHz sine (prints the figures, writes the sinc3 output under build/ and the plot doc/sine_tt.png):
 
@@ -95,7 +103,30 @@ Tests, the README's test command that CI runs (pytest, then `signoff run` on eac
 
     make test
 
-`.ci/run` installs the Python packages into build/venv, builds everything (`make all`) and runs `make test`.
+`.ci/run` installs the Python packages into build/venv, builds everything (`make all`: the logic netlist and the budra_int1 layout) and runs `make test`.
+
+Other targets:
+
+| target | does |
+|---|---|
+| `make layout` | draws budra_int1 with Magic into build/layout/budra_int1.gds |
+| `make loop` | runs the loop study and rewrites its tables in doc/loop.md |
+| `make crossed` | runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.md, outside CI |
+| `make results` | copies the last sign-off table into doc/results.md |
+
+## Drawn core
+
+budra_int1 is drawn by layout/budra_int1.tcl, a Magic script that places the kit's device generators and draws its own straight wiring. The matching is:
+
+- the PFA NMOS pair as d a b b a d in 5 um fingers, and the PMOS pair as x a b b a b a a b x in 8 um finger pairs, each PMOS unit in its own n-well tied to its source
+- the PMOS tails as x p n d d n p p n d d n p x
+- the three trim tails interleaved unit by unit in every bit (1u/2u units), with the reference and common-mode tail units spread among them and dummies at every row end
+- R1 and the degeneration resistors as two series halves each, a b b a between shorted dummies
+- C1 as four 36.5 um MIM units, a b b a in one row
+
+The centroids are along one axis only. signoff/budra_int1.toml checks the block alone: DRC in the kit's KLayout deck, LVS by Magic and netgen, and the int1_sweep row on the extracted netlist. signoff/budra.toml gives budra_int1 its layout, so every bench that lists budra_int1 simulates the extraction, while the top level keeps its estimated wire loads between blocks.
+
+![budra_int1 layout](doc/budra_int1_layout.png)
 
 ## Production trim
 
@@ -103,7 +134,9 @@ The trim sets test, releases rst_n, and for each code from 0 upward nulls v1 wit
 
 ## Documents
 
-- doc/loop.md: loop coefficients, signal scaling, and the changes from the plan
+- doc/loop.md: target NTF, loop values, adder, resonator, R2 choice and the loop study
+- doc/crossed_corners.md: each block's shortest bench at the crossed corners
+- doc/results.md: the last sign-off table
 - doc/design_review.rst: review findings and the runs that cover them
 - doc/failures.md: design failures and their fixes
 - signoff/pending: rows and parts not met or not built yet

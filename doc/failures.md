@@ -77,3 +77,12 @@ The first cut's loop study scaled every resistor and every capacitor by the RC f
 ## Extracted core doubled the whole-circuit run time
 The drawn budra_int1 extracts as 309 transistors (unit devices of the interleaved trim arrays, and dummies) and about 1,000 wiring capacitors, against about 40 transistors in its schematic. With the new second integrator and the eight-piece rppd legs, a whole-circuit run took about 3.2 s of CPU a clock cycle at tt, against 1.4 s for the first cut. The whole-circuit runs now print every 2 ns instead of 0.5 ns, which also caps ngspice's internal step at 2 ns. A 76-cycle run at tt then took 186 s against 244 s, with the same codes at every clock.
 
+
+## v1 nodes negative above 20 MHz with the drawn core
+With the drawn budra_int1 and the new second integrator, the node-admittance bench read -0.31 (conductance times Req) at 100 MHz, where the schematic read +0.038. Opening R2 or shrinking Cz did not move it, so it comes from the PFA: the wiring of its source nodes bypasses the 28 kOhm degeneration above about 20 MHz, and the larger Gm outweighs the nodes' loss there. The first cut's 640 fF Cz had masked it. The admittance still showed no right-half-plane pole (its locus crosses the real axis only at positive conductance), but the row holds the conductance itself positive. The second integrator's cell now puts 20 kOhm in series with 1.6 pF across v1, which adds 50 uS above 5 MHz and about 0.1 uS in the band. The lowest figure is then 0.036 to 0.041 at the three corners, at 140 to 250 kHz (`signoff sim` of node_admittance at each corner). A series resistor with Cz alone reached only -0.03 at 10 kOhm.
+
+## Start-up bench ran past its time at ss_cold
+A whole-circuit cycle costs about 2.8 s of CPU at tt and 4 s at ss_cold with the extracted core, so the start-up bench's 2 us ramp and 400 cycles did not finish within its 30 minutes at ss_cold. The ramp is now 1 us and the record after reset 280 cycles, with the last 64 sinc3 outputs held, and the whole-circuit benches have 45 minutes. The dc bench runs 250 cycles instead of 300.
+
+## Second integrator dead for microseconds after power-up
+A start-up transient with the inverter-based second integrator (supply ramp, +0.5 FS held through reset) showed both v2 outputs at ground through reset and for about 2 us after release, with v1 railed at 270 mV and the code at 0. The first-stage NMOS gates take their DC through 2 MOhm legs onto about 1.5 pF, so after power-up they charge for microseconds, and until then the first stage holds the output inverters low. Reset and test now tie those gates to the replica's diode through switches. The same transient then holds v2 at 0.575 V common mode in reset, and the loop converts from the first cycle after release (v1 within about +-60 mV, summing nodes within 10 mV of each other). The dc and sine benches start from an operating point, so they could not see it.
