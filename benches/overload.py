@@ -13,7 +13,9 @@ LEVEL = 0.5             # of full scale, before and after the overload
 OVERLOAD = 1.5          # of full scale
 BEFORE_CYCLES = 16
 OVERLOAD_CYCLES = 160   # 5 us
-AFTER_CYCLES = 250
+# The sinc3 window alone is 190 cycles, so 280 cycles after the overload leave 91
+# outputs, of which the last 64 must hold: recovery up to about 6.8 us shows.
+AFTER_CYCLES = 280
 TOLERANCE = 0.015
 HOLD = 64
 
