@@ -86,3 +86,6 @@ A whole-circuit cycle costs about 2.8 s of CPU at tt and 4 s at ss_cold with the
 
 ## Second integrator dead for microseconds after power-up
 A start-up transient with the inverter-based second integrator (supply ramp, +0.5 FS held through reset) showed both v2 outputs at ground through reset and for about 2 us after release, with v1 railed at 270 mV and the code at 0. The first-stage NMOS gates take their DC through 2 MOhm legs onto about 1.5 pF, so after power-up they charge for microseconds, and until then the first stage holds the output inverters low. Reset and test now tie those gates to the replica's diode through switches. The same transient then holds v2 at 0.575 V common mode in reset, and the loop converts from the first cycle after release (v1 within about +-60 mV, summing nodes within 10 mV of each other). The dc and sine benches start from an operating point, so they could not see it.
+
+## Overload bench record too short for its own hold
+Shortening the overload bench to 250 cycles after the overload left 61 sinc3 outputs, fewer than the 64 that the bench requires to hold, so the CI run of 0b263bf stopped that bench without a figure although the sinc3 output stayed within 0.2 % FS of +0.5 FS from its first output. The record is now 280 cycles (91 outputs), like the start-up bench's.

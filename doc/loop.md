@@ -26,7 +26,7 @@ We tried out-of-band gains from 2.25 to 3. Above 2.5 the loop at RC 0.8 is more 
 | adder threshold leg | 320 kOhm, weight 0.0625 | budra_adder |
 | direct-path switches | 2u/0.13u PMOS, 1u/0.13u NMOS | budra_dac |
 
-The adder nodes stay at 20 kOhm, so the second integrator sees the same load as in the first cut (two 25.2 kOhm legs an output, against 23.3 kOhm). The second integrator is not redrawn here. Its R2, C2, Cz and Rg are for its own cell.
+The adder nodes stay at 20 kOhm, so the second integrator sees the same load as in the first cut (two 25.2 kOhm legs an output, against 23.3 kOhm). The second integrator's cell (cells/budra_int2.spice) holds these R2, C2, Cz and Rg values.
 
 ## Fit
 
@@ -74,7 +74,7 @@ The resonator feeds v2 back to v1 cross-coupled (v2n to v1p, v2p to v1n), which 
 | between the two sides' middle nodes | 32 kOhm (16 kOhm a side) |
 | to v1 | 1 MOhm, netlisted as eight pieces |
 
-Its transresistance is 100k + 1M + 100k x 1M / 16k = 7.35 MOhm. v1 sees about 1.01 MOhm into the leg, which is in the fit and in every condition of the study. v2 sees about 116 kOhm. The leg carries the difference between v2's and v1's common modes into v1 (70 mV over 1.1 MOhm with the first cut's 0.55 V at v2), which the PFA's common-mode feedback takes up. Test mode must open the leg with R2 and Cz.
+Its transresistance is 100k + 1M + 100k x 1M / 16k = 7.35 MOhm. v1 sees about 1.01 MOhm into the leg, which is in the fit and in every condition of the study. v2 sees about 116 kOhm. The leg carries the difference between v2's and v1's common modes into v1 (70 to 120 mV over 1.1 MOhm, with v2's common mode at 0.55 to 0.60 V), which the PFA's common-mode feedback takes up. Test mode opens the leg with R2, and Cz then ends on the held summing node.
 
 ## R2
 
