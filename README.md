@@ -60,7 +60,7 @@ The extracted columns come from the clean-clone CI run of `.ci/run` on commit 0b
 | second integrator, common-mode phase margin, worst of conversion, test, reset | at least 45 deg | 62.3 deg | 65.2 deg | 64.4 deg | 67.8 deg | 59.4 deg | 61.7 deg |
 | PFA common-mode phase margin | at least 45 deg | 81.5 deg | 85.1 deg | 79.7 deg | 83.8 deg | 87.0 deg | 89.1 deg |
 | start-up, reset release to sinc3 within 1.5 % FS | at most 20 us | 5.94 us | not run | 5.94 us | not run | 5.94 us | not run |
-| overload recovery, 1.5 FS for 5 us (project row) | at most 20 us | OVERLOAD | not run |  |  |  |  |
+| overload recovery, 1.5 FS for 5 us (project row) | at most 20 us | 5.94 us | not run |  |  |  |  |
 | Gm*R1 of the tt code held over -20 to 85 C and 1.08 to 1.32 V, highest (project row) | at most 0.999 | 0.987 | 0.986 |  |  |  |  |
 | second integrator DC gain with the adder load (project row) | at least 60 dB | 66.0 dB | same | 67.3 dB | same | 61.6 dB | same |
 | v1 node conductance x Req, lowest over frequency (project row) | above 0 | 0.0389 | 0.0392 | 0.0359 | 0.0362 | 0.0406 | 0.0407 |
