@@ -43,7 +43,7 @@ The loop is set from a second-order target NTF with optimised zeros (pydsm, out-
 
 ## Results
 
-The extracted columns come from the clean-clone CI run of `.ci/run` on commit 0b263bf (`signoff run signoff/budra.toml`, whose full table is doc/results.md, and `signoff run signoff/budra_int1.toml`). In that run every bench that lists budra_int1 simulates its extracted layout, and the other blocks are schematics with estimated wire loads. The schematic columns simulate budra_int1's schematic instead: `signoff sim signoff/budra.toml BENCH --schematic` on commit e2bd222, whose cells differ from those of 0b263bf only in the second integrator's gate reset, and for int1_sweep the same on the layout's last commit, 8307dce. "same" marks rows whose benches do not contain budra_int1. The whole-circuit rows (dc, sine, startup, overload) were run only with the extracted core. No figure comes from the model yet. The verdict of the CI run is SIGNOFF FAIL on one row, overload_recovery: its bench kept 250 cycles after the overload, which leave 61 sinc3 outputs against the 64 that it requires to hold, so it stopped without a figure although the sinc3 output was within 0.2 % FS of +0.5 FS from the first output. Commit 163fedb gives the bench 280 cycles, and its figure in the table comes from `signoff sim signoff/budra.toml overload --corner tt` on that commit. Every other row that CI measured is met, every row without a bench stands in signoff/pending, and budra_int1's own configuration ends SIGNOFF PASS (DRC clean, LVS match, int1_sweep met, its layout fault caught). The CI run took 2935 s on 8 cores.
+The extracted columns come from the clean-clone CI run of `.ci/run` on commit 0b263bf (`signoff run signoff/budra.toml`, whose full table is doc/results.md, and `signoff run signoff/budra_int1.toml`). In that run every bench that lists budra_int1 simulates its extracted layout, and the other blocks are schematics with estimated wire loads. The schematic columns simulate budra_int1's schematic instead: `signoff sim signoff/budra.toml BENCH --schematic` on commit e2bd222, whose cells differ from those of 0b263bf only in the second integrator's gate reset, and for int1_sweep the same on commit 8307dce. "same" marks rows whose benches do not contain budra_int1. The whole-circuit rows (dc, sine, startup, overload) were run only with the extracted core. No figure comes from the model yet. The verdict of the CI run is SIGNOFF FAIL on one row, overload_recovery: its bench kept 250 cycles after the overload, which leave 61 sinc3 outputs against the 64 that it requires to hold, so it stopped without a figure although the sinc3 output was within 0.2 % FS of +0.5 FS from the first output. Commit 163fedb gives the bench 280 cycles, and its figure in the table comes from `signoff sim signoff/budra.toml overload --corner tt` on that commit. Every other row that CI measured is met, every row without a bench stands in signoff/pending, and budra_int1's own configuration ends SIGNOFF PASS (DRC clean, LVS match, int1_sweep met, its layout fault caught). The CI run took 2935 s on 8 cores.
 
 | row | limit | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic |
 |---|---|---|---|---|---|---|---|
