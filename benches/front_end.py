@@ -137,15 +137,16 @@ def _gain_chunk(codes, name):
     return readings
 
 
-def admittance_sweep(codes=range(32), name="sweep"):
+def admittance_sweep(codes=range(32), name="sweep", fixture=None):
     """Gm*R1 at every code from the node conductance, with v1 forced differentially
-    through the test pins. Well conditioned on both sides of 1."""
+    through the test pins. Well conditioned on both sides of 1. fixture replaces
+    FIXTURE, for a run at another supply or temperature."""
     lines = []
     for code in codes:
         lines += [set_code(code)]
         for tag, sign in (("ihi", 1), ("ilo", -1)):
             lines += [f"alter vforce dc = {sign * FORCE}", "op", f"echo \"@{tag} {code} $&i(vforce)\""]
-    rows = ngspice.run(name, FIXTURE + "vforce atp atn 0\n" + control(lines))
+    rows = ngspice.run(name, (fixture or FIXTURE) + "vforce atp atn 0\n" + control(lines))
     high = {int(r[0]): r[1] for r in rows.get("ihi", [])}
     low = {int(r[0]): r[1] for r in rows.get("ilo", [])}
     result = {}

@@ -14,12 +14,8 @@ CONDITIONS = [(-20.0, 1.08), (-20.0, 1.32), (85.0, 1.08), (85.0, 1.32)]
 
 def held(code, temperature, vdd, name):
     """Gm*R1 at a held code, at another temperature and supply."""
-    fixture = front_end.FIXTURE
-    front_end.FIXTURE = fixture.replace("{vdd}", f"{vdd}") + f".temp {temperature}\n"
-    try:
-        return front_end.admittance_sweep(codes=[code], name=name)[code]
-    finally:
-        front_end.FIXTURE = fixture
+    fixture = front_end.FIXTURE.replace("{vdd}", f"{vdd}") + f".temp {temperature}\n"
+    return front_end.admittance_sweep(codes=[code], name=name, fixture=fixture)[code]
 
 
 def main():

@@ -48,9 +48,9 @@ vrp vrefp 0 pwl(0 0 {{{ramp} * vrefp / vdd}} {{vrefp}})
 vrn vrefn 0 pwl(0 0 {{{ramp} * vrefn / vdd}} {{vrefn}})
 iiref vdd iref pwl(0 0 {ramp} {{iref}})"""
 
-# A 2 ns print step also caps the internal step at 2 ns, against 0.5 ns before,
-# which cut a 76-cycle run by a quarter and gave the same codes. reltol = 1e-3 keeps the 290 PSP devices within the sine bench's time. cshunt puts
-# 0.1 fF on every node, far below the wire loads, and stops the step collapse that
+# A 2 ns print step cut a 76-cycle run by a quarter against 0.5 ns and gave the
+# same codes. reltol = 1e-3 keeps the whole circuit's PSP devices (about 560 with
+# the extracted budra_int1) within the sine bench's time. cshunt puts 0.1 fF on every node, far below the wire loads, and stops the step collapse that
 # the StrongARMs' regeneration caused. A run that still stops on 'timestep too
 # small' is repeated once at reltol = 1e-4.
 FAST = ".option method=gear reltol=1e-3 vntol=1e-5 cshunt=1e-16"

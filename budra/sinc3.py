@@ -42,6 +42,8 @@ def settling_index(code, target, tolerance, hold, ratio=RATIO):
     if hold < 1:
         raise ValueError("hold must be at least one output")
     filtered = sinc3(code, ratio)
+    if filtered.size < hold:
+        raise ValueError(f"the record gives {filtered.size} sinc3 outputs, fewer than the {hold} that must hold")
     outside = np.flatnonzero(np.abs(filtered - target) > tolerance)
     first = 0 if outside.size == 0 else int(outside[-1]) + 1
     if filtered.size - first < hold:
