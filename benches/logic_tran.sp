@@ -1,7 +1,12 @@
 Budra logic: code register and mode decode, transistor level
 * CLOCK AND SUPPLY
 vdd vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 15.625n 50p 50p 15.525n 31.25n)
+vclk clock 0 pulse(0 {vdd} 15.575n 100p 100p 15.525n 31.25n)
+rclk clock clk 50
+vrefp vrefp 0 {vrefp}
+vrefn vrefn 0 {vrefn}
+* v1 held at the PFA's common mode
+vv1 v1 0 0.48
 
 * STIMULUS
 * Comparator outputs and test change at the falling clock edge.
@@ -18,38 +23,85 @@ xdut clk rst_n test above_hi above_lo code_p code_p_b code_n code_n_b
 + c1_short c2_short legs_on tp_on vdd 0 budra_logic
 
 * LOADS
-* 20 fF stands in for the DAC switch gates and wiring.
+* The code nets drive the DAC's element and direct-path switches, with the top
+* level's wire estimates. 20 fF stands in for the mode switches and their wires.
+xdac v1 v1 code_p code_p_b code_n code_n_b ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
 cp code_p 0 20f
 cpb code_p_b 0 20f
 cn code_n 0 20f
 cnb code_n_b 0 20f
+cdp1 ddp1 0 10f
+cdp2 ddp2 0 10f
+cdn1 ddn1 0 10f
+cdn2 ddn2 0 10f
+cclk clk 0 30f
 c1 c1_short 0 20f
 c2 c2_short 0 20f
 cl legs_on 0 20f
 ct tp_on 0 20f
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(code_p) v(code_p_b) v(code_n) v(code_n_b) v(c1_short) v(c2_short) v(legs_on) v(tp_on)
+.save v(vdd) v(clk) v(code_p) v(code_p_b) v(code_n) v(code_n_b) v(c1_short) v(c2_short) v(legs_on) v(tp_on)
 
 .control
-* A 10 ps step stopped at a clock edge with 'timestep too small', so 50 ps is used.
-tran 50p 400n
-linearize v(vdd) v(code_p) v(code_p_b) v(code_n) v(code_n_b) v(c1_short) v(c2_short) v(legs_on) v(tp_on)
-
 * EXPECTED STATE
-* Every check is 2 ns after a rising clock edge, apart from the two taken in reset.
+* Every check is 2 ns after a rising clock edge, apart from the two taken in
+* reset. Made before the run, so the lists stay visible after linearize.
 compose tcheck values 10n 48.875n 80.125n 111.375n 142.625n 173.875n 205.125n 236.375n 267.625n 298.875n
 + 312n 330.125n 361.375n 392.625n
+compose after_edge values 0 1 1 1 1 1 1 1 1 1 0 1 1 1
 compose want_code_p values 0 1 0 0 1 0 1 0 0 1 0 0 0 1
 compose want_code_n values 0 0 0 1 0 1 0 0 0 0 0 1 0 0
-compose want_test values 0 0 0 0 0 0 0 1 1 0 0 0 0 0
-compose want_rst values 0 1 1 1 1 1 1 1 1 1 0 1 1 1
 let want_code_p_b = 1 - want_code_p
 let want_code_n_b = 1 - want_code_n
+compose want_test values 0 0 0 0 0 0 0 1 1 0 0 0 0 0
+compose want_rst values 0 1 1 1 1 1 1 1 1 1 0 1 1 1
 let want_c1_short = want_rst eq 0
 let want_c2_short = (want_rst eq 0) | (want_test eq 1)
 let want_legs_on = want_test eq 0
 let want_tp_on = want_test eq 1
+
+* A 10 ps step stopped at a clock edge with 'timestep too small', so 50 ps is used.
+tran 50p 400n
+
+* CLOCK TO DAC
+* Every code net is timed from the rising clock edge before each check at which
+* it changed. The two checks in reset follow no clock edge.
+let half = v(vdd)[0] / 2
+let clock_to_dac = 0
+let timed = 0
+let failed = 0
+let k = 1
+while k < length(tcheck)
+  if after_edge[k] = 1
+    let search_from = tcheck[k] - 2.5n
+    let search_ns = search_from * 1e9
+    foreach out code_p code_p_b code_n code_n_b
+      let wanted = want_$out
+      if wanted[k] ne wanted[k - 1]
+        let delay = -1
+        meas tran delay trig v(clk) val=$&half td=$&search_from rise=1 targ v($out) val=$&half td=$&search_from cross=1
+        if (delay <= 0) | (delay > 2n)
+          let failed = failed + 1
+          echo "clock to DAC: no $out crossing within 2 ns of the edge after $&search_ns ns"
+        else
+          let timed = timed + 1
+          if delay > clock_to_dac
+            let clock_to_dac = delay
+          end
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+let clock_to_dac_ns = clock_to_dac * 1e9
+echo "clock to DAC timed on $&timed code edges, $&failed failed"
+if (failed = 0) & (timed > 0)
+  echo "clock_to_dac_ns = $&clock_to_dac_ns"
+end
+
+linearize v(vdd) v(code_p) v(code_p_b) v(code_n) v(code_n_b) v(c1_short) v(c2_short) v(legs_on) v(tp_on)
 
 * COMPARE
 let errors = 0
