@@ -7,7 +7,7 @@ endif
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all logic layout clean
+.PHONY: all logic logic-check layout clean
 
 all: logic layout
 
@@ -22,8 +22,13 @@ cells/budra_logic.spice: build/logic/budra_logic.json tools/spice_netlist.py
 	$(PYTHON) tools/spice_netlist.py $< --top budra_logic --rtl rtl/budra_logic.sv \
 	    --kit $(STDCELL)/spice/sg13g2_stdcell.spice --script rtl/synth.tcl --target logic --out $@
 
+# Icarus reset test and the self-checking bench around the model
+logic-check: cells/budra_logic.spice
+	$(PYTHON) benches/logic_reset.py
+	$(PYTHON) benches/logic_bench.py
+
 clean:
-	rm -rf build/logic
+	rm -rf build/logic build/logic_reset build/logic_bench
 
 # LAYOUT
 # Magic draws budra_int1 from the kit's generators, then the GDS gets the EXTBlock that Magic leaves out

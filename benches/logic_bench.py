@@ -1,0 +1,88 @@
+"""Self-checking bench of budra_logic in the loop of the real-number model, under Verilator."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [
+    ROOT / "models/budra_model_pkg.sv",
+    ROOT / "models/budra_analog.sv",
+    ROOT / "rtl/budra_logic.sv",
+    ROOT / "benches/logic_bench_tb.sv",
+]
+FIELDS = ("checks", "errors", "cycles_conversion", "cycles_test", "cycles_reset",
+          "codes_plus", "codes_zero", "codes_minus")
+SUMMARY = re.compile(r"^summary: " + " ".join(rf"{field} = (\d+)" for field in FIELDS) + "$")
+BUILD_SECONDS = 900
+RUN_SECONDS = 300
+
+
+def fail(message):
+    sys.exit(f"logic_bench: {message}")
+
+
+def build(work):
+    if shutil.which("verilator") is None:
+        fail("verilator is not on the PATH")
+    for source in SOURCES:
+        if not source.is_file():
+            fail(f"no {source.relative_to(ROOT)}")
+
+    objects = work / "obj"
+    shutil.rmtree(objects, ignore_errors=True)
+    command = ["verilator", "--binary", "--timing", "--timescale", "1ns/1fs",
+               "--no-sched-zero-delay", "-Wno-fatal", "--top-module", "logic_bench_tb",
+               "-o", "logic_bench", "--Mdir", str(objects)] + [str(source) for source in SOURCES]
+    try:
+        built = subprocess.run(command, capture_output=True, text=True, timeout=BUILD_SECONDS)
+    except subprocess.TimeoutExpired:
+        fail(f"the Verilator build ran past {BUILD_SECONDS} s")
+    (work / "build.log").write_text(built.stdout + built.stderr)
+    binary = objects / "logic_bench"
+    if built.returncode != 0 or not binary.is_file():
+        fail("the Verilator build failed\n" + "\n".join((built.stdout + built.stderr).splitlines()[-30:]))
+    return binary
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic_bench"))
+    work.mkdir(parents=True, exist_ok=True)
+    binary = build(work)
+
+    try:
+        result = subprocess.run([str(binary)], capture_output=True, text=True,
+                                timeout=RUN_SECONDS, cwd=work)
+    except subprocess.TimeoutExpired:
+        fail(f"the simulation ran past {RUN_SECONDS} s")
+    (work / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail(f"the simulation exited with {result.returncode}\n{(result.stdout + result.stderr)[-2000:]}")
+
+    summary = None
+    for line in result.stdout.splitlines():
+        if line.startswith("mismatch "):
+            print(line, file=sys.stderr)
+        match = SUMMARY.match(line.strip())
+        if match:
+            summary = dict(zip(FIELDS, (int(group) for group in match.groups())))
+    if summary is None:
+        fail("no summary line in the simulation output")
+
+    for field in FIELDS[2:]:
+        print(f"{field} = {summary[field]}")
+    print(f"checks = {summary['checks']}")
+
+    # A clean run that left a mode or a code out has not exercised the logic,
+    # so it gives no figure. A run with mismatches fails on its count.
+    unexercised = [field for field in FIELDS[2:] if summary[field] == 0]
+    if unexercised and summary["errors"] == 0:
+        fail(f"no mismatch, but nothing counted in {', '.join(unexercised)}")
+    print(f"errors = {summary['errors']}")
+
+
+if __name__ == "__main__":
+    main()
