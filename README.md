@@ -94,10 +94,13 @@ Every bench that runs the PFA in its working range runs the production trim at i
 | startup | whole circuit, 1 us ramp of VDD with VREFP stopping at 1.0 V, +0.5 FS held through reset, 280 cycles | all | startup.settle_us |
 | overload | whole circuit, +0.5 FS, then 1.5 FS for 5 us, then +0.5 FS | tt | overload.recovery_us |
 | bias | bias block, operating point and a 10 us supply ramp | all | bias.ipfa_start_ua |
-| logic_tran | generated logic netlist on transistors | all | logic_tran.errors |
+| logic_tran | generated logic netlist on transistors, clocked through 50 Ohm and loaded by the DAC's switches: outputs 2 ns after each clock edge and in reset and test, and the delay from the clock's rising edge to every code net's 50 % crossing | all | logic_tran.errors, logic_tran.clock_to_dac_ns |
+| logic | Icarus reset test of the mapped netlist (kit cell models) and the RTL from unknown flops, then budra_logic in the loop of the real-number analog model under Verilator, checked every cycle and at every reset and test edge against the mode table | once | logic.reset_unknowns, logic.errors |
 | int1_sweep | budra_int1 alone with rppd loads and a constant-gm bias, Gm*R1 of all 32 codes (signoff/budra_int1.toml) | all | int1_sweep.max_step |
 
 The settling figures of the startup and overload benches count from reset release, or from the end of the overload, to the first sinc3 output that stays within 1.5 % FS of +0.5 FS. The sinc3 window alone is 190 cycles (5.94 us), so no figure can be lower.
+
+The logic's reset test runs 108 copies of the logic side by side in Icarus, one for each combination of test (0, 1), above_hi and above_lo (0, 1, X), the clock (stopped low, stopped high, running) and the start of reset (from power-up, or after the flops ran unknown). Every output is checked for X or Z and for its value at nine points in reset and after release, except the code in conversion with a running clock and an unknown decision, which the mode table leaves open. The logic bench drives the model with a 0.7 FS sine at 31 kHz through reset, conversion, test, reset in test, release in test, release of test, a reset pulse between two clock edges, test raised in reset, and a test pulse shorter than a period. It compares all eight outputs with a reference built from the mode table a quarter period after every rising edge and just after every edge of rst_n and test, and it gives no figure if a clean run saw no cycles of a mode or no code of a kind.
 
 ## Set-up and use
 
@@ -120,6 +123,7 @@ Other targets:
 | target | does |
 |---|---|
 | `make layout` | draws budra_int1 with Magic into build/layout/budra_int1.gds |
+| `make logic-check` | runs the logic's reset test and its bench around the model outside sign-off |
 | `make loop` | runs the loop study and rewrites its tables in doc/loop.md |
 | `make crossed` | runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.md, outside CI |
 | `make results` | copies the last sign-off table into doc/results.md |
