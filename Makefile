@@ -7,9 +7,9 @@ endif
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all logic layout clean
+.PHONY: all logic layout model clean
 
-all: logic layout
+all: logic layout model
 
 # LOGIC
 logic: cells/budra_logic.spice
@@ -23,7 +23,22 @@ cells/budra_logic.spice: build/logic/budra_logic.json tools/spice_netlist.py
 	    --kit $(STDCELL)/spice/sg13g2_stdcell.spice --script rtl/synth.tcl --target logic --out $@
 
 clean:
-	rm -rf build/logic
+	rm -rf build/logic build/model
+
+# MODEL
+# Verilator builds the real-number model with the quantizer RTL, lint warnings fatal
+VERILATOR ?= verilator
+MODEL_SOURCES := models/budra_model_pkg.sv rtl/budra_logic.sv \
+    $(filter-out models/budra_model_pkg.sv models/budra_model_tb.sv,$(wildcard models/*.sv)) models/budra_model_tb.sv
+
+model: build/model/budra_model
+
+build/model/budra_model: $(MODEL_SOURCES)
+	mkdir -p build/model
+	$(VERILATOR) --binary --timing --timescale 1ps/1fs -O3 --top-module budra_model_tb \
+	    -Mdir build/model/obj -o budra_model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+	    || { tail -20 build/model/verilator.log; exit 1; }
+	cp build/model/obj/budra_model $@
 
 # LAYOUT
 # Magic draws budra_int1 from the kit's generators, then the GDS gets the EXTBlock that Magic leaves out

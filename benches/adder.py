@@ -115,9 +115,11 @@ ilo 0 lop dc 0
 op
 let hip0 = v(hip)
 let lop0 = v(lop)
+let threshold = (v(lop) - v(lon) - v(hip) + v(hin)) / 2
 let common = (v(hip) + v(hin) + v(lop) + v(lon)) / 4
 echo "@rest $&hip0 $&lop0"
 echo "@common $&common"
+echo "@threshold $&threshold"
 alter ihi dc = {TEST_CURRENT}
 alter ilo dc = {TEST_CURRENT}
 op
@@ -207,24 +209,31 @@ def figures(time, wave, vdd):
     return dict(settled=settled, weights=weights, delays=delays, taus=taus, v2_weights=v2_weights)
 
 
-def main():
-    rows = ngspice.run("adder", deck(), timeout=1200)
-    if any(key not in rows for key in ("rest", "probed", "common")):
+def measure(name="adder"):
+    rows = ngspice.run(name, deck(), timeout=1200)
+    if any(key not in rows for key in ("rest", "probed", "common", "threshold")):
         raise ngspice.SimulationError("operating-point readings missing")
     resistance = max((probed - rest) / TEST_CURRENT for rest, probed in zip(rows["rest"][0], rows["probed"][0]))
-    common = rows["common"][0][0]
     time, wave = read_wave(ngspice.workdir() / "adder_wave.txt")
-    vdd = ngspice.param("vdd")
-    result = figures(time, wave, vdd)
+    result = figures(time, wave, ngspice.param("vdd"))
     tau = max(result["taus"])
-    print(f"r_node_kohm = {resistance / 1e3:.3f}")
-    print(f"tau_ns = {tau * 1e9:.3f}")
-    print(f"c_node_ff = {tau / resistance * 1e15:.1f}")
-    print(f"direct_settled_pct = {100 * min(result['settled']):.2f}")
-    print(f"direct_weight = {np.mean(result['weights']):.4f}")
-    print(f"v2_weight = {np.mean(result['v2_weights']):.4f}")
-    print(f"clock_to_code_ns = {max(result['delays']) * 1e9:.3f}")
-    print(f"common_mode_v = {common:.3f}")
+    return {"r_node_kohm": resistance / 1e3,
+            "tau_ns": tau * 1e9,
+            "c_node_ff": tau / resistance * 1e15,
+            "direct_settled_pct": 100 * min(result["settled"]),
+            "direct_weight": float(np.mean(result["weights"])),
+            "v2_weight": float(np.mean(result["v2_weights"])),
+            "threshold_mv": 1e3 * rows["threshold"][0][0],
+            "clock_to_code_ns": max(result["delays"]) * 1e9,
+            "common_mode_v": rows["common"][0][0]}
+
+
+def main():
+    measured = measure()
+    for name, digits in (("r_node_kohm", 3), ("tau_ns", 3), ("c_node_ff", 1), ("direct_settled_pct", 2),
+                         ("direct_weight", 4), ("v2_weight", 4), ("threshold_mv", 2), ("clock_to_code_ns", 3),
+                         ("common_mode_v", 3)):
+        print(f"{name} = {measured[name]:.{digits}f}")
 
 
 if __name__ == "__main__":

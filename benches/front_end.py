@@ -137,24 +137,30 @@ def _gain_chunk(codes, name):
     return readings
 
 
-def admittance_sweep(codes=range(32), name="sweep", fixture=None):
+def admittance_sweep(codes=range(32), name="sweep", fixture=None, around=0.0):
     """Gm*R1 at every code from the node conductance, with v1 forced differentially
     through the test pins. Well conditioned on both sides of 1. fixture replaces
-    FIXTURE, for a run at another supply or temperature."""
+    FIXTURE, for a run at another supply or temperature. With around, the
+    conductance is read about that differential v1, as the mean of the two signs."""
     lines = []
     for code in codes:
         lines += [set_code(code)]
         for tag, sign in (("ihi", 1), ("ilo", -1)):
-            lines += [f"alter vforce dc = {sign * FORCE}", "op", f"echo \"@{tag} {code} $&i(vforce)\""]
+            for side in ((1, -1) if around else (1,)):
+                lines += [f"alter vforce dc = {side * around + sign * FORCE}", "op",
+                          f"echo \"@{tag} {code} $&i(vforce)\""]
     rows = ngspice.run(name, (fixture or FIXTURE) + "vforce atp atn 0\n" + control(lines))
-    high = {int(r[0]): r[1] for r in rows.get("ihi", [])}
-    low = {int(r[0]): r[1] for r in rows.get("ilo", [])}
+    high, low = {}, {}
+    for tag, table in (("ihi", high), ("ilo", low)):
+        for row in rows.get(tag, []):
+            table.setdefault(int(row[0]), []).append(row[1])
+    readings = 2 if around else 1
     result = {}
     for code in codes:
-        if code not in high or code not in low:
+        if len(high.get(code, [])) != readings or len(low.get(code, [])) != readings:
             raise ngspice.SimulationError(f"{name}: conductance missing at code {code}")
         # the source's current enters at atp, so a positive reading means v1p sinks current
-        conductance = (low[code] - high[code]) / (2 * FORCE)
+        conductance = (sum(low[code]) - sum(high[code])) / (2 * FORCE * readings)
         result[code] = trim.gmr1_from_admittance(2 * conductance, REQ)
     return result
 

@@ -24,3 +24,29 @@ def sndr(code, rate, bandwidth, frequency):
     if noise <= 0:
         raise ValueError("no noise in band; the record is not a modulator output")
     return 10 * np.log10(signal / noise)
+
+
+def dynamic_range(levels_dbfs, sndr_db):
+    """Full scale over the input level at which SNDR falls to 0 dB, in dB, from an
+    amplitude sweep. The crossing is interpolated between the two levels about the
+    highest point at or below 0 dB."""
+    levels = np.asarray(levels_dbfs, dtype=float)
+    sndrs = np.asarray(sndr_db, dtype=float)
+    if levels.ndim != 1 or levels.shape != sndrs.shape or levels.size < 2:
+        raise ValueError("need matching level and SNDR lists of two points or more")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(sndrs))):
+        raise ValueError("sweep holds a value that is not finite")
+    order = np.argsort(levels)
+    levels, sndrs = levels[order], sndrs[order]
+    if np.any(np.diff(levels) == 0):
+        raise ValueError("sweep repeats a level")
+    below = np.flatnonzero(sndrs <= 0)
+    if below.size == 0:
+        raise ValueError("no level of the sweep is low enough to bring SNDR to 0 dB")
+    last = below[-1]
+    if last == levels.size - 1:
+        raise ValueError("SNDR is at or below 0 dB at the top of the sweep")
+    low, high = levels[last], levels[last + 1]
+    at_low, at_high = sndrs[last], sndrs[last + 1]
+    crossing = low + (0 - at_low) * (high - low) / (at_high - at_low)
+    return -crossing

@@ -47,3 +47,43 @@ def test_silent_record_fails():
     t = np.arange(N) / RATE
     with pytest.raises(ValueError):
         spectrum.sndr(np.zeros(N), RATE, 250e3, frequency)
+
+
+# DYNAMIC RANGE
+def test_dynamic_range_known_answer():
+    levels = np.arange(-100.0, 1.0, 5.0)
+    assert spectrum.dynamic_range(levels, levels + 80) == pytest.approx(80.0)
+    assert spectrum.dynamic_range(levels, levels + 77.5) == pytest.approx(77.5)
+
+
+def test_dynamic_range_is_not_halved_or_doubled():
+    levels = np.arange(-100.0, 1.0, 5.0)
+    reading = spectrum.dynamic_range(levels, levels + 60)
+    assert 55 < reading < 65
+
+
+def test_dynamic_range_either_order():
+    levels = np.arange(-100.0, 1.0, 5.0)
+    sndrs = levels + 70 + np.where(levels < -60, 0.0, 3.0)
+    forward = spectrum.dynamic_range(levels, sndrs)
+    backward = spectrum.dynamic_range(levels[::-1], sndrs[::-1])
+    assert forward == pytest.approx(backward) == pytest.approx(70.0)
+
+
+def test_dynamic_range_takes_the_highest_crossing():
+    levels = [-90.0, -80.0, -70.0, -60.0, -50.0]
+    sndrs = [-5.0, 4.0, -2.0, 8.0, 18.0]
+    assert spectrum.dynamic_range(levels, sndrs) == pytest.approx(70 - 10 * 2 / 10)
+
+
+@pytest.mark.parametrize("levels, sndrs", [
+    ([-80.0, -70.0], [5.0, 15.0]),                 # never reaches 0 dB
+    ([-80.0, -70.0], [-5.0, -1.0]),                # below 0 dB at the top
+    ([-80.0, -70.0, -60.0], [-5.0, float("nan"), 15.0]),
+    ([-80.0, -70.0], [-5.0]),
+    ([-80.0, -80.0], [-5.0, 5.0]),
+    ([], []),
+])
+def test_dynamic_range_rejects_bad_sweeps(levels, sndrs):
+    with pytest.raises(ValueError):
+        spectrum.dynamic_range(levels, sndrs)

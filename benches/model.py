@@ -1,0 +1,214 @@
+#!/usr/bin/env python3
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from budra import model, ngspice, spectrum, trim  # noqa: E402
+import adder  # noqa: E402
+import front_end  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+NOISE_BAND = 250e3 - 100.0
+SWINGS = {"gmr1": 0.0, "gmr1_50mv": 0.05, "gmr1_100mv": 0.1, "gmr1_200mv": 0.2, "gmr1_300mv": 0.3}
+# fixed draws: one for each comparator, one for the DAC
+SEEDS = {"offset_hi": 101, "offset_lo": 102, "dac": 103}
+# wire and gate loads that no bench measures, taken as the loop study's estimates
+ESTIMATES = {"v1_wire": 30e-15, "c_sum": 50e-15}
+LEVELS_DBFS = np.arange(-100.0, 1.0, 5.0)
+
+PASSIVES = """
+* R1, damping, resonator, R2 and the MIM units, each driven alone
+vr1 r1 0 1
+xr1 r1 0 0 rppd w=1u l=73.7u b=0
+vdamp damp 0 1
+xdamp damp 0 0 rppd w=1u l=77.86u b=0
+vsource source 0 1
+xsource source 0 0 rppd w=0.5u l=195.82u b=0
+vshunt shunt 0 1
+xshunt shunt 0 0 rppd w=0.5u l=62.66u b=0
+vseries series 0 1
+xseries series 0 0 budra_int2_line l=244.78u
+vr2 r2 0 1
+xr2 r2 0 0 budra_int2_line l=61.19u
+vc1 c1 0 0 ac 1
+xc1 c1 0 cap_cmim w=36.5u l=36.5u
+vc2 c2 0 0 ac 1
+xc2 c2 0 cap_cmim w=6.11u l=6.11u
+vcz cz 0 0 ac 1
+xcz cz 0 cap_cmim w=12.6u l=12.6u
+vcdamp cdamp 0 0 ac 1
+xcdamp cdamp 0 cap_cmim w=32.6u l=32.6u
+.control
+op
+echo "@ohms $&i(vr1) $&i(vdamp) $&i(vsource) $&i(vshunt) $&i(vseries) $&i(vr2)"
+ac lin 1 1meg 1meg
+let c1 = imag(i(vc1)) / (2 * pi * 1e6)
+let c2 = imag(i(vc2)) / (2 * pi * 1e6)
+let cz = imag(i(vcz)) / (2 * pi * 1e6)
+let cdamp = imag(i(vcdamp)) / (2 * pi * 1e6)
+echo "@farads $&c1 $&c2 $&cz $&cdamp"
+.endc
+"""
+
+DAC = """
+vdd vdd 0 {vdd}
+vrp vrefp 0 {vrefp}
+vrn vrefn 0 {vrefn}
+vp v1p 0 0.48
+vn v1n 0 0.48
+vcp code_p 0 0
+vcpb code_p_b 0 {vdd}
+vcn code_n 0 0
+vcnb code_n_b 0 {vdd}
+xdac v1p v1n code_p code_p_b code_n code_n_b ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
+cdd1 ddp1 0 10f
+cdd2 ddp2 0 10f
+cdd3 ddn1 0 10f
+cdd4 ddn2 0 10f
+.control
+op
+set vddv = $&v(vdd)
+echo "@level 0 $&i(vp) $&i(vn)"
+alter vcp dc = $vddv
+alter vcpb dc = 0
+op
+echo "@level 1 $&i(vp) $&i(vn)"
+alter vcp dc = 0
+alter vcpb dc = $vddv
+alter vcn dc = $vddv
+alter vcnb dc = 0
+op
+echo "@level -1 $&i(vp) $&i(vn)"
+.endc
+"""
+
+
+def passives():
+    rows = ngspice.run("passives", PASSIVES)
+    try:
+        (r1, damp, source, shunt, series, r2), = [[-1 / current for current in row] for row in rows["ohms"]]
+        (c1, c2, cz, cdamp), = [[abs(value) for value in row] for row in rows["farads"]]
+    except (KeyError, ValueError) as error:
+        raise ngspice.SimulationError("passive readings missing") from error
+    # T network: 100 kOhm from v2, half the shunt to the virtual middle, 1 MOhm to v1
+    half = shunt / 2
+    return {"rin": front_end.SOURCE_OHMS + r1, "r_damp": damp, "r2": r2,
+            "rg": source + series + source * series / half,
+            "rg_load": series + source * half / (source + half),
+            "c1": 4 * c1, "c2": c2, "cz": cz, "c_damp": cdamp}
+
+
+def dac_levels(header=None, name="dac"):
+    rows = ngspice.run(name, DAC, header=header)
+    levels = {int(row[0]): row[1] - row[2] for row in rows.get("level", [])}
+    if sorted(levels) != [-1, 0, 1]:
+        raise ngspice.SimulationError(f"{name}: DAC levels missing")
+    if not levels[1] < 0 < levels[-1]:
+        raise ngspice.SimulationError(f"{name}: DAC levels have the wrong sign")
+    return {"dac_minus": levels[-1], "dac_zero": levels[0], "dac_plus": levels[1]}
+
+
+def swing_readings(code):
+    readings = {}
+    for name, swing in SWINGS.items():
+        sweep = front_end.admittance_sweep([code], name=f"swing_{int(1e3 * swing)}", around=swing)
+        readings[name] = sweep[code]
+    return readings
+
+
+def offset(seed, name):
+    figures = ngspice.run_deck(name, ROOT / "benches" / "offset.sp", header=ngspice.mismatch_header(seed))
+    if "offset_mv" not in figures:
+        raise ngspice.SimulationError(f"{name}: offset not printed")
+    return figures["offset_mv"] * 1e-3
+
+
+def second_integrator():
+    figures = ngspice.run_deck("int2", ROOT / "benches" / "int2.sp")
+    if figures.get("dc_gain_db", -1) <= 0 or figures.get("gbw_mhz", -1) <= 0:
+        raise ngspice.SimulationError("second integrator's gain or bandwidth not measured")
+    return {"int2_gain_db": figures["dc_gain_db"], "int2_gbw": 1e6 * figures["gbw_mhz"]}
+
+
+def clock_to_dac():
+    figures = ngspice.run_deck("logic_tran", ROOT / "benches" / "logic_tran.sp")
+    if figures.get("errors", 1) != 0 or "clock_to_dac_ns" not in figures:
+        raise ngspice.SimulationError("logic netlist failed or clock-to-DAC delay not measured")
+    return {"clock_to_dac": 1e-9 * figures["clock_to_dac_ns"]}
+
+
+def adder_settings():
+    measured = adder.measure()
+    return {"adder_v2_weight": measured["v2_weight"], "adder_direct_weight": measured["direct_weight"],
+            "adder_threshold": 1e-3 * measured["threshold_mv"], "adder_tau": 1e-9 * measured["tau_ns"],
+            "adder_direct_settled": 1e-2 * measured["direct_settled_pct"],
+            "adder_clock_to_code": 1e-9 * measured["clock_to_code_ns"]}
+
+
+def front_end_settings(code=None):
+    if code is None:
+        code = trim.pick(front_end.gain_readings()).code
+    settings = swing_readings(code)
+    input_referred, _ = front_end.noise(code)
+    settings["noise_vrms"] = input_referred
+    return code, settings
+
+
+def measure(mismatch=True, workers=3, code=None):
+    """Every model setting at this corner, from the block benches, at the trimmed
+    code (searched here unless given). Without mismatch the comparators are taken
+    as offset-free and the DAC as drawn."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        trimmed = pool.submit(front_end_settings, code)
+        jobs = [pool.submit(passives), pool.submit(second_integrator), pool.submit(adder_settings),
+                pool.submit(clock_to_dac)]
+        if mismatch:
+            jobs.append(pool.submit(dac_levels, ngspice.mismatch_header(SEEDS["dac"])))
+            high = pool.submit(offset, SEEDS["offset_hi"], "offset_hi")
+            low = pool.submit(offset, SEEDS["offset_lo"], "offset_lo")
+        else:
+            jobs.append(pool.submit(dac_levels))
+        settings = {"req": front_end.REQ, "dac_swing": ngspice.param("vrefp") - ngspice.param("vrefn"),
+                    "noise_band": NOISE_BAND, **ESTIMATES}
+        for job in jobs:
+            settings.update(job.result())
+        code, measured = trimmed.result()
+        settings.update(measured)
+        if mismatch:
+            settings.update(offset_hi=high.result(), offset_lo=low.result())
+        else:
+            settings.update(offset_hi=0.0, offset_lo=0.0)
+    return code, settings
+
+
+def main():
+    code, settings = measure()
+    folder = ngspice.workdir()
+    corner = ngspice.os.environ.get("SIGNOFF_CORNER", "unknown")
+    model.write_settings(folder / "model.settings", settings, f"measured at {corner} by benches/model.py")
+
+    sndr, peak_v1, peak_v2 = model.sndr(settings, folder, -3.0, 31e3, name="sndr")
+    sweep = [model.sndr(settings, folder, level, 31e3, name=f"level_{int(-level)}")[0] for level in LEVELS_DBFS]
+    for level, value in zip(LEVELS_DBFS, sweep):
+        print(f"level {level:6.1f} dBFS: SNDR {value:6.2f} dB", file=sys.stderr)
+    dynamic_range = spectrum.dynamic_range(LEVELS_DBFS, sweep)
+
+    print(f"code = {code}")
+    for name in ("gmr1", "gmr1_300mv", "int2_gain_db", "noise_vrms", "offset_hi", "offset_lo"):
+        print(f"{name} = {settings[name]:.5g}")
+    print(f"dac_plus_ua = {1e6 * settings['dac_plus']:.4f}")
+    print(f"dac_minus_ua = {1e6 * settings['dac_minus']:.4f}")
+    print(f"dac_zero_ua = {1e6 * settings['dac_zero']:.4f}")
+    print(f"peak_v1 = {peak_v1:.4f}")
+    print(f"peak_v2 = {peak_v2:.4f}")
+    print(f"sndr_db = {sndr:.2f}")
+    print(f"dr_db = {dynamic_range:.2f}")
+
+
+if __name__ == "__main__":
+    ngspice.guard(main, "model")

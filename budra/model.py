@@ -1,0 +1,102 @@
+"""Runs the Verilator build of the real-number model and reads its code."""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from budra import spectrum
+
+ROOT = Path(__file__).resolve().parent.parent
+BINARY = ROOT / "build" / "model" / "budra_model"
+PERIOD = 1 / 32e6
+BANDWIDTH = 250e3
+
+# every setting that the model's modules read
+SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "v1_wire", "req",
+            "gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv", "c2", "c_sum", "int2_gain_db", "int2_gbw",
+            "adder_v2_weight", "adder_direct_weight", "adder_threshold", "adder_clock_to_code",
+            "adder_direct_settled", "adder_tau", "dac_swing", "dac_minus", "dac_zero", "dac_plus",
+            "clock_to_dac", "offset_hi", "offset_lo", "noise_vrms", "noise_band")
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def read_settings(path):
+    """Settings file: one 'name = value' a line, '#' starts a comment."""
+    settings = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        name, separator, value = line.partition("=")
+        if not separator:
+            raise ModelError(f"{path}:{number}: no '=' in '{line}'")
+        settings[name.strip()] = float(value)
+    check(settings)
+    return settings
+
+
+def write_settings(path, settings, header):
+    check(settings)
+    lines = [f"# {line}" for line in header.splitlines()]
+    lines += [f"{name} = {settings[name]:.6g}" for name in SETTINGS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def check(settings):
+    missing = [name for name in SETTINGS if name not in settings]
+    if missing:
+        raise ModelError(f"settings missing: {', '.join(missing)}")
+    unknown = [name for name in settings if name not in SETTINGS]
+    if unknown:
+        raise ModelError(f"unknown settings: {', '.join(unknown)}")
+    bad = [name for name in SETTINGS if not np.isfinite(settings[name])]
+    if bad:
+        raise ModelError(f"settings not finite: {', '.join(bad)}")
+
+
+def coherent(frequency, samples):
+    """Nearest tone on an odd bin of the record."""
+    cycles = int(round(frequency * samples * PERIOD))
+    cycles += 1 - cycles % 2
+    return cycles / (samples * PERIOD)
+
+
+def run(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15, settle=512, dc=0.0, seed=1,
+        name="model"):
+    """Code of the model for a sine (frequency > 0, made coherent) or a DC input.
+    Returns the code and the peak |v1| and |v2| in V differential."""
+    check(settings)
+    if not BINARY.exists():
+        raise ModelError(f"{BINARY} is not built (make model)")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = folder / f"{name}.codes"
+    amplitude = 10 ** (amplitude_dbfs / 20) if frequency else 0.0
+    arguments = {**settings, "amplitude": amplitude, "frequency": frequency, "dc": dc,
+                 "settle": settle, "samples": samples, "seed": seed}
+    command = [str(BINARY)] + [f"+{key}={value:.9g}" for key, value in arguments.items()] + [f"+codes={codes}"]
+    done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ModelError(f"{name}: model exited {done.returncode}: {done.stderr.strip()[-400:]}")
+    peaks = {}
+    for line in done.stdout.splitlines():
+        key, separator, value = line.partition("=")
+        if separator and key.strip() in ("peak_v1", "peak_v2"):
+            peaks[key.strip()] = float(value)
+    if len(peaks) != 2:
+        raise ModelError(f"{name}: peaks not printed")
+    code = np.loadtxt(codes)
+    if code.shape != (samples,) or not set(np.unique(code)) <= {-1.0, 0.0, 1.0}:
+        raise ModelError(f"{name}: code record is not {samples} tri-level values")
+    return code, peaks["peak_v1"], peaks["peak_v2"]
+
+
+def sndr(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15, seed=1, name="model"):
+    tone = coherent(frequency, samples)
+    code, peak_v1, peak_v2 = run(settings, folder, amplitude_dbfs, tone, samples, seed=seed, name=name)
+    return spectrum.sndr(code, 1 / PERIOD, BANDWIDTH, tone), peak_v1, peak_v2

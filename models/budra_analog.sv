@@ -1,0 +1,37 @@
+// Analog part of the Budra modulator: integrators, adders, comparators, DAC and input noise.
+module budra_analog (
+  input  logic tick,           // substep strobe, budra_model_pkg::SUBSTEPS a clock period
+  input  logic clk,
+  input  real  vin,            // V differential
+  input  logic code_p, code_p_b, code_n, code_n_b,
+  input  logic c1_short, c2_short, legs_on, tp_on,
+  output logic above_hi, above_lo,
+  output real  v1, v2
+);
+
+  real noise, v1_slope, sum, sum_slope, out;
+  real dac_current, direct_level, node_hi, node_lo;
+
+  budra_noise noise_source (.tick, .clk, .noise);
+
+  budra_pfa_integrator first (
+    .tick, .vin(vin + noise), .dac_current, .sum, .sum_slope, .out,
+    .legs_on, .c1_short, .v1, .v1_slope
+  );
+
+  budra_integrator2 second (
+    .tick, .v1, .v1_slope, .legs_on, .c2_short, .sum, .sum_slope, .out
+  );
+
+  budra_adder #(.SIDE(1.0)) adder_hi (.tick, .out, .direct_level, .node(node_hi));
+  budra_adder #(.SIDE(-1.0)) adder_lo (.tick, .out, .direct_level, .node(node_lo));
+
+  budra_comparator #(.OFFSET("offset_hi")) comparator_hi (.tick, .clk, .node(node_hi), .above(above_hi));
+  budra_comparator #(.OFFSET("offset_lo")) comparator_lo (.tick, .clk, .node(node_lo), .above(above_lo));
+
+  // The complements drive the other switch of each pair, so the model takes the true rails.
+  budra_dac dac (.tick, .code_p, .code_n, .current(dac_current), .direct_level);
+
+  assign v2 = -out;
+
+endmodule

@@ -1,0 +1,27 @@
+// Budra modulator: the analog model around the quantizer logic.
+module budra_model (
+  input  logic tick,
+  input  logic clk,
+  input  logic rst_n,
+  input  logic test,
+  input  real  vin,
+  output logic code_p,
+  output logic code_n,
+  output real  v1,
+  output real  v2
+);
+
+  logic above_hi, above_lo, code_p_b, code_n_b;
+  logic c1_short, c2_short, legs_on, tp_on;
+
+  budra_logic logic_block (
+    .clk, .rst_n, .test, .above_hi, .above_lo,
+    .code_p, .code_p_b, .code_n, .code_n_b, .c1_short, .c2_short, .legs_on, .tp_on
+  );
+
+  budra_analog analog (
+    .tick, .clk, .vin, .code_p, .code_p_b, .code_n, .code_n_b,
+    .c1_short, .c2_short, .legs_on, .tp_on, .above_hi, .above_lo, .v1, .v2
+  );
+
+endmodule

@@ -1,0 +1,17 @@
+// Constants and settings shared by the modules of the Budra real-number model.
+package budra_model_pkg;
+
+  localparam real PERIOD = 31.25e-9;           // 32 MHz clock
+  localparam int  SUBSTEPS = 100;              // continuous-time substeps a clock period
+  localparam real STEP = PERIOD / SUBSTEPS;
+  localparam real FULL_SCALE = 0.5;            // V differential amplitude at 0 dBFS
+
+  // Every setting comes from a plusarg (+name=value), because the values are
+  // measured at the corner by the block benches. A missing one stops the run.
+  function automatic real setting(string name);
+    real value;
+    if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "model setting +%s is missing", name);
+    return value;
+  endfunction
+
+endpackage

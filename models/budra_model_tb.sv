@@ -1,0 +1,74 @@
+// Runs the Budra model on a sine or DC input and writes one tri-level code a clock cycle.
+`timescale 1ps / 1fs
+module budra_model_tb;
+  import budra_model_pkg::*;
+
+  localparam int RESET_CYCLES = 8;
+
+  logic tick = 1'b0;
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic test = 1'b0;
+  real vin = 0.0;
+  logic code_p, code_n;
+  real v1, v2;
+
+  real amplitude, frequency, offset;
+  int  settle, samples, record;
+  string path;
+  real peak_v1 = 0.0, peak_v2 = 0.0;
+
+  budra_model dut (.tick, .clk, .rst_n, .test, .vin, .code_p, .code_n, .v1, .v2);
+
+  initial begin
+    amplitude = setting("amplitude");       // of full scale
+    frequency = setting("frequency");
+    offset = setting("dc");                 // of full scale
+    settle = int'(setting("settle"));
+    samples = int'(setting("samples"));
+    if (!$value$plusargs("codes=%s", path)) $fatal(1, "+codes=FILE is missing");
+    record = $fopen(path, "w");
+    if (record == 0) $fatal(1, "can't write %s", path);
+  end
+
+  // SUBSTEPS AND CLOCK
+  // The clock and the input change at substep edges, after the analog modules
+  // have read them, so every module sees one consistent set of values. Reset is
+  // released at a falling edge, and the input starts there, as in the whole-circuit
+  // benches.
+  always #(STEP * 1e12 / 2.0) tick = ~tick;
+
+  localparam longint CYCLE = longint'(SUBSTEPS);
+  localparam longint RELEASE = RESET_CYCLES * CYCLE + CYCLE / 2;
+  longint count = 0;
+  real since;
+  always @(posedge tick) begin
+    count <= count + 1;
+    clk <= (count + 1) % CYCLE < CYCLE / 2;
+    if (count + 1 == RELEASE) rst_n <= 1'b1;
+    since = (count + 1 - RELEASE) * STEP;
+    if (count + 1 >= RELEASE)
+      vin <= FULL_SCALE * (offset + amplitude * $sin(2.0 * 3.14159265358979 * frequency * since));
+  end
+
+  // RECORD
+  // The first code is the one registered at the first rising edge after release.
+  int cycle = -1;
+  always @(negedge clk) begin
+    if (rst_n) begin
+      cycle <= cycle + 1;
+      if (cycle >= settle) begin
+        $fdisplay(record, "%0d", code_p ? 1 : (code_n ? -1 : 0));
+        if ((v1 < 0 ? -v1 : v1) > peak_v1) peak_v1 = v1 < 0 ? -v1 : v1;
+        if ((v2 < 0 ? -v2 : v2) > peak_v2) peak_v2 = v2 < 0 ? -v2 : v2;
+      end
+      if (cycle + 1 == settle + samples) begin
+        $fclose(record);
+        $display("peak_v1 = %.4f", peak_v1);
+        $display("peak_v2 = %.4f", peak_v2);
+        $finish;
+      end
+    end
+  end
+
+endmodule
