@@ -25,6 +25,12 @@ cells/budra_logic.spice: build/logic/budra_logic.json tools/spice_netlist.py
 clean:
 	rm -rf build/logic
 
+# LOGIC FLOW
+# the flow bench outside sign-off, working in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 # LAYOUT
 # Magic draws budra_int1 from the kit's generators, then the GDS gets the EXTBlock that Magic leaves out
 MAGIC ?= magic
