@@ -13,7 +13,7 @@ export SDC_FILE = $(FLOW_DESIGN)/constraint.sdc
 export DONT_USE_CELLS += sg13g2_dfrbpq_1 sg13g2_dfrbpq_2
 
 # FLOORPLAN
-# The core ring needs the 17.5 um margin, and the TopMetal straps a core over 53 um wide.
+# The core ring needs the 17.5 um margin and the TopMetal straps a core over 53 um wide
 export DIE_AREA  = 0 0 99.84 98.28
 export CORE_AREA = 18.24 18.9 81.6 79.38
 export PLACE_DENSITY = 0.5
@@ -31,6 +31,6 @@ export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # ROUTING AND FILL
-# The platform's list has decaps; fillers go in before detailed routing, where they route clean.
+# No decaps in the fill, and the fillers go in before detailed routing, where they route clean
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DESIGN)/fill.tcl
