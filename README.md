@@ -96,6 +96,7 @@ Every bench that runs the PFA in its working range runs the production trim at i
 | bias | bias block, operating point and a 10 us supply ramp | all | bias.ipfa_start_ua |
 | logic_tran | generated logic netlist on transistors | all | logic_tran.errors |
 | int1_sweep | budra_int1 alone with rppd loads and a constant-gm bias, Gm*R1 of all 32 codes (signoff/budra_int1.toml) | all | int1_sweep.max_step |
+| flow | OpenROAD flow of budra_logic, slow and fast corners with a 5 % derate | once | flow.setup_slack_ns, hold_slack_ns, route_violations |
 
 The settling figures of the startup and overload benches count from reset release, or from the end of the overload, to the first sinc3 output that stays within 1.5 % FS of +0.5 FS. The sinc3 window alone is 190 cycles (5.94 us), so no figure can be lower.
 
@@ -123,6 +124,7 @@ Other targets:
 | `make loop` | runs the loop study and rewrites its tables in doc/loop.md |
 | `make crossed` | runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.md, outside CI |
 | `make results` | copies the last sign-off table into doc/results.md |
+| `make flow` | runs the OpenROAD flow of budra_logic into build/flow and prints the flow bench's figures |
 
 ## Drawn core
 
@@ -141,6 +143,41 @@ The centroids are along one axis only. signoff/budra_int1.toml checks the block 
 ## Production trim
 
 The trim sets test, releases rst_n, and for each code from 0 upward nulls v1 with a DC input, steps the input 20 uV each way about the null and reads the settled gain on atp and atn. It computes Gm*R1 = 1 - (Req/Rin)/G, with Req/Rin = 32/52 from the netlist's resistors. A negative, railed or missing gain counts as above 1. The walk stops at the first code that reads above 0.99, and the trim picks the code before it. It fails if no code qualifies, if a reading is below 0.5, or if the readings stop rising on the way. The code is in budra/trim.py.
+
+## Logic flow
+
+The flow bench and `make flow` run the OpenROAD flow installed with the machine (ORFS under `$FLOW_HOME`, platform ihp-sg13g2) on rtl/budra_logic.sv, from synthesis to the routed and filled layout, through ORFS's own Makefile and scripts. The design files are in flow/ (config.mk, constraint.sdc and three small Tcl hooks), and everything the flow writes goes to build/flow. The run uses two cores and fixed settings and takes about 95 s. Its netlist serves timing and routing only. The SPICE netlist of the whole-circuit benches still comes from rtl/synth.tcl (`make logic`), and both mappings take the DAC complements from the flops' Q_N.
+
+The kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries are loaded together as the flow's two corners, so every repair and the final report see both. The SDC sets a timing derate of 0.95 early and 1.05 late on cells and nets. ORFS carries it into each stage's SDC, and the bench checks that the final SDC still holds it and that the final report read both corners. The final figures come from the routed layout's extraction.
+
+| pins | constraint |
+|---|---|
+| clk | 31.25 ns, 100 ps edges |
+| above_hi, above_lo | change 0 to 4 ns after the falling edge, because the comparators decide while clk is low |
+| test | changes at the falling edge |
+| rst_n | asynchronous, reaches both registers within 2 ns of the pin, no removal check |
+| code_p, code_p_b, code_n, code_n_b | valid within 1 ns of the rising edge at the clk pin, clock tree included, 45 fF load |
+| c1_short, c2_short, legs_on, tp_on | valid within 2 ns of test or rst_n, 20 fF load (legs_on 120 fF) |
+
+The 1 ns budget comes from the loop. Its excess delay is half a period plus the clock-to-DAC delay, and the loop was fitted with the code at the DAC switches within 1 ns of the edge.
+
+The flow needs these settings on IHP:
+
+- a clock-tree cluster size of 8 and a buffer distance of 100 um, because Liberty's fanout limit of 8 binds the tree too
+- routing tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, and a global-routing layer adjustment of 0.3
+- fill cells without decaps, placed before detailed routing
+- 50 ps of setup and hold margin in the repairs
+- a die of 99.8 by 98.3 um for the platform's power ring and TopMetal straps, although the 22 cells take 272 um2
+
+Figures from `signoff sim signoff/budra.toml flow --corner tt` on commit 37d148c (`make flow` prints the same):
+
+| figure | limit | value | worst path |
+|---|---|---|---|
+| setup_slack_ns | at least 0 | 0.161 ns | clk to code_p_b at the slow corner, 0.27 ns of it in the clock tree |
+| hold_slack_ns | at least 0 | 0.313 ns | clk to code_n at the fast corner |
+| route_violations | 0 | 0 | |
+
+route_violations counts the detailed router's DRC markers, whose report and metric must agree, and the nets that still break the antenna rule after the flow's repair. An unrouted net stops the flow itself, so the bench fails on it rather than counting it. The flow's `make lvs` fails as installed and is not used, and the bench repeats none of signoff's own checks.
 
 ## Documents
 
