@@ -40,6 +40,12 @@ build/model/budra_model: $(MODEL_SOURCES)
 	    || { tail -20 build/model/verilator.log; exit 1; }
 	cp build/model/obj/budra_model $@
 
+# LOGIC FLOW
+# the flow bench outside sign-off, working in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 # LAYOUT
 # Magic draws budra_int1 from the kit's generators, then the GDS gets the EXTBlock that Magic leaves out
 MAGIC ?= magic
