@@ -10,33 +10,34 @@ module logic_bench_tb;
   localparam real SINE_CYCLES = 1024.0;  // clock periods per input period
   localparam int REPORTED = 20;          // mismatches printed in full
 
-  // CLOCKS
+  // CLOCKS AND INPUT
+  // As in the model's own testbench, the clock and the input change just after a
+  // substep edge, once the analog modules have read them. The input is held at
+  // zero in test, as the trim holds it near the null, because the model has no
+  // rails and v1 would otherwise grow to volts with the legs open.
   logic tick = 1'b0;
   logic clk = 1'b0;
-  longint cycle = 0;
-  realtime rise_time = 0.0;
-
-  initial forever begin
-    for (int step = 0; step < SUBSTEPS; step++) begin
-      if (step == 0) begin
-        clk = 1'b1;
-        cycle++;
-        rise_time = $realtime;
-      end
-      if (step == SUBSTEPS / 2) clk = 1'b0;
-      tick = 1'b1;
-      #(SUBSTEP_NS / 2.0) tick = 1'b0;
-      #(SUBSTEP_NS / 2.0);
-    end
-  end
-
-  // INPUT
-  real vin = 0.0;
-  always @(posedge tick) vin = AMPLITUDE * $sin(2.0 * PI * $realtime / (SINE_CYCLES * PERIOD_NS));
-
-  // DEVICES
   logic rst_n = 1'b0;
   logic test = 1'b0;
+  longint substep = 0;
+  longint cycle = 0;
+  realtime rise_time = 0.0;
+  real vin = 0.0;
+
+  always #(SUBSTEP_NS / 2.0) tick = ~tick;
+
+  always @(posedge tick) begin
+    substep <= substep + 1;
+    clk <= (substep + 1) % SUBSTEPS < SUBSTEPS / 2;
+    vin <= test ? 0.0 : AMPLITUDE * $sin(2.0 * PI * (substep + 1) / (SINE_CYCLES * SUBSTEPS));
+  end
+
+  always @(posedge clk) begin
+    cycle++;
+    rise_time = $realtime;
+  end
+
+  // DEVICES
   logic above_hi, above_lo;
   logic code_p, code_p_b, code_n, code_n_b, c1_short, c2_short, legs_on, tp_on;
   real v1, v2;
@@ -118,11 +119,12 @@ module logic_bench_tb;
   end
 
   // SEQUENCE
-  // Pins move at a fraction of a period after a rising edge, never on a clock edge.
+  // Pins move at a fraction of a period after a rising edge, a third of a
+  // substep off the substep grid, so never with a clock or substep edge.
   task automatic at_cycle(longint target, real fraction);
     if (cycle > target) $fatal(1, "sequence step for cycle %0d reached at cycle %0d", target, cycle);
     wait (cycle == target);
-    #(rise_time + fraction * PERIOD_NS - $realtime);
+    #(rise_time + (fraction + 1.0 / (3.0 * SUBSTEPS)) * PERIOD_NS - $realtime);
   endtask
 
   initial begin
