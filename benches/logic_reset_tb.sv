@@ -10,7 +10,7 @@ module logic_reset_tb;
   // TIMELINE
   // The later reset is asserted while the clock is high and released while it
   // is low, so neither edge of rst_n meets a clock edge.
-  localparam real ASSERT_AT = 100.0;
+  localparam real ASSERT_AT = 85.0;
   localparam real RELEASE_AT = 220.0;
   localparam real STOP_AT = 320.0;
 
