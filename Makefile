@@ -83,9 +83,25 @@ signoff:
 	exit $$status
 
 # MAIN JOB
-run:
+# the model at tt, from the settings that the model bench measured there
+run: model
+	$(PYTHON) tools/model_run.py models/settings/tt.settings
+
+# TRANSISTOR SINE AT TT
+.PHONY: sine
+sine:
 	signoff sim signoff/budra.toml sine --corner tt
 	$(PYTHON) tools/plot_sine.py build/signoff/budra.sim.sine/spec/sine/tt/sine_decimated.txt doc/sine_tt.png
+
+# MODEL SETTINGS AND DATASHEET CURVES FROM A SIGN-OFF RUN
+RUN ?= build/signoff/budra
+.PHONY: settings plots
+settings:
+	mkdir -p models/settings
+	for corner in tt ss_cold ff_hot; do cp $(RUN)/spec/model/$$corner/model.settings models/settings/$$corner.settings; done
+
+plots: model
+	$(PYTHON) tools/datasheet_plots.py --run $(RUN)
 
 # LOOP STUDY
 .PHONY: loop

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from budra import loop, model  # noqa: E402
+from budra import model  # noqa: E402
 
 PACKAGE = ROOT / "models/budra_model_pkg.sv"
 # the model's own top and testbench stay out, the logic comes from the RTL
@@ -25,25 +25,6 @@ RUN_SECONDS = 300
 
 def fail(message):
     sys.exit(f"logic_bench: {message}")
-
-
-def nominal_settings():
-    """The loop study's drawn values at nominal RC, with a linear PFA at 0.99 and
-    no offset, mismatch or noise: the decisions only need to cover every code."""
-    design = loop.CHOSEN
-    rin = loop.SOURCE + loop.R1
-    settings = dict(rin=rin, c1=loop.C1, cz=design.cz, r2=design.r2, rg=design.rg, rg_load=design.rg_load,
-                    r_damp=1e12, c_damp=1e-18, v1_wire=design.v1_wire, req=1 / (1 / rin + 1 / loop.RDAC),
-                    c2=design.c2, c_sum=design.sum_cap, int2_gain_db=60.0, int2_gbw=150e6,
-                    adder_v2_weight=design.v2_weight, adder_direct_weight=design.direct_weight,
-                    adder_threshold=design.threshold, adder_clock_to_code=1e-9, adder_direct_settled=0.99,
-                    adder_tau=1.5e-9, dac_swing=loop.DAC_SWING, dac_minus=loop.DAC_SWING / loop.RDAC,
-                    dac_zero=0.0, dac_plus=-loop.DAC_SWING / loop.RDAC, clock_to_dac=1e-9,
-                    offset_hi=0.0, offset_lo=0.0, noise_vrms=0.0, noise_band=loop.BANDWIDTH)
-    for name in ("gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv"):
-        settings[name] = 0.99
-    model.check(settings)
-    return {**settings, "seed": 1}
 
 
 def sources():
@@ -81,7 +62,7 @@ def main():
     binary = build(work)
 
     try:
-        arguments = [f"+{name}={value:.9g}" for name, value in nominal_settings().items()]
+        arguments = [f"+{name}={value:.9g}" for name, value in {**model.nominal(), "seed": 1}.items()]
         result = subprocess.run([str(binary)] + arguments, capture_output=True, text=True,
                                 timeout=RUN_SECONDS, cwd=work)
     except subprocess.TimeoutExpired:

@@ -19,6 +19,8 @@ def main():
     # figures from separate DC solutions, not from the trim's own readings
     sweep = front_end.admittance_sweep()
     steps = [abs(sweep[code + 1] - sweep[code]) for code in range(31)]
+    (ngspice.workdir() / "gmr1_codes.txt").write_text(
+        "# code, Gm*R1 from the node conductance\n" + "".join(f"{code} {sweep[code]:.6f}\n" for code in range(32)))
     margin = front_end.margins(chosen.code)
 
     print(f"code = {chosen.code}")

@@ -15,6 +15,7 @@ UNIT = 0.05                 # V at the comparator for one pydsm unit, half a lev
 SOURCE = 1e3                # mixer output model, not on chip
 R1 = 19e3
 RDAC = 32e3
+# C1 (6.4 pF) and the v1 damping network's 1.6 pF, which acts across v1 in the band
 C1 = 8e-12
 
 # rppd, from the kit's model card

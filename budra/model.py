@@ -17,7 +17,7 @@ SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "v1_wi
             "gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv", "c2", "c_sum", "int2_gain_db", "int2_gbw",
             "adder_v2_weight", "adder_direct_weight", "adder_threshold", "adder_clock_to_code",
             "adder_direct_settled", "adder_tau", "dac_swing", "dac_minus", "dac_zero", "dac_plus",
-            "clock_to_dac", "offset_hi", "offset_lo", "noise_vrms", "noise_band")
+            "clock_to_dac", "offset_hi", "offset_lo", "noise_vrms", "noise_band", "rail")
 
 
 class ModelError(RuntimeError):
@@ -56,6 +56,25 @@ def check(settings):
     bad = [name for name in SETTINGS if not np.isfinite(settings[name])]
     if bad:
         raise ModelError(f"settings not finite: {', '.join(bad)}")
+
+
+def nominal():
+    """The loop study's drawn values at nominal RC and 1.2 V, with a linear PFA at
+    0.99 and no offset, mismatch or noise."""
+    from budra import loop
+    design = loop.CHOSEN
+    rin = loop.SOURCE + loop.R1
+    settings = dict(rin=rin, c1=loop.C1, cz=design.cz, r2=design.r2, rg=design.rg, rg_load=design.rg_load,
+                    r_damp=1e12, c_damp=1e-18, v1_wire=design.v1_wire, req=1 / (1 / rin + 1 / loop.RDAC),
+                    c2=design.c2, c_sum=design.sum_cap, int2_gain_db=60.0, int2_gbw=150e6,
+                    adder_v2_weight=design.v2_weight, adder_direct_weight=design.direct_weight,
+                    adder_threshold=design.threshold, adder_clock_to_code=1e-9, adder_direct_settled=0.99,
+                    adder_tau=1.5e-9, dac_swing=loop.DAC_SWING, dac_minus=loop.DAC_SWING / loop.RDAC,
+                    dac_zero=0.0, dac_plus=-loop.DAC_SWING / loop.RDAC, clock_to_dac=1e-9,
+                    offset_hi=0.0, offset_lo=0.0, noise_vrms=0.0, noise_band=loop.BANDWIDTH, rail=1.2)
+    for name in ("gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv"):
+        settings[name] = 0.99
+    return settings
 
 
 def coherent(frequency, samples):

@@ -6,14 +6,16 @@ xr1p vinp v1p vss rppd w=1u l=73.7u b=0
 xr1n vinn v1n vss rppd w=1u l=73.7u b=0
 
 * INTEGRATION CAPACITOR
-* 4 x 2 pF gives C1 = 8 pF, plates alternated so both nodes see the same bottom-plate load
-xc1a v1p v1n cap_cmim w=36.5u l=36.5u
-xc1b v1n v1p cap_cmim w=36.5u l=36.5u
-xc1c v1p v1n cap_cmim w=36.5u l=36.5u
-xc1d v1n v1p cap_cmim w=36.5u l=36.5u
+* 4 x 1.6 pF gives C1 = 6.4 pF, plates alternated so both nodes see the same bottom-plate load.
+* The 1.6 pF of the v1 damping network in budra_int2 acts across v1 in the band,
+* so the two together are the 8 pF that the loop was fitted for.
+xc1a v1p v1n cap_cmim w=32.6u l=32.6u
+xc1b v1n v1p cap_cmim w=32.6u l=32.6u
+xc1c v1p v1n cap_cmim w=32.6u l=32.6u
+xc1d v1n v1p cap_cmim w=32.6u l=32.6u
 
 * RESET SWITCH ACROSS C1
-* 2u and 4u: sized to discharge 8 pF well within the 0.5 us reset
+* 2u and 4u: sized to discharge C1 well within the 0.5 us reset
 xmrsn v1p c1_short v1n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmrsp v1p c1_short_b v1n vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmrin c1_short_b c1_short vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -319,7 +319,7 @@ foreach unit {x a b b a b a a b x} {
 row_new mim
 set x 20.0
 foreach unit {a b b a} {
-    if {$unit eq "a"} { place_mim mim $x 36.5 v1p v1n } else { place_mim mim $x 36.5 v1n v1p }
+    if {$unit eq "a"} { place_mim mim $x 32.6 v1p v1n } else { place_mim mim $x 32.6 v1n v1p }
     set x [expr {$x + 40.0}]
 }
 place_mim mim [expr {$x - 8.0}] 15 cmfb_out vss

@@ -15,6 +15,7 @@ module budra_integrator2
   real r2, c2, cz, c_sum;
   real gain;                   // amplifier DC gain with the adders as load
   real pole;                   // amplifier pole, GBW / gain, rad/s
+  real rail;                   // supply, the most that the outputs can swing differentially
 
   initial begin
     r2 = setting("r2");
@@ -23,6 +24,7 @@ module budra_integrator2
     c_sum = setting("c_sum");
     gain = 10.0 ** (setting("int2_gain_db") / 20.0);
     pole = 2.0 * 3.14159265358979 * setting("int2_gbw") / gain;
+    rail = setting("rail");
     sum = 0.0;
     sum_slope = 0.0;
     out = 0.0;
@@ -45,7 +47,7 @@ module budra_integrator2
       slope /= cz + c2 + c_sum;
       sum <= sum + STEP * slope;
       sum_slope <= slope;
-      out <= out + STEP * out_slope;
+      out <= clip(out + STEP * out_slope, rail);
     end
   end
 

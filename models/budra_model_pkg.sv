@@ -14,4 +14,10 @@ package budra_model_pkg;
     return value;
   endfunction
 
+  // Each side of a node stays between the rails, so the difference stays within
+  // the supply. The circuits compress well before that, which the model leaves out.
+  function automatic real clip(real level, real limit);
+    return level > limit ? limit : (level < -limit ? -limit : level);
+  endfunction
+
 endpackage

@@ -20,6 +20,7 @@ module budra_pfa_integrator
   real cz, r2, rg, rg_load;
   real r_damp, c_damp;         // series network across v1
   real c_wire;
+  real rail;                   // supply, the most that v1 can swing differentially
   real req;                    // the trim's nominal Req, in which Gm*R1 is read
   real swing [5];              // V differential at which Gm*R1 was read
   real gmr1 [5];
@@ -42,6 +43,7 @@ module budra_pfa_integrator
     r_damp = setting("r_damp");
     c_damp = setting("c_damp");
     c_wire = setting("v1_wire");
+    rail = setting("rail");
     req = setting("req");
     swing = '{0.0, 0.05, 0.1, 0.2, 0.3};
     gmr1[0] = setting("gmr1");
@@ -98,7 +100,7 @@ module budra_pfa_integrator
       current += cz * sum_slope;
       if (legs_on) current += (sum - v1) / r2 + out / rg - v1 / rg_load;
       slope = current / (2.0 * c1 + cz + c_wire);
-      v1 <= v1 + STEP * slope;
+      v1 <= clip(v1 + STEP * slope, rail);
       v1_slope <= slope;
       damp <= damp + STEP * damp_current / c_damp;
     end

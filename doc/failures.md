@@ -89,3 +89,6 @@ A start-up transient with the inverter-based second integrator (supply ramp, +0.
 
 ## Overload bench record too short for its own hold
 Shortening the overload bench to 250 cycles after the overload left 61 sinc3 outputs, fewer than the 64 that the bench requires to hold, so the CI run of 0b263bf stopped that bench without a figure although the sinc3 output stayed within 0.2 % FS of +0.5 FS from its first output. The record is now 280 cycles (91 outputs), like the start-up bench's.
+
+## Model SNDR below 72 dB at ss_cold, from the damping capacitor
+The first run of the model bench at every corner gave 74.8, 70.7 and 74.6 dB at tt, ss_cold and ff_hot (`signoff sim signoff/budra.toml model` on commit 1fceb45, with the logic's clock-to-DAC figure added). The model took C1 and the damping network from the kit at each corner. The damping network's 1.6 pF acts across v1 in the band, so the v1 node had 9.6 pF where the loop was fitted for 8 pF, and the first integrator's coefficient was 17 % low. At ss_cold, where every RC product is already 1.21 of nominal, that cost about 3 dB. The same model without the damping network read 74.0 dB at ss_cold. C1 is now four 1.6 pF units (6.4 pF), so C1 and the damping capacitor are together the 8 pF of the fit, and budra_int1 was drawn again with the smaller units.
