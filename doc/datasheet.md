@@ -1,0 +1,198 @@
+# Budra datasheet
+
+Budra is a second-order continuous-time delta-sigma modulator hard macro on IHP SG13G2, the I-channel ADC of a sub-GHz IoT receiver. It converts a 250 kHz band at a 32 MHz clock (OSR 64) into a tri-level code on two pins. Its first integrator is a positive-feedback-amplifier (PFA) integrator whose Gm*R1 is set just below 1 by a 5-bit production trim, which gives it a high low-frequency gain without amplifier current. The macro runs from 1.08 to 1.32 V and from -20 to 85 C. The decimation filter is not part of the macro. Our benches judge the code through a sinc3 filter of ratio 64.
+
+| figure | value |
+|---|---|
+| clock | 32 MHz |
+| signal band | 250 kHz, OSR 64 |
+| full scale | 1.0 Vpp differential at 0.6 V common mode, from 1 kOhm a side |
+| output | tri-level code (code_p, code_n), registered on every rising clock edge |
+| supply, temperature | 1.08 to 1.32 V, -20 to 85 C |
+| supply power at tt, references counted at VDD | 0.290 mW |
+| input-referred noise, 100 Hz to 250 kHz, tt | 36.5 uVrms (.noise estimate) |
+| SNDR at -3 dBFS, 31 kHz | at least 72 dB required, model figure not yet run in CI |
+| Gm*R1 after trim | 0.985 to 0.988 over the three corners |
+| start-up, reset release to a settled sinc3 output | 5.94 us |
+| area | about 0.105 mm2 (budra_int1 drawn, the rest estimated) |
+
+The figures come from the clean-clone CI run of `.ci/run` on commit 0b263bf, called CI 0b263bf below. The section Specification gives every row with its source.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| vinp, vinn | analog input | 0.6 V common mode, 1.0 Vpp differential full scale | signal input into 19 kOhm of rppd a side, which the 1 kOhm source makes 20 kOhm |
+| vrefp | analog input | 1.0 V | upper DAC reference, also feeding the adders' threshold legs and the 0.48 V and 0.55 V common-mode dividers |
+| vrefn | analog input | 0.2 V | lower DAC reference, with the same other loads |
+| iref | current input | 10 uA into the pin, at about 0.55 V | NMOS diode mirrored to the second integrator's bias (the PFA's bias comes from the macro's own constant-gm reference) |
+| clk | digital input | 0 to VDD | 32 MHz clock of the comparators and the code register |
+| rst_n | digital input | 0 to VDD, active low | asynchronous reset, which clears the code register, shorts C1 and holds the second integrator |
+| test | digital input | 0 to VDD, active high | trim mode (DAC at code 0, R2 and resonator legs open, second integrator held, v1 on atp and atn) |
+| trim0 to trim4 | digital input | 0 to VDD, static | PFA bias code, binary with trim0 the LSB, which gives each of the PFA's three tails (21 + code) units of about 0.14 uA |
+| code_p, code_n | digital output | 0 to VDD | tri-level code, +1 with code_p high (10), 0 as 00 and -1 with code_n high (01), never 11 |
+| atp, atn | analog output | about 0.48 V common mode | v1p and v1n through 1 um transmission gates in test mode, disconnected otherwise, for a load of 10 MOhm or more |
+| vdd | supply | 1.08 to 1.32 V | |
+| vss | ground | 0 V | |
+
+A positive differential input (vinp above vinn) raises the share of +1 codes, and the mean code equals the input in units of full scale. The input pins draw a DC current of about 6 uA a side, because v1 sits at 0.48 V, below the input's 0.6 V common mode. The source must be 1 kOhm a side. Another source resistance changes the input resistance, and with it the gain to the code and the Gm*R1 that the trim sets.
+
+The references feed the DAC elements, which switch between them at every clock, and every figure below was simulated with ideal reference sources. The code outputs also drive the DAC and direct-path switches inside the macro. The logic is timed with 45 fF on each code net, which these switches and the internal wire nearly fill, so the code pins should see one small gate input placed close to the macro.
+
+## Modes and timing
+
+| mode | test | rst_n | DAC | R2 and resonator legs | C1 | second integrator | atp, atn |
+|---|---|---|---|---|---|---|---|
+| conversion | 0 | 1 | from the code register | closed | free | integrating | disconnected |
+| test | 1 | 1 | code 0, loaded into the register at each rising edge | open | free | held | v1p, v1n |
+| reset | 0 or 1 | 0 | code 0, register cleared at once | closed with test = 0, open with test = 1 | shorted | held | v1p, v1n with test = 1, disconnected with test = 0 |
+
+"Held" means that the second integrator's summing nodes are shorted together and held at 0.48 V, its outputs are shorted together and C2 is emptied. Cz stays connected to v1 and ends on the held summing nodes, so it carries no DC. Note that test reaches the DAC through the code register, so at least one rising edge of clk (or a reset) must follow test = 1 before the DAC is at code 0.
+
+The comparators decide while clk is low and hold their decisions in SR latches. The logic registers the decisions on the rising edge, and the code at code_p and code_n, and at the DAC switches, is valid within 1 ns of the rising edge at the clk pin. The loop was fitted with the code reaching the DAC 1 ns after the edge, so the excess loop delay is half a period plus 1 ns. A receiving register can take the code on the falling edge of clk, where it has been stable for more than 14 ns.
+
+| signal | timing |
+|---|---|
+| clk | 31.25 ns period at 50 % duty, driven in the benches with 100 ps edges through 50 Ohm |
+| code_p, code_n | valid within 1 ns of the rising edge, clock tree included, with 45 fF on each code net |
+| test | changed at the falling edge of clk |
+| rst_n | asynchronous, changed at the falling edge, and its release reaches both registers within 2 ns |
+| mode controls inside the macro | follow test and rst_n within 2 ns |
+
+## Power-up
+
+VREFP and VREFN must come up with VDD or after it, and never ahead of it. The DAC's element switches have their PMOS sources on VREFP and their wells on VDD, so a VREFP above VDD forward-biases those junctions. For the same reason the references must fall with VDD or before it at power-down. IREF can come up with VDD.
+
+Hold rst_n low while the supply and the references settle, and release it at a falling edge of clk. The startup bench checks this order on the whole circuit at each corner: VDD ramps from 0 in 1 us, VREFP and VREFN rise at the same slope and stop at 1.0 V and 0.2 V, IREF ramps with VDD, a +0.5 FS input is held from the start, and rst_n stays low for 16 cycles (0.5 us) after the ramp while the clock runs.
+
+| corner | reset release to a sinc3 output that stays within 1.5 % FS of +0.5 FS |
+|---|---|
+| tt | 5.94 us |
+| ss_cold | 5.94 us |
+| ff_hot | 5.94 us |
+
+Figures from CI 0b263bf (startup bench, budra_int1 extracted). 5.94 us is the sinc3 window alone (190 cycles), so the first sinc3 output is already settled. The bias block alone starts within a 10 us supply ramp at every corner (bias_starts row). We did not run the whole circuit with ramps slower than 1 us.
+
+## Production trim
+
+The trim reads Gm*R1 of the first integrator from its settled DC gain in test mode, at one code after the other, and picks the highest code at or below 0.99. The code is in budra/trim.py and benches/front_end.py (gain_readings). The trim bench runs it on the macro's netlists, with the DAC's code inputs and the mode controls driven at the levels that the logic gives them in test mode, and atp and atn loaded with 10 MOhm to ground. The steps are:
+
+1. Drive vinp and vinn through 1 kOhm a side at 0.6 V common mode and load atp and atn with 10 MOhm or more.
+2. Set test = 1 with rst_n = 1 and let clk run. The DAC goes to code 0, R2 and the resonator legs open, the second integrator is held, and v1 appears on atp and atn.
+3. Set the trim pins to the code, starting at 0.
+4. Find the null: sweep the differential input from -30 mV to +30 mV in 1 mV steps (61 DC points), read atp - atn at each, and take the input where it crosses zero by linear interpolation. A sweep that never crosses zero counts as above 1.
+5. Apply the null + 20 uV and the null - 20 uV and read atp - atn at each. The gain G is their difference over 40 uV.
+6. Compute Gm*R1 = 1 - (Req/Rin)/G, with Rin = 20 kOhm (source and R1), RDAC = 32 kOhm and Req = Rin || RDAC = 12.3 kOhm, so Req/Rin = 32/52. A railed, negative or missing gain counts as above 1.
+7. Walk up the codes. Stop at the first code that reads above 0.99 (or above 1) and pick the code before it.
+8. Fail the part if no code qualifies (code 0 already reads above 0.99), if a code reads below 0.5, which means the set-up is wrong, or if the readings do not rise from one code to the next on the way.
+9. Write the picked code to trim0 to trim4, set test = 0, and start conversion with a reset as at power-up.
+
+The part is trimmed once, at room temperature, and keeps its code. Held at the code trimmed at tt, Gm*R1 stays between 0.965 and 0.987 from -20 to 85 C and 1.08 to 1.32 V (one_trim_over_temperature row). The bench reads the codes in groups of four, so it may read up to three codes past the stop, which does not change the pick.
+
+### Test time
+
+We estimate the tester time from the first integrator's time constant in test mode, tau = 2*Req*C1/(1 - Gm*R1), with Req = 12.3 kOhm and C1 = 8 pF. Each reading is taken once v1 has settled to 0.1 %, about 7 tau. That is far finer than the trim needs, because a gain error e moves the Gm*R1 reading by only (1 - Gm*R1)*e. A code takes 63 readings in the trim as written (61 null points and two steps).
+
+| Gm*R1 | tau | one reading, 0.1 % | one code, 63 readings |
+|---|---|---|---|
+| 0.9 | 1.97 us | 13.6 us | 0.86 ms |
+| 0.99 | 19.7 us | 136 us | 8.6 ms |
+
+The trim picks codes 6, 10 and 8 at tt, ss_cold and ff_hot in CI 0b263bf, so a tester reads 8 to 12 codes. With every code at the 0.9 figure that is 7 ms, and with every code at the 0.99 figure 0.10 s. A walk like the one at tt, with codes 0 to 6 rising evenly from 0.906 to 0.985 and the stopping code given the time of a 0.99 code, takes about 24 ms.
+
+This is an estimate, not a measurement. It assumes single-pole linear settling from one reading to the next, a source and meter that settle faster than v1, no time for averaging the meter's reading, and the null found by the 61-point sweep. A successive-approximation null of about 11 readings (60 mV down to 30 uV) would cut every per-code figure to about a fifth. The v1 damping network (1.6 pF through 20 kOhm across v1) and Cz (240 fF a side) also load v1 in test mode and make every time about a fifth longer than the C1 figure.
+
+## Specification
+
+The table holds every row of the specification's limits, budra_int1's own row and the project's own rows. "Extracted" means that budra_int1 is simulated from its extracted layout and the other blocks as schematics with estimated wire loads. "Schematic" means that every block in the bench is a schematic. CI 0b263bf is the clean-clone CI run of `.ci/run` on 0b263bf (`signoff run signoff/budra.toml` and `signoff run signoff/budra_int1.toml`). A dash is a figure that the final CI run will give. "tt only" marks a row that runs once, at typical (the logic flow times its own slow and fast corners).
+
+| row | limit | tt | ss_cold | ff_hot | source | run | status |
+|---|---|---|---|---|---|---|---|
+| gmr1_trimmed | 0.95 to 0.995 | 0.985 (code 6) | 0.987 (code 10) | 0.988 (code 8) | extracted | CI 0b263bf | met |
+| trim_step | at most 0.03 | 0.0147 | 0.0172 | 0.0143 | extracted | CI 0b263bf | met |
+| int1_trim_step (budra_int1 alone) | at most 0.03 | 0.0147 | 0.0154 | 0.0142 | extracted | CI 0b263bf | met |
+| gmr1_spread, sigma/mean of 30 samples | at most 1.333 % | 0.738 % | tt only | tt only | extracted | CI 0b263bf | met |
+| comparator_offset, sigma of 30 samples | at most 8 mV | 3.47 mV | tt only | tt only | schematic | CI 0b263bf | met |
+| dc_accuracy, worst of -0.5, 0, +0.5 FS | at most 1.5 % FS | 0.003 % FS | 0.292 % FS | 0.307 % FS | extracted | CI 0b263bf | met |
+| sine_typical | at most 1.5 % FS | 0.125 % FS | tt only | tt only | extracted | CI 0b263bf | met |
+| supply_power | at most 0.75 mW | 0.290 mW | tt only | tt only | extracted | CI 0b263bf | met |
+| input_noise, .noise estimate | at most 45 uVrms | 36.5 uVrms | tt only | tt only | extracted | CI 0b263bf | met |
+| int2_phase_margin | at least 45 deg | 86.8 deg | 85.6 deg | 89.2 deg | extracted | CI 0b263bf | met |
+| int2_cm_phase_margin, worst of conversion, test, reset | at least 45 deg | 62.3 deg | 64.4 deg | 59.4 deg | extracted | CI 0b263bf | met |
+| pfa_cm_phase_margin | at least 45 deg | 81.5 deg | 79.7 deg | 87.0 deg | extracted | CI 0b263bf | met |
+| startup | at most 20 us | 5.94 us | 5.94 us | 5.94 us | extracted | CI 0b263bf | met |
+| sndr | at least 72 dB | - | - | - | model | not yet run in CI | pending |
+| sndr_stretch | at least 76 dB | - | - | - | model | not yet run in CI | stretch, gates nothing |
+| dr_stretch | at least 78 dB | - | - | - | model | not yet run in CI | stretch, gates nothing |
+| model_agreement | at most 1 % FS rms | - | tt only | tt only | model against extracted | not yet run in CI | pending |
+| logic_bench | 0 errors | - | tt only | tt only | model and logic | not yet run in CI | pending |
+| logic_reset | 0 unknowns | - | tt only | tt only | logic netlist and RTL | not yet run in CI | pending |
+| logic_setup_slack | at least 0 ns | - | tt only | tt only | routed logic | not yet run in CI | - |
+| logic_hold_slack | at least 0 ns | - | tt only | tt only | routed logic | not yet run in CI | - |
+| logic_route | 0 violations | - | tt only | tt only | routed logic | not yet run in CI | - |
+| clock_to_dac | at most 1 ns | - | - | - | schematic | not yet run in CI | - |
+| logic_netlist | 0 missed outputs | - | - | - | schematic | not yet run in CI | - |
+| int2_dc_gain | at least 60 dB | 66.0 dB | 67.3 dB | 61.6 dB | schematic | CI 0b263bf | met |
+| v1_node_passive, conductance x Req | at least 0 | 0.0389 | 0.0359 | 0.0406 | extracted | CI 0b263bf | met |
+| adder_direct_settled | at least 97.8 % | 99.26 % | 98.79 % | 99.57 % | schematic | CI 0b263bf | met |
+| bias_starts | at least 2 uA | 4.99 uA | 3.57 uA | 7.26 uA | schematic | CI 0b263bf | met |
+| one_trim_over_temperature, highest | at most 0.999 | 0.987 | tt only | tt only | extracted | CI 0b263bf | met |
+| overload_recovery | at most 20 us | 5.94 us | tt only | tt only | extracted | `signoff sim signoff/budra.toml overload --corner tt` on 163fedb | no figure in CI 0b263bf |
+
+These rows are not met or not closed:
+
+- overload_recovery gave no figure in CI 0b263bf. Its record of 250 cycles after the overload left 61 sinc3 outputs against the 64 that the bench requires to hold, although the sinc3 output was within 0.2 % FS of +0.5 FS from its first output. The record is now 280 cycles, and the single-bench run on 163fedb reads 5.94 us.
+- sndr, model_agreement, logic_bench and logic_reset stand in the pending list until the final CI run gives their figures.
+- At the crossed corner ss_cold_bcs (ss, -20 C, 1.08 V, bcs resistors and capacitors) the largest step between trim codes is 0.0448 against 0.03, between codes 30 and 31 where Gm*R1 is 1.42 to 1.47. Steps exceed 0.03 only above code 27, and the codes that the trim can pick there step at most 0.011 (`make crossed` on 0b263bf, outside CI). Every other row run at the crossed corners is met.
+
+Before the final CI run, the flow bench read 0.161 ns of setup slack, 0.313 ns of hold slack and no routing violation (`signoff sim signoff/budra.toml flow --corner tt` on 37d148c), and logic_netlist read 0 at the three corners in CI 0b263bf with the transistor bench of that commit.
+
+## Area
+
+budra_int1 is drawn and takes 55,881 um2 (231 by 242 um), signoff's area of the drawn core in CI 0b263bf. The other blocks are not drawn, and their areas are estimates from their devices by tools/area_estimate.py, which follows the instances from budra down through cells/*.spice. The rules are:
+
+- MOS: each finger's W/nf by L, grown by a 0.38 um contact strip along L (once more at the row end) and by the two 0.18 um gate end caps along W, then doubled for spacing, wells, dummies and wiring
+- rppd: the strip's width plus 0.36 um of pSD enclosure, by its length plus a 0.6 um contact head at each end, doubled for spacing and wiring
+- cap_cmim: the plate with a 1 um margin on every side
+- standard cells: their LEF area over the logic flow's placement density of 0.5
+
+| block | instances | estimate, um2 | counted in the total, um2 |
+|---|---|---|---|
+| budra_bias | 1 | 1,312 | 1,312 |
+| budra_int1 | 1 | 11,963 | 55,881 (drawn) |
+| budra_int2 | 1 | 31,239 | 31,239 |
+| budra_dac | 1 | 2,827 | 2,827 |
+| budra_adder | 1 | 13,026 | 13,026 |
+| budra_cmp | 2 | 219 | 219 |
+| budra_logic | 1 | 301 | 301 |
+| total | | | 104,805 |
+
+Figures from `python3 tools/area_estimate.py --drawn budra_int1=55881` on ad24b94. Most of the second integrator's area is rppd, chiefly the two 2 MOhm gate-bias legs and the resonator's 1 MOhm legs, and the adder is rppd alone.
+
+The total of about 0.105 mm2 is an estimate and counts neither the floorplan, the wiring between blocks, nor the power grid. The same rules give budra_int1 11,963 um2, a fifth of its drawn area, because the drawn core spends most of its area on routing channels and one Metal4 spine a net. If the other blocks were drawn in budra_int1's style, the same ratio would put them at about 0.23 mm2 and the macro at about 0.28 mm2. The logic flow's stand-alone layout of budra_logic is 99.8 by 98.3 um, a die set by the platform's power ring and TopMetal straps rather than by its 22 cells (272 um2).
+
+## Curves
+
+![SNDR against input level](sndr_amplitude.png)
+
+SNDR against input level from the model, at tt and at the worst corner.
+
+![output spectrum](model_spectrum.png)
+
+Output spectrum of the model at tt, with the quantization noise shaped out of the band.
+
+![Gm*R1 against trim code](gmr1_codes.png)
+
+Gm*R1 against the trim code at tt, ss_cold and ff_hot.
+
+![budra_int1 layout](budra_int1_layout.png)
+
+The drawn first integrator, budra_int1, with the PFA pairs, the interleaved trim tails, R1 and the four C1 units.
+
+## What is not covered
+
+- Chopping of the PFA and the Q channel are later work.
+- The model leaves several effects out, and the [model notes](model.md) list them.
+- The noise figure is an estimate from .noise at tt, because ngspice has no periodic noise analysis and its devices are silent in transient.
+- Clock jitter, duty cycles other than 50 %, reference and supply impedance and supply noise were not simulated.
+- The tri-level loop has a dead zone. A DC input below about 170 uV differential leaves the code at 0 (Loop and signal scaling, section Small inputs), and the dynamic range of the stretch row would need dither or more quantizer levels.
