@@ -9,8 +9,9 @@ from budra import ngspice, sinc3, trim  # noqa: E402
 import front_end  # noqa: E402
 import whole  # noqa: E402
 
-# the sinc3 window (190 cycles) after 60 cycles of the loop's start-up from reset
-CYCLES = 250
+# the sinc3 window (190 cycles) after 30 cycles of the loop's start-up from reset, which
+# the startup bench shows to settle within the first sinc3 output
+CYCLES = 220
 
 
 def main():

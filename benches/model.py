@@ -205,6 +205,8 @@ def main():
     print(f"code = {code}")
     for name in ("gmr1", "gmr1_300mv", "int2_gain_db", "noise_vrms", "offset_hi", "offset_lo"):
         print(f"{name} = {settings[name]:.5g}")
+    print(f"int2_gbw_mhz = {1e-6 * settings['int2_gbw']:.2f}")
+    print(f"clock_to_dac_ns = {1e9 * settings['clock_to_dac']:.3f}")
     print(f"dac_plus_ua = {1e6 * settings['dac_plus']:.4f}")
     print(f"dac_minus_ua = {1e6 * settings['dac_minus']:.4f}")
     print(f"dac_zero_ua = {1e6 * settings['dac_zero']:.4f}")

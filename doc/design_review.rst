@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by reviewers who saw only the specification and the plan. A second set of cases came later from a reading of the plan. Each row below gives the failing case, its severity, the fix, and the bench or run that covers it. Rows whose bench is not built yet name the work that will cover them, and those benches stand in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by reviewers who saw only the specification and the plan. A second set of cases came later from a reading of the plan. Each row below gives the failing case, its severity, the fix, and the bench or run that covers it. 
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - Loop scaling did not close with a one-stage second amplifier and adder weights above 1.
      - serious
      - One level is 100 mV at the comparators, adder weights sum to 1 with a 0.79 v2 weight, and the second integrator's amplifier has two inverter stages.
-     - ``int2`` bench (DC gain and GBW with the adder load); model SNDR row, later
+     - ``int2`` bench (DC gain and GBW with the adder load); ``model`` bench, row sndr at every corner, with the int2 bench's gain and GBW; fault ``int2_miller_oversized``
    * - DR3
      - Inverter stages with summing nodes at 0.6 V starve at ss_cold and draw milliamps at ff_hot.
      - serious
@@ -34,7 +34,7 @@ First review
      - PFA PMOS half without headroom at ss_cold.
      - serious
      - v1 at 0.48 V, degeneration between the sources with no DC drop, PMOS in 8 um fingers with the body on the source.
-     - ``trim`` bench prints the tail margins at every corner
+     - ``trim`` bench prints the tail margins at every corner; ``model`` bench reads Gm*R1 at 50 to 300 mV of v1 swing at the trimmed code, and the model carries that compression. The PFA misses the plan's 5 % over 100 mV: Gm*R1 falls from 0.985 to 0.844 at 100 mV at tt, and to 0.959 at 50 mV. The loop keeps v1 within 25 to 55 mV peak at -3 dBFS (model, ``signoff sim`` of the model bench on 195bd47 with the logic's figures), where the model still gives 74.6 dB or more
    * - DR5
      - One trim over temperature fails with a fixed-current bias.
      - serious
@@ -59,12 +59,12 @@ First review
      - The RC corner is never trimmed and costs 3 dB of SQNR.
      - serious
      - Resonator (a T network a side, 7.35 MOhm) and coefficients fitted to a target NTF, held over RC 0.8 to 1.2 in a tri-level time-step study.
-     - loop study over six conditions (``make loop``, worst 77.3 dB SQNR); model SNDR row at the corners, later (listed)
+     - loop study over six conditions (``make loop``, worst 77.3 dB SQNR); ``model`` bench, row sndr at ss_cold and ff_hot with that corner's R and C measured from the kit
    * - DR10
      - A linear SQNR formula was optimistic.
      - serious
      - Coefficients chosen from a tri-level time-step simulation of the loop.
-     - model SNDR row, later (listed)
+     - ``model`` bench, row sndr (the model's tri-level loop with the measured blocks)
    * - DR11
      - Feedforward legs shared the 1 kOhm source with R1.
      - serious
@@ -88,8 +88,8 @@ First review
    * - DR15
      - The model bench would repeat the transistor sine at every corner.
      - minor
-     - The transistor sine runs once, in the ``sine`` bench, at tt.
-     - CI wall time printed by ``.ci/run``
+     - The transistor sine runs once, in the ``sine`` bench, at tt, which also runs the model on the same input (row model_agreement). The model bench runs block benches and the model only.
+     - CI wall time printed by ``.ci/run`` (listed as ci_wall_time while above 30 minutes)
    * - DR16
      - VREFP before VDD forward-biases the DAC's PMOS wells.
      - minor
@@ -122,7 +122,7 @@ Second review
      - Input feedforward legs return unshaped quantization error to the 1 kOhm source.
      - serious
      - The input feedforward is removed. The adders take v2, the direct DAC path and the thresholds only, and v2's weight was raised to keep the loop gain.
-     - ``sine`` bench; model SNDR row, later
+     - ``sine`` bench; ``model`` bench, row sndr
    * - 4
      - No bench holds one trim code over temperature and supply.
      - serious
@@ -152,7 +152,7 @@ A review of the revised plan (loop resynthesis, inverter-based second integrator
      - The adder nodes' pole and the distributed delay of long direct legs leave only about 80 % of a direct-path step at the next decision, which a fit with half a period of delay and no adder does not see.
      - serious
      - The fit and the loop study include the adder's settling and the amplifier's bandwidth. Every rppd leg above about 200 kOhm is netlisted as eight pieces, and the direct legs are 278 kOhm.
-     - ``adder`` bench at every corner (row adder_direct_settled); loop study over six conditions (``make loop``, ``tests/test_loop.py``); model SNDR row, later (listed)
+     - ``adder`` bench at every corner (row adder_direct_settled); loop study over six conditions (``make loop``, ``tests/test_loop.py``); ``model`` bench, which takes the adder bench's node time constant and direct-path settling at each corner (row sndr)
    * - DR18
      - Shorting C2 of a two-stage pseudo-differential integrator closes a positive common-mode loop, which latches the outputs in test and reset.
      - serious

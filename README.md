@@ -90,7 +90,7 @@ Every bench that runs the PFA in its working range runs the production trim at i
 | stability | loop gains by Tian probes at the trimmed code: the second integrator's differential loop, its common-mode loop in conversion, test and reset, and the PFA's common-mode loop | all | stability.int2_dm_pm_deg, int2_cm_pm_deg, pfa_cm_pm_deg |
 | adder | adder nodes with comparator loads: resistance, time constant, direct-path step at the next decision | all | adder.direct_settled_pct, tau_ns |
 | dc | whole circuit at -0.5, 0 and +0.5 FS, 250 cycles, sinc3-weighted mean | all | dc.error_pct_fs |
-| sine | whole circuit, -3 dBFS at 125 kHz, 490 cycles, sinc3 amplitude against the input through the same sinc3 | tt | sine.amplitude_error_pct_fs, sine.supply_mw |
+| sine | whole circuit, -3 dBFS at 125 kHz, 490 cycles, sinc3 amplitude against the input through the same sinc3; then the model on the same input with tt settings measured beside the run, without mismatch or noise | tt | sine.amplitude_error_pct_fs, sine.supply_mw, sine.model_agree_pct_fs |
 | startup | whole circuit, 1 us ramp of VDD with VREFP stopping at 1.0 V, +0.5 FS held through reset, 280 cycles | all | startup.settle_us |
 | overload | whole circuit, +0.5 FS, then 1.5 FS for 5 us, then +0.5 FS | tt | overload.recovery_us |
 | bias | bias block, operating point and a 10 us supply ramp | all | bias.ipfa_start_ua |
@@ -98,6 +98,7 @@ Every bench that runs the PFA in its working range runs the production trim at i
 | logic | Icarus reset test of the mapped netlist (kit cell models) and the RTL from unknown flops, then budra_logic in the loop of the real-number analog model under Verilator, checked every cycle and at every reset and test edge against the mode table | once | logic.reset_unknowns, logic.errors |
 | int1_sweep | budra_int1 alone with rppd loads and a constant-gm bias, Gm*R1 of all 32 codes (signoff/budra_int1.toml) | all | int1_sweep.max_step |
 | flow | OpenROAD flow of budra_logic, slow and fast corners with a 5 % derate | once | flow.setup_slack_ns, hold_slack_ns, route_violations |
+| model | trim, Gm*R1 over v1's swing, the drawn passives, int2, adder, one mismatch draw of the comparators and the DAC, logic_tran and .noise at the corner, then the Verilator model at -3 dBFS and over -100 to 0 dBFS (doc/model.md) | all | model.sndr_db, model.dr_db |
 
 The settling figures of the startup and overload benches count from reset release, or from the end of the overload, to the first sinc3 output that stays within 1.5 % FS of +0.5 FS. The sinc3 window alone is 190 cycles (5.94 us), so no figure can be lower.
 
@@ -109,21 +110,28 @@ The tools come with the machine: ngspice, Yosys, the IHP SG13G2 PDK under `$PDK_
 
 The Python packages are in requirements.txt (numpy, scipy, pytest, matplotlib, pydsm). pydsm builds from source against Debian's libopenblas-dev, which `.ci/run` installs. Magic and KLayout draw and check the layout.
 
-Main job, the whole modulator at typical on a -3 dBFS, 125 kHz sine (prints the figures, writes the sinc3 output under build/ and the plot doc/sine_tt.png):
+Main job, the real-number model at typical on a -3 dBFS, 31 kHz tone, from the settings that the model bench measured at tt (builds the model with Verilator and prints SNDR in seconds):
 
     make run
+
+The transistor sine at typical, the whole modulator on a -3 dBFS, 125 kHz tone (prints its figures and writes the plot doc/sine_tt.png), takes about half an hour:
+
+    make sine
 
 Tests, the README's test command that CI runs (pytest, then `signoff run` on each configuration in signoff/, then the pending list):
 
     make test
 
-`.ci/run` installs the Python packages into build/venv, builds everything (`make all`: the logic netlist and the budra_int1 layout) and runs `make test`.
+`.ci/run` installs the Python packages into build/venv, builds everything (`make all`: the logic netlist, the budra_int1 layout and the model) and runs `make test`.
 
 Other targets:
 
 | target | does |
 |---|---|
 | `make layout` | draws budra_int1 with Magic into build/layout/budra_int1.gds |
+| `make model` | builds the real-number model with Verilator into build/model/budra_model |
+| `make settings` | copies the model bench's settings of the three corners from a sign-off run (RUN=folder, default build/signoff/budra) into models/settings |
+| `make plots` | draws the datasheet's curves from models/settings and the trim runs of a sign-off run |
 | `make logic-check` | runs the logic's reset test and its bench around the model outside sign-off |
 | `make loop` | runs the loop study and rewrites its tables in doc/loop.md |
 | `make crossed` | runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.md, outside CI |
