@@ -91,7 +91,7 @@ The part is trimmed once, at room temperature, and keeps its code. Held at the c
 
 ### Test time
 
-We estimate the tester time from the first integrator's time constant in test mode, tau = 2*Req*C1/(1 - Gm*R1), with Req = 12.3 kOhm and C1 = 8 pF. Each reading is taken once v1 has settled to 0.1 %, about 7 tau. That is far finer than the trim needs, because a gain error e moves the Gm*R1 reading by only (1 - Gm*R1)*e. A code takes 63 readings in the trim as written (61 null points and two steps).
+We estimate the tester time from the first integrator's time constant in test mode, tau = 2*Req*C/(1 - Gm*R1), with Req = 12.3 kOhm and C = 8 pF, which is C1 (6.4 pF) with the v1 damping network's 1.6 pF across it. Each reading is taken once v1 has settled to 0.1 %, about 7 tau. That is far finer than the trim needs, because a gain error e moves the Gm*R1 reading by only (1 - Gm*R1)*e. A code takes 63 readings in the trim as written (61 null points and two steps).
 
 | Gm*R1 | tau | one reading, 0.1 % | one code, 63 readings |
 |---|---|---|---|
@@ -100,7 +100,7 @@ We estimate the tester time from the first integrator's time constant in test mo
 
 The trim picks codes 6, 10 and 8 at tt, ss_cold and ff_hot in CI 0b263bf, so a tester reads 8 to 12 codes. With every code at the 0.9 figure that is 7 ms, and with every code at the 0.99 figure 0.10 s. A walk like the one at tt, with codes 0 to 6 rising evenly from 0.906 to 0.985 and the stopping code given the time of a 0.99 code, takes about 24 ms.
 
-This is an estimate, not a measurement. It assumes single-pole linear settling from one reading to the next, a source and meter that settle faster than v1, no time for averaging the meter's reading, and the null found by the 61-point sweep. A successive-approximation null of about 11 readings (60 mV down to 30 uV) would cut every per-code figure to about a fifth. The v1 damping network (1.6 pF through 20 kOhm across v1) and Cz (240 fF a side) also load v1 in test mode and make every time about a fifth longer than the C1 figure.
+This is an estimate, not a measurement. It assumes single-pole linear settling from one reading to the next, a source and meter that settle faster than v1, no time for averaging the meter's reading, and the null found by the 61-point sweep. A successive-approximation null of about 11 readings (60 mV down to 30 uV) would cut every per-code figure to about a fifth. Cz (240 fF a side) also loads v1 in test mode and makes every time about 2 % longer.
 
 ## Specification
 
