@@ -24,7 +24,7 @@ def main(source, target):
     axis.set_xlabel("time after filter fill and loop start-up (us)")
     axis.set_ylabel("full scale")
     axis.set_title("-3 dBFS, 125 kHz, transistor level at tt")
-    axis.legend(loc="lower left", fontsize=8)
+    axis.legend(loc="upper left", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(target)
