@@ -102,7 +102,7 @@ Every bench that runs the PFA in its working range runs the production trim at i
 
 The settling figures of the startup and overload benches count from reset release, or from the end of the overload, to the first sinc3 output that stays within 1.5 % FS of +0.5 FS. The sinc3 window alone is 190 cycles (5.94 us), so no figure can be lower.
 
-The logic's reset test runs 108 copies of the logic side by side in Icarus, one for each combination of test (0, 1), above_hi and above_lo (0, 1, X), the clock (stopped low, stopped high, running) and the start of reset (from power-up, or after the flops ran unknown). Every output is checked for X or Z and for its value at nine points in reset and after release, except the code in conversion with a running clock and an unknown decision, which the mode table leaves open. The logic bench runs the model with the loop study's nominal settings and a 0.7 FS sine at 31 kHz, held at zero in test because the model has no rails, through reset, conversion, test, reset in test, release in test, release of test, a reset pulse between two clock edges, test raised in reset, and a test pulse shorter than a period. It compares all eight outputs with a reference built from the mode table a quarter period after every rising edge and just after every edge of rst_n and test, and it gives no figure if a clean run saw no cycles of a mode or no code of a kind.
+The logic's reset test runs 108 copies of the logic side by side in Icarus, one for each combination of test (0, 1), above_hi and above_lo (0, 1, X), the clock (stopped low, stopped high, running) and the start of reset (from power-up, or after the flops ran unknown). Every output is checked for X or Z and for its value at nine points in reset and after release, except the code in conversion with a running clock and an unknown decision, which the mode table leaves open. The logic bench runs the model with the loop study's nominal settings and a 0.7 FS sine at 31 kHz, held at zero in test, as the trim holds v1 near its null, because the model clips only at the supply and the real integrators compress well before that, through reset, conversion, test, reset in test, release in test, release of test, a reset pulse between two clock edges, test raised in reset, and a test pulse shorter than a period. It compares all eight outputs with a reference built from the mode table a quarter period after every rising edge and just after every edge of rst_n and test, and it gives no figure if a clean run saw no cycles of a mode or no code of a kind.
 
 ## Set-up and use
 
@@ -193,6 +193,8 @@ route_violations counts the detailed router's DRC markers, whose report and metr
 
 ## Documents
 
+- doc/datasheet.md: the product's datasheet, with pins, modes, power-up, trim, every row with its source, area and curves
+- doc/model.md: the real-number model, its settings and what it leaves out
 - doc/loop.md: target NTF, loop values, adder, resonator, R2 choice and the loop study
 - doc/crossed_corners.md: each block's shortest bench at the crossed corners
 - doc/results.md: the last sign-off table
