@@ -42,7 +42,7 @@ def read_settings(path):
 def write_settings(path, settings, header):
     check(settings)
     lines = [f"# {line}" for line in header.splitlines()]
-    lines += [f"{name} = {settings[name]:.6g}" for name in SETTINGS]
+    lines += [f"{name} = {settings[name]:.9g}" for name in SETTINGS]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
