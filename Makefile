@@ -75,9 +75,16 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed in turn.
 signoff:
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build/signoff; pids=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/signoff/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/signoff/$$name.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status

@@ -83,7 +83,7 @@ def null_points(codes, name):
         lines += [set_code(code),
                   f"dc vdiff {-NULL_SPAN} {NULL_SPAN} {2 * NULL_SPAN / (NULL_POINTS - 1)}",
                   f"wrdata null_{code}.txt v(atp)-v(atn)"]
-    ngspice.run(name, FIXTURE + tester() + control(lines))
+    ngspice.run(name, FIXTURE + tester() + control(lines), klu=True)
     folder = ngspice.workdir()
     nulls = {}
     for code in codes:
@@ -123,7 +123,7 @@ def _gain_chunk(codes, name):
         for tag, sign in (("hi", 1), ("lo", -1)):
             lines += [f"alter vdiff dc = {nulls[code] + sign * STEP}", "op", "let dv = v(atp) - v(atn)",
                       f"echo \"@{tag} {code} $&dv\""]
-    rows = ngspice.run(name + "_step", FIXTURE + tester() + control(lines)) if lines else {}
+    rows = ngspice.run(name + "_step", FIXTURE + tester() + control(lines), klu=True) if lines else {}
     high = {int(r[0]): r[1] for r in rows.get("hi", [])}
     low = {int(r[0]): r[1] for r in rows.get("lo", [])}
     readings = []
@@ -149,7 +149,7 @@ def admittance_sweep(codes=range(32), name="sweep", fixture=None, around=0.0):
             for side in ((1, -1) if around else (1,)):
                 lines += [f"alter vforce dc = {side * around + sign * FORCE}", "op",
                           f"echo \"@{tag} {code} $&i(vforce)\""]
-    rows = ngspice.run(name, (fixture or FIXTURE) + "vforce atp atn 0\n" + control(lines))
+    rows = ngspice.run(name, (fixture or FIXTURE) + "vforce atp atn 0\n" + control(lines), klu=True)
     high, low = {}, {}
     for tag, table in (("ihi", high), ("ilo", low)):
         for row in rows.get(tag, []):

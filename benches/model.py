@@ -115,12 +115,13 @@ def dac_levels(header=None, name="dac"):
     return {"dac_minus": levels[-1], "dac_zero": levels[0], "dac_plus": levels[1]}
 
 
-def swing_readings(code):
-    readings = {}
-    for name, swing in SWINGS.items():
-        sweep = front_end.admittance_sweep([code], name=f"swing_{int(1e3 * swing)}", around=swing)
-        readings[name] = sweep[code]
-    return readings
+def swing_reading(code, swing):
+    return front_end.admittance_sweep([code], name=f"swing_{int(1e3 * swing)}", around=swing)[code]
+
+
+def noise_reading(code):
+    input_referred, _ = front_end.noise(code)
+    return input_referred
 
 
 def offset(seed, name):
@@ -152,21 +153,13 @@ def adder_settings():
             "adder_clock_to_code": 1e-9 * measured["clock_to_code_ns"]}
 
 
-def front_end_settings(code=None):
-    if code is None:
-        code = trim.pick(front_end.gain_readings()).code
-    settings = swing_readings(code)
-    input_referred, _ = front_end.noise(code)
-    settings["noise_vrms"] = input_referred
-    return code, settings
-
-
 def measure(mismatch=True, workers=3, code=None):
     """Every model setting at this corner, from the block benches, at the trimmed
     code (searched here unless given). Without mismatch the comparators are taken
     as offset-free and the DAC as drawn."""
+    # The trim runs here while the pool measures the other blocks, and the
+    # readings at the trimmed code join the pool's queue once it is known.
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        trimmed = pool.submit(front_end_settings, code)
         jobs = [pool.submit(passives), pool.submit(second_integrator), pool.submit(adder_settings),
                 pool.submit(clock_to_dac)]
         if mismatch:
@@ -175,12 +168,17 @@ def measure(mismatch=True, workers=3, code=None):
             low = pool.submit(offset, SEEDS["offset_lo"], "offset_lo")
         else:
             jobs.append(pool.submit(dac_levels))
+        if code is None:
+            code = trim.pick(front_end.gain_readings()).code
+        swings = {name: pool.submit(swing_reading, code, swing) for name, swing in SWINGS.items()}
+        noise = pool.submit(noise_reading, code)
+
         settings = {"req": front_end.REQ, "dac_swing": ngspice.param("vrefp") - ngspice.param("vrefn"),
                     "noise_band": NOISE_BAND, "rail": ngspice.param("vdd"), **ESTIMATES}
         for job in jobs:
             settings.update(job.result())
-        code, measured = trimmed.result()
-        settings.update(measured)
+        settings.update({name: job.result() for name, job in swings.items()})
+        settings["noise_vrms"] = noise.result()
         if mismatch:
             settings.update(offset_hi=high.result(), offset_lo=low.result())
         else:

@@ -97,7 +97,7 @@ linearize v(code_p) v(code_n)
 wrdata {name}_codes.txt v(code_p) v(code_n)
 .endc
 """
-    rows = ngspice.run(name, fixture + control)
+    rows = ngspice.run(name, fixture + control, klu=True)
     if "power" not in rows:
         raise ngspice.SimulationError(f"{name}: supply current not measured")
     idd, ivrefp = rows["power"][0]

@@ -56,13 +56,16 @@ def workdir():
     return path
 
 
-def run(name, body, timeout=1800, header=None):
+def run(name, body, timeout=1800, header=None, klu=False):
     """Run a deck and return the 'tag value value ...' rows that it echoes,
     keyed by tag. A deck marks the rows that the caller wants with '@'."""
     if ".control" not in body:
         raise SimulationError(f"{name}: deck has no .control block")
-    # one thread a run, because signoff runs many benches side by side
-    body = body.replace(".control", ".control\nset num_threads=1", 1)
+    # One thread a run, because signoff runs many benches side by side. KLU cut
+    # a whole-circuit transient by 14 % and a trim sweep by 28 % with the same
+    # codes and readings. It is asked for by those decks alone, because it
+    # can't place a .nodeset on a branch and gives wrong .noise results.
+    body = body.replace(".control", (".option klu\n" if klu else "") + ".control\nset num_threads=1", 1)
     folder = workdir()
     deck = folder / f"{name}.sp"
     deck.write_text(f"{name}\n" + "\n".join(header_lines(header)) + "\n" + body + "\n.end\n")

@@ -9,14 +9,15 @@ Budra is a second-order continuous-time delta-sigma modulator hard macro on IHP 
 | full scale | 1.0 Vpp differential at 0.6 V common mode, from 1 kOhm a side |
 | output | tri-level code (code_p, code_n), registered on every rising clock edge |
 | supply, temperature | 1.08 to 1.32 V, -20 to 85 C |
-| supply power at tt, references counted at VDD | 0.290 mW |
+| supply power at tt, references counted at VDD | 0.289 mW |
 | input-referred noise, 100 Hz to 250 kHz, tt | 36.5 uVrms (.noise estimate) |
-| SNDR at -3 dBFS, 31 kHz | at least 72 dB required, model figure not yet run in CI |
+| SNDR at -3 dBFS, 31 kHz, model | 74.65 dB at the worst corner (ss_cold), 75.23 dB at tt |
+| dynamic range, model | 74.5 dB at the worst corner (ff_hot), 77.4 dB at tt |
 | Gm*R1 after trim | 0.985 to 0.988 over the three corners |
 | start-up, reset release to a settled sinc3 output | 5.94 us |
-| area | about 0.105 mm2 (budra_int1 drawn, the rest estimated) |
+| area | about 0.104 mm2 (budra_int1 drawn, the rest estimated) |
 
-The figures come from the clean-clone CI run of `.ci/run` on commit 0b263bf, called CI 0b263bf below. The section Specification gives every row with its source.
+The figures come from the clean-clone CI run of `.ci/run` on commit 99ddfa6, called CI 99ddfa6 below, which ended SIGNOFF PASS on both configurations. The section Specification gives every row with its source.
 
 ## Pins
 
@@ -71,7 +72,7 @@ Hold rst_n low while the supply and the references settle, and release it at a f
 | ss_cold | 5.94 us |
 | ff_hot | 5.94 us |
 
-Figures from CI 0b263bf (startup bench, budra_int1 extracted). 5.94 us is the sinc3 window alone (190 cycles), so the first sinc3 output is already settled. The bias block alone starts within a 10 us supply ramp at every corner (bias_starts row). We did not run the whole circuit with ramps slower than 1 us.
+Figures from CI 99ddfa6 (startup bench, budra_int1 extracted). 5.94 us is the sinc3 window alone (190 cycles), so the first sinc3 output is already settled. The bias block alone starts within a 10 us supply ramp at every corner (bias_starts row). We did not run the whole circuit with ramps slower than 1 us.
 
 ## Production trim
 
@@ -98,58 +99,56 @@ We estimate the tester time from the first integrator's time constant in test mo
 | 0.9 | 1.97 us | 13.6 us | 0.86 ms |
 | 0.99 | 19.7 us | 136 us | 8.6 ms |
 
-The trim picks codes 6, 10 and 8 at tt, ss_cold and ff_hot in CI 0b263bf, so a tester reads 8 to 12 codes. With every code at the 0.9 figure that is 7 ms, and with every code at the 0.99 figure 0.10 s. A walk like the one at tt, with codes 0 to 6 rising evenly from 0.906 to 0.985 and the stopping code given the time of a 0.99 code, takes about 24 ms.
+The trim picks codes 6, 10 and 8 at tt, ss_cold and ff_hot in CI 99ddfa6, so a tester reads 8 to 12 codes. With every code at the 0.9 figure that is 7 ms, and with every code at the 0.99 figure 0.10 s. A walk like the one at tt, with codes 0 to 6 rising evenly from 0.906 to 0.985 and the stopping code given the time of a 0.99 code, takes about 24 ms.
 
 This is an estimate, not a measurement. It assumes single-pole linear settling from one reading to the next, a source and meter that settle faster than v1, no time for averaging the meter's reading, and the null found by the 61-point sweep. A successive-approximation null of about 11 readings (60 mV down to 30 uV) would cut every per-code figure to about a fifth. Cz (240 fF a side) also loads v1 in test mode and makes every time about 2 % longer.
 
 ## Specification
 
-The table holds every row of the specification's limits, budra_int1's own row and the project's own rows. "Extracted" means that budra_int1 is simulated from its extracted layout and the other blocks as schematics with estimated wire loads. "Schematic" means that every block in the bench is a schematic. CI 0b263bf is the clean-clone CI run of `.ci/run` on 0b263bf (`signoff run signoff/budra.toml` and `signoff run signoff/budra_int1.toml`). A dash is a figure that the final CI run will give. "tt only" marks a row that runs once, at typical (the logic flow times its own slow and fast corners).
+The table holds every row of the specification's limits, budra_int1's own row and the project's own rows. "Extracted" means that budra_int1 is simulated from its extracted layout and the other blocks as schematics with estimated wire loads. "Schematic" means that every block in the bench is a schematic. CI 99ddfa6 is the clean-clone CI run of `.ci/run` on 99ddfa6 (`signoff run signoff/budra.toml` and `signoff run signoff/budra_int1.toml`). "Model" means the real-number model with the settings that the model bench measured at that corner. "tt only" marks a row that runs once, at typical (the logic flow times its own slow and fast corners).
 
 | row | limit | tt | ss_cold | ff_hot | source | run | status |
 |---|---|---|---|---|---|---|---|
-| gmr1_trimmed | 0.95 to 0.995 | 0.985 (code 6) | 0.987 (code 10) | 0.988 (code 8) | extracted | CI 0b263bf | met |
-| trim_step | at most 0.03 | 0.0147 | 0.0172 | 0.0143 | extracted | CI 0b263bf | met |
-| int1_trim_step (budra_int1 alone) | at most 0.03 | 0.0147 | 0.0154 | 0.0142 | extracted | CI 0b263bf | met |
-| gmr1_spread, sigma/mean of 30 samples | at most 1.333 % | 0.738 % | tt only | tt only | extracted | CI 0b263bf | met |
-| comparator_offset, sigma of 30 samples | at most 8 mV | 3.47 mV | tt only | tt only | schematic | CI 0b263bf | met |
-| dc_accuracy, worst of -0.5, 0, +0.5 FS | at most 1.5 % FS | 0.003 % FS | 0.292 % FS | 0.307 % FS | extracted | CI 0b263bf | met |
-| sine_typical | at most 1.5 % FS | 0.125 % FS | tt only | tt only | extracted | CI 0b263bf | met |
-| supply_power | at most 0.75 mW | 0.290 mW | tt only | tt only | extracted | CI 0b263bf | met |
-| input_noise, .noise estimate | at most 45 uVrms | 36.5 uVrms | tt only | tt only | extracted | CI 0b263bf | met |
-| int2_phase_margin | at least 45 deg | 86.8 deg | 85.6 deg | 89.2 deg | extracted | CI 0b263bf | met |
-| int2_cm_phase_margin, worst of conversion, test, reset | at least 45 deg | 62.3 deg | 64.4 deg | 59.4 deg | extracted | CI 0b263bf | met |
-| pfa_cm_phase_margin | at least 45 deg | 81.5 deg | 79.7 deg | 87.0 deg | extracted | CI 0b263bf | met |
-| startup | at most 20 us | 5.94 us | 5.94 us | 5.94 us | extracted | CI 0b263bf | met |
-| sndr | at least 72 dB | - | - | - | model | not yet run in CI | pending |
-| sndr_stretch | at least 76 dB | - | - | - | model | not yet run in CI | stretch, gates nothing |
-| dr_stretch | at least 78 dB | - | - | - | model | not yet run in CI | stretch, gates nothing |
-| model_agreement | at most 1 % FS rms | - | tt only | tt only | model against extracted | not yet run in CI | pending |
-| logic_bench | 0 errors | - | tt only | tt only | model and logic | not yet run in CI | pending |
-| logic_reset | 0 unknowns | - | tt only | tt only | logic netlist and RTL | not yet run in CI | pending |
-| logic_setup_slack | at least 0 ns | - | tt only | tt only | routed logic | not yet run in CI | - |
-| logic_hold_slack | at least 0 ns | - | tt only | tt only | routed logic | not yet run in CI | - |
-| logic_route | 0 violations | - | tt only | tt only | routed logic | not yet run in CI | - |
-| clock_to_dac | at most 1 ns | - | - | - | schematic | not yet run in CI | - |
-| logic_netlist | 0 missed outputs | - | - | - | schematic | not yet run in CI | - |
-| int2_dc_gain | at least 60 dB | 66.0 dB | 67.3 dB | 61.6 dB | schematic | CI 0b263bf | met |
-| v1_node_passive, conductance x Req | at least 0 | 0.0389 | 0.0359 | 0.0406 | extracted | CI 0b263bf | met |
-| adder_direct_settled | at least 97.8 % | 99.26 % | 98.79 % | 99.57 % | schematic | CI 0b263bf | met |
-| bias_starts | at least 2 uA | 4.99 uA | 3.57 uA | 7.26 uA | schematic | CI 0b263bf | met |
-| one_trim_over_temperature, highest | at most 0.999 | 0.987 | tt only | tt only | extracted | CI 0b263bf | met |
-| overload_recovery | at most 20 us | 5.94 us | tt only | tt only | extracted | `signoff sim signoff/budra.toml overload --corner tt` on 163fedb | no figure in CI 0b263bf |
+| gmr1_trimmed | 0.95 to 0.995 | 0.985 (code 6) | 0.987 (code 10) | 0.988 (code 8) | extracted | CI 99ddfa6 | met |
+| trim_step | at most 0.03 | 0.0147 | 0.0172 | 0.0143 | extracted | CI 99ddfa6 | met |
+| int1_trim_step (budra_int1 alone) | at most 0.03 | 0.0147 | 0.0154 | 0.0142 | extracted | CI 99ddfa6 | met |
+| gmr1_spread, sigma/mean of 30 samples | at most 1.333 % | 0.799 % | tt only | tt only | extracted | CI 99ddfa6 | met |
+| comparator_offset, sigma of 30 samples | at most 8 mV | 3.47 mV | tt only | tt only | schematic | CI 99ddfa6 | met |
+| dc_accuracy, worst of -0.5, 0, +0.5 FS | at most 1.5 % FS | 0.015 % FS | 0.290 % FS | 0.331 % FS | extracted | CI 99ddfa6 | met |
+| sine_typical | at most 1.5 % FS | 0.103 % FS | tt only | tt only | extracted | CI 99ddfa6 | met |
+| supply_power | at most 0.75 mW | 0.289 mW | tt only | tt only | extracted | CI 99ddfa6 | met |
+| input_noise, .noise estimate | at most 45 uVrms | 36.5 uVrms | tt only | tt only | extracted | CI 99ddfa6 | met |
+| int2_phase_margin | at least 45 deg | 86.8 deg | 85.5 deg | 89.1 deg | extracted | CI 99ddfa6 | met |
+| int2_cm_phase_margin, worst of conversion, test, reset | at least 45 deg | 62.3 deg | 64.4 deg | 59.4 deg | extracted | CI 99ddfa6 | met |
+| pfa_cm_phase_margin | at least 45 deg | 81.5 deg | 79.7 deg | 87.0 deg | extracted | CI 99ddfa6 | met |
+| startup | at most 20 us | 5.94 us | 5.94 us | 5.94 us | extracted | CI 99ddfa6 | met |
+| sndr | at least 72 dB | 75.23 dB | 74.65 dB | 74.88 dB | model | CI 99ddfa6 | met |
+| sndr_stretch | at least 76 dB | 75.23 dB | 74.65 dB | 74.88 dB | model | CI 99ddfa6 | missed, stretch, gates nothing |
+| dr_stretch | at least 78 dB | 77.4 dB | 75.8 dB | 74.5 dB | model | CI 99ddfa6 | missed, stretch, gates nothing |
+| model_agreement | at most 1 % FS rms | 0.108 % FS | tt only | tt only | model against extracted | CI 99ddfa6 | met |
+| logic_bench | 0 errors | 0 | tt only | tt only | model and logic RTL, Verilator | CI 99ddfa6 | met |
+| logic_reset | 0 unknowns | 0 | tt only | tt only | logic netlist and RTL, Icarus | CI 99ddfa6 | met |
+| logic_setup_slack | at least 0 ns | 0.161 ns | tt only | tt only | routed logic, slow and fast corners, 5 % derate | CI 99ddfa6 | met |
+| logic_hold_slack | at least 0 ns | 0.313 ns | tt only | tt only | routed logic, slow and fast corners, 5 % derate | CI 99ddfa6 | met |
+| logic_route | 0 violations | 0 | tt only | tt only | routed logic | CI 99ddfa6 | met |
+| clock_to_dac | at most 1 ns | 0.301 ns | 0.469 ns | 0.213 ns | schematic | CI 99ddfa6 | met |
+| logic_netlist | 0 missed outputs | 0 | 0 | 0 | schematic | CI 99ddfa6 | met |
+| int2_dc_gain | at least 60 dB | 66.0 dB | 67.3 dB | 61.6 dB | schematic | CI 99ddfa6 | met |
+| v1_node_passive, conductance x Req | at least 0 | 0.0389 | 0.0359 | 0.0406 | extracted | CI 99ddfa6 | met |
+| adder_direct_settled | at least 97.8 % | 99.26 % | 98.79 % | 99.57 % | schematic | CI 99ddfa6 | met |
+| bias_starts | at least 2 uA | 4.99 uA | 3.57 uA | 7.26 uA | schematic | CI 99ddfa6 | met |
+| one_trim_over_temperature, highest | at most 0.999 | 0.987 | tt only | tt only | extracted | CI 99ddfa6 | met |
+| overload_recovery | at most 20 us | 5.94 us | tt only | tt only | extracted | CI 99ddfa6 | met |
 
 These rows are not met or not closed:
 
-- overload_recovery gave no figure in CI 0b263bf. Its record of 250 cycles after the overload left 61 sinc3 outputs against the 64 that the bench requires to hold, although the sinc3 output was within 0.2 % FS of +0.5 FS from its first output. The record is now 280 cycles, and the single-bench run on 163fedb reads 5.94 us.
-- sndr, model_agreement, logic_bench and logic_reset stand in the pending list until the final CI run gives their figures.
+- The stretch rows sndr_stretch (76 dB) and dr_stretch (78 dB) are missed at every corner. They are printed and gate nothing. The noise estimate of 36.5 uVrms alone limits SNR at -3 dBFS to about 76.7 dB, so the stretch SNDR needs the PFA's noise cut. The noise alone would give a dynamic range of 79.7 dB, and the model reads 2 to 5 dB less, from the quantization noise and the tri-level loop's behaviour at small inputs.
 - At the crossed corner ss_cold_bcs (ss, -20 C, 1.08 V, bcs resistors and capacitors) the largest step between trim codes is 0.0448 against 0.03, between codes 30 and 31 where Gm*R1 is 1.42 to 1.47. Steps exceed 0.03 only above code 27, and the codes that the trim can pick there step at most 0.011 (`make crossed` on 0b263bf, outside CI). Every other row run at the crossed corners is met.
-
-Before the final CI run, the flow bench read 0.161 ns of setup slack, 0.313 ns of hold slack and no routing violation (`signoff sim signoff/budra.toml flow --corner tt` on 37d148c), and logic_netlist read 0 at the three corners in CI 0b263bf with the transistor bench of that commit.
+- The CI run takes longer than the 30 minutes it aims at (3712 s on 8 cores in CI 99ddfa6).
 
 ## Area
 
-budra_int1 is drawn and takes 55,881 um2 (231 by 242 um), signoff's area of the drawn core in CI 0b263bf. The other blocks are not drawn, and their areas are estimates from their devices by tools/area_estimate.py, which follows the instances from budra down through cells/*.spice. The rules are:
+budra_int1 is drawn and takes 54,980 um2, signoff's area of the drawn core in CI 99ddfa6. The other blocks are not drawn, and their areas are estimates from their devices by tools/area_estimate.py, which follows the instances from budra down through cells/*.spice. The rules are:
 
 - MOS: each finger's W/nf by L, grown by a 0.38 um contact strip along L (once more at the row end) and by the two 0.18 um gate end caps along W, then doubled for spacing, wells, dummies and wiring
 - rppd: the strip's width plus 0.36 um of pSD enclosure, by its length plus a 0.6 um contact head at each end, doubled for spacing and wiring
@@ -159,31 +158,31 @@ budra_int1 is drawn and takes 55,881 um2 (231 by 242 um), signoff's area of the 
 | block | instances | estimate, um2 | counted in the total, um2 |
 |---|---|---|---|
 | budra_bias | 1 | 1,312 | 1,312 |
-| budra_int1 | 1 | 11,963 | 55,881 (drawn) |
+| budra_int1 | 1 | 10,823 | 54,980 (drawn) |
 | budra_int2 | 1 | 31,239 | 31,239 |
 | budra_dac | 1 | 2,827 | 2,827 |
 | budra_adder | 1 | 13,026 | 13,026 |
 | budra_cmp | 2 | 219 | 219 |
 | budra_logic | 1 | 301 | 301 |
-| total | | | 104,805 |
+| total | | | 103,904 |
 
-Figures from `python3 tools/area_estimate.py --drawn budra_int1=55881` on ad24b94. Most of the second integrator's area is rppd, chiefly the two 2 MOhm gate-bias legs and the resonator's 1 MOhm legs, and the adder is rppd alone.
+Figures from `python3 tools/area_estimate.py --drawn budra_int1=54980` on 99ddfa6's cells. Most of the second integrator's area is rppd, chiefly the two 2 MOhm gate-bias legs and the resonator's 1 MOhm legs, and the adder is rppd alone.
 
-The total of about 0.105 mm2 is an estimate and counts neither the floorplan, the wiring between blocks, nor the power grid. The same rules give budra_int1 11,963 um2, a fifth of its drawn area, because the drawn core spends most of its area on routing channels and one Metal4 spine a net. If the other blocks were drawn in budra_int1's style, the same ratio would put them at about 0.23 mm2 and the macro at about 0.28 mm2. The logic flow's stand-alone layout of budra_logic is 99.8 by 98.3 um, a die set by the platform's power ring and TopMetal straps rather than by its 22 cells (272 um2).
+The total of about 0.104 mm2 is an estimate and counts neither the floorplan, the wiring between blocks, nor the power grid. The same rules give budra_int1 10,823 um2, a fifth of its drawn area, because the drawn core spends most of its area on routing channels and one Metal4 spine a net. If the other blocks were drawn in budra_int1's style, the same ratio would put them at about 0.23 mm2 and the macro at about 0.28 mm2. The logic flow's stand-alone layout of budra_logic is 99.8 by 98.3 um, a die set by the platform's power ring and TopMetal straps rather than by its 22 cells (272 um2).
 
 ## Curves
 
 ![SNDR against input level](sndr_amplitude.png)
 
-SNDR against input level from the model, at tt and at the worst corner.
+SNDR against input level from the model, at tt and at the worst corner, from the settings that the model bench measured in CI 99ddfa6 (models/settings, `make plots`). The settings files hold six digits, so the curves differ from the CI figures by a few tenths of a dB.
 
 ![output spectrum](model_spectrum.png)
 
-Output spectrum of the model at tt, with the quantization noise shaped out of the band.
+Output spectrum of the model at tt at -3 dBFS, 2^15 codes with a Hann window, with the quantization noise shaped out of the band.
 
 ![Gm*R1 against trim code](gmr1_codes.png)
 
-Gm*R1 against the trim code at tt, ss_cold and ff_hot.
+Gm*R1 against the trim code at tt, ss_cold and ff_hot, from the trim bench's node-conductance sweep in CI 99ddfa6.
 
 ![budra_int1 layout](budra_int1_layout.png)
 
