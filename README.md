@@ -43,7 +43,7 @@ The loop is set from a second-order target NTF with optimised zeros (pydsm, out-
 
 ## Results
 
-The extracted and model columns come from the clean-clone CI run of `.ci/run` on commit 99ddfa6 (`signoff run signoff/budra.toml`, whose full table is doc/results.md, and `signoff run signoff/budra_int1.toml`). Both configurations ended SIGNOFF PASS: every row met, and the three planted faults of signoff/budra.toml and the layout fault of signoff/budra_int1.toml caught. In that run every bench that lists budra_int1 simulates its extracted layout, the other blocks are schematics with estimated wire loads, and the model rows come from the real-number model with the settings that the model bench measured at the same corner. The schematic columns simulate budra_int1's schematic instead: `signoff sim signoff/budra.toml BENCH --schematic` on commit e2bd222, and for int1_sweep on commit 8307dce. They predate the change of C1 from 8 to 6.4 pF, which no DC row sees, and they were not run again. "same" marks rows whose benches do not contain budra_int1. The whole-circuit rows (dc, sine, startup, overload) were run only with the extracted core. The CI run took 3712 s on 8 cores, against the 30-minute aim.
+The extracted and model columns come from the clean-clone CI run of `.ci/run` on commit 99ddfa6 (`signoff run signoff/budra.toml` and `signoff run signoff/budra_int1.toml`). The CI run of d564648, which changed only the solver of the whole-circuit and trim decks and the order of the runs, gave every figure again unchanged, and doc/results.md is its table. Both runs ended SIGNOFF PASS on both configurations: every row met, and the three planted faults of signoff/budra.toml and the layout fault of signoff/budra_int1.toml caught. In that run every bench that lists budra_int1 simulates its extracted layout, the other blocks are schematics with estimated wire loads, and the model rows come from the real-number model with the settings that the model bench measured at the same corner. The schematic columns simulate budra_int1's schematic instead: `signoff sim signoff/budra.toml BENCH --schematic` on commit e2bd222, and for int1_sweep on commit 8307dce. They predate the change of C1 from 8 to 6.4 pF, which no DC row sees, and they were not run again. "same" marks rows whose benches do not contain budra_int1. The whole-circuit rows (dc, sine, startup, overload) were run only with the extracted core. The CI run of 99ddfa6 took 3712 s on 8 cores and that of d564648 2974 s, against the 30-minute aim.
 
 | row | limit | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic |
 |---|---|---|---|---|---|---|---|

@@ -144,7 +144,7 @@ These rows are not met or not closed:
 
 - The stretch rows sndr_stretch (76 dB) and dr_stretch (78 dB) are missed at every corner. They are printed and gate nothing. The noise estimate of 36.5 uVrms alone limits SNR at -3 dBFS to about 76.7 dB, so the stretch SNDR needs the PFA's noise cut. The noise alone would give a dynamic range of 79.7 dB, and the model reads 2 to 5 dB less, from the quantization noise and the tri-level loop's behaviour at small inputs.
 - At the crossed corner ss_cold_bcs (ss, -20 C, 1.08 V, bcs resistors and capacitors) the largest step between trim codes is 0.0448 against 0.03, between codes 30 and 31 where Gm*R1 is 1.42 to 1.47. Steps exceed 0.03 only above code 27, and the codes that the trim can pick there step at most 0.011 (`make crossed` on 0b263bf, outside CI). Every other row run at the crossed corners is met.
-- The CI run takes longer than the 30 minutes it aims at (3712 s on 8 cores in CI 99ddfa6).
+- The CI run takes longer than the 30 minutes it aims at (3712 s on 8 cores in CI 99ddfa6, 2974 s in the CI run of d564648, which gave the same figures).
 
 ## Area
 
