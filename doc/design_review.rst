@@ -34,7 +34,7 @@ First review
      - PFA PMOS half without headroom at ss_cold.
      - serious
      - v1 at 0.48 V, degeneration between the sources with no DC drop, PMOS in 8 um fingers with the body on the source.
-     - ``trim`` bench prints the tail margins at every corner; ``model`` bench reads Gm*R1 at 50 to 300 mV of v1 swing at the trimmed code, and the model carries that compression. The PFA misses the plan's 5 % over 100 mV: Gm*R1 falls from 0.985 to 0.844 at 100 mV at tt, and to 0.959 at 50 mV. The loop keeps v1 within 25 to 55 mV peak at -3 dBFS (model, ``signoff sim`` of the model bench on 195bd47 with the logic's figures), where the model still gives 74.6 dB or more
+     - ``trim`` bench prints the tail margins at every corner; ``model`` bench reads Gm*R1 at 50 to 300 mV of v1 swing at the trimmed code, and the model carries that compression. The PFA misses the plan's 5 % over 100 mV: Gm*R1 falls from 0.985 to 0.844 at 100 mV at tt, and to 0.959 at 50 mV. The loop keeps v1 within 25 to 55 mV peak at -3 dBFS, and the model, which carries this compression, gives 74.65 dB or more at every corner (model bench in the clean-clone CI runs of 99ddfa6 and d564648)
    * - DR5
      - One trim over temperature fails with a fixed-current bias.
      - serious
