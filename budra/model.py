@@ -5,12 +5,11 @@ from pathlib import Path
 
 import numpy as np
 
-from budra import spectrum
+from budra import loop, spectrum
+from budra.loop import BANDWIDTH, PERIOD, coherent
 
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "budra_model"
-PERIOD = 1 / 32e6
-BANDWIDTH = 250e3
 
 # every setting that the model's modules read
 SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "v1_wire", "req",
@@ -61,7 +60,6 @@ def check(settings):
 def nominal():
     """The loop study's drawn values at nominal RC and 1.2 V, with a linear PFA at
     0.99 and no offset, mismatch or noise."""
-    from budra import loop
     design = loop.CHOSEN
     rin = loop.SOURCE + loop.R1
     settings = dict(rin=rin, c1=loop.C1, cz=design.cz, r2=design.r2, rg=design.rg, rg_load=design.rg_load,
@@ -75,13 +73,6 @@ def nominal():
     for name in ("gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv"):
         settings[name] = 0.99
     return settings
-
-
-def coherent(frequency, samples):
-    """Nearest tone on an odd bin of the record."""
-    cycles = int(round(frequency * samples * PERIOD))
-    cycles += 1 - cycles % 2
-    return cycles / (samples * PERIOD)
 
 
 def run(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15, settle=512, dc=0.0, seed=1,
