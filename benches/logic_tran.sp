@@ -5,8 +5,9 @@ vclk clock 0 pulse(0 {vdd} 15.575n 100p 100p 15.525n 31.25n)
 rclk clock clk 50
 vrefp vrefp 0 {vrefp}
 vrefn vrefn 0 {vrefn}
-* v1 held at the PFA's common mode
-vv1 v1 0 0.48
+* v1 held at the PFA's common mode, each side through its own source for the DAC current
+vv1p v1p 0 0.48
+vv1n v1n 0 0.48
 
 * STIMULUS
 * Comparator outputs and test change at the falling clock edge.
@@ -25,7 +26,7 @@ xdut clk rst_n test above_hi above_lo code_p code_p_b code_n code_n_b
 * LOADS
 * The code nets drive the DAC's element and direct-path switches, with the top
 * level's wire estimates. 20 fF stands in for the mode switches and their wires.
-xdac v1 v1 code_p code_p_b code_n code_n_b ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
+xdac v1p v1n code_p code_p_b code_n code_n_b ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
 cp code_p 0 20f
 cpb code_p_b 0 20f
 cn code_n 0 20f
@@ -41,7 +42,7 @@ cl legs_on 0 20f
 ct tp_on 0 20f
 
 .option method=gear reltol=1e-4
-.save v(vdd) v(clk) v(code_p) v(code_p_b) v(code_n) v(code_n_b) v(c1_short) v(c2_short) v(legs_on) v(tp_on)
+.save i(vv1p) i(vv1n) v(vdd) v(clk) v(code_p) v(code_p_b) v(code_n) v(code_n_b) v(c1_short) v(c2_short) v(legs_on) v(tp_on)
 
 .control
 * EXPECTED STATE
@@ -62,13 +63,13 @@ let want_legs_on = want_test eq 0
 let want_tp_on = want_test eq 1
 
 * A 10 ps step stopped at a clock edge with 'timestep too small', so 50 ps is used.
-tran 50p 400n
+tran 50p 405n
 
-* CLOCK TO DAC
+* CLOCK TO SWITCH DRIVE
 * Every code net is timed from the rising clock edge before each check at which
 * it changed. The two checks in reset follow no clock edge.
 let half = v(vdd)[0] / 2
-let clock_to_dac = 0
+let switch_drive = 0
 let timed = 0
 let failed = 0
 let k = 1
@@ -83,11 +84,11 @@ while k < length(tcheck)
         meas tran delay trig v(clk) val=$&half td=$&search_from rise=1 targ v($out) val=$&half td=$&search_from cross=1
         if (delay <= 0) | (delay > 2n)
           let failed = failed + 1
-          echo "clock to DAC: no $out crossing within 2 ns of the edge after $&search_ns ns"
+          echo "switch drive: no $out crossing within 2 ns of the edge after $&search_ns ns"
         else
           let timed = timed + 1
-          if delay > clock_to_dac
-            let clock_to_dac = delay
+          if delay > switch_drive
+            let switch_drive = delay
           end
         end
       end
@@ -95,17 +96,64 @@ while k < length(tcheck)
   end
   let k = k + 1
 end
-let clock_to_dac_ns = clock_to_dac * 1e9
-echo "clock to DAC timed on $&timed code edges, $&failed failed"
+let switch_drive_ns = switch_drive * 1e9
+echo "switch drive timed on $&timed code edges, $&failed failed"
 if (failed = 0) & (timed > 0)
+  echo "switch_drive_ns = $&switch_drive_ns"
+end
+
+linearize i(vv1p) i(vv1n) v(clk) v(vdd) v(code_p) v(code_p_b) v(code_n) v(code_n_b) v(c1_short) v(c2_short) v(legs_on) v(tp_on)
+
+* CLOCK TO DAC CURRENT
+* The loop sees the charge that the DAC delivers, so each code step is timed at
+* the centroid of its differential current step: the rising clock edge plus the
+* integral of the share of the step still to come. The window is 8 ns because
+* the reset pulse at 305 ns clears a code that was set 8.1 ns before it.
+let half = v(vdd)[0] / 2
+let idac = i(vv1p) - i(vv1n)
+let step = time[1] - time[0]
+let window = 8n
+let span = floor(window / step + 0.5)
+let clock_to_dac = 0
+let current_timed = 0
+let current_failed = 0
+let k = 1
+while k < length(tcheck)
+  let code_now = want_code_p[k] - want_code_n[k]
+  let code_before = want_code_p[k - 1] - want_code_n[k - 1]
+  if (after_edge[k] = 1) & (code_now ne code_before)
+    let search_from = tcheck[k] - 2.5n
+    let edge = -1
+    meas tran edge when v(clk)=$&half rise=1 td=$&search_from
+    let per_level = 0
+    if edge > 0
+      let first = floor(edge / step)
+      let last = first + span
+      let swing = idac[last] - idac[first]
+      let per_level = abs(swing) / abs(code_now - code_before)
+    end
+    if per_level < 10u
+      let current_failed = current_failed + 1
+      echo "clock to DAC: no current step at the edge before check $&k"
+    else
+      let remaining = (idac[last] - idac[first,last]) / swing
+      let centroid = step * (mean(remaining) * length(remaining) - 0.5) - (edge - first * step)
+      let current_timed = current_timed + 1
+      if centroid > clock_to_dac
+        let clock_to_dac = centroid
+      end
+    end
+  end
+  let k = k + 1
+end
+let clock_to_dac_ns = clock_to_dac * 1e9
+echo "clock to DAC current timed on $&current_timed code steps, $&current_failed failed"
+if (current_failed = 0) & (current_timed > 0)
   echo "clock_to_dac_ns = $&clock_to_dac_ns"
 end
 
-linearize v(vdd) v(code_p) v(code_p_b) v(code_n) v(code_n_b) v(c1_short) v(c2_short) v(legs_on) v(tp_on)
-
 * COMPARE
 let errors = 0
-let step = time[1] - time[0]
 let k = 0
 while k < length(tcheck)
   let when_ns = tcheck[k] * 1e9

@@ -21,6 +21,10 @@ def sndr(code, rate, bandwidth, frequency):
     band = power[2:edge + 1]
     signal = power[tone - SIGNAL_HALF_WIDTH:tone + SIGNAL_HALF_WIDTH + 1].sum()
     noise = band.sum() - signal
+    # A modulator whose input stays inside its dead zone holds one code, and
+    # such a record carries no tone at all.
+    if signal <= 0:
+        return -np.inf
     if noise <= 0:
         raise ValueError("no noise in band; the record is not a modulator output")
     return 10 * np.log10(signal / noise)
@@ -29,12 +33,14 @@ def sndr(code, rate, bandwidth, frequency):
 def dynamic_range(levels_dbfs, sndr_db):
     """Full scale over the input level at which SNDR falls to 0 dB, in dB, from an
     amplitude sweep. The crossing is interpolated between the two levels about the
-    highest point at or below 0 dB."""
+    highest point at or below 0 dB. Where that point is minus infinity (no tone in
+    the code), SNDR is taken to fall 1 dB for each dB of level below the next
+    point, and the crossing stays within the two levels."""
     levels = np.asarray(levels_dbfs, dtype=float)
     sndrs = np.asarray(sndr_db, dtype=float)
     if levels.ndim != 1 or levels.shape != sndrs.shape or levels.size < 2:
         raise ValueError("need matching level and SNDR lists of two points or more")
-    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(sndrs))):
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(sndrs) | (sndrs == -np.inf))):
         raise ValueError("sweep holds a value that is not finite")
     order = np.argsort(levels)
     levels, sndrs = levels[order], sndrs[order]
@@ -48,5 +54,7 @@ def dynamic_range(levels_dbfs, sndr_db):
         raise ValueError("SNDR is at or below 0 dB at the top of the sweep")
     low, high = levels[last], levels[last + 1]
     at_low, at_high = sndrs[last], sndrs[last + 1]
+    if at_low == -np.inf:
+        return -max(low, high - at_high)
     crossing = low + (0 - at_low) * (high - low) / (at_high - at_low)
     return -crossing

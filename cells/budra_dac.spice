@@ -2,10 +2,10 @@
 
 * ELEMENTS
 * 64 kOhm each, so every node sees 32 kOhm at every code
-xrp1 sp1 v1p vss rppd w=1u l=248.9u b=0
-xrp2 sp2 v1p vss rppd w=1u l=248.9u b=0
-xrn1 sn1 v1n vss rppd w=1u l=248.9u b=0
-xrn2 sn2 v1n vss rppd w=1u l=248.9u b=0
+xrp1 sp1 v1p vss budra_dac_element
+xrp2 sp2 v1p vss budra_dac_element
+xrn1 sn1 v1n vss budra_dac_element
+xrn2 sn2 v1n vss budra_dac_element
 
 * ELEMENT SWITCHES
 * code +1 takes both v1p elements to VREFN, because the PFA node follows the input
@@ -21,6 +21,22 @@ xdp2 ddp2 code_n_b vrefp vrefn vdd vss budra_dac_direct
 xdn1 ddn1 code_n vrefp vrefn vdd vss budra_dac_direct
 xdn2 ddn2 code_p_b vrefp vrefn vdd vss budra_dac_direct
 .ends budra_dac
+
+* One 0.7 um strip, netlisted as eight pieces because the kit's rppd lumps a
+* strip's capacitance at its ends and would hide the element's line delay.
+* 0.7 um rather than 1 um cuts the clock-to-DAC delay at ss_cold from 1.03 to
+* 0.85 ns for 1.4 times the element mismatch. Eight pieces carry eight pairs of
+* end resistances, so each is 21.64 um for 64.0 kOhm in all.
+.subckt budra_dac_element a b vss
+xr1 a n1 vss rppd w=0.7u l=21.64u b=0
+xr2 n1 n2 vss rppd w=0.7u l=21.64u b=0
+xr3 n2 n3 vss rppd w=0.7u l=21.64u b=0
+xr4 n3 n4 vss rppd w=0.7u l=21.64u b=0
+xr5 n4 n5 vss rppd w=0.7u l=21.64u b=0
+xr6 n5 n6 vss rppd w=0.7u l=21.64u b=0
+xr7 n6 n7 vss rppd w=0.7u l=21.64u b=0
+xr8 n7 b vss rppd w=0.7u l=21.64u b=0
+.ends budra_dac_element
 
 * element switch, an inverter between the references: about 250 Ohm each way against 64 kOhm
 .subckt budra_dac_switch out in vrefp vrefn vdd vss

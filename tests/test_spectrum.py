@@ -42,11 +42,10 @@ def test_short_or_garbled_record_fails(bad):
         spectrum.sndr(bad, RATE, 250e3, 31e3)
 
 
-def test_silent_record_fails():
+def test_record_of_one_code_has_no_sndr():
     frequency, _ = tone(0.5, 0)
-    t = np.arange(N) / RATE
-    with pytest.raises(ValueError):
-        spectrum.sndr(np.zeros(N), RATE, 250e3, frequency)
+    assert spectrum.sndr(np.zeros(N), RATE, 250e3, frequency) == -np.inf
+    assert spectrum.sndr(np.ones(N), RATE, 250e3, frequency) == -np.inf
 
 
 # DYNAMIC RANGE
@@ -76,10 +75,20 @@ def test_dynamic_range_takes_the_highest_crossing():
     assert spectrum.dynamic_range(levels, sndrs) == pytest.approx(70 - 10 * 2 / 10)
 
 
+def test_dynamic_range_below_a_silent_level():
+    levels = [-90.0, -80.0, -70.0, -60.0]
+    # no tone at -80 dBFS, 6 dB at -70: slope 1 puts the crossing at -76
+    assert spectrum.dynamic_range(levels, [-np.inf, -np.inf, 6.0, 16.0]) == pytest.approx(76.0)
+    # 15 dB at -70 would extrapolate to -85, so the crossing stays at -80
+    assert spectrum.dynamic_range(levels, [-np.inf, -np.inf, 15.0, 25.0]) == pytest.approx(80.0)
+
+
 @pytest.mark.parametrize("levels, sndrs", [
     ([-80.0, -70.0], [5.0, 15.0]),                 # never reaches 0 dB
     ([-80.0, -70.0], [-5.0, -1.0]),                # below 0 dB at the top
     ([-80.0, -70.0, -60.0], [-5.0, float("nan"), 15.0]),
+    ([-80.0, -70.0, -60.0], [-5.0, float("inf"), 15.0]),
+    ([-80.0, -70.0], [-5.0, -np.inf]),             # no tone at the top
     ([-80.0, -70.0], [-5.0]),
     ([-80.0, -80.0], [-5.0, 5.0]),
     ([], []),

@@ -32,10 +32,13 @@ CURVE = tuple(range(-80, 1, 5))
 R2_VALUES = (150e3, 200e3, 250e3, 300e3)
 GBW_VALUES = (75e6, 100e6, 125e6, 150e6, 200e6, 250e6, 1e9)
 # the amplifier is fast where the passives are fast and slow where they are slow;
-# the last five pairs are the drawn amplifier's gain-bandwidth with the adder load
-# (int2 bench) at ff_hot, tt, ss_cold, ff_hot_lv and ff_hot_wcs
-TRACKED = ((0.8, 300e6), (0.8, 1e9), (1.2, 100e6), (1.2, 75e6),
-           (0.8, 97e6), (1.0, 111e6), (1.2, 117e6), (0.8, 86e6), (1.2, 89e6))
+# the last five rows are the drawn amplifier's gain-bandwidth with the adder load
+# (int2 bench) and the clock to the DAC current's centroid (logic_tran bench) at
+# ff_hot, tt, ss_cold, ff_hot_lv and ff_hot_wcs
+TRACKED = ((0.8, 300e6, 1e-9), (0.8, 1e9, 1e-9), (1.2, 100e6, 1e-9), (1.2, 75e6, 1e-9),
+           (0.8, 97e6, 0.46e-9), (1.0, 111e6, 0.60e-9), (1.2, 117e6, 0.85e-9), (0.8, 86e6, 0.55e-9),
+           (1.2, 89e6, 0.50e-9))
+DELAY_VALUES = (0.4e-9, 0.6e-9, 0.8e-9, 1.0e-9)
 DC_INPUTS = (0.0, 1e-4, 1e-3, 3e-3, 1e-2)
 AIM = 78.0
 REQUIRED = 76.0
@@ -202,11 +205,19 @@ def study(jobs):
         for (g, _), result in zip(gbw_jobs, gbw_results):
             gbw_table.setdefault(g, []).append(None if result is None else result[0])
         report["gbw"] = gbw_table
-        tracked_jobs = [(rc, g, loop.Condition(rc=rc, gmr1=gmr1, gbw=g)) for rc, g in TRACKED for gmr1 in GMR1_VALUES]
-        tracked = averaged(pool, [(design, c) for _, _, c in tracked_jobs])
+        tracked_jobs = [((rc, g, delay), loop.Condition(rc=rc, gmr1=gmr1, gbw=g, clock_to_dac=delay))
+                        for rc, g, delay in TRACKED for gmr1 in GMR1_VALUES]
+        tracked = averaged(pool, [(design, c) for _, c in tracked_jobs])
         report["tracked"] = {}
-        for (rc, g, _), result in zip(tracked_jobs, tracked):
-            report["tracked"].setdefault((rc, g), []).append(None if result is None else result[0])
+        for (key, _), result in zip(tracked_jobs, tracked):
+            report["tracked"].setdefault(key, []).append(None if result is None else result[0])
+
+        # clock-to-DAC delay, the fit's 1 ns and below
+        delay_jobs = [(delay, replace(c, clock_to_dac=delay)) for delay in DELAY_VALUES for c in conditions()]
+        delay_results = averaged(pool, [(design, c) for _, c in delay_jobs])
+        report["delay"] = {}
+        for (delay, _), result in zip(delay_jobs, delay_results):
+            report["delay"].setdefault(delay, []).append(None if result is None else result[0])
     return report
 
 
@@ -364,13 +375,25 @@ def render(report, seconds):
         lines.append(f"| {gbw / 1e6:.0f} MHz | {worst_of(values):.1f} dB |")
     lines += [
         "",
-        "With the bandwidth following the corner, worst of the two Gm*R1 values:",
+        "With the bandwidth and the clock-to-DAC delay following the corner, worst of the two Gm*R1 values:",
         "",
-        "| RC | GBW | SQNR |",
-        "|---|---|---|",
+        "| RC | GBW | clock to DAC | SQNR |",
+        "|---|---|---|---|",
     ]
-    for (rc, gbw), values in report["tracked"].items():
-        lines.append(f"| {rc} | {gbw / 1e6:.0f} MHz | {worst_of(values):.1f} dB |")
+    for (rc, gbw, delay), values in report["tracked"].items():
+        lines.append(f"| {rc} | {gbw / 1e6:.0f} MHz | {delay * 1e9:.2f} ns | {worst_of(values):.1f} dB |")
+    lines += [
+        "",
+        "### Clock-to-DAC delay",
+        "",
+        f"Coefficients fitted at 1 ns, amplifier at {loop.Condition().gain_db:.0f} dB and "
+        f"{loop.Condition().gbw / 1e6:.0f} MHz.",
+        "",
+        "| clock to DAC | worst SQNR of six |",
+        "|---|---|",
+    ]
+    for delay, values in report["delay"].items():
+        lines.append(f"| {delay * 1e9:.1f} ns | {worst_of(values):.1f} dB |")
     return "\n".join(lines) + "\n"
 
 
