@@ -31,17 +31,19 @@ clean:
 	rm -rf build/logic build/logic_reset build/logic_bench build/model
 
 # MODEL
-# Verilator builds the real-number model with the quantizer RTL, lint warnings fatal
+# Verilator builds the real-number model with the quantizer RTL, lint warnings fatal. A C++ main
+# drives the substep strobe, because Verilator's timing scheduler took most of the run time.
 VERILATOR ?= verilator
+MODEL_MAIN := models/budra_model_main.cpp
 MODEL_SOURCES := models/budra_model_pkg.sv rtl/budra_logic.sv \
     $(filter-out models/budra_model_pkg.sv models/budra_model_tb.sv,$(wildcard models/*.sv)) models/budra_model_tb.sv
 
 model: build/model/budra_model
 
-build/model/budra_model: $(MODEL_SOURCES)
+build/model/budra_model: $(MODEL_SOURCES) $(MODEL_MAIN)
 	mkdir -p build/model
-	$(VERILATOR) --binary --timing --timescale 1ps/1fs -O3 --top-module budra_model_tb \
-	    -Mdir build/model/obj -o budra_model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+	$(VERILATOR) --cc --exe --build -O3 -MAKEFLAGS "OPT_FAST=-O2 OPT_GLOBAL=-O2" --top-module budra_model_tb \
+	    -Mdir build/model/obj -o budra_model $(MODEL_SOURCES) $(CURDIR)/$(MODEL_MAIN) > build/model/verilator.log 2>&1 \
 	    || { tail -20 build/model/verilator.log; exit 1; }
 	cp build/model/obj/budra_model $@
 

@@ -1,11 +1,19 @@
 // Runs the Budra model on a sine or DC input and writes one tri-level code a clock cycle.
-`timescale 1ps / 1fs
-module budra_model_tb;
+module budra_model_tb
   import budra_model_pkg::*;
+(
+  input logic strobe           // flips once a substep, from budra_model_main.cpp
+);
 
   localparam int RESET_CYCLES = 8;
 
-  logic tick = 1'b0;
+  // SUBSTEP TICK
+  // Each flip of the strobe gives one tick pulse that ends within the same
+  // evaluation, so the model costs one evaluation a substep instead of two.
+  logic tick, done_phase = 1'b0;
+  assign tick = strobe != done_phase;
+  always @(posedge tick) done_phase <= strobe;
+
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic test = 1'b0;
@@ -36,8 +44,6 @@ module budra_model_tb;
   // have read them, so every module sees one consistent set of values. Reset is
   // released at a falling edge, and the input starts there, as in the whole-circuit
   // benches.
-  always #(STEP * 1e12 / 2.0) tick = ~tick;
-
   localparam longint CYCLE = longint'(SUBSTEPS);
   localparam longint RELEASE = RESET_CYCLES * CYCLE + CYCLE / 2;
   longint count = 0;

@@ -1,6 +1,6 @@
 # Real-number model
 
-The model is a SystemVerilog description of the modulator in real numbers, built by Verilator (`make model`). The quantizer logic in it is rtl/budra_logic.sv itself. Every analog block is one module in models/ whose body is its node equation, advanced in fixed substeps of 1/100 of the clock period (312.5 ps). Each module reads the other modules' outputs from the last substep edge, so the whole is an explicit Euler solution of the loop's nodes. The model takes its settings from the block benches at the corner where it runs and gives the SNDR and dynamic-range rows on records far longer than the transistor benches can afford.
+The model is a SystemVerilog description of the modulator in real numbers, built by Verilator (`make model`). The quantizer logic in it is rtl/budra_logic.sv itself. Every analog block is one module in models/ whose body is its node equation, advanced in fixed substeps of 1/100 of the clock period (312.5 ps). Each module reads the other modules' outputs from the last substep edge, so the whole is an explicit Euler solution of the loop's nodes. A small C++ main (models/budra_model_main.cpp) flips the testbench's strobe once a substep and evaluates the model, and the testbench turns each flip into one tick, so Verilator builds the model without its timing scheduler. This cut a run of 2^15 + 512 cycles from 1.1 to 2.0 s to 0.27 to 0.50 s on the shared build machine (the binary alone, tt settings, same codes sample for sample). The model takes its settings from the block benches at the corner where it runs and gives the SNDR and dynamic-range rows on records far longer than the transistor benches can afford.
 
 ## Modules
 
