@@ -10,7 +10,7 @@ module budra_comparator
   output logic above
 );
 
-  real offset;
+  real offset;                 // trip point: the node at which the output goes high
   real previous;               // node at the last substep edge
   logic clk_seen;
 
@@ -26,7 +26,7 @@ module budra_comparator
   always @(posedge tick) begin
     clk_seen <= clk;
     previous <= node;
-    if (clk_seen && !clk) above <= previous + offset > 0.0;
+    if (clk_seen && !clk) above <= previous > offset;
   end
 
 endmodule

@@ -57,3 +57,30 @@ def test_missing_setting_stops_the_model(tmp_path):
                                      "+seed=1", f"+codes={tmp_path / 'x.codes'}"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "c2" in done.stdout + done.stderr
+
+
+# COMPARATOR OFFSET
+def trip_point(settings, folder, high=0.005, steps=14):
+    """Lowest DC input, in FS, at which a +1 appears in the code, by bisection."""
+    low = 0.0
+    for _ in range(steps):
+        middle = (low + high) / 2
+        code, _, _ = model.run(settings, folder, frequency=0.0, dc=middle, samples=500, settle=0)
+        if (code > 0).any():
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def test_offset_is_the_trip_point(tmp_path):
+    # Below the trip point the loop settles with code 0 and the upper node at
+    # a fixed fraction of the threshold, so the offset moves the trip point in
+    # proportion to threshold + offset.
+    settings = model.nominal()
+    threshold = settings["adder_threshold"]
+    centre = trip_point(settings, tmp_path)
+    raised = trip_point({**settings, "offset_hi": 0.01}, tmp_path)
+    lowered = trip_point({**settings, "offset_hi": -0.01}, tmp_path)
+    assert raised / centre == pytest.approx((threshold + 0.01) / threshold, rel=0.02)
+    assert lowered / centre == pytest.approx((threshold - 0.01) / threshold, rel=0.02)

@@ -9,7 +9,7 @@ The model is a SystemVerilog description of the modulator in real numbers, built
 | PFA integrator | budra_pfa_integrator.sv | (2 C1 + Cz + Cw) dv1/dt = vin/Rin + Idac - G(v1) v1 - (v1 - sum)/R2 + out/Rg - v1/Rg,load - 2 (v1 - vd)/Rd + Cz dsum/dt, with Cd dvd/dt = (v1 - vd)/Rd |
 | second integrator | budra_integrator2.sv | dout/dt = p (-A sum - out), p = 2 pi GBW / A, and (Cz + C2 + Cs) dsum/dt = (v1 - sum)/R2 + Cz dv1/dt + C2 dout/dt |
 | adder | budra_adder.sv | node = w2 v2 through the measured node time constant, plus -2 (VREFP - VREFN) wd times the direct switches' level through a time constant of its own, minus (upper) or plus (lower) the threshold |
-| comparator | budra_comparator.sv | above = node + offset > 0, taken at the falling clock edge and held |
+| comparator | budra_comparator.sv | above = node > offset, taken at the falling clock edge and held, where the offset is the trip point that benches/offset.sp finds |
 | DAC | budra_dac.sv | Idac is the measured Norton current of each code, switched at the clock-to-DAC delay after the rising edge, with the share of a substep on each side of the switch |
 | noise | budra_noise.sv | white, Gaussian, held for a clock period, with the .noise estimate spread evenly over 250 kHz |
 | analog part | budra_analog.sv | the modules above, wired as in cells/budra.spice |
