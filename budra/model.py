@@ -19,6 +19,11 @@ SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "v1_wi
             "clock_to_dac", "offset_hi", "offset_lo", "noise_vrms", "noise_band", "rail")
 
 
+# columns of a trace, one row a substep: the edge that starts it, then the clock and the code
+# over it, the nodes at its start, and the input, DAC current and direct-path level over it
+TRACE_COLUMNS = ("edge", "clk", "code", "v1", "v2", "node_hi", "node_lo", "vin", "dac_current", "direct_level")
+
+
 class ModelError(RuntimeError):
     pass
 
@@ -76,9 +81,10 @@ def nominal():
 
 
 def run(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15, settle=512, dc=0.0, seed=1,
-        name="model"):
+        name="model", trace=False):
     """Code of the model for a sine (frequency > 0, made coherent) or a DC input.
-    Returns the code and the peak |v1| and |v2| in V differential."""
+    Returns the code and the peak |v1| and |v2| in V differential. With trace,
+    the model also writes NAME.trace in the folder (TRACE_COLUMNS)."""
     check(settings)
     if not BINARY.exists():
         raise ModelError(f"{BINARY} is not built (make model)")
@@ -89,6 +95,8 @@ def run(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15, 
     arguments = {**settings, "amplitude": amplitude, "frequency": frequency, "dc": dc,
                  "settle": settle, "samples": samples, "seed": seed}
     command = [str(BINARY)] + [f"+{key}={value:.9g}" for key, value in arguments.items()] + [f"+codes={codes}"]
+    if trace:
+        command.append(f"+trace={folder / f'{name}.trace'}")
     done = subprocess.run(command, capture_output=True, text=True, timeout=600)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:

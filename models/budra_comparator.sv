@@ -11,22 +11,20 @@ module budra_comparator
 );
 
   real offset;                 // trip point: the node at which the output goes high
-  real previous;               // node at the last substep edge
   logic clk_seen;
 
   initial begin
     offset = setting(OFFSET);
-    previous = 0.0;
     clk_seen = 1'b0;
     above = 1'b0;
   end
 
-  // The clock changes just after a substep edge, so the falling edge is seen one
-  // substep late and the node is taken from that edge.
+  // The clock changes just after a substep edge, so the falling edge is seen
+  // at the next edge, where the node read is still the one of the edge at
+  // which the clock fell.
   always @(posedge tick) begin
     clk_seen <= clk;
-    previous <= node;
-    if (clk_seen && !clk) above <= previous > offset;
+    if (clk_seen && !clk) above <= node > offset;
   end
 
 endmodule

@@ -70,11 +70,32 @@ module budra_model_tb
       end
       if (cycle + 1 == settle + samples) begin
         $fclose(record);
+        if (trace != 0) $fclose(trace);
         $display("peak_v1 = %.4f", peak_v1);
         $display("peak_v2 = %.4f", peak_v2);
         $finish;
       end
     end
+  end
+
+  // TRACE
+  // With +trace=FILE, one line a substep: the substep edge that starts it, the
+  // clock and the code over it, v1, v2 and the adder nodes at its start, and
+  // the input, the DAC current and the direct path's level over it.
+  int trace = 0;
+  string trace_path;
+  initial begin
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace = $fopen(trace_path, "w");
+      if (trace == 0) $fatal(1, "can't write %s", trace_path);
+    end
+  end
+
+  always @(posedge tick) begin
+    if (trace != 0)
+      $fdisplay(trace, "%0d %0d %0d %.9e %.9e %.9e %.9e %.9e %.9e %.9e", count, clk,
+                code_p ? 1 : (code_n ? -1 : 0), v1, v2, dut.analog.node_hi, dut.analog.node_lo,
+                vin, dut.analog.dac_current, dut.analog.direct_level);
   end
 
 endmodule

@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from budra import loop, model
+from budra import loop, model, spectrum
 
 
 # SETTINGS FILES
@@ -84,3 +84,41 @@ def test_offset_is_the_trip_point(tmp_path):
     lowered = trip_point({**settings, "offset_hi": -0.01}, tmp_path)
     assert raised / centre == pytest.approx((threshold + 0.01) / threshold, rel=0.02)
     assert lowered / centre == pytest.approx((threshold - 0.01) / threshold, rel=0.02)
+
+
+# CLOCK TO DAC
+def switch_instants(settings, folder, after=10):
+    """Delay from each rising clock edge that changes the DAC current to the
+    instant at which a step from the old to the new level would carry the same
+    charge over the next `after` substeps."""
+    model.run(settings, folder, amplitude_dbfs=-6.0, frequency=100e3, samples=100, settle=0, name="switch",
+              trace=True)
+    trace = np.loadtxt(folder / "switch.trace")
+    clock = trace[:, model.TRACE_COLUMNS.index("clk")]
+    current = trace[:, model.TRACE_COLUMNS.index("dac_current")]
+    rises = np.flatnonzero((clock[1:] == 1) & (clock[:-1] == 0)) + 1
+    step = loop.PERIOD / (rises[2] - rises[1])
+    instants = []
+    for start in rises[20:-1]:
+        old, new = current[start - 1], current[start + after]
+        if abs(new - old) < 1e-6:
+            continue
+        charge = current[start:start + after].sum() * step
+        instants.append((new * after * step - charge) / (new - old))
+    return np.array(instants)
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.2e-9, 0.5e-9, 0.8e-9, 1.1e-9])
+def test_dac_switches_at_its_delay(tmp_path, delay):
+    instants = switch_instants({**model.nominal(), "clock_to_dac": delay}, tmp_path)
+    assert instants.size > 20
+    assert instants == pytest.approx(delay, abs=1e-12)
+
+
+def test_clock_to_dac_reaches_the_loop(tmp_path):
+    tone = loop.coherent(31e3, 2 ** 15)
+    early, _, _ = model.run({**model.nominal(), "clock_to_dac": 0.2e-9}, tmp_path, frequency=tone)
+    late, _, _ = model.run({**model.nominal(), "clock_to_dac": 0.5e-9}, tmp_path, frequency=tone)
+    assert np.mean(early != late) > 0.01
+    assert spectrum.sndr(early, 1 / loop.PERIOD, loop.BANDWIDTH, tone) != pytest.approx(
+        spectrum.sndr(late, 1 / loop.PERIOD, loop.BANDWIDTH, tone), abs=0.01)

@@ -9,11 +9,15 @@ The model is a SystemVerilog description of the modulator in real numbers, built
 | PFA integrator | budra_pfa_integrator.sv | (2 C1 + Cz + Cw) dv1/dt = vin/Rin + Idac - G(v1) v1 - (v1 - sum)/R2 + out/Rg - v1/Rg,load - 2 (v1 - vd)/Rd + Cz dsum/dt, with Cd dvd/dt = (v1 - vd)/Rd |
 | second integrator | budra_integrator2.sv | dout/dt = p (-A sum - out), p = 2 pi GBW / A, and (Cz + C2 + Cs) dsum/dt = (v1 - sum)/R2 + Cz dv1/dt + C2 dout/dt |
 | adder | budra_adder.sv | node = w2 v2 through the measured node time constant, plus -2 (VREFP - VREFN) wd times the direct switches' level through a time constant of its own, minus (upper) or plus (lower) the threshold |
-| comparator | budra_comparator.sv | above = node > offset, taken at the falling clock edge and held, where the offset is the trip point that benches/offset.sp finds |
-| DAC | budra_dac.sv | Idac is the measured Norton current of each code, switched at the clock-to-DAC delay after the rising edge, with the share of a substep on each side of the switch |
+| comparator | budra_comparator.sv | above = node > offset, with the node of the edge at which the clock fell, held for a period. The offset is the trip point that benches/offset.sp finds |
+| DAC | budra_dac.sv | Idac is the measured Norton current of each code, switched at the clock-to-DAC delay after the rising edge, with the share of a substep on each side of the switch. The direct path's level switches with it |
 | noise | budra_noise.sv | white, Gaussian, held for a clock period, with the .noise estimate spread evenly over 250 kHz |
 | analog part | budra_analog.sv | the modules above, wired as in cells/budra.spice |
 | modulator | budra_model.sv | budra_analog and budra_logic |
+
+A state that a module writes at a substep edge is the node's value at that edge, and an input that it reads there (the input voltage, the DAC current) is the average over the substep that ends there. The clock changes just after a substep edge. The comparators decide on the node of the edge at which the clock fell, and the DAC and the direct path follow the code register within the same edge, so the substep that starts at the rising edge already holds the share 1 - delay/STEP of the new level. We test this on the DAC current itself: the charge over the ten substeps after each code change places the switch at the set delay to within 1 fs for 0 to 1.1 ns.
+
+With `+trace=FILE` the testbench writes one line a substep with the clock, the code, v1, v2, the adder nodes, the input, the DAC current and the direct path's level (budra/model.py, TRACE_COLUMNS).
 
 All voltages are differential and every element is that of one side, so a capacitor across v1p and v1n counts twice. The first integrator is H(s) = 1/(2 R1 C1 s + 1 - Gm R1) in this form, with R1 = Req = Rin || RDAC and the node conductance G = (1 - Gm R1)/Req. The PFA's compression enters through G, which is read at five swings of v1 and taken as piecewise linear in v1 squared, so the node current is its integral. The damping network (20 kOhm and 1.6 pF across v1) has a state of its own. Reset and test short C1, and C2 by the differential shorts, as the logic's outputs say. Test opens R2 and the resonator legs, and Cz stays connected as in the cell.
 
