@@ -19,8 +19,10 @@ NOISE_BAND = 250e3 - 100.0
 SWINGS = {"gmr1": 0.0, "gmr1_50mv": 0.05, "gmr1_100mv": 0.1, "gmr1_200mv": 0.2, "gmr1_300mv": 0.3}
 # fixed draws: one for each comparator, one for the DAC
 SEEDS = {"offset_hi": 101, "offset_lo": 102, "dac": 103}
-# wire and gate loads that no bench measures, taken as the loop study's estimates
-ESTIMATES = {"v1_wire": 30e-15, "c_sum": 50e-15}
+# gate load that no bench measures, the loop study's estimate
+ESTIMATES = {"c_sum": 50e-15}
+# band over which the v1 capacitance is fitted to the node's susceptance
+FIT_BAND = (0.25e6, 5e6)
 LEVELS_DBFS = np.arange(-100.0, 1.0, 5.0)
 
 PASSIVES = """
@@ -124,6 +126,12 @@ def noise_reading(code):
     return input_referred
 
 
+def v1_susceptance(code):
+    frequency, _, susceptance = front_end.node_admittance(code, name="v1_admittance", start=FIT_BAND[0],
+                                                          stop=FIT_BAND[1])
+    return frequency, susceptance
+
+
 def offset(seed, name):
     figures = ngspice.run_deck(name, ROOT / "benches" / "offset.sp", header=ngspice.mismatch_header(seed))
     if "offset_mv" not in figures:
@@ -153,10 +161,11 @@ def adder_settings():
             "adder_clock_to_code": 1e-9 * measured["clock_to_code_ns"]}
 
 
-def measure(mismatch=True, workers=3, code=None):
+def measure(mismatch=True, workers=3, code=None, readings=None):
     """Every model setting at this corner, from the block benches, at the trimmed
     code (searched here unless given). Without mismatch the comparators are taken
-    as offset-free and the DAC as drawn."""
+    as offset-free and the DAC as drawn. A dict given as readings receives the
+    relative susceptance error of v1 left by the capacitance fit."""
     # The trim runs here while the pool measures the other blocks, and the
     # readings at the trimmed code join the pool's queue once it is known.
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -172,6 +181,7 @@ def measure(mismatch=True, workers=3, code=None):
             code = trim.pick(front_end.gain_readings()).code
         swings = {name: pool.submit(swing_reading, code, swing) for name, swing in SWINGS.items()}
         noise = pool.submit(noise_reading, code)
+        admittance = pool.submit(v1_susceptance, code)
 
         settings = {"req": front_end.REQ, "dac_swing": ngspice.param("vrefp") - ngspice.param("vrefn"),
                     "noise_band": NOISE_BAND, "rail": ngspice.param("vdd"), **ESTIMATES}
@@ -183,11 +193,15 @@ def measure(mismatch=True, workers=3, code=None):
             settings.update(offset_hi=high.result(), offset_lo=low.result())
         else:
             settings.update(offset_hi=0.0, offset_lo=0.0)
+        settings["c_v1_parasitic"], error = model.fit_v1_parasitic(settings, *admittance.result())
+    if readings is not None:
+        readings["v1_susceptance_error"] = error
     return code, settings
 
 
 def main():
-    code, settings = measure()
+    readings = {}
+    code, settings = measure(readings=readings)
     folder = ngspice.workdir()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
@@ -205,6 +219,8 @@ def main():
         print(f"{name} = {settings[name]:.5g}")
     print(f"int2_gbw_mhz = {1e-6 * settings['int2_gbw']:.2f}")
     print(f"clock_to_dac_ns = {1e9 * settings['clock_to_dac']:.3f}")
+    print(f"c_v1_parasitic_pf = {1e12 * settings['c_v1_parasitic']:.4f}")
+    print(f"v1_susceptance_error_pct = {100 * np.max(np.abs(readings['v1_susceptance_error'])):.3f}")
     print(f"dac_plus_ua = {1e6 * settings['dac_plus']:.4f}")
     print(f"dac_minus_ua = {1e6 * settings['dac_minus']:.4f}")
     print(f"dac_zero_ua = {1e6 * settings['dac_zero']:.4f}")

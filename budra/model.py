@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "budra_model"
 
 # every setting that the model's modules read
-SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "v1_wire", "req",
+SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "c_v1_parasitic", "req",
             "gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv", "c2", "c_sum", "int2_gain_db", "int2_gbw",
             "adder_v2_weight", "adder_direct_weight", "adder_threshold", "adder_clock_to_code",
             "adder_direct_settled", "adder_tau", "dac_swing", "dac_minus", "dac_zero", "dac_plus",
@@ -68,7 +68,7 @@ def nominal():
     design = loop.CHOSEN
     rin = loop.SOURCE + loop.R1
     settings = dict(rin=rin, c1=loop.C1, cz=design.cz, r2=design.r2, rg=design.rg, rg_load=design.rg_load,
-                    r_damp=1e12, c_damp=1e-18, v1_wire=design.v1_wire, req=1 / (1 / rin + 1 / loop.RDAC),
+                    r_damp=1e12, c_damp=1e-18, c_v1_parasitic=design.v1_wire, req=1 / (1 / rin + 1 / loop.RDAC),
                     c2=design.c2, c_sum=design.sum_cap, int2_gain_db=60.0, int2_gbw=150e6,
                     adder_v2_weight=design.v2_weight, adder_direct_weight=design.direct_weight,
                     adder_threshold=design.threshold, adder_clock_to_code=1e-9, adder_direct_settled=0.99,
@@ -78,6 +78,50 @@ def nominal():
     for name in ("gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv"):
         settings[name] = 0.99
     return settings
+
+
+# V1 NODE ADMITTANCE
+def v1_admittance(settings, frequency):
+    """Small-signal admittance of the v1 node in conversion, in the model's units
+    (one side's current over one side's voltage), from the node equations of
+    budra_pfa_integrator.sv and budra_integrator2.sv."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    c1, cz, c2, r2, rg = (settings[name] for name in ("c1", "cz", "c2", "r2", "rg"))
+    gain = 10 ** (settings["int2_gain_db"] / 20)
+    pole = 2 * np.pi * settings["int2_gbw"] / gain
+
+    # second integrator, per volt of v1
+    amplifier = -gain * pole / (s + pole)
+    summing = (1 / r2 + s * cz) / (s * (cz + c2 + settings["c_sum"]) + 1 / r2 - s * c2 * amplifier)
+    out = amplifier * summing
+
+    # current out of v1, per volt
+    return (s * (2 * c1 + cz + settings["c_v1_parasitic"]) - s * cz * summing
+            + (1 - settings["gmr1"]) / settings["req"]
+            + 2 / (settings["r_damp"] + 1 / (s * settings["c_damp"]))
+            + (1 - summing) / r2 - out / rg + 1 / settings["rg_load"])
+
+
+def fit_v1_parasitic(settings, frequency, susceptance):
+    """Capacitance on each v1 node beyond C1, Cz and the damping network that
+    brings the model's susceptance to the measured one, least squares of the
+    relative error. susceptance is the .ac reading across v1p and v1n (amperes
+    per volt of v1p - v1n), half of it in the model's units. Returns the
+    capacitance and the relative susceptance error left at each frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    susceptance = np.asarray(susceptance, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != susceptance.shape or frequency.size < 3:
+        raise ModelError("need matching frequency and susceptance arrays of three points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(susceptance))):
+        raise ModelError("admittance reading holds a value that is not finite")
+    measured = 2 * susceptance
+    if np.any(frequency <= 0) or np.any(measured <= 0):
+        raise ModelError("v1 is not capacitive over the fitted band")
+    omega = 2 * np.pi * frequency
+    without = v1_admittance({**settings, "c_v1_parasitic": 0.0}, frequency).imag
+    slope = omega / measured
+    capacitance = np.sum(slope * (measured - without) / measured) / np.sum(slope ** 2)
+    return capacitance, (without + omega * capacitance - measured) / measured
 
 
 def run(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15, settle=512, dc=0.0, seed=1,

@@ -19,7 +19,7 @@ module budra_pfa_integrator
   real c1;                     // C1, across v1p and v1n
   real cz, r2, rg, rg_load;
   real r_damp, c_damp;         // series network across v1
-  real c_wire;
+  real c_parasitic;            // PFA devices and wiring on each side
   real rail;                   // supply, the most that v1 can swing differentially
   real req;                    // the trim's nominal Req, in which Gm*R1 is read
   real swing [5];              // V differential at which Gm*R1 was read
@@ -42,7 +42,7 @@ module budra_pfa_integrator
     rg_load = setting("rg_load");
     r_damp = setting("r_damp");
     c_damp = setting("c_damp");
-    c_wire = setting("v1_wire");
+    c_parasitic = setting("c_v1_parasitic");
     rail = setting("rail");
     req = setting("req");
     swing = '{0.0, 0.05, 0.1, 0.2, 0.3};
@@ -86,7 +86,7 @@ module budra_pfa_integrator
   endfunction
 
   // DIFFERENTIAL NODE EQUATION
-  // (2 C1 + Cz + Cw) dv1/dt = vin/Rin + Idac - G(v1) v1 - (v1 - sum)/R2
+  // (2 C1 + Cz + Cp) dv1/dt = vin/Rin + Idac - G(v1) v1 - (v1 - sum)/R2
   //                           + out/Rg - v1/Rg_load - 2 (v1 - damp)/Rd + Cz dsum/dt
   real current, damp_current, slope;
   always @(posedge tick) begin
@@ -99,7 +99,7 @@ module budra_pfa_integrator
       current = vin / rin + dac_current + node_current(v1) - 2.0 * damp_current;
       current += cz * sum_slope;
       if (legs_on) current += (sum - v1) / r2 + out / rg - v1 / rg_load;
-      slope = current / (2.0 * c1 + cz + c_wire);
+      slope = current / (2.0 * c1 + cz + c_parasitic);
       v1 <= clip(v1 + STEP * slope, rail);
       v1_slope <= slope;
       damp <= damp + STEP * damp_current / c_damp;

@@ -122,3 +122,51 @@ def test_clock_to_dac_reaches_the_loop(tmp_path):
     assert np.mean(early != late) > 0.01
     assert spectrum.sndr(early, 1 / loop.PERIOD, loop.BANDWIDTH, tone) != pytest.approx(
         spectrum.sndr(late, 1 / loop.PERIOD, loop.BANDWIDTH, tone), abs=0.01)
+
+
+# V1 CAPACITANCE
+BAND = np.geomspace(0.25e6, 5e6, 27)
+
+
+def lone_capacitors(c1):
+    """Settings that leave C1 and the fitted capacitance alone on v1."""
+    return {**model.nominal(), "c1": c1, "cz": 0.0, "r2": 1e18, "rg": 1e18, "rg_load": 1e18, "r_damp": 1e12,
+            "c_damp": 1e-30, "gmr1": 1.0, "c_v1_parasitic": 0.0}
+
+
+def test_v1_capacitance_from_a_known_reading():
+    # 6.5 pF read across v1p and v1n against 6 pF of C1: 0.5 pF across is 1 pF on each side
+    reading = 2 * np.pi * BAND * 6.5e-12
+    capacitance, error = model.fit_v1_parasitic(lone_capacitors(6e-12), BAND, reading)
+    assert capacitance == pytest.approx(1e-12, rel=1e-6)
+    assert np.max(np.abs(error)) < 1e-6
+
+
+def test_v1_capacitance_with_the_whole_node():
+    settings = {**model.nominal(), "c_v1_parasitic": 0.7e-12}
+    reading = model.v1_admittance(settings, BAND).imag / 2
+    capacitance, error = model.fit_v1_parasitic(settings, BAND, reading)
+    assert capacitance == pytest.approx(0.7e-12, rel=1e-6)
+    assert np.max(np.abs(error)) < 1e-9
+
+
+def test_v1_admittance_of_its_elements():
+    # C1 and the damping network alone, then R2 into an ideal virtual ground
+    settings = lone_capacitors(6e-12)
+    assert model.v1_admittance(settings, 1e6) == pytest.approx(2j * np.pi * 1e6 * 12e-12, rel=1e-9)
+    settings.update(r_damp=20e3, c_damp=1.6e-12)
+    damping = 2 / (20e3 + 1 / (2j * np.pi * 1e6 * 1.6e-12))
+    assert model.v1_admittance(settings, 1e6) == pytest.approx(2j * np.pi * 1e6 * 12e-12 + damping, rel=1e-9)
+    settings = {**lone_capacitors(6e-12), "r2": 250e3, "int2_gain_db": 200.0, "int2_gbw": 1e15}
+    assert model.v1_admittance(settings, 1e6) == pytest.approx(2j * np.pi * 1e6 * 12e-12 + 1 / 250e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, reading", [
+    (BAND, np.full(BAND.size, np.nan)),                 # unread
+    (BAND, 2 * np.pi * BAND[:-1] * 6.5e-12),            # short
+    (BAND, -2 * np.pi * BAND * 6.5e-12),                # inductive
+    (BAND[:2], 2 * np.pi * BAND[:2] * 6.5e-12),         # too few points
+])
+def test_garbled_admittance_fails(frequency, reading):
+    with pytest.raises(model.ModelError):
+        model.fit_v1_parasitic(lone_capacitors(6e-12), frequency, reading)

@@ -6,7 +6,7 @@ The model is a SystemVerilog description of the modulator in real numbers, built
 
 | module | file | equation |
 |---|---|---|
-| PFA integrator | budra_pfa_integrator.sv | (2 C1 + Cz + Cw) dv1/dt = vin/Rin + Idac - G(v1) v1 - (v1 - sum)/R2 + out/Rg - v1/Rg,load - 2 (v1 - vd)/Rd + Cz dsum/dt, with Cd dvd/dt = (v1 - vd)/Rd |
+| PFA integrator | budra_pfa_integrator.sv | (2 C1 + Cz + Cp) dv1/dt = vin/Rin + Idac - G(v1) v1 - (v1 - sum)/R2 + out/Rg - v1/Rg,load - 2 (v1 - vd)/Rd + Cz dsum/dt, with Cd dvd/dt = (v1 - vd)/Rd |
 | second integrator | budra_integrator2.sv | dout/dt = p (-A sum - out), p = 2 pi GBW / A, and (Cz + C2 + Cs) dsum/dt = (v1 - sum)/R2 + Cz dv1/dt + C2 dout/dt |
 | adder | budra_adder.sv | node = w2 v2 through the measured node time constant, plus -2 (VREFP - VREFN) wd times the direct switches' level through a time constant of its own, minus (upper) or plus (lower) the threshold |
 | comparator | budra_comparator.sv | above = node > offset, with the node of the edge at which the clock fell, held for a period. The offset is the trip point that benches/offset.sp finds |
@@ -37,7 +37,8 @@ benches/model.py measures every setting at the corner through the header and net
 | noise_vrms | .noise of the front end at the trimmed code, 100 Hz to 250 kHz (front_end.noise) |
 | req | the trim's Req, in which the Gm*R1 readings are expressed |
 | rail | the corner's supply, the most that v1 and v2 can swing differentially |
-| v1_wire, c_sum | 30 fF of wire on v1 and 50 fF of inverter gates on each summing node, the loop study's estimates |
+| c_v1_parasitic | fitted so that the model's susceptance of v1 matches the .ac reading of the v1 nodes in conversion at the trimmed code (front_end.node_admittance) from 0.25 to 5 MHz, by least squares of the relative error |
+| c_sum | 50 fF of inverter gates on each summing node, the loop study's estimate |
 
 A mismatch draw is taken by the corner's header with the kit's mismatch sections in place of its corner sections and a fixed seed (ngspice.mismatch_header). The sine bench measures the same settings at tt without mismatch, because its transistor run has none.
 
