@@ -208,19 +208,30 @@ def operating_point(body, code, name):
     return "\n".join(nodesets) + "\n"
 
 
-def noise(code, name="noise", start=100.0, stop=250e3):
-    """Input-referred noise of the open front end at a code, from .noise. The
-    second integrator's C2 is shorted so that the open loop has a DC point, and its
-    R2 still loads v1 as in conversion."""
-    body = FIXTURE.replace("vtest legs_on 0 0", "vtest legs_on 0 {vdd}") + LOADS + tester()
+def noise(code, bands, name="noise"):
+    """Input-referred noise of the front end in conversion at a code, from .noise,
+    over each (start, stop) band in Hz. The second integrator runs as in
+    node_admittance, with 10 GOhm across each C2 for its DC point, and the output
+    is taken at v2, so that its amplifier and R2 count through the loop filter.
+    Returns the input-referred and the output rms of each band."""
+    body = (FIXTURE.replace("vtest legs_on 0 0", "vtest legs_on 0 {vdd}")
+                   .replace("vc2 c2_short 0 {vdd}", "vc2 c2_short 0 0")
+                   .replace("vtp tp_on 0 {vdd}", "vtp tp_on 0 0")
+            + LOADS + "rdcp xint2.sum_p v2n 10g\nrdcn xint2.sum_n v2p 10g\n")
     # the noise analysis solves its own operating point without source stepping
     body += operating_point(body, code, name + "_op")
-    lines = [set_code(code), f"noise v(v1p,v1n) vdiff dec 50 {start} {stop}", "setplot noise2",
-             "echo \"@noise $&inoise_total $&onoise_total\""]
+    lines = [set_code(code)]
+    for index, (start, stop) in enumerate(bands):
+        if not 0 < start < stop:
+            raise ValueError(f"noise band {start} to {stop} Hz is empty")
+        # each analysis leaves its integrated plot as the current one
+        lines += [f"noise v(v2p,v2n) vdiff dec 50 {start} {stop}",
+                  f"echo \"@noise {index} $&inoise_total $&onoise_total\""]
     rows = ngspice.run(name, body + control(lines))
-    if "noise" not in rows:
-        raise ngspice.SimulationError(f"{name}: integrated noise not read")
-    return rows["noise"][0]
+    totals = {int(row[0]): (row[1], row[2]) for row in rows.get("noise", [])}
+    if sorted(totals) != list(range(len(bands))):
+        raise ngspice.SimulationError(f"{name}: integrated noise not read for every band")
+    return [totals[index] for index in range(len(bands))]
 
 
 def node_admittance(code, name="admittance", start=1.0, stop=100e6):

@@ -15,7 +15,6 @@ import adder  # noqa: E402
 import front_end  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-NOISE_BAND = 250e3 - 100.0
 SWINGS = {"gmr1": 0.0, "gmr1_50mv": 0.05, "gmr1_100mv": 0.1, "gmr1_200mv": 0.2, "gmr1_300mv": 0.3}
 # fixed draws: one for each comparator, one for the DAC
 SEEDS = {"offset_hi": 101, "offset_lo": 102, "dac": 103}
@@ -122,7 +121,7 @@ def swing_reading(code, swing):
 
 
 def noise_reading(code):
-    input_referred, _ = front_end.noise(code)
+    (input_referred, _), = front_end.noise(code, [model.sndr_band()])
     return input_referred
 
 
@@ -184,7 +183,7 @@ def measure(mismatch=True, workers=3, code=None, readings=None):
         admittance = pool.submit(v1_susceptance, code)
 
         settings = {"req": front_end.REQ, "dac_swing": ngspice.param("vrefp") - ngspice.param("vrefn"),
-                    "noise_band": NOISE_BAND, "rail": ngspice.param("vdd"), **ESTIMATES}
+                    "noise_band": np.diff(model.sndr_band())[0], "rail": ngspice.param("vdd"), **ESTIMATES}
         for job in jobs:
             settings.update(job.result())
         settings.update({name: job.result() for name, job in swings.items()})

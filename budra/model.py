@@ -28,6 +28,14 @@ class ModelError(RuntimeError):
     pass
 
 
+def sndr_band(samples=2 ** 15):
+    """Edges in Hz of the noise bins that budra/spectrum.py counts in a record of
+    this length, bin 2 to the band edge, each with half a bin on either side."""
+    rate = 1 / PERIOD
+    edge = int(BANDWIDTH * samples / rate)
+    return 1.5 * rate / samples, (edge + 0.5) * rate / samples
+
+
 def read_settings(path):
     """Settings file: one 'name = value' a line, '#' starts a comment."""
     settings = {}

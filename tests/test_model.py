@@ -170,3 +170,28 @@ def test_v1_admittance_of_its_elements():
 def test_garbled_admittance_fails(frequency, reading):
     with pytest.raises(model.ModelError):
         model.fit_v1_parasitic(lone_capacitors(6e-12), frequency, reading)
+
+
+# INPUT NOISE
+def in_band_noise(code):
+    """Noise power of a code record over the SNDR's bins, in V^2 differential at the input."""
+    samples = code.size
+    window = np.hanning(samples)
+    power = np.abs(np.fft.rfft((code - code.mean()) * window)) ** 2
+    edge = int(loop.BANDWIDTH * samples / (1 / loop.PERIOD))
+    return 2 * power[2:edge + 1].sum() / (samples * np.sum(window ** 2)) * loop.FULL_SCALE ** 2
+
+
+def test_sndr_band_is_the_bins_of_the_sndr():
+    low, high = model.sndr_band()
+    assert low == pytest.approx(1.5 * 32e6 / 2 ** 15)
+    assert high == pytest.approx(256.5 * 32e6 / 2 ** 15)
+
+
+def test_noise_in_band_is_its_setting(tmp_path):
+    # 2 mVrms in band buries the idle loop's quantization noise. Sixteen
+    # records of 255 bins leave a spread of about 0.05 dB on the mean.
+    low, high = model.sndr_band()
+    settings = {**model.nominal(), "noise_vrms": 2e-3, "noise_band": high - low}
+    powers = [in_band_noise(model.run(settings, tmp_path, frequency=0.0, seed=seed)[0]) for seed in range(1, 17)]
+    assert 10 * np.log10(np.mean(powers) / 2e-3 ** 2) == pytest.approx(0.0, abs=0.3)

@@ -11,7 +11,7 @@ The model is a SystemVerilog description of the modulator in real numbers, built
 | adder | budra_adder.sv | node = w2 v2 through the measured node time constant, plus -2 (VREFP - VREFN) wd times the direct switches' level through a time constant of its own, minus (upper) or plus (lower) the threshold |
 | comparator | budra_comparator.sv | above = node > offset, with the node of the edge at which the clock fell, held for a period. The offset is the trip point that benches/offset.sp finds |
 | DAC | budra_dac.sv | Idac is the measured Norton current of each code, switched at the clock-to-DAC delay after the rising edge, with the share of a substep on each side of the switch. The direct path's level switches with it |
-| noise | budra_noise.sv | white, Gaussian, held for a clock period, with the .noise estimate spread evenly over 250 kHz |
+| noise | budra_noise.sv | white, Gaussian, held for a clock period, with the .noise estimate spread evenly over the SNDR's noise bins |
 | analog part | budra_analog.sv | the modules above, wired as in cells/budra.spice |
 | modulator | budra_model.sv | budra_analog and budra_logic |
 
@@ -34,7 +34,7 @@ benches/model.py measures every setting at the corner through the header and net
 | dac_minus, dac_zero, dac_plus | budra_dac at each code with v1p and v1n held at 0.48 V, one mismatch draw (seed 103) |
 | offset_hi, offset_lo | benches/offset.sp, one mismatch draw each (seeds 101 and 102) |
 | clock_to_dac | benches/logic_tran.sp, the mapped logic driving the DAC's switches |
-| noise_vrms | .noise of the front end at the trimmed code, 100 Hz to 250 kHz (front_end.noise) |
+| noise_vrms, noise_band | .noise of the front end in conversion at the trimmed code, output at v2 and referred to the input (front_end.noise), over the SNDR's noise bins, bin 2 to the band edge of a 2^15 record with half a bin on either side (1.46 to 250.49 kHz, budra/model.py, sndr_band), and that band's width |
 | req | the trim's Req, in which the Gm*R1 readings are expressed |
 | rail | the corner's supply, the most that v1 and v2 can swing differentially |
 | c_v1_parasitic | fitted so that the model's susceptance of v1 matches the .ac reading of the v1 nodes in conversion at the trimmed code (front_end.node_admittance) from 0.25 to 5 MHz, by least squares of the relative error |
@@ -54,6 +54,6 @@ A mismatch draw is taken by the corner's header with the kit's mismatch sections
 - The resonator's and the adders' load on the amplifier's output, beyond what the int2 bench's gain includes.
 - The adder's distributed direct legs are two first-order paths, one for v2 and one for the direct step, matched at the next decision.
 - Comparator hysteresis, metastability and kickback, and any DAC error beyond the level currents (switch resistance, edge shape, direct-path mismatch).
-- Flicker noise as such. The .noise estimate integrates the front end's noise from 100 Hz, and the model spreads it white over the band.
+- Flicker noise as such. The model spreads the .noise estimate over the SNDR's bins white, so the 1/f part within them is spread over the band, and the noise below 1.46 kHz, which the SNDR does not count, is left out.
 - Even-order terms of the PFA, because its conductance is read as the mean of both signs of v1.
 - Clock jitter, supply and reference noise, and the common mode of every node.
