@@ -33,19 +33,23 @@ clean:
 # MODEL
 # Verilator builds the real-number model with the quantizer RTL, lint warnings fatal. A C++ main
 # drives the substep strobe, because Verilator's timing scheduler took most of the run time.
+# MODEL_DIR and MODEL_SUBSTEPS build a variant elsewhere, for the tests' check of the substep.
 VERILATOR ?= verilator
+MODEL_DIR ?= build/model
+MODEL_SUBSTEPS ?= 100
 MODEL_MAIN := models/budra_model_main.cpp
 MODEL_SOURCES := models/budra_model_pkg.sv rtl/budra_logic.sv \
     $(filter-out models/budra_model_pkg.sv models/budra_model_tb.sv,$(wildcard models/*.sv)) models/budra_model_tb.sv
 
-model: build/model/budra_model
+model: $(MODEL_DIR)/budra_model
 
-build/model/budra_model: $(MODEL_SOURCES) $(MODEL_MAIN)
-	mkdir -p build/model
+$(MODEL_DIR)/budra_model: $(MODEL_SOURCES) $(MODEL_MAIN)
+	mkdir -p $(MODEL_DIR)
 	$(VERILATOR) --cc --exe --build -O3 -MAKEFLAGS "OPT_FAST=-O2 OPT_GLOBAL=-O2" --top-module budra_model_tb \
-	    -Mdir build/model/obj -o budra_model $(MODEL_SOURCES) $(CURDIR)/$(MODEL_MAIN) > build/model/verilator.log 2>&1 \
-	    || { tail -20 build/model/verilator.log; exit 1; }
-	cp build/model/obj/budra_model $@
+	    +define+BUDRA_SUBSTEPS=$(MODEL_SUBSTEPS) -Mdir $(MODEL_DIR)/obj -o budra_model \
+	    $(MODEL_SOURCES) $(CURDIR)/$(MODEL_MAIN) > $(MODEL_DIR)/verilator.log 2>&1 \
+	    || { tail -20 $(MODEL_DIR)/verilator.log; exit 1; }
+	cp $(MODEL_DIR)/obj/budra_model $@
 
 # LOGIC FLOW
 # the flow bench outside sign-off, working in build/flow

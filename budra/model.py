@@ -19,6 +19,9 @@ SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "c_v1_
             "clock_to_dac", "offset_hi", "offset_lo", "noise_vrms", "noise_band", "rail")
 
 
+# decision after reset release at which pulse_response applies its pulse
+PULSE_AT = 8
+
 # columns of a trace, one row a substep: the edge that starts it, then the clock and the code
 # over it, the nodes at its start, and the input, DAC current and direct-path level over it
 TRACE_COLUMNS = ("edge", "clk", "code", "v1", "v2", "node_hi", "node_lo", "vin", "dac_current", "direct_level")
@@ -132,29 +135,37 @@ def fit_v1_parasitic(settings, frequency, susceptance):
     return capacitance, (without + omega * capacitance - measured) / measured
 
 
-def run(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15, settle=512, dc=0.0, seed=1,
-        name="model", trace=False):
-    """Code of the model for a sine (frequency > 0, made coherent) or a DC input.
-    Returns the code and the peak |v1| and |v2| in V differential. With trace,
-    the model also writes NAME.trace in the folder (TRACE_COLUMNS)."""
-    check(settings)
-    if not BINARY.exists():
-        raise ModelError(f"{BINARY} is not built (make model)")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    codes = folder / f"{name}.codes"
-    amplitude = 10 ** (amplitude_dbfs / 20) if frequency else 0.0
-    arguments = {**settings, "amplitude": amplitude, "frequency": frequency, "dc": dc,
-                 "settle": settle, "samples": samples, "seed": seed}
-    command = [str(BINARY)] + [f"+{key}={value:.9g}" for key, value in arguments.items()] + [f"+codes={codes}"]
+def execute(arguments, files, folder, name, trace=False, binary=BINARY):
+    """Runs the model binary with every setting and the run's own arguments as
+    plusargs, files as +key=path, and returns what it printed."""
+    if not Path(binary).exists():
+        raise ModelError(f"{binary} is not built (make model)")
+    command = [str(binary)] + [f"+{key}={value:.9g}" for key, value in arguments.items()]
+    command += [f"+{key}={path}" for key, path in files.items()]
     if trace:
         command.append(f"+trace={folder / f'{name}.trace'}")
     done = subprocess.run(command, capture_output=True, text=True, timeout=600)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise ModelError(f"{name}: model exited {done.returncode}: {done.stderr.strip()[-400:]}")
+    return done.stdout
+
+
+def run(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15, settle=512, dc=0.0, seed=1,
+        name="model", trace=False, binary=BINARY):
+    """Code of the model for a sine (frequency > 0, made coherent) or a DC input.
+    Returns the code and the peak |v1| and |v2| in V differential. With trace,
+    the model also writes NAME.trace in the folder (TRACE_COLUMNS)."""
+    check(settings)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    codes = folder / f"{name}.codes"
+    amplitude = 10 ** (amplitude_dbfs / 20) if frequency else 0.0
+    arguments = {**settings, "amplitude": amplitude, "frequency": frequency, "dc": dc,
+                 "settle": settle, "samples": samples, "seed": seed}
+    printed = execute(arguments, {"codes": codes}, folder, name, trace, binary)
     peaks = {}
-    for line in done.stdout.splitlines():
+    for line in printed.splitlines():
         key, separator, value = line.partition("=")
         if separator and key.strip() in ("peak_v1", "peak_v2"):
             peaks[key.strip()] = float(value)
@@ -164,6 +175,31 @@ def run(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15, 
     if code.shape != (samples,) or not set(np.unique(code)) <= {-1.0, 0.0, 1.0}:
         raise ModelError(f"{name}: code record is not {samples} tri-level values")
     return code, peaks["peak_v1"], peaks["peak_v2"]
+
+
+def pulse_response(settings, folder, level=1, after=12, name="pulse", trace=False, binary=BINARY):
+    """Adder nodes of the open loop after a single code pulse. The comparators'
+    decisions are replaced by code 0 at every falling edge after reset, except at
+    decision PULSE_AT, which is the pulse's level (+1 or -1); input and noise are
+    zero. Returns an array of after + 1 rows, decision PULSE_AT (the last one
+    before the pulse reaches the DAC) and the `after` decisions that follow, and
+    two columns, the upper and lower node in V with their thresholds."""
+    check(settings)
+    if level not in (-1, 1):
+        raise ModelError(f"{name}: pulse level {level} is not +1 or -1")
+    if after < 1:
+        raise ModelError(f"{name}: no decision asked for after the pulse")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    nodes = folder / f"{name}.nodes"
+    decisions = PULSE_AT + after + 1
+    arguments = {**settings, "noise_vrms": 0.0, "amplitude": 0.0, "frequency": 0.0, "dc": 0.0, "settle": 0,
+                 "samples": decisions, "seed": 1, "pulse_at": PULSE_AT, "pulse": level}
+    execute(arguments, {"nodes": nodes}, folder, name, trace, binary)
+    record = np.loadtxt(nodes, ndmin=2)
+    if record.shape != (decisions, 3) or not np.array_equal(record[:, 0], np.arange(decisions)):
+        raise ModelError(f"{name}: node record is not decisions 0 to {decisions - 1}")
+    return record[PULSE_AT:, 1:]
 
 
 def sndr(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15, seed=1, name="model"):

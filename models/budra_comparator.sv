@@ -7,7 +7,8 @@ module budra_comparator
   input  logic tick,
   input  logic clk,
   input  real  node,
-  output logic above
+  output logic above,
+  output real  taken           // node of the last decision
 );
 
   real offset;                 // trip point: the node at which the output goes high
@@ -17,6 +18,7 @@ module budra_comparator
     offset = setting(OFFSET);
     clk_seen = 1'b0;
     above = 1'b0;
+    taken = 0.0;
   end
 
   // The clock changes just after a substep edge, so the falling edge is seen
@@ -24,7 +26,10 @@ module budra_comparator
   // which the clock fell.
   always @(posedge tick) begin
     clk_seen <= clk;
-    if (clk_seen && !clk) above <= node > offset;
+    if (clk_seen && !clk) begin
+      above <= node > offset;
+      taken <= node;
+    end
   end
 
 endmodule

@@ -5,6 +5,9 @@ module budra_model (
   input  logic rst_n,
   input  logic test,
   input  real  vin,
+  input  logic open_loop,      // decisions from decision_hi and decision_lo, not from the comparators
+  input  logic decision_hi,
+  input  logic decision_lo,
   output logic code_p,
   output logic code_n,
   output real  v1,
@@ -15,7 +18,8 @@ module budra_model (
   logic c1_short, c2_short, legs_on, tp_on;
 
   budra_logic logic_block (
-    .clk, .rst_n, .test, .above_hi, .above_lo,
+    .clk, .rst_n, .test,
+    .above_hi(open_loop ? decision_hi : above_hi), .above_lo(open_loop ? decision_lo : above_lo),
     .code_p, .code_p_b, .code_n, .code_n_b, .c1_short, .c2_short, .legs_on, .tp_on
   );
 

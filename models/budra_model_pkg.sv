@@ -1,8 +1,12 @@
 // Constants and settings shared by the modules of the Budra real-number model.
+`ifndef BUDRA_SUBSTEPS
+`define BUDRA_SUBSTEPS 100
+`endif
+
 package budra_model_pkg;
 
   localparam real PERIOD = 31.25e-9;           // 32 MHz clock
-  localparam int  SUBSTEPS = 100;              // continuous-time substeps a clock period
+  localparam int  SUBSTEPS = `BUDRA_SUBSTEPS;  // continuous-time substeps a clock period
   localparam real STEP = PERIOD / SUBSTEPS;
   localparam real FULL_SCALE = 0.5;            // V differential amplitude at 0 dBFS
 

@@ -1,4 +1,4 @@
-// Runs the Budra model on a sine or DC input and writes one tri-level code a clock cycle.
+// Runs the Budra model on a sine or DC input and writes one tri-level code a clock cycle, or its open-loop pulse response.
 module budra_model_tb
   import budra_model_pkg::*;
 (
@@ -26,7 +26,13 @@ module budra_model_tb
   string path;
   real peak_v1 = 0.0, peak_v2 = 0.0;
 
-  budra_model dut (.tick, .clk, .rst_n, .test, .vin, .code_p, .code_n, .v1, .v2);
+  // open-loop pulse mode
+  logic open_loop = 1'b0;
+  logic decision_hi = 1'b0, decision_lo = 1'b1;
+  int  level, pulse_at;
+
+  budra_model dut (.tick, .clk, .rst_n, .test, .vin, .open_loop, .decision_hi, .decision_lo,
+                   .code_p, .code_n, .v1, .v2);
 
   initial begin
     amplitude = setting("amplitude");       // of full scale
@@ -34,7 +40,13 @@ module budra_model_tb
     offset = setting("dc");                 // of full scale
     settle = int'(setting("settle"));
     samples = int'(setting("samples"));
-    if (!$value$plusargs("codes=%s", path)) $fatal(1, "+codes=FILE is missing");
+    if ($value$plusargs("pulse=%d", level)) begin
+      open_loop = 1'b1;
+      pulse_at = int'(setting("pulse_at"));
+      if (!$value$plusargs("nodes=%s", path)) $fatal(1, "+nodes=FILE is missing");
+    end else if (!$value$plusargs("codes=%s", path)) begin
+      $fatal(1, "+codes=FILE is missing");
+    end
     record = $fopen(path, "w");
     if (record == 0) $fatal(1, "can't write %s", path);
   end
@@ -61,7 +73,7 @@ module budra_model_tb
   // The first code is the one registered at the first rising edge after release.
   int cycle = -1;
   always @(negedge clk) begin
-    if (rst_n) begin
+    if (rst_n && !open_loop) begin
       cycle <= cycle + 1;
       if (cycle >= settle) begin
         $fdisplay(record, "%0d", code_p ? 1 : (code_n ? -1 : 0));
@@ -73,6 +85,31 @@ module budra_model_tb
         if (trace != 0) $fclose(trace);
         $display("peak_v1 = %.4f", peak_v1);
         $display("peak_v2 = %.4f", peak_v2);
+        $finish;
+      end
+    end
+  end
+
+  // OPEN-LOOP PULSE
+  // With +pulse=LEVEL the comparators only watch: decision k after release
+  // (k = 0 at release) is code 0, except decision pulse_at, which is LEVEL. The
+  // logic registers it as in conversion. One line a decision goes to +nodes=FILE
+  // with the upper and lower adder nodes that the comparators took, from the
+  // rising edge after it, where the comparators have long settled.
+  always @(negedge clk) begin
+    if (rst_n && open_loop) begin
+      cycle <= cycle + 1;
+      decision_hi <= cycle + 1 == pulse_at && level > 0;
+      decision_lo <= cycle + 1 != pulse_at || level >= 0;
+    end
+  end
+
+  always @(posedge clk) begin
+    if (rst_n && open_loop) begin
+      $fdisplay(record, "%0d %.9e %.9e", cycle, dut.analog.taken_hi, dut.analog.taken_lo);
+      if (cycle + 1 == samples) begin
+        $fclose(record);
+        if (trace != 0) $fclose(trace);
         $finish;
       end
     end

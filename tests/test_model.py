@@ -1,4 +1,5 @@
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -195,3 +196,75 @@ def test_noise_in_band_is_its_setting(tmp_path):
     settings = {**model.nominal(), "noise_vrms": 2e-3, "noise_band": high - low}
     powers = [in_band_noise(model.run(settings, tmp_path, frequency=0.0, seed=seed)[0]) for seed in range(1, 17)]
     assert 10 * np.log10(np.mean(powers) / 2e-3 ** 2) == pytest.approx(0.0, abs=0.3)
+
+
+def test_v1_admittance_is_that_of_the_model(tmp_path):
+    # The open loop at code 0 with a sine at the input: the current vin/Rin into
+    # v1 over v1 is the node's admittance, since G holds Rin's conductance.
+    settings = {**model.nominal(), "c_v1_parasitic": 0.5e-12, "r_damp": 20e3, "c_damp": 1.6e-12}
+    step = loop.PERIOD / 100
+    for frequency in (0.25e6, 1e6, 4e6):
+        arguments = {**settings, "amplitude": 0.01, "frequency": frequency, "dc": 0.0, "settle": 0, "samples": 3000,
+                     "seed": 1, "pulse_at": 10 ** 6, "pulse": 0}
+        model.execute(arguments, {"nodes": tmp_path / "open.nodes"}, tmp_path, "open", trace=True)
+        trace = np.loadtxt(tmp_path / "open.trace")
+        period = int(round(1 / (frequency * step)))
+        last = trace[-(trace.shape[0] // period - 1) * period:]
+        phasor = np.exp(-2j * np.pi * frequency * step * last[:, 0])
+        vin, v1 = (np.mean(last[:, model.TRACE_COLUMNS.index(name)] * phasor) for name in ("vin", "v1"))
+        measured = vin / settings["rin"] / v1
+        assert abs(measured / model.v1_admittance(settings, frequency) - 1) < 0.01
+
+
+# OPEN-LOOP PULSE
+@pytest.fixture(scope="session")
+def twice_the_substeps():
+    root = Path(__file__).resolve().parent.parent
+    folder = root / "build" / "model" / "substeps_200"
+    done = subprocess.run(["make", "-s", "model", f"MODEL_DIR={folder.relative_to(root)}", "MODEL_SUBSTEPS=200"],
+                          cwd=root, capture_output=True, text=True, timeout=900)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "budra_model"
+
+
+def test_pulse_reaches_the_node_at_the_next_decision(tmp_path):
+    # The direct path alone: its step starts when the adder bench's code edge
+    # does, three whole substeps after the clock, and so has exactly the settled
+    # share of the adder bench at the next decision.
+    settings = {**model.nominal(), "adder_v2_weight": 0.0, "clock_to_dac": 3 * loop.PERIOD / 100,
+                "adder_clock_to_code": 3 * loop.PERIOD / 100}
+    step = 2 * settings["dac_swing"] * settings["adder_direct_weight"] * settings["adder_direct_settled"]
+    threshold = settings["adder_threshold"]
+    for level in (1, -1):
+        nodes = model.pulse_response(settings, tmp_path, level=level, after=3)
+        assert nodes.shape == (4, 2)
+        assert nodes[0] == pytest.approx([-threshold, threshold], abs=1e-12)
+        assert nodes[1] == pytest.approx([-threshold - level * step, threshold - level * step], rel=1e-9)
+        assert np.all(np.abs(nodes[2:] - nodes[0]) < 0.1 * step)
+
+
+def test_pulse_response_is_mirrored(tmp_path):
+    up = model.pulse_response(model.nominal(), tmp_path, level=1)
+    down = model.pulse_response(model.nominal(), tmp_path, level=-1)
+    assert up.shape == (13, 2)
+    assert up == pytest.approx(-down[:, ::-1], abs=1e-9)
+    assert np.all(up[1:] < up[0])
+
+
+def test_pulse_response_resolves_the_second_integrator(tmp_path, twice_the_substeps):
+    settings = model.nominal()
+    response = model.pulse_response(settings, tmp_path)
+    finer = model.pulse_response(settings, tmp_path, binary=twice_the_substeps)
+    slower = model.pulse_response({**settings, "int2_gbw": settings["int2_gbw"] / 3}, tmp_path)
+    assert np.sqrt(np.mean((slower - response) ** 2)) > 20 * np.sqrt(np.mean((finer - response) ** 2))
+
+
+@pytest.mark.parametrize("level", [0, 2, 0.5])
+def test_pulse_level_must_be_one_code(tmp_path, level):
+    with pytest.raises(model.ModelError):
+        model.pulse_response(model.nominal(), tmp_path, level=level)
+
+
+def test_pulse_without_the_model_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="not built"):
+        model.pulse_response(model.nominal(), tmp_path, binary=tmp_path / "budra_model")

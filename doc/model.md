@@ -21,6 +21,18 @@ With `+trace=FILE` the testbench writes one line a substep with the clock, the c
 
 All voltages are differential and every element is that of one side, so a capacitor across v1p and v1n counts twice. The first integrator is H(s) = 1/(2 R1 C1 s + 1 - Gm R1) in this form, with R1 = Req = Rin || RDAC and the node conductance G = (1 - Gm R1)/Req. The PFA's compression enters through G, which is read at five swings of v1 and taken as piecewise linear in v1 squared, so the node current is its integral. The damping network (20 kOhm and 1.6 pF across v1) has a state of its own. Reset and test short C1, and C2 by the differential shorts, as the logic's outputs say. Test opens R2 and the resonator legs, and Cz stays connected as in the cell.
 
+## Open-loop pulse mode
+
+For a comparison of the loop filter with the transistors, budra/model.py's pulse_response opens the loop at the quantizer. The comparators still take their nodes but no longer decide: after reset is released at a falling edge, decision k = 0, 1, 2 ... is code 0 (above_hi = 0, above_lo = 1), except decision 8, which is the pulse's level (+1 with both high, -1 with both low). budra_logic registers it at the next rising edge, and the DAC and the direct path switch as in conversion. The input and the noise are zero. The result holds the upper and lower adder nodes, thresholds included, that the comparators took at decision 8 (the last before the pulse reaches the DAC) and at the decisions after it.
+
+| testbench plusarg | meaning |
+|---|---|
+| +pulse=LEVEL | open loop, with LEVEL (-1, 0 or +1) at decision +pulse_at; 0 leaves the loop open at code 0 throughout |
+| +pulse_at=K | decision of the pulse |
+| +nodes=FILE | one line a decision: its number, the upper node and the lower node in V |
+
+The tests hold the mode to two known answers. With v2's weight at zero and the DAC switching three whole substeps after the clock, as the adder bench's code edge does, the first node after the pulse is the threshold less exactly the direct step's settled share. With the second integrator's bandwidth divided by 3 the response moves about 170 times more than with twice the substeps (`make model MODEL_DIR=build/model/substeps_200 MODEL_SUBSTEPS=200`), so the substep resolves it.
+
 ## Settings
 
 benches/model.py measures every setting at the corner through the header and netlist that signoff gives it, and writes them to model.settings in its run folder. The model stops on any setting that is missing. models/settings holds the three corners' files from a sign-off run (`make settings`), for `make run` and the datasheet curves.
