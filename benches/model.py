@@ -25,9 +25,9 @@ FIT_BAND = (0.25e6, 5e6)
 LEVELS_DBFS = np.arange(-100.0, 1.0, 5.0)
 
 PASSIVES = """
-* R1, damping, resonator, R2 and the MIM units, each driven alone
-vr1 r1 0 1
-xr1 r1 0 0 rppd w=1u l=73.7u b=0
+* R1 as netlisted, then the damping, resonator, R2 and the MIM units, each driven alone
+vr1 r1_0 0 1
+{r1}
 vdamp damp 0 1
 xdamp damp 0 0 rppd w=1u l=77.86u b=0
 vsource source 0 1
@@ -91,8 +91,55 @@ echo "@level -1 $&i(vp) $&i(vn)"
 """
 
 
+def r1_pieces(netlist=None):
+    """Instance parameters of the rppd pieces that make R1 in budra_int1, from vinp
+    to v1p, as the netlist that signoff gives holds them. The schematic has one
+    strip and the layout two halves in series, each with its own heads."""
+    text = Path(netlist or os.environ.get("SIGNOFF_NETLIST", "")).read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, pieces, mentions = False, [], {}
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = fields[1:2] == ["budra_int1"]
+            continue
+        if keyword == ".ends":
+            inside = False
+        if not inside or keyword.startswith("*"):
+            continue
+        # devices count, the wiring capacitance that an extraction adds does not
+        if keyword.startswith("x"):
+            for net in [field for field in fields[1:] if "=" not in field][:-1]:
+                mentions[net] = mentions.get(net, 0) + 1
+        if keyword.startswith("x") and len(fields) > 4 and fields[4] == "rppd":
+            pieces.append((fields[1], fields[2], " ".join(fields[5:])))
+
+    # walk from vinp through nets that join exactly two pieces and no other device
+    chain, net, used = [], "vinp", set()
+    while net != "v1p":
+        steps = [index for index, (a, b, _) in enumerate(pieces) if net in (a, b) and index not in used]
+        if len(steps) != 1 or (net != "vinp" and mentions.get(net) != 2):
+            raise ngspice.SimulationError(f"budra_int1: R1 is not a plain rppd chain from vinp to v1p at {net}")
+        used.add(steps[0])
+        first, second, parameters = pieces[steps[0]]
+        chain.append(parameters)
+        net = second if first == net else first
+    return chain
+
+
 def passives():
-    rows = ngspice.run("passives", PASSIVES)
+    chain = r1_pieces()
+    r1 = "\n".join(f"xr1_{index} r1_{index} {f'r1_{index + 1}' if index + 1 < len(chain) else 0} 0 rppd {parameters}"
+                   for index, parameters in enumerate(chain))
+    rows = ngspice.run("passives", PASSIVES.replace("{r1}", r1))
     try:
         (r1, damp, source, shunt, series, r2), = [[-1 / current for current in row] for row in rows["ohms"]]
         (c1, c2, cz, cdamp), = [[abs(value) for value in row] for row in rows["farads"]]

@@ -1,0 +1,5 @@
+* R1 with its second half missing, which the model bench must refuse
+.subckt budra_int1 vinp vinn v1p v1n vdd vss
+X67 net_23 vinp vss rppd l=36.85u w=1u
+X1 v1n v1p vss vss sg13_lv_nmos w=1u l=1u
+.ends

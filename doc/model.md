@@ -40,7 +40,7 @@ benches/model.py measures every setting at the corner through the header and net
 | setting | from |
 |---|---|
 | gmr1, gmr1_50mv to gmr1_300mv | production trim at the corner, then the node conductance at the trimmed code with v1 forced at 0, 50, 100, 200 and 300 mV differential (front_end.admittance_sweep) |
-| rin, c1, r2, rg, rg_load, r_damp, c_damp, cz, c2 | an operating point and an .ac point of each drawn element's geometry at the corner (R1 with the 1 kOhm source, the R2 line, the T network's three arms, the MIM units) |
+| rin, c1, r2, rg, rg_load, r_damp, c_damp, cz, c2 | an operating point and an .ac point of each drawn element's geometry at the corner (the R2 line, the T network's three arms, the MIM units). R1 is taken as the netlist that signoff gives holds it, the chain of rppd pieces from vinp to v1p in budra_int1, and the 1 kOhm source is added |
 | int2_gain_db, int2_gbw | benches/int2.sp, the amplifier with the adders as load |
 | adder_tau, adder_direct_settled, adder_v2_weight, adder_direct_weight, adder_threshold, adder_clock_to_code | benches/adder.py, the adder nodes with the comparators, the DAC's direct switches and their drivers |
 | dac_minus, dac_zero, dac_plus | budra_dac at each code with v1p and v1n held at 0.48 V, one mismatch draw (seed 103) |
