@@ -27,8 +27,12 @@ module budra_analog (
   budra_adder #(.SIDE(-1.0)) adder_lo (.tick, .out, .direct_level, .node(node_lo));
 
   real taken_hi, taken_lo;
-  budra_comparator #(.OFFSET("offset_hi")) comparator_hi (.tick, .clk, .node(node_hi), .above(above_hi), .taken(taken_hi));
-  budra_comparator #(.OFFSET("offset_lo")) comparator_lo (.tick, .clk, .node(node_lo), .above(above_lo), .taken(taken_lo));
+  budra_comparator #(.OFFSET("offset_hi")) comparator_hi (
+    .tick, .clk, .node(node_hi), .above(above_hi), .taken(taken_hi)
+  );
+  budra_comparator #(.OFFSET("offset_lo")) comparator_lo (
+    .tick, .clk, .node(node_lo), .above(above_lo), .taken(taken_lo)
+  );
 
   // The complements drive the other switch of each pair, so the model takes the true rails.
   budra_dac dac (.tick, .code_p, .code_n, .current(dac_current), .direct_level);

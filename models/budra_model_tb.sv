@@ -1,4 +1,4 @@
-// Runs the Budra model on a sine or DC input and writes one tri-level code a clock cycle, or its open-loop pulse response.
+// Runs the Budra model on a sine or DC input, or open at the quantizer with a code pulse.
 module budra_model_tb
   import budra_model_pkg::*;
 (
