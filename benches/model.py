@@ -15,18 +15,19 @@ import adder  # noqa: E402
 import front_end  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-NOISE_BAND = 250e3 - 100.0
 SWINGS = {"gmr1": 0.0, "gmr1_50mv": 0.05, "gmr1_100mv": 0.1, "gmr1_200mv": 0.2, "gmr1_300mv": 0.3}
 # fixed draws: one for each comparator, one for the DAC
 SEEDS = {"offset_hi": 101, "offset_lo": 102, "dac": 103}
-# wire and gate loads that no bench measures, taken as the loop study's estimates
-ESTIMATES = {"v1_wire": 30e-15, "c_sum": 50e-15}
+# gate load that no bench measures, the loop study's estimate
+ESTIMATES = {"c_sum": 50e-15}
+# band over which the v1 capacitance is fitted to the node's susceptance
+FIT_BAND = (0.25e6, 5e6)
 LEVELS_DBFS = np.arange(-100.0, 1.0, 5.0)
 
 PASSIVES = """
-* R1, damping, resonator, R2 and the MIM units, each driven alone
-vr1 r1 0 1
-xr1 r1 0 0 rppd w=1u l=73.7u b=0
+* R1 as netlisted, then the damping, resonator, R2 and the MIM units, each driven alone
+vr1 r1_0 0 1
+{r1}
 vdamp damp 0 1
 xdamp damp 0 0 rppd w=1u l=77.86u b=0
 vsource source 0 1
@@ -90,8 +91,55 @@ echo "@level -1 $&i(vp) $&i(vn)"
 """
 
 
+def r1_pieces(netlist=None):
+    """Instance parameters of the rppd pieces that make R1 in budra_int1, from vinp
+    to v1p, as the netlist that signoff gives holds them. The schematic has one
+    strip and the layout two halves in series, each with its own heads."""
+    text = Path(netlist or os.environ.get("SIGNOFF_NETLIST", "")).read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    inside, pieces, mentions = False, [], {}
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = fields[1:2] == ["budra_int1"]
+            continue
+        if keyword == ".ends":
+            inside = False
+        if not inside or keyword.startswith("*"):
+            continue
+        # devices count, the wiring capacitance that an extraction adds does not
+        if keyword.startswith("x"):
+            for net in [field for field in fields[1:] if "=" not in field][:-1]:
+                mentions[net] = mentions.get(net, 0) + 1
+        if keyword.startswith("x") and len(fields) > 4 and fields[4] == "rppd":
+            pieces.append((fields[1], fields[2], " ".join(fields[5:])))
+
+    # walk from vinp through nets that join exactly two pieces and no other device
+    chain, net, used = [], "vinp", set()
+    while net != "v1p":
+        steps = [index for index, (a, b, _) in enumerate(pieces) if net in (a, b) and index not in used]
+        if len(steps) != 1 or (net != "vinp" and mentions.get(net) != 2):
+            raise ngspice.SimulationError(f"budra_int1: R1 is not a plain rppd chain from vinp to v1p at {net}")
+        used.add(steps[0])
+        first, second, parameters = pieces[steps[0]]
+        chain.append(parameters)
+        net = second if first == net else first
+    return chain
+
+
 def passives():
-    rows = ngspice.run("passives", PASSIVES)
+    chain = r1_pieces()
+    r1 = "\n".join(f"xr1_{index} r1_{index} {f'r1_{index + 1}' if index + 1 < len(chain) else 0} 0 rppd {parameters}"
+                   for index, parameters in enumerate(chain))
+    rows = ngspice.run("passives", PASSIVES.replace("{r1}", r1))
     try:
         (r1, damp, source, shunt, series, r2), = [[-1 / current for current in row] for row in rows["ohms"]]
         (c1, c2, cz, cdamp), = [[abs(value) for value in row] for row in rows["farads"]]
@@ -120,8 +168,14 @@ def swing_reading(code, swing):
 
 
 def noise_reading(code):
-    input_referred, _ = front_end.noise(code)
+    (input_referred, _), = front_end.noise(code, [model.sndr_band()])
     return input_referred
+
+
+def v1_susceptance(code):
+    frequency, _, susceptance = front_end.node_admittance(code, name="v1_admittance", start=FIT_BAND[0],
+                                                          stop=FIT_BAND[1])
+    return frequency, susceptance
 
 
 def offset(seed, name):
@@ -153,10 +207,11 @@ def adder_settings():
             "adder_clock_to_code": 1e-9 * measured["clock_to_code_ns"]}
 
 
-def measure(mismatch=True, workers=3, code=None):
+def measure(mismatch=True, workers=3, code=None, readings=None):
     """Every model setting at this corner, from the block benches, at the trimmed
     code (searched here unless given). Without mismatch the comparators are taken
-    as offset-free and the DAC as drawn."""
+    as offset-free and the DAC as drawn. A dict given as readings receives the
+    relative susceptance error of v1 left by the capacitance fit."""
     # The trim runs here while the pool measures the other blocks, and the
     # readings at the trimmed code join the pool's queue once it is known.
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -172,9 +227,10 @@ def measure(mismatch=True, workers=3, code=None):
             code = trim.pick(front_end.gain_readings()).code
         swings = {name: pool.submit(swing_reading, code, swing) for name, swing in SWINGS.items()}
         noise = pool.submit(noise_reading, code)
+        admittance = pool.submit(v1_susceptance, code)
 
         settings = {"req": front_end.REQ, "dac_swing": ngspice.param("vrefp") - ngspice.param("vrefn"),
-                    "noise_band": NOISE_BAND, "rail": ngspice.param("vdd"), **ESTIMATES}
+                    "noise_band": np.diff(model.sndr_band())[0], "rail": ngspice.param("vdd"), **ESTIMATES}
         for job in jobs:
             settings.update(job.result())
         settings.update({name: job.result() for name, job in swings.items()})
@@ -183,11 +239,15 @@ def measure(mismatch=True, workers=3, code=None):
             settings.update(offset_hi=high.result(), offset_lo=low.result())
         else:
             settings.update(offset_hi=0.0, offset_lo=0.0)
+        settings["c_v1_parasitic"], error = model.fit_v1_parasitic(settings, *admittance.result())
+    if readings is not None:
+        readings["v1_susceptance_error"] = error
     return code, settings
 
 
 def main():
-    code, settings = measure()
+    readings = {}
+    code, settings = measure(readings=readings)
     folder = ngspice.workdir()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
@@ -205,6 +265,8 @@ def main():
         print(f"{name} = {settings[name]:.5g}")
     print(f"int2_gbw_mhz = {1e-6 * settings['int2_gbw']:.2f}")
     print(f"clock_to_dac_ns = {1e9 * settings['clock_to_dac']:.3f}")
+    print(f"c_v1_parasitic_pf = {1e12 * settings['c_v1_parasitic']:.4f}")
+    print(f"v1_susceptance_error_pct = {100 * np.max(np.abs(readings['v1_susceptance_error'])):.3f}")
     print(f"dac_plus_ua = {1e6 * settings['dac_plus']:.4f}")
     print(f"dac_minus_ua = {1e6 * settings['dac_minus']:.4f}")
     print(f"dac_zero_ua = {1e6 * settings['dac_zero']:.4f}")

@@ -12,15 +12,31 @@ ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "budra_model"
 
 # every setting that the model's modules read
-SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "v1_wire", "req",
+SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "c_v1_parasitic", "req",
             "gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv", "c2", "c_sum", "int2_gain_db", "int2_gbw",
             "adder_v2_weight", "adder_direct_weight", "adder_threshold", "adder_clock_to_code",
             "adder_direct_settled", "adder_tau", "dac_swing", "dac_minus", "dac_zero", "dac_plus",
             "clock_to_dac", "offset_hi", "offset_lo", "noise_vrms", "noise_band", "rail")
 
 
+# decision after reset release at which pulse_response applies its pulse
+PULSE_AT = 8
+
+# columns of a trace, one row a substep: the edge that starts it, then the clock and the code
+# over it, the nodes at its start, and the input, DAC current and direct-path level over it
+TRACE_COLUMNS = ("edge", "clk", "code", "v1", "v2", "node_hi", "node_lo", "vin", "dac_current", "direct_level")
+
+
 class ModelError(RuntimeError):
     pass
+
+
+def sndr_band(samples=2 ** 15):
+    """Edges in Hz of the noise bins that budra/spectrum.py counts in a record of
+    this length, bin 2 to the band edge, each with half a bin on either side."""
+    rate = 1 / PERIOD
+    edge = int(BANDWIDTH * samples / rate)
+    return 1.5 * rate / samples, (edge + 0.5) * rate / samples
 
 
 def read_settings(path):
@@ -63,7 +79,7 @@ def nominal():
     design = loop.CHOSEN
     rin = loop.SOURCE + loop.R1
     settings = dict(rin=rin, c1=loop.C1, cz=design.cz, r2=design.r2, rg=design.rg, rg_load=design.rg_load,
-                    r_damp=1e12, c_damp=1e-18, v1_wire=design.v1_wire, req=1 / (1 / rin + 1 / loop.RDAC),
+                    r_damp=1e12, c_damp=1e-18, c_v1_parasitic=design.v1_wire, req=1 / (1 / rin + 1 / loop.RDAC),
                     c2=design.c2, c_sum=design.sum_cap, int2_gain_db=60.0, int2_gbw=150e6,
                     adder_v2_weight=design.v2_weight, adder_direct_weight=design.direct_weight,
                     adder_threshold=design.threshold, adder_clock_to_code=1e-9, adder_direct_settled=0.99,
@@ -75,26 +91,81 @@ def nominal():
     return settings
 
 
+# V1 NODE ADMITTANCE
+def v1_admittance(settings, frequency):
+    """Small-signal admittance of the v1 node in conversion, in the model's units
+    (one side's current over one side's voltage), from the node equations of
+    budra_pfa_integrator.sv and budra_integrator2.sv."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    c1, cz, c2, r2, rg = (settings[name] for name in ("c1", "cz", "c2", "r2", "rg"))
+    gain = 10 ** (settings["int2_gain_db"] / 20)
+    pole = 2 * np.pi * settings["int2_gbw"] / gain
+
+    # second integrator, per volt of v1
+    amplifier = -gain * pole / (s + pole)
+    summing = (1 / r2 + s * cz) / (s * (cz + c2 + settings["c_sum"]) + 1 / r2 - s * c2 * amplifier)
+    out = amplifier * summing
+
+    # current out of v1, per volt
+    return (s * (2 * c1 + cz + settings["c_v1_parasitic"]) - s * cz * summing
+            + (1 - settings["gmr1"]) / settings["req"]
+            + 2 / (settings["r_damp"] + 1 / (s * settings["c_damp"]))
+            + (1 - summing) / r2 - out / rg + 1 / settings["rg_load"])
+
+
+def fit_v1_parasitic(settings, frequency, susceptance):
+    """Capacitance on each v1 node beyond C1, Cz and the damping network that
+    brings the model's susceptance to the measured one, least squares of the
+    relative error. susceptance is the .ac reading across v1p and v1n (amperes
+    per volt of v1p - v1n), half of it in the model's units. Returns the
+    capacitance and the relative susceptance error left at each frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    susceptance = np.asarray(susceptance, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != susceptance.shape or frequency.size < 3:
+        raise ModelError("need matching frequency and susceptance arrays of three points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(susceptance))):
+        raise ModelError("admittance reading holds a value that is not finite")
+    measured = 2 * susceptance
+    if np.any(frequency <= 0) or np.any(measured <= 0):
+        raise ModelError("v1 is not capacitive over the fitted band")
+    omega = 2 * np.pi * frequency
+    without = v1_admittance({**settings, "c_v1_parasitic": 0.0}, frequency).imag
+    slope = omega / measured
+    capacitance = np.sum(slope * (measured - without) / measured) / np.sum(slope ** 2)
+    return capacitance, (without + omega * capacitance - measured) / measured
+
+
+def execute(arguments, files, folder, name, trace=False, binary=BINARY):
+    """Runs the model binary with every setting and the run's own arguments as
+    plusargs, files as +key=path, and returns what it printed."""
+    if not Path(binary).exists():
+        raise ModelError(f"{binary} is not built (make model)")
+    command = [str(binary)] + [f"+{key}={value:.9g}" for key, value in arguments.items()]
+    command += [f"+{key}={path}" for key, path in files.items()]
+    if trace:
+        command.append(f"+trace={folder / f'{name}.trace'}")
+    done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ModelError(f"{name}: model exited {done.returncode}: {done.stderr.strip()[-400:]}")
+    return done.stdout
+
+
 def run(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15, settle=512, dc=0.0, seed=1,
-        name="model"):
+        name="model", trace=False, binary=BINARY):
     """Code of the model for a sine (frequency > 0, made coherent) or a DC input.
-    Returns the code and the peak |v1| and |v2| in V differential."""
+    Returns the code and the peak |v1| and |v2| in V differential. With trace,
+    the model also writes NAME.trace in the folder (TRACE_COLUMNS)."""
     check(settings)
-    if not BINARY.exists():
-        raise ModelError(f"{BINARY} is not built (make model)")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     codes = folder / f"{name}.codes"
     amplitude = 10 ** (amplitude_dbfs / 20) if frequency else 0.0
     arguments = {**settings, "amplitude": amplitude, "frequency": frequency, "dc": dc,
                  "settle": settle, "samples": samples, "seed": seed}
-    command = [str(BINARY)] + [f"+{key}={value:.9g}" for key, value in arguments.items()] + [f"+codes={codes}"]
-    done = subprocess.run(command, capture_output=True, text=True, timeout=600)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ModelError(f"{name}: model exited {done.returncode}: {done.stderr.strip()[-400:]}")
+    printed = execute(arguments, {"codes": codes}, folder, name, trace, binary)
     peaks = {}
-    for line in done.stdout.splitlines():
+    for line in printed.splitlines():
         key, separator, value = line.partition("=")
         if separator and key.strip() in ("peak_v1", "peak_v2"):
             peaks[key.strip()] = float(value)
@@ -104,6 +175,31 @@ def run(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15, 
     if code.shape != (samples,) or not set(np.unique(code)) <= {-1.0, 0.0, 1.0}:
         raise ModelError(f"{name}: code record is not {samples} tri-level values")
     return code, peaks["peak_v1"], peaks["peak_v2"]
+
+
+def pulse_response(settings, folder, level=1, after=12, name="pulse", trace=False, binary=BINARY):
+    """Adder nodes of the open loop after a single code pulse. The comparators'
+    decisions are replaced by code 0 at every falling edge after reset, except at
+    decision PULSE_AT, which is the pulse's level (+1 or -1); input and noise are
+    zero. Returns an array of after + 1 rows, decision PULSE_AT (the last one
+    before the pulse reaches the DAC) and the `after` decisions that follow, and
+    two columns, the upper and lower node in V with their thresholds."""
+    check(settings)
+    if level not in (-1, 1):
+        raise ModelError(f"{name}: pulse level {level} is not +1 or -1")
+    if after < 1:
+        raise ModelError(f"{name}: no decision asked for after the pulse")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    nodes = folder / f"{name}.nodes"
+    decisions = PULSE_AT + after + 1
+    arguments = {**settings, "noise_vrms": 0.0, "amplitude": 0.0, "frequency": 0.0, "dc": 0.0, "settle": 0,
+                 "samples": decisions, "seed": 1, "pulse_at": PULSE_AT, "pulse": level}
+    execute(arguments, {"nodes": nodes}, folder, name, trace, binary)
+    record = np.loadtxt(nodes, ndmin=2)
+    if record.shape != (decisions, 3) or not np.array_equal(record[:, 0], np.arange(decisions)):
+        raise ModelError(f"{name}: node record is not decisions 0 to {decisions - 1}")
+    return record[PULSE_AT:, 1:]
 
 
 def sndr(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15, seed=1, name="model"):

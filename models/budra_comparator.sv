@@ -7,26 +7,29 @@ module budra_comparator
   input  logic tick,
   input  logic clk,
   input  real  node,
-  output logic above
+  output logic above,
+  output real  taken           // node of the last decision
 );
 
-  real offset;
-  real previous;               // node at the last substep edge
+  real offset;                 // trip point: the node at which the output goes high
   logic clk_seen;
 
   initial begin
     offset = setting(OFFSET);
-    previous = 0.0;
     clk_seen = 1'b0;
     above = 1'b0;
+    taken = 0.0;
   end
 
-  // The clock changes just after a substep edge, so the falling edge is seen one
-  // substep late and the node is taken from that edge.
+  // The clock changes just after a substep edge, so the falling edge is seen
+  // at the next edge, where the node read is still the one of the edge at
+  // which the clock fell.
   always @(posedge tick) begin
     clk_seen <= clk;
-    previous <= node;
-    if (clk_seen && !clk) above <= previous + offset > 0.0;
+    if (clk_seen && !clk) begin
+      above <= node > offset;
+      taken <= node;
+    end
   end
 
 endmodule

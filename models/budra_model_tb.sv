@@ -1,11 +1,19 @@
-// Runs the Budra model on a sine or DC input and writes one tri-level code a clock cycle.
-`timescale 1ps / 1fs
-module budra_model_tb;
+// Runs the Budra model on a sine or DC input, or open at the quantizer with a code pulse.
+module budra_model_tb
   import budra_model_pkg::*;
+(
+  input logic strobe           // flips once a substep, from budra_model_main.cpp
+);
 
   localparam int RESET_CYCLES = 8;
 
-  logic tick = 1'b0;
+  // SUBSTEP TICK
+  // Each flip of the strobe gives one tick pulse that ends within the same
+  // evaluation, so the model costs one evaluation a substep instead of two.
+  logic tick, done_phase = 1'b0;
+  assign tick = strobe != done_phase;
+  always @(posedge tick) done_phase <= strobe;
+
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic test = 1'b0;
@@ -18,7 +26,13 @@ module budra_model_tb;
   string path;
   real peak_v1 = 0.0, peak_v2 = 0.0;
 
-  budra_model dut (.tick, .clk, .rst_n, .test, .vin, .code_p, .code_n, .v1, .v2);
+  // open-loop pulse mode
+  logic open_loop = 1'b0;
+  logic decision_hi = 1'b0, decision_lo = 1'b1;
+  int  level, pulse_at;
+
+  budra_model dut (.tick, .clk, .rst_n, .test, .vin, .open_loop, .decision_hi, .decision_lo,
+                   .code_p, .code_n, .v1, .v2);
 
   initial begin
     amplitude = setting("amplitude");       // of full scale
@@ -26,7 +40,13 @@ module budra_model_tb;
     offset = setting("dc");                 // of full scale
     settle = int'(setting("settle"));
     samples = int'(setting("samples"));
-    if (!$value$plusargs("codes=%s", path)) $fatal(1, "+codes=FILE is missing");
+    if ($value$plusargs("pulse=%d", level)) begin
+      open_loop = 1'b1;
+      pulse_at = int'(setting("pulse_at"));
+      if (!$value$plusargs("nodes=%s", path)) $fatal(1, "+nodes=FILE is missing");
+    end else if (!$value$plusargs("codes=%s", path)) begin
+      $fatal(1, "+codes=FILE is missing");
+    end
     record = $fopen(path, "w");
     if (record == 0) $fatal(1, "can't write %s", path);
   end
@@ -36,8 +56,6 @@ module budra_model_tb;
   // have read them, so every module sees one consistent set of values. Reset is
   // released at a falling edge, and the input starts there, as in the whole-circuit
   // benches.
-  always #(STEP * 1e12 / 2.0) tick = ~tick;
-
   localparam longint CYCLE = longint'(SUBSTEPS);
   localparam longint RELEASE = RESET_CYCLES * CYCLE + CYCLE / 2;
   longint count = 0;
@@ -55,7 +73,7 @@ module budra_model_tb;
   // The first code is the one registered at the first rising edge after release.
   int cycle = -1;
   always @(negedge clk) begin
-    if (rst_n) begin
+    if (rst_n && !open_loop) begin
       cycle <= cycle + 1;
       if (cycle >= settle) begin
         $fdisplay(record, "%0d", code_p ? 1 : (code_n ? -1 : 0));
@@ -64,11 +82,57 @@ module budra_model_tb;
       end
       if (cycle + 1 == settle + samples) begin
         $fclose(record);
+        if (trace != 0) $fclose(trace);
         $display("peak_v1 = %.4f", peak_v1);
         $display("peak_v2 = %.4f", peak_v2);
         $finish;
       end
     end
+  end
+
+  // OPEN-LOOP PULSE
+  // With +pulse=LEVEL the comparators only watch: decision k after release
+  // (k = 0 at release) is code 0, except decision pulse_at, which is LEVEL. The
+  // logic registers it as in conversion. One line a decision goes to +nodes=FILE
+  // with the upper and lower adder nodes that the comparators took, from the
+  // rising edge after it, where the comparators have long settled.
+  always @(negedge clk) begin
+    if (rst_n && open_loop) begin
+      cycle <= cycle + 1;
+      decision_hi <= cycle + 1 == pulse_at && level > 0;
+      decision_lo <= cycle + 1 != pulse_at || level >= 0;
+    end
+  end
+
+  always @(posedge clk) begin
+    if (rst_n && open_loop) begin
+      $fdisplay(record, "%0d %.9e %.9e", cycle, dut.analog.taken_hi, dut.analog.taken_lo);
+      if (cycle + 1 == samples) begin
+        $fclose(record);
+        if (trace != 0) $fclose(trace);
+        $finish;
+      end
+    end
+  end
+
+  // TRACE
+  // With +trace=FILE, one line a substep: the substep edge that starts it, the
+  // clock and the code over it, v1, v2 and the adder nodes at its start, and
+  // the input, the DAC current and the direct path's level over it.
+  int trace = 0;
+  string trace_path;
+  initial begin
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace = $fopen(trace_path, "w");
+      if (trace == 0) $fatal(1, "can't write %s", trace_path);
+    end
+  end
+
+  always @(posedge tick) begin
+    if (trace != 0)
+      $fdisplay(trace, "%0d %0d %0d %.9e %.9e %.9e %.9e %.9e %.9e %.9e", count, clk,
+                code_p ? 1 : (code_n ? -1 : 0), v1, v2, dut.analog.node_hi, dut.analog.node_lo,
+                vin, dut.analog.dac_current, dut.analog.direct_level);
   end
 
 endmodule

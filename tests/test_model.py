@@ -1,9 +1,10 @@
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from budra import loop, model
+from budra import loop, model, spectrum
 
 
 # SETTINGS FILES
@@ -57,3 +58,213 @@ def test_missing_setting_stops_the_model(tmp_path):
                                      "+seed=1", f"+codes={tmp_path / 'x.codes'}"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "c2" in done.stdout + done.stderr
+
+
+# COMPARATOR OFFSET
+def trip_point(settings, folder, high=0.005, steps=14):
+    """Lowest DC input, in FS, at which a +1 appears in the code, by bisection."""
+    low = 0.0
+    for _ in range(steps):
+        middle = (low + high) / 2
+        code, _, _ = model.run(settings, folder, frequency=0.0, dc=middle, samples=500, settle=0)
+        if (code > 0).any():
+            high = middle
+        else:
+            low = middle
+    return (low + high) / 2
+
+
+def test_offset_is_the_trip_point(tmp_path):
+    # Below the trip point the loop settles with code 0 and the upper node at
+    # a fixed fraction of the threshold, so the offset moves the trip point in
+    # proportion to threshold + offset.
+    settings = model.nominal()
+    threshold = settings["adder_threshold"]
+    centre = trip_point(settings, tmp_path)
+    raised = trip_point({**settings, "offset_hi": 0.01}, tmp_path)
+    lowered = trip_point({**settings, "offset_hi": -0.01}, tmp_path)
+    assert raised / centre == pytest.approx((threshold + 0.01) / threshold, rel=0.02)
+    assert lowered / centre == pytest.approx((threshold - 0.01) / threshold, rel=0.02)
+
+
+# CLOCK TO DAC
+def switch_instants(settings, folder, after=10):
+    """Delay from each rising clock edge that changes the DAC current to the
+    instant at which a step from the old to the new level would carry the same
+    charge over the next `after` substeps."""
+    model.run(settings, folder, amplitude_dbfs=-6.0, frequency=100e3, samples=100, settle=0, name="switch",
+              trace=True)
+    trace = np.loadtxt(folder / "switch.trace")
+    clock = trace[:, model.TRACE_COLUMNS.index("clk")]
+    current = trace[:, model.TRACE_COLUMNS.index("dac_current")]
+    rises = np.flatnonzero((clock[1:] == 1) & (clock[:-1] == 0)) + 1
+    step = loop.PERIOD / (rises[2] - rises[1])
+    instants = []
+    for start in rises[20:-1]:
+        old, new = current[start - 1], current[start + after]
+        if abs(new - old) < 1e-6:
+            continue
+        charge = current[start:start + after].sum() * step
+        instants.append((new * after * step - charge) / (new - old))
+    return np.array(instants)
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.2e-9, 0.5e-9, 0.8e-9, 1.1e-9])
+def test_dac_switches_at_its_delay(tmp_path, delay):
+    instants = switch_instants({**model.nominal(), "clock_to_dac": delay}, tmp_path)
+    assert instants.size > 20
+    assert instants == pytest.approx(delay, abs=1e-12)
+
+
+def test_clock_to_dac_reaches_the_loop(tmp_path):
+    tone = loop.coherent(31e3, 2 ** 15)
+    early, _, _ = model.run({**model.nominal(), "clock_to_dac": 0.2e-9}, tmp_path, frequency=tone)
+    late, _, _ = model.run({**model.nominal(), "clock_to_dac": 0.5e-9}, tmp_path, frequency=tone)
+    assert np.mean(early != late) > 0.01
+    assert spectrum.sndr(early, 1 / loop.PERIOD, loop.BANDWIDTH, tone) != pytest.approx(
+        spectrum.sndr(late, 1 / loop.PERIOD, loop.BANDWIDTH, tone), abs=0.01)
+
+
+# V1 CAPACITANCE
+BAND = np.geomspace(0.25e6, 5e6, 27)
+
+
+def lone_capacitors(c1):
+    """Settings that leave C1 and the fitted capacitance alone on v1."""
+    return {**model.nominal(), "c1": c1, "cz": 0.0, "r2": 1e18, "rg": 1e18, "rg_load": 1e18, "r_damp": 1e12,
+            "c_damp": 1e-30, "gmr1": 1.0, "c_v1_parasitic": 0.0}
+
+
+def test_v1_capacitance_from_a_known_reading():
+    # 6.5 pF read across v1p and v1n against 6 pF of C1: 0.5 pF across is 1 pF on each side
+    reading = 2 * np.pi * BAND * 6.5e-12
+    capacitance, error = model.fit_v1_parasitic(lone_capacitors(6e-12), BAND, reading)
+    assert capacitance == pytest.approx(1e-12, rel=1e-6)
+    assert np.max(np.abs(error)) < 1e-6
+
+
+def test_v1_capacitance_with_the_whole_node():
+    settings = {**model.nominal(), "c_v1_parasitic": 0.7e-12}
+    reading = model.v1_admittance(settings, BAND).imag / 2
+    capacitance, error = model.fit_v1_parasitic(settings, BAND, reading)
+    assert capacitance == pytest.approx(0.7e-12, rel=1e-6)
+    assert np.max(np.abs(error)) < 1e-9
+
+
+def test_v1_admittance_of_its_elements():
+    # C1 and the damping network alone, then R2 into an ideal virtual ground
+    settings = lone_capacitors(6e-12)
+    assert model.v1_admittance(settings, 1e6) == pytest.approx(2j * np.pi * 1e6 * 12e-12, rel=1e-9)
+    settings.update(r_damp=20e3, c_damp=1.6e-12)
+    damping = 2 / (20e3 + 1 / (2j * np.pi * 1e6 * 1.6e-12))
+    assert model.v1_admittance(settings, 1e6) == pytest.approx(2j * np.pi * 1e6 * 12e-12 + damping, rel=1e-9)
+    settings = {**lone_capacitors(6e-12), "r2": 250e3, "int2_gain_db": 200.0, "int2_gbw": 1e15}
+    assert model.v1_admittance(settings, 1e6) == pytest.approx(2j * np.pi * 1e6 * 12e-12 + 1 / 250e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, reading", [
+    (BAND, np.full(BAND.size, np.nan)),                 # unread
+    (BAND, 2 * np.pi * BAND[:-1] * 6.5e-12),            # short
+    (BAND, -2 * np.pi * BAND * 6.5e-12),                # inductive
+    (BAND[:2], 2 * np.pi * BAND[:2] * 6.5e-12),         # too few points
+])
+def test_garbled_admittance_fails(frequency, reading):
+    with pytest.raises(model.ModelError):
+        model.fit_v1_parasitic(lone_capacitors(6e-12), frequency, reading)
+
+
+# INPUT NOISE
+def in_band_noise(code):
+    """Noise power of a code record over the SNDR's bins, in V^2 differential at the input."""
+    samples = code.size
+    window = np.hanning(samples)
+    power = np.abs(np.fft.rfft((code - code.mean()) * window)) ** 2
+    edge = int(loop.BANDWIDTH * samples / (1 / loop.PERIOD))
+    return 2 * power[2:edge + 1].sum() / (samples * np.sum(window ** 2)) * loop.FULL_SCALE ** 2
+
+
+def test_sndr_band_is_the_bins_of_the_sndr():
+    low, high = model.sndr_band()
+    assert low == pytest.approx(1.5 * 32e6 / 2 ** 15)
+    assert high == pytest.approx(256.5 * 32e6 / 2 ** 15)
+
+
+def test_noise_in_band_is_its_setting(tmp_path):
+    # 2 mVrms in band buries the idle loop's quantization noise. Sixteen
+    # records of 255 bins leave a spread of about 0.05 dB on the mean.
+    low, high = model.sndr_band()
+    settings = {**model.nominal(), "noise_vrms": 2e-3, "noise_band": high - low}
+    powers = [in_band_noise(model.run(settings, tmp_path, frequency=0.0, seed=seed)[0]) for seed in range(1, 17)]
+    assert 10 * np.log10(np.mean(powers) / 2e-3 ** 2) == pytest.approx(0.0, abs=0.3)
+
+
+def test_v1_admittance_is_that_of_the_model(tmp_path):
+    # The open loop at code 0 with a sine at the input: the current vin/Rin into
+    # v1 over v1 is the node's admittance, since G holds Rin's conductance.
+    settings = {**model.nominal(), "c_v1_parasitic": 0.5e-12, "r_damp": 20e3, "c_damp": 1.6e-12}
+    step = loop.PERIOD / 100
+    for frequency in (0.25e6, 1e6, 4e6):
+        arguments = {**settings, "amplitude": 0.01, "frequency": frequency, "dc": 0.0, "settle": 0, "samples": 3000,
+                     "seed": 1, "pulse_at": 10 ** 6, "pulse": 0}
+        model.execute(arguments, {"nodes": tmp_path / "open.nodes"}, tmp_path, "open", trace=True)
+        trace = np.loadtxt(tmp_path / "open.trace")
+        period = int(round(1 / (frequency * step)))
+        last = trace[-(trace.shape[0] // period - 1) * period:]
+        phasor = np.exp(-2j * np.pi * frequency * step * last[:, 0])
+        vin, v1 = (np.mean(last[:, model.TRACE_COLUMNS.index(name)] * phasor) for name in ("vin", "v1"))
+        measured = vin / settings["rin"] / v1
+        assert abs(measured / model.v1_admittance(settings, frequency) - 1) < 0.01
+
+
+# OPEN-LOOP PULSE
+@pytest.fixture(scope="session")
+def twice_the_substeps():
+    root = Path(__file__).resolve().parent.parent
+    folder = root / "build" / "model" / "substeps_200"
+    done = subprocess.run(["make", "-s", "model", f"MODEL_DIR={folder.relative_to(root)}", "MODEL_SUBSTEPS=200"],
+                          cwd=root, capture_output=True, text=True, timeout=900)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return folder / "budra_model"
+
+
+def test_pulse_reaches_the_node_at_the_next_decision(tmp_path):
+    # The direct path alone: its step starts when the adder bench's code edge
+    # does, three whole substeps after the clock, and so has exactly the settled
+    # share of the adder bench at the next decision.
+    settings = {**model.nominal(), "adder_v2_weight": 0.0, "clock_to_dac": 3 * loop.PERIOD / 100,
+                "adder_clock_to_code": 3 * loop.PERIOD / 100}
+    step = 2 * settings["dac_swing"] * settings["adder_direct_weight"] * settings["adder_direct_settled"]
+    threshold = settings["adder_threshold"]
+    for level in (1, -1):
+        nodes = model.pulse_response(settings, tmp_path, level=level, after=3)
+        assert nodes.shape == (4, 2)
+        assert nodes[0] == pytest.approx([-threshold, threshold], abs=1e-12)
+        assert nodes[1] == pytest.approx([-threshold - level * step, threshold - level * step], rel=1e-9)
+        assert np.all(np.abs(nodes[2:] - nodes[0]) < 0.1 * step)
+
+
+def test_pulse_response_is_mirrored(tmp_path):
+    up = model.pulse_response(model.nominal(), tmp_path, level=1)
+    down = model.pulse_response(model.nominal(), tmp_path, level=-1)
+    assert up.shape == (13, 2)
+    assert up == pytest.approx(-down[:, ::-1], abs=1e-9)
+    assert np.all(up[1:] < up[0])
+
+
+def test_pulse_response_resolves_the_second_integrator(tmp_path, twice_the_substeps):
+    settings = model.nominal()
+    response = model.pulse_response(settings, tmp_path)
+    finer = model.pulse_response(settings, tmp_path, binary=twice_the_substeps)
+    slower = model.pulse_response({**settings, "int2_gbw": settings["int2_gbw"] / 3}, tmp_path)
+    assert np.sqrt(np.mean((slower - response) ** 2)) > 20 * np.sqrt(np.mean((finer - response) ** 2))
+
+
+@pytest.mark.parametrize("level", [0, 2, 0.5])
+def test_pulse_level_must_be_one_code(tmp_path, level):
+    with pytest.raises(model.ModelError):
+        model.pulse_response(model.nominal(), tmp_path, level=level)
+
+
+def test_pulse_without_the_model_fails(tmp_path):
+    with pytest.raises(model.ModelError, match="not built"):
+        model.pulse_response(model.nominal(), tmp_path, binary=tmp_path / "budra_model")
