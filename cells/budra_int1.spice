@@ -1,9 +1,12 @@
 .subckt budra_int1 vinp vinn v1p v1n atp atn trim0 trim1 trim2 trim3 trim4 c1_short tp_on ibias vrefp vrefn cmfb_out cmfb_in vdd vss
 
 * INPUT RESISTORS
-* 73.7u/1u: 19 kOhm, with the 1 kOhm source gives Rin = 20 kOhm
-xr1p vinp v1p vss rppd w=1u l=73.7u b=0
-xr1n vinn v1n vss rppd w=1u l=73.7u b=0
+* 2 x 36.85u/1u: 19 kOhm, with the 1 kOhm source gives Rin = 20 kOhm. Two halves
+* in series as drawn, each with its own heads, which add 70 Ohm to one strip's value.
+xr1pa vinp r1p vss rppd w=1u l=36.85u b=0
+xr1pb r1p v1p vss rppd w=1u l=36.85u b=0
+xr1na vinn r1n vss rppd w=1u l=36.85u b=0
+xr1nb r1n v1n vss rppd w=1u l=36.85u b=0
 
 * INTEGRATION CAPACITOR
 * 4 x 1.6 pF gives C1 = 6.4 pF, plates alternated so both nodes see the same bottom-plate load.
@@ -37,14 +40,17 @@ xmtip tp_on_b tp_on vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u
 * (trim bench on the schematic, signoff sim at ss_cold).
 xmnp v1p v1n snp vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
 xmnn v1n v1p snn vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-* 28 kOhm between the sources: degeneration linearises Gm and sets the trim slope, with no DC drop
-xrdn snp snn vss rppd w=1u l=107u b=0
+* 28 kOhm between the sources: degeneration linearises Gm and sets the trim slope, with no DC drop.
+* Two halves as drawn.
+xrdna snp rdn vss rppd w=1u l=53.5u b=0
+xrdnb rdn snn vss rppd w=1u l=53.5u b=0
 
 * PFA PMOS HALVES
 * 64u/1u in 8u fingers with the body on the source: low Vsg keeps the tails in saturation at ss_cold
 xmpp v1p v1n spp spp sg13_lv_pmos w=64u l=1u ng=8 as=12.16p ad=21.76p ps=67.04u pd=133.44u
 xmpn v1n v1p spn spn sg13_lv_pmos w=64u l=1u ng=8 as=12.16p ad=21.76p ps=67.04u pd=133.44u
-xrdp spp spn vss rppd w=1u l=107u b=0
+xrdpa spp rdp vss rppd w=1u l=53.5u b=0
+xrdpb rdp spn vss rppd w=1u l=53.5u b=0
 * 64u/4u tails mirror the trimmed current one to one from xmpd; the area keeps their flicker noise off v1
 xmptp spp vpb vdd vdd sg13_lv_pmos w=64u l=4u ng=8 as=12.16p ad=21.76p ps=67.04u pd=133.44u
 xmptn spn vpb vdd vdd sg13_lv_pmos w=64u l=4u ng=8 as=12.16p ad=21.76p ps=67.04u pd=133.44u
@@ -76,8 +82,19 @@ xmct ncs ibias vss vss sg13_lv_nmos w=20u l=2u ng=20 as=6.8p ad=6.8p ps=53.6u pd
 * dominant pole of the common-mode loop
 xccm cmfb_out vss cap_cmim w=15u l=15u
 * 0.48 V = VREFN + 0.35 (VREFP - VREFN), low enough to leave the PMOS tails 67 mV at ss_cold
-xrva vrefn vref vss rppd w=0.5u l=134.4u b=0
-xrvb vref vrefp vss rppd w=0.5u l=249.6u b=0
+* drawn as 4 and 8 pieces of about 32 um
+xrva1 vrefn rva1 vss rppd w=0.5u l=33.6u b=0
+xrva2 rva1 rva2 vss rppd w=0.5u l=33.6u b=0
+xrva3 rva2 rva3 vss rppd w=0.5u l=33.6u b=0
+xrva4 rva3 vref vss rppd w=0.5u l=33.6u b=0
+xrvb1 vref rvb1 vss rppd w=0.5u l=31.2u b=0
+xrvb2 rvb1 rvb2 vss rppd w=0.5u l=31.2u b=0
+xrvb3 rvb2 rvb3 vss rppd w=0.5u l=31.2u b=0
+xrvb4 rvb3 rvb4 vss rppd w=0.5u l=31.2u b=0
+xrvb5 rvb4 rvb5 vss rppd w=0.5u l=31.2u b=0
+xrvb6 rvb5 rvb6 vss rppd w=0.5u l=31.2u b=0
+xrvb7 rvb6 rvb7 vss rppd w=0.5u l=31.2u b=0
+xrvb8 rvb7 vref vss rppd w=0.5u l=31.2u b=0
 .ends budra_int1
 
 * one trimmed tail: 21 fixed units plus binary bits, each behind its own drain switch
