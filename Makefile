@@ -123,3 +123,8 @@ results:
 .PHONY: crossed
 crossed:
 	$(PYTHON) tools/crossed.py
+
+# PULSE-RESPONSE LIMIT FROM THE LOOP STUDY
+.PHONY: pulse-limit
+pulse-limit:
+	$(PYTHON) tools/pulse_limit.py --doc doc/loop.md

@@ -406,3 +406,53 @@ def adder_response(design, condition, samples=2000):
         state = transition @ state + drive
     settled = state[adder] / (-2 * DAC_SWING * design.direct_weight)
     return tau, settled
+
+
+# SINGLE CHANGES
+# Each change is (name, words, kind): a factor on the element, or a value added
+# to it. They are the changes that a wrong model setting would make.
+CHANGES = (
+    ("gbw", "second integrator's gain-bandwidth", "factor"),
+    ("dc_gain", "second integrator's DC gain", "factor"),
+    ("v1_cap", "v1 capacitance (2 C1 and wire)", "factor"),
+    ("c2", "C2", "factor"),
+    ("cz", "Cz", "factor"),
+    ("direct_weight", "direct-path weight", "factor"),
+    ("clock_to_dac", "clock-to-DAC delay", "added"),
+    ("gmr1", "Gm*R1", "added"),
+    ("adder_cap", "adder node capacitance (time constant)", "factor"),
+)
+
+
+def changed(design, condition, name, size):
+    """Design and condition with one change of the given size: a factor, or
+    seconds added to the clock-to-DAC delay, or a value added to Gm*R1."""
+    if name == "gbw":
+        return design, replace(condition, gbw=condition.gbw * size)
+    if name == "dc_gain":
+        return design, replace(condition, gain_db=condition.gain_db + 20 * np.log10(size))
+    if name == "v1_cap":
+        # C1 is a module constant, so the wire term carries the change
+        return replace(design, v1_wire=size * (2 * C1 + design.v1_wire) - 2 * C1), condition
+    if name in ("c2", "cz"):
+        return replace(design, **{name: getattr(design, name) * size}), condition
+    if name == "direct_weight":
+        # the v2 leg takes up the difference, so the node stays at adder_node
+        return replace(design, direct_weight=design.direct_weight * size), condition
+    if name == "clock_to_dac":
+        return design, replace(condition, clock_to_dac=condition.clock_to_dac + size)
+    if name == "gmr1":
+        return design, replace(condition, gmr1=condition.gmr1 + size)
+    if name == "adder_cap":
+        # the node's lumped capacitance moves through the comparator's share
+        m, _, _, index = matrices(design, Condition(rc=1.0), adder_only=True)
+        lumped = m[index["adder"], index["adder"]]
+        return replace(design, comparator_cap=design.comparator_cap + (size - 1) * lumped), condition
+    raise ValueError(f"no change named {name}")
+
+
+def pulse_pair(design, condition, after=12):
+    """Pulse response as the transistor bench gives it: the adder at the
+    pulse's decision and the decisions after, as the upper and lower node."""
+    response = pulse_response(design, condition, after + 1)
+    return np.column_stack([response, response])

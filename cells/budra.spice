@@ -1,4 +1,14 @@
 .subckt budra vinp vinn vrefp vrefn iref clk rst_n test trim0 trim1 trim2 trim3 trim4 code_p code_n atp atn vdd vss
+xanalog vinp vinn vrefp vrefn iref clk trim0 trim1 trim2 trim3 trim4 atp atn above_hi above_lo
++ code_p code_p_b code_n code_n_b c1_short c2_short legs_on tp_on vdd vss budra_analog
+xlogic clk rst_n test above_hi above_lo code_p code_p_b code_n code_n_b c1_short c2_short legs_on tp_on vdd vss budra_logic
+.ends budra
+
+* Every analog block with the comparators and the wire loads. The comparator
+* outputs and the logic's nets are ports, so a testbench can open the loop at
+* the quantizer without a copy of the top level.
+.subckt budra_analog vinp vinn vrefp vrefn iref clk trim0 trim1 trim2 trim3 trim4 atp atn above_hi above_lo
++ code_p code_p_b code_n code_n_b c1_short c2_short legs_on tp_on vdd vss
 
 * ANALOG
 xbias iref ipfa iint2 vdd vss budra_bias
@@ -7,10 +17,9 @@ xint2 v1p v1n v2p v2n legs_on c2_short iint2 vrefp vrefn vdd vss budra_int2
 xdac v1p v1n code_p code_p_b code_n code_n_b ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd vss budra_dac
 xadd v2p v2n ddp1 ddp2 ddn1 ddn2 vrefp vrefn hip hin lop lon vss budra_adder
 
-* QUANTIZER AND LOGIC
+* QUANTIZER
 xcmphi hip hin clk above_hi above_hi_b vdd vss budra_cmp
 xcmplo lop lon clk above_lo above_lo_b vdd vss budra_cmp
-xlogic clk rst_n test above_hi above_lo code_p code_p_b code_n code_n_b c1_short c2_short legs_on tp_on vdd vss budra_logic
 
 * ESTIMATED WIRE LOADS
 * about 0.1 fF/um of Metal2, lengths from the planned floorplan
@@ -33,4 +42,4 @@ cw_ddp2 ddp2 vss 10f
 cw_ddn1 ddn1 vss 10f
 cw_ddn2 ddn2 vss 10f
 cw_clk clk vss 30f
-.ends budra
+.ends budra_analog

@@ -1,0 +1,152 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from budra import ngspice, pulse, trim  # noqa: E402
+import front_end  # noqa: E402
+import whole  # noqa: E402
+
+PULSE_AT = 8                # decision of the pulse, counted from reset release
+AFTER = 12
+FORCED_DELAY = 1e-9         # forced decision after the falling clock edge, as a comparator's output
+EDGE = 100e-12
+SOURCE_OHMS = 1e3
+
+FIXTURE = """
+.include {root}/cells/budra.spice
+
+* SUPPLIES AND REFERENCES
+{supplies}
+
+* MIXER OUTPUT MODEL AT ZERO INPUT, 1 KOHM A SIDE
+vip ip 0 {vcm}
+vin in 0 {vcm}
+rsp ip vinp 1k
+rsn in vinn 1k
+
+* CLOCK, RESET AND PINS
+vclk clock 0 pulse(0 {{vdd}} {clock_delay} 100p 100p {high} {period})
+rclk clock clk 50
+vrst rst_n 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
+vtest test 0 0
+{trim}
+
+* LOOP OPEN AT THE QUANTIZER
+* The comparators run on their outputs cmp_hi and cmp_lo alone, and the logic
+* takes the forced decisions in their place.
+xanalog vinp vinn vrefp vrefn iref clk trim0 trim1 trim2 trim3 trim4 atp atn cmp_hi cmp_lo
++ code_p code_p_b code_n code_n_b c1_short c2_short legs_on tp_on vdd 0 budra_analog
+vforce_hi forced_hi 0 {forced_hi}
+vforce_lo forced_lo 0 {forced_lo}
+rforce_hi forced_hi above_hi {source}
+rforce_lo forced_lo above_lo {source}
+xlogic clk rst_n test above_hi above_lo code_p code_p_b code_n code_n_b c1_short c2_short legs_on tp_on vdd 0 budra_logic
+{options}
+"""
+
+NODES = ["clk", "xanalog.hip", "xanalog.hin", "xanalog.lop", "xanalog.lon"]
+
+
+def decision_time(k):
+    """Falling clock edge of decision k; reset is released at decision 0."""
+    return (whole.RESET_CYCLES + k) * whole.PERIOD
+
+
+def forced(level, net):
+    """Forced comparator output: code 0 (above_hi low, above_lo high) at every
+    decision but PULSE_AT, which takes the given level."""
+    idle = 1 if net == "lo" else 0
+    pulsed = 1 if level == 1 else 0
+    if pulsed == idle:
+        return "dc {vdd}" if idle else "dc 0"
+    start = decision_time(PULSE_AT) + FORCED_DELAY
+    end = decision_time(PULSE_AT + 1) + FORCED_DELAY
+    rest, active = ("{vdd}", "0") if idle else ("0", "{vdd}")
+    points = [(0, rest), (start, rest), (start + EDGE, active), (end, active), (end + EDGE, rest)]
+    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+
+
+def transistor_response(code, level=1, name="pulse"):
+    """Differential upper (hip - hin) and lower (lop - lon) adder nodes at
+    decision PULSE_AT and the AFTER decisions after it, in volts, with the loop
+    open at the quantizer and one decision of the given level forced."""
+    if level not in (1, -1):
+        raise ValueError(f"level must be +1 or -1, not {level}")
+    try:
+        return _response(code, level, name, whole.FAST)
+    except ngspice.SimulationError:
+        log = ngspice.workdir() / f"{name}.log"
+        if not log.exists() or "Timestep too small" not in log.read_text():
+            raise
+        print(f"{name}: timestep too small, repeated with {whole.SAFE}", file=sys.stderr)
+        return _response(code, level, name + "_safe", whole.SAFE)
+
+
+def _response(code, level, name, options):
+    period = whole.PERIOD
+    release = decision_time(0)
+    last = decision_time(PULSE_AT + AFTER)
+    stop = last + period / 4
+    fixture = FIXTURE.format(root=whole.ROOT, supplies=whole.STEADY, vcm=ngspice.param("vcm"), clock_delay=period / 2,
+                             high=period / 2 - EDGE, period=period, release=release,
+                             release_end=release + 1e-9, trim=whole.trim_sources(code),
+                             forced_hi=forced(level, "hi"), forced_lo=forced(level, "lo"),
+                             source=SOURCE_OHMS, options=options)
+    saved = " ".join(f"v({node})" for node in NODES)
+    control = f"""
+.control
+save {saved}
+tran 0.5n {stop}
+wrdata {name}_nodes.txt {saved}
+.endc
+"""
+    ngspice.run(name, fixture + control, klu=True)
+    path = ngspice.workdir() / f"{name}_nodes.txt"
+    if not path.exists():
+        raise ngspice.SimulationError(f"{name}: no waveform written")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(NODES):
+        raise ngspice.SimulationError(f"{name}: unexpected waveform columns")
+    time = data[:, 0]
+    wave = dict(zip(NODES, data[:, 1::2].T))
+    if time[-1] < last + period / 8:
+        raise ngspice.SimulationError(f"{name}: transient ended early")
+
+    # Each node is taken at the 50 % crossing of the falling edge at the
+    # comparators' clk pin, which is the input that the comparator resolves. The
+    # strobe buffer raises eval about 115 ps after that crossing (tt), and only
+    # then does the evaluation kick the nodes, by up to 130 mV differential with
+    # the large inputs after the pulse. A later instant would read the kick.
+    upper = wave["xanalog.hip"] - wave["xanalog.hin"]
+    lower = wave["xanalog.lop"] - wave["xanalog.lon"]
+    expected = [decision_time(k) for k in range(PULSE_AT, PULSE_AT + AFTER + 1)]
+    vdd = ngspice.param("vdd")
+    try:
+        return pulse.at_edges(time, wave["clk"], [upper, lower], vdd / 2, expected, period / 4)
+    except ValueError as error:
+        raise ngspice.SimulationError(f"{name}: {error}") from error
+
+
+def main():
+    level = int(ngspice.param("level", 1))
+    chosen = trim.pick(front_end.gain_readings())
+    response = transistor_response(chosen.code, level)
+    np.savetxt(ngspice.workdir() / "pulse_response.txt", response,
+               header=f"upper and lower adder node, V differential, decisions {PULSE_AT} to {PULSE_AT + AFTER}, "
+                      f"level {level}, code {chosen.code}, by benches/pulse.py")
+    steps = response - response[0]
+    print(f"code = {chosen.code}")
+    print(f"peak_mv = {1e3 * pulse.peak(response):.3f}")
+    for k in range(1, AFTER + 1):
+        print(f"upper_{k}_mv = {1e3 * steps[k, 0]:.3f}")
+    for k in range(1, AFTER + 1):
+        print(f"lower_{k}_mv = {1e3 * steps[k, 1]:.3f}")
+
+
+if __name__ == "__main__":
+    ngspice.guard(main, "pulse")
