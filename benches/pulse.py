@@ -119,9 +119,10 @@ wrdata {name}_nodes.txt {saved}
 
     # Each node is taken at the 50 % crossing of the falling edge at the
     # comparators' clk pin, which is the input that the comparator resolves. The
-    # strobe buffer raises eval about 115 ps after that crossing (tt), and only
-    # then does the evaluation kick the nodes, by up to 130 mV differential with
-    # the large inputs after the pulse. A later instant would read the kick.
+    # strobe buffer then turns the tail on, and the nodes start to move 60 ps
+    # (ff_hot) to 125 ps (ss_cold) after the crossing, by up to 250 mV
+    # differential with the large inputs after the pulse. A later instant would
+    # read part of that kick.
     upper = wave["xanalog.hip"] - wave["xanalog.hin"]
     lower = wave["xanalog.lop"] - wave["xanalog.lon"]
     expected = [decision_time(k) for k in range(PULSE_AT, PULSE_AT + AFTER + 1)]
