@@ -195,3 +195,12 @@ def test_study_changes_move_the_pulse_response():
         assert pulse.error_pct(reference, moved) > 0.1, name
     with pytest.raises(ValueError):
         loop.changed(loop.CHOSEN, loop.Condition(), "r2", 2.0)
+
+
+def test_mean_spread_shrinks_with_more_records():
+    random = np.random.default_rng(5)
+    few = pulse_limit.mean_spread(80 + random.standard_normal(8))
+    many = pulse_limit.mean_spread(80 + random.standard_normal(128))
+    assert 0.2 < few < 0.6
+    assert many < few / 2
+    assert pulse_limit.mean_spread([80.0] * 10) == 0.0
