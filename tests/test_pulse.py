@@ -204,3 +204,35 @@ def test_mean_spread_shrinks_with_more_records():
     assert 0.2 < few < 0.6
     assert many < few / 2
     assert pulse_limit.mean_spread([80.0] * 10) == 0.0
+
+
+# FORCED DECISIONS OF THE BENCH
+def bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "pulse.py"
+    spec = importlib.util.spec_from_file_location("pulse_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def pwl_points(text):
+    fields = text[text.index("(") + 1:text.index(")")].split()
+    return [(float(t), v) for t, v in zip(fields[::2], fields[1::2])]
+
+
+def test_forced_pulse_of_each_level():
+    module = bench()
+    start = (module.whole.RESET_CYCLES + module.PULSE_AT) * module.whole.PERIOD + module.FORCED_DELAY
+    assert module.forced(1, "lo") == "dc {vdd}"
+    points = pwl_points(module.forced(1, "hi"))
+    assert [v for _, v in points] == ["0", "0", "{vdd}", "{vdd}", "0"]
+    assert points[1][0] == pytest.approx(start)
+    assert points[3][0] - points[1][0] == pytest.approx(module.whole.PERIOD)
+    assert module.forced(-1, "hi") == "dc 0"
+    points = pwl_points(module.forced(-1, "lo"))
+    assert [v for _, v in points] == ["{vdd}", "{vdd}", "0", "0", "{vdd}"]
+    assert points[1][0] == pytest.approx(start)
+    with pytest.raises(ValueError):
+        module.transistor_response(6, level=0)
