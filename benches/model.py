@@ -10,19 +10,19 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from budra import model, ngspice, spectrum, trim  # noqa: E402
+from budra import model, ngspice, trim  # noqa: E402
 import adder  # noqa: E402
 import front_end  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SWINGS = {"gmr1": 0.0, "gmr1_50mv": 0.05, "gmr1_100mv": 0.1, "gmr1_200mv": 0.2, "gmr1_300mv": 0.3}
-# fixed draws: one for each comparator, one for the DAC
-SEEDS = {"offset_hi": 101, "offset_lo": 102, "dac": 103}
+DRAWS = 5
+# The trip-point search of a draw stops at 0.3 mV, a tenth of the offset's sigma.
+DRAW_SEARCH_STEPS = 10
 # gate load that no bench measures, the loop study's estimate
 ESTIMATES = {"c_sum": 50e-15}
 # band over which the v1 capacitance is fitted to the node's susceptance
 FIT_BAND = (0.25e6, 5e6)
-LEVELS_DBFS = np.arange(-100.0, 1.0, 5.0)
 
 PASSIVES = """
 * R1 as netlisted, then the damping, resonator, R2 and the MIM units, each driven alone
@@ -178,11 +178,35 @@ def v1_susceptance(code):
     return frequency, susceptance
 
 
+def draw_seeds(number):
+    """Fixed mismatch seeds of draw number (1, 2, ...): upper and lower comparator, DAC."""
+    base = 91 + 10 * number
+    return {"offset_hi": base, "offset_lo": base + 1, "dac": base + 2}
+
+
 def offset(seed, name):
-    figures = ngspice.run_deck(name, ROOT / "benches" / "offset.sp", header=ngspice.mismatch_header(seed))
+    """Trip point of one mismatch sample of budra_cmp, from the offset bench's deck
+    with a shorter search and without its timing readings."""
+    deck = (ROOT / "benches" / "offset.sp").read_text()
+    for line, short in (("let steps = 14", f"let steps = {DRAW_SEARCH_STEPS}"), ("let timing = 1", "let timing = 0")):
+        if deck.count(line) != 1:
+            raise ngspice.SimulationError(f"benches/offset.sp no longer holds '{line}' once")
+        deck = deck.replace(line, short)
+    path = ngspice.workdir() / f"{name}_deck.sp"
+    path.write_text(deck)
+    figures = ngspice.run_deck(name, path, header=ngspice.mismatch_header(seed))
     if "offset_mv" not in figures:
         raise ngspice.SimulationError(f"{name}: offset not printed")
     return figures["offset_mv"] * 1e-3
+
+
+def draw(number):
+    """One mismatch draw of both comparators and the DAC at this corner."""
+    seeds = draw_seeds(number)
+    values = dac_levels(ngspice.mismatch_header(seeds["dac"]), name=f"dac_draw{number}")
+    values["offset_hi"] = offset(seeds["offset_hi"], f"offset_hi_draw{number}")
+    values["offset_lo"] = offset(seeds["offset_lo"], f"offset_lo_draw{number}")
+    return values
 
 
 def second_integrator():
@@ -207,22 +231,18 @@ def adder_settings():
             "adder_clock_to_code": 1e-9 * measured["clock_to_code_ns"]}
 
 
-def measure(mismatch=True, workers=3, code=None, readings=None):
+def measure(draws=0, workers=3, code=None, readings=None):
     """Every model setting at this corner, from the block benches, at the trimmed
-    code (searched here unless given). Without mismatch the comparators are taken
-    as offset-free and the DAC as drawn. A dict given as readings receives the
-    relative susceptance error of v1 left by the capacitance fit."""
+    code (searched here unless given), with the comparators offset-free and the
+    DAC as drawn, and the given number of mismatch draws of the comparators and
+    the DAC (model.DRAWN). A dict given as readings receives the relative
+    susceptance error of v1 left by the capacitance fit."""
     # The trim runs here while the pool measures the other blocks, and the
     # readings at the trimmed code join the pool's queue once it is known.
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(passives), pool.submit(second_integrator), pool.submit(adder_settings),
-                pool.submit(clock_to_dac)]
-        if mismatch:
-            jobs.append(pool.submit(dac_levels, ngspice.mismatch_header(SEEDS["dac"])))
-            high = pool.submit(offset, SEEDS["offset_hi"], "offset_hi")
-            low = pool.submit(offset, SEEDS["offset_lo"], "offset_lo")
-        else:
-            jobs.append(pool.submit(dac_levels))
+                pool.submit(clock_to_dac), pool.submit(dac_levels)]
+        drawn = [pool.submit(draw, number) for number in range(1, draws + 1)]
         if code is None:
             code = trim.pick(front_end.gain_readings()).code
         swings = {name: pool.submit(swing_reading, code, swing) for name, swing in SWINGS.items()}
@@ -230,38 +250,45 @@ def measure(mismatch=True, workers=3, code=None, readings=None):
         admittance = pool.submit(v1_susceptance, code)
 
         settings = {"req": front_end.REQ, "dac_swing": ngspice.param("vrefp") - ngspice.param("vrefn"),
-                    "noise_band": np.diff(model.sndr_band())[0], "rail": ngspice.param("vdd"), **ESTIMATES}
+                    "noise_band": np.diff(model.sndr_band())[0], "rail": ngspice.param("vdd"),
+                    "offset_hi": 0.0, "offset_lo": 0.0, **ESTIMATES}
         for job in jobs:
             settings.update(job.result())
         settings.update({name: job.result() for name, job in swings.items()})
         settings["noise_vrms"] = noise.result()
-        if mismatch:
-            settings.update(offset_hi=high.result(), offset_lo=low.result())
-        else:
-            settings.update(offset_hi=0.0, offset_lo=0.0)
         settings["c_v1_parasitic"], error = model.fit_v1_parasitic(settings, *admittance.result())
+        draws = [job.result() for job in drawn]
     if readings is not None:
         readings["v1_susceptance_error"] = error
-    return code, settings
+    return code, settings, draws
+
+
+def per_draw(name, values, unit, digits=2):
+    for number, value in enumerate(values, 1):
+        print(f"{name}_draw{number}_{unit} = {value:.{digits}f}")
 
 
 def main():
     readings = {}
-    code, settings = measure(readings=readings)
+    code, settings, draws = measure(DRAWS, readings=readings)
     folder = ngspice.workdir()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     model.write_settings(folder / "model.settings", settings,
-                         f"Generated by benches/model.py at {corner}, commit {commit.stdout.strip() or 'unknown'}.")
+                         f"Generated by benches/model.py at {corner}, commit {commit.stdout.strip() or 'unknown'}.",
+                         draws)
 
-    sndr, peak_v1, peak_v2 = model.sndr(settings, folder, -3.0, 31e3, name="sndr")
-    sweep = [model.sndr(settings, folder, level, 31e3, name=f"level_{int(-level)}")[0] for level in LEVELS_DBFS]
-    for level, value in zip(LEVELS_DBFS, sweep):
-        print(f"level {level:6.1f} dBFS: SNDR {value:6.2f} dB", file=sys.stderr)
-    dynamic_range = spectrum.dynamic_range(LEVELS_DBFS, sweep)
+    sndrs = model.sndr_over_draws(settings, draws, folder, workers=3)
+    ranges, sweeps = model.dr_over_draws(settings, draws, folder, workers=3)
+    tones = model.idle_tones_over_draws(settings, draws, folder, workers=3)
+    for number, sweep in enumerate(sweeps, 1):
+        points = ", ".join(f"{level:.0f}: {value:.1f}" for level, value in zip(model.LEVELS_DBFS, sweep))
+        print(f"draw {number}, SNDR in dB against dBFS: {points}", file=sys.stderr)
+    levels = tones[:, :, 0]
+    loudest = np.unravel_index(np.argmax(levels), levels.shape)
 
     print(f"code = {code}")
-    for name in ("gmr1", "gmr1_300mv", "int2_gain_db", "noise_vrms", "offset_hi", "offset_lo"):
+    for name in ("gmr1", "gmr1_300mv", "int2_gain_db", "noise_vrms"):
         print(f"{name} = {settings[name]:.5g}")
     print(f"int2_gbw_mhz = {1e-6 * settings['int2_gbw']:.2f}")
     print(f"clock_to_dac_ns = {1e9 * settings['clock_to_dac']:.3f}")
@@ -269,11 +296,19 @@ def main():
     print(f"v1_susceptance_error_pct = {100 * np.max(np.abs(readings['v1_susceptance_error'])):.3f}")
     print(f"dac_plus_ua = {1e6 * settings['dac_plus']:.4f}")
     print(f"dac_minus_ua = {1e6 * settings['dac_minus']:.4f}")
-    print(f"dac_zero_ua = {1e6 * settings['dac_zero']:.4f}")
-    print(f"peak_v1 = {peak_v1:.4f}")
-    print(f"peak_v2 = {peak_v2:.4f}")
-    print(f"sndr_db = {sndr:.2f}")
-    print(f"dr_db = {dynamic_range:.2f}")
+    for number, values in enumerate(draws, 1):
+        print(f"offset_hi_draw{number}_mv = {1e3 * values['offset_hi']:.3f}")
+        print(f"offset_lo_draw{number}_mv = {1e3 * values['offset_lo']:.3f}")
+        print(f"dac_zero_draw{number}_na = {1e9 * values['dac_zero']:.2f}")
+    per_draw("sndr", sndrs, "db")
+    per_draw("dr", ranges, "db")
+    print(f"sndr_db = {min(sndrs):.2f}")
+    print(f"sndr_spread_db = {max(sndrs) - min(sndrs):.2f}")
+    print(f"dr_db = {min(ranges):.2f}")
+    print(f"dr_spread_db = {max(ranges) - min(ranges):.2f}")
+    print(f"idle_tone_dbfs = {levels[loudest]:.1f}")
+    print(f"idle_tone_khz = {1e-3 * tones[loudest][1]:.2f}")
+    print(f"idle_tone_dc_fs = {model.IDLE_INPUTS[loudest[1]]:g}")
 
 
 if __name__ == "__main__":

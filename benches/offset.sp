@@ -26,6 +26,12 @@ xflop qreg qregb clk q vddl vddl 0 sg13g2_dfrbp_1
 .control
 set noaskquit
 
+* SEARCH LENGTH
+* The model bench runs this deck for its mismatch draws with a shorter search
+* and without the kickback, delay and current readings.
+let steps = 14
+let timing = 1
+
 * Results live in the constant plot, because each tran opens a new plot.
 let offset = 0
 let offset_mv = 0
@@ -44,7 +50,7 @@ let tstop = tfirst + 1.5 * tper - 0.3e-9
 let low = -40e-3
 let high = 40e-3
 let step = 0
-while step < 14
+while step < steps
   if step = 0
     let trial = low
   end
@@ -89,6 +95,7 @@ end
 let offset = (low + high) / 2
 let offset_mv = offset * 1e3
 
+if timing = 1
 * KICKBACK
 * Taken from the last trial, which held the input at a DC level near the offset.
 let settle = tfirst - 0.5e-9
@@ -152,12 +159,13 @@ meas tran isup avg i(vsup) from=$&from to=$&to
 
 * FIGURES
 let idd_ua = -isup * 1e6
-echo "offset_mv = $&offset_mv"
 echo "delay_ns = $&delay_ns"
 echo "kick_cm_mv = $&kick_cm_mv"
 echo "kick_diff_mv = $&kick_diff_mv"
 echo "kick_residual_uv = $&kick_residual_uv"
 echo "idd_ua = $&idd_ua"
+end
+echo "offset_mv = $&offset_mv"
 .endc
 
 .end

@@ -33,9 +33,9 @@ def main():
     # transistors are run without mismatch and are silent in a transient, so the
     # model is too.
     with ThreadPoolExecutor(max_workers=1) as pool:
-        measured = pool.submit(model_bench.measure, False, 1, chosen.code)
+        measured = pool.submit(model_bench.measure, 0, 1, chosen.code)
         code, power, instants = whole.run("sine", chosen.code, CYCLES, positive, negative)
-        _, settings = measured.result()
+        _, settings, _ = measured.result()
     settings["noise_vrms"] = 0.0
     model.write_settings(ngspice.workdir() / "model.settings", settings, "tt, no mismatch, by benches/sine.py")
     model_code, _, _ = model.run(settings, ngspice.workdir(), LEVEL_DBFS, FREQUENCY, CYCLES, settle=0, name="sine_model")

@@ -1,6 +1,7 @@
 """Runs the Verilator build of the real-number model and reads its code."""
 
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,6 +19,13 @@ SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "c_v1_
             "adder_direct_settled", "adder_tau", "dac_swing", "dac_minus", "dac_zero", "dac_plus",
             "clock_to_dac", "offset_hi", "offset_lo", "noise_vrms", "noise_band", "rail")
 
+
+# settings that a mismatch draw of the comparators and the DAC replaces
+DRAWN = ("offset_hi", "offset_lo", "dac_minus", "dac_zero", "dac_plus")
+NOISE_SEEDS = (1, 2, 3)
+# input levels of the dynamic-range sweep, and the DC inputs read for idle tones, in FS
+LEVELS_DBFS = tuple(np.arange(-100.0, -35.0, 5.0))
+IDLE_INPUTS = (1e-4, 2e-4, 3e-4, 5e-4, 7e-4, 1e-3)
 
 # decision after reset release at which pulse_response applies its pulse
 PULSE_AT = 8
@@ -39,9 +47,8 @@ def sndr_band(samples=2 ** 15):
     return 1.5 * rate / samples, (edge + 0.5) * rate / samples
 
 
-def read_settings(path):
-    """Settings file: one 'name = value' a line, '#' starts a comment."""
-    settings = {}
+def _read(path):
+    values = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         line = line.split("#", 1)[0].strip()
         if not line:
@@ -49,15 +56,45 @@ def read_settings(path):
         name, separator, value = line.partition("=")
         if not separator:
             raise ModelError(f"{path}:{number}: no '=' in '{line}'")
-        settings[name.strip()] = float(value)
+        values[name.strip()] = float(value)
+    return values
+
+
+def read_settings(path):
+    """Settings file: one 'name = value' a line, '#' starts a comment. Lines of
+    mismatch draws (drawN.name) are left to read_draws."""
+    settings = {name: value for name, value in _read(path).items() if not name.startswith("draw")}
     check(settings)
     return settings
 
 
-def write_settings(path, settings, header):
+def read_draws(path):
+    """The mismatch draws of a settings file, in order, each a dict of DRAWN."""
+    draws = {}
+    for name, value in _read(path).items():
+        if not name.startswith("draw"):
+            continue
+        label, separator, setting = name.partition(".")
+        if not separator or not label[4:].isdigit() or setting not in DRAWN:
+            raise ModelError(f"{path}: '{name}' is not a draw's setting")
+        draws.setdefault(int(label[4:]), {})[setting] = value
+    if sorted(draws) != list(range(1, len(draws) + 1)):
+        raise ModelError(f"{path}: draws are not numbered 1 to {len(draws)}")
+    for number, draw in draws.items():
+        missing = [name for name in DRAWN if name not in draw]
+        if missing:
+            raise ModelError(f"{path}: draw {number} misses {', '.join(missing)}")
+        if not all(np.isfinite(value) for value in draw.values()):
+            raise ModelError(f"{path}: draw {number} holds a value that is not finite")
+    return [draws[number] for number in sorted(draws)]
+
+
+def write_settings(path, settings, header, draws=()):
     check(settings)
     lines = [f"# {line}" for line in header.splitlines()]
     lines += [f"{name} = {settings[name]:.9g}" for name in SETTINGS]
+    for number, draw in enumerate(draws, 1):
+        lines += [f"draw{number}.{name} = {draw[name]:.9g}" for name in DRAWN]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -206,3 +243,43 @@ def sndr(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15,
     tone = coherent(frequency, samples)
     code, peak_v1, peak_v2 = run(settings, folder, amplitude_dbfs, tone, samples, seed=seed, name=name)
     return spectrum.sndr(code, 1 / PERIOD, BANDWIDTH, tone), peak_v1, peak_v2
+
+
+# OVER MISMATCH DRAWS
+def _each(function, jobs, workers):
+    """function(*job) for every job, on a pool of threads (each run is a process)."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: function(*job), jobs))
+
+
+def sndr_over_draws(settings, draws, folder, seeds=NOISE_SEEDS, amplitude_dbfs=-3.0, frequency=31e3, workers=1):
+    """SNDR of each draw, its noise power averaged over the noise seeds, which
+    steadies the figure against one record's spread."""
+    def reading(number, draw, seed):
+        return sndr({**settings, **draw}, folder, amplitude_dbfs, frequency, seed=seed,
+                    name=f"draw{number}_seed{seed}")[0]
+
+    jobs = [(number, draw, seed) for number, draw in enumerate(draws, 1) for seed in seeds]
+    readings = np.reshape(_each(reading, jobs, workers), (len(draws), len(seeds)))
+    return [-10 * np.log10(np.mean(10 ** (-row / 10))) for row in readings]
+
+
+def dr_over_draws(settings, draws, folder, levels=LEVELS_DBFS, seed=NOISE_SEEDS[0], frequency=31e3, workers=1):
+    """Dynamic range of each draw from an amplitude sweep, and the sweeps."""
+    def reading(number, draw, level):
+        return sndr({**settings, **draw}, folder, level, frequency, seed=seed,
+                    name=f"draw{number}_level{-level:.0f}")[0]
+
+    jobs = [(number, draw, level) for number, draw in enumerate(draws, 1) for level in levels]
+    sweeps = np.reshape(_each(reading, jobs, workers), (len(draws), len(levels)))
+    return [spectrum.dynamic_range(levels, sweep) for sweep in sweeps], sweeps
+
+
+def idle_tones_over_draws(settings, draws, folder, inputs=IDLE_INPUTS, seed=NOISE_SEEDS[0], workers=1):
+    """Largest in-band line (dBFS) and its frequency for each draw and DC input."""
+    def reading(number, draw, dc):
+        code, _, _ = run({**settings, **draw}, folder, frequency=0.0, dc=dc, seed=seed, name=f"draw{number}_dc{dc:g}")
+        return spectrum.idle_tone(code, 1 / PERIOD, BANDWIDTH)
+
+    jobs = [(number, draw, dc) for number, draw in enumerate(draws, 1) for dc in inputs]
+    return np.reshape(_each(reading, jobs, workers), (len(draws), len(inputs), 2))

@@ -30,6 +30,28 @@ def sndr(code, rate, bandwidth, frequency):
     return 10 * np.log10(signal / noise)
 
 
+def idle_tone(code, rate, bandwidth):
+    """Largest in-band line of a record and its frequency, Hann window, in dBFS
+    (a sine of code amplitude 1 is 0 dBFS). Bins 0 to 3 hold the mean's leakage
+    and are left out. A record of one code has no line and reads minus infinity."""
+    code = np.asarray(code, dtype=float)
+    if code.ndim != 1 or code.size < 256:
+        raise ValueError("need a record of at least 256 samples")
+    if not np.all(np.isfinite(code)):
+        raise ValueError("record holds a value that is not finite")
+    n = code.size
+    window = np.hanning(n)
+    amplitude = np.abs(np.fft.rfft((code - code.mean()) * window)) / (window.sum() / 2)
+    edge = int(bandwidth * n / rate)
+    if edge < 5:
+        raise ValueError("record too short for a line in band")
+    band = amplitude[4:edge + 1]
+    strongest = int(np.argmax(band))
+    if band[strongest] <= 0:
+        return -np.inf, 0.0
+    return 20 * np.log10(band[strongest]), (strongest + 4) * rate / n
+
+
 def dynamic_range(levels_dbfs, sndr_db):
     """Full scale over the input level at which SNDR falls to 0 dB, in dB, from an
     amplitude sweep. The crossing is interpolated between the two levels about the

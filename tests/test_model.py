@@ -268,3 +268,50 @@ def test_pulse_level_must_be_one_code(tmp_path, level):
 def test_pulse_without_the_model_fails(tmp_path):
     with pytest.raises(model.ModelError, match="not built"):
         model.pulse_response(model.nominal(), tmp_path, binary=tmp_path / "budra_model")
+
+
+# MISMATCH DRAWS
+DRAW = {"offset_hi": 2e-3, "offset_lo": -1e-3, "dac_minus": 25.1e-6, "dac_zero": -5e-9, "dac_plus": -24.9e-6}
+
+
+def test_draws_round_trip(tmp_path):
+    path = tmp_path / "drawn.settings"
+    second = {**DRAW, "offset_hi": -3e-3}
+    model.write_settings(path, model.nominal(), "test case", [DRAW, second])
+    assert model.read_settings(path) == pytest.approx(model.nominal(), rel=1e-5)
+    draws = model.read_draws(path)
+    assert len(draws) == 2
+    assert draws[0] == pytest.approx(DRAW) and draws[1] == pytest.approx(second)
+
+
+@pytest.mark.parametrize("lines", [
+    ["draw1.offset_hi = 1e-3"],                                              # the rest of the draw missing
+    [f"draw2.{name} = {value}" for name, value in DRAW.items()],             # numbering starts at 2
+    [f"draw1.{name} = {value}" for name, value in DRAW.items()] + ["draw1.gain = 1"],
+    [f"draw1.{name} = {value}" for name, value in DRAW.items()] + ["drawx.offset_hi = 1"],
+    [f"draw1.{name} = nan" for name in DRAW],
+])
+def test_garbled_draws_fail(tmp_path, lines):
+    path = tmp_path / "bad.settings"
+    model.write_settings(path, model.nominal(), "test case")
+    path.write_text(path.read_text() + "\n".join(lines) + "\n")
+    with pytest.raises((model.ModelError, ValueError)):
+        model.read_draws(path)
+
+
+def test_worst_draw_in_either_order(tmp_path):
+    clean = {name: model.nominal()[name] for name in model.DRAWN}
+    # unequal +1 and -1 levels fold the signal into its second harmonic
+    broken = {**clean, "dac_minus": 1.008 * clean["dac_minus"]}
+    forward = model.sndr_over_draws(model.nominal(), [clean, broken], tmp_path, seeds=(1,))
+    backward = model.sndr_over_draws(model.nominal(), [broken, clean], tmp_path, seeds=(1,))
+    assert forward == pytest.approx(backward[::-1])
+    assert forward[1] < forward[0] - 3
+
+
+def test_seeds_are_averaged_in_noise_power(tmp_path):
+    noisy = {**model.nominal(), "noise_vrms": 60e-6, "noise_band": 249e3}
+    single = [model.sndr_over_draws(noisy, [DRAW], tmp_path, seeds=(seed,))[0] for seed in (1, 2)]
+    both = model.sndr_over_draws(noisy, [DRAW], tmp_path, seeds=(1, 2))[0]
+    expected = -10 * np.log10(np.mean(10 ** (-np.array(single) / 10)))
+    assert both == pytest.approx(expected, abs=1e-9)

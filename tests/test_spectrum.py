@@ -48,6 +48,34 @@ def test_record_of_one_code_has_no_sndr():
     assert spectrum.sndr(np.ones(N), RATE, 250e3, frequency) == -np.inf
 
 
+# IDLE TONES
+def test_idle_tone_known_answer():
+    t = np.arange(N) / RATE
+    line = 40 * RATE / N
+    record = 0.25 + 1e-3 * np.sin(2 * np.pi * line * t) + 1e-4 * np.sin(2 * np.pi * 3 * line * t)
+    level, frequency = spectrum.idle_tone(record, RATE, 250e3)
+    assert level == pytest.approx(-60.0, abs=0.01)
+    assert frequency == pytest.approx(line)
+    doubled, _ = spectrum.idle_tone(record + 1e-3 * np.sin(2 * np.pi * line * t), RATE, 250e3)
+    assert doubled - level == pytest.approx(6.02, abs=0.01)
+
+
+def test_idle_tone_leaves_out_of_band_lines():
+    t = np.arange(N) / RATE
+    record = 1e-3 * np.sin(2 * np.pi * 40 * RATE / N * t) + 0.1 * np.sin(2 * np.pi * 1000 * RATE / N * t)
+    assert spectrum.idle_tone(record, RATE, 250e3)[0] == pytest.approx(-60.0, abs=0.01)
+
+
+def test_idle_tone_of_one_code():
+    assert spectrum.idle_tone(np.zeros(N), RATE, 250e3)[0] == -np.inf
+
+
+@pytest.mark.parametrize("bad", [np.zeros(10), np.full(N, np.nan), np.zeros((2, N))])
+def test_idle_tone_rejects_garbled_records(bad):
+    with pytest.raises(ValueError):
+        spectrum.idle_tone(bad, RATE, 250e3)
+
+
 # DYNAMIC RANGE
 def test_dynamic_range_known_answer():
     levels = np.arange(-100.0, 1.0, 5.0)

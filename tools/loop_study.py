@@ -120,11 +120,8 @@ def longest_zero_run(code):
 
 def dc_spur(code):
     """Highest in-band tone of a DC record, dBFS, DC bins left out."""
-    n = code.size
-    window = np.hanning(n)
-    spectrum = np.abs(np.fft.rfft((code - code.mean()) * window)) / (window.sum() / 2)
-    edge = int(loop.BANDWIDTH * n * loop.PERIOD)
-    return 20 * np.log10(max(spectrum[4:edge + 1].max(), 1e-12))
+    from budra.spectrum import idle_tone
+    return idle_tone(code, 1 / loop.PERIOD, loop.BANDWIDTH)[0]
 
 
 def msa(sqnr_by_amplitude):
