@@ -90,7 +90,13 @@ cv1n v1n 0 16p
 {drivers}
 
 * BLOCKS
-xdac v1p v1n code_p code_p_b code_n code_n_b ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
+xdac v1p v1n element_p1 element_p2 element_n1 element_n2 code_p code_p_b code_n code_n_b
++ ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
+* the elements stay at code 0, because only the direct path reaches the adders
+vep1 element_p1 0 0
+vep2 element_p2 0 {{vdd}}
+ven1 element_n1 0 0
+ven2 element_n2 0 {{vdd}}
 xadd v2p v2n ddp1 ddp2 ddn1 ddn2 vrefp vrefn hip hin lop lon 0 budra_adder
 xcmphi hip hin clk above_hi above_hi_b vdd 0 budra_cmp
 xcmplo lop lon clk above_lo above_lo_b vdd 0 budra_cmp

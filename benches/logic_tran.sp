@@ -21,16 +21,20 @@ vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd} 305n {vdd} 305.1n 0 315n 0 315.1n {vdd})
 
 * DEVICE UNDER TEST
 xdut clk rst_n test above_hi above_lo code_p code_p_b code_n code_n_b
-+ c1_short c2_short legs_on tp_on vdd 0 budra_logic
++ element_p1 element_p2 element_n1 element_n2 c1_short c2_short legs_on tp_on vdd 0 budra_logic
 
 * LOADS
 * The code nets drive the DAC's element and direct-path switches, with the top
 * level's wire estimates. 20 fF stands in for the mode switches and their wires.
-xdac v1p v1n code_p code_p_b code_n code_n_b ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
+xdac v1p v1n element_p1 element_p2 element_n1 element_n2 code_p code_p_b code_n code_n_b ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
 cp code_p 0 20f
 cpb code_p_b 0 20f
 cn code_n 0 20f
 cnb code_n_b 0 20f
+cep1 element_p1 0 20f
+cep2 element_p2 0 20f
+cen1 element_n1 0 20f
+cen2 element_n2 0 20f
 cdp1 ddp1 0 10f
 cdp2 ddp2 0 10f
 cdn1 ddn1 0 10f
@@ -42,7 +46,8 @@ cl legs_on 0 20f
 ct tp_on 0 20f
 
 .option method=gear reltol=1e-4
-.save i(vv1p) i(vv1n) v(vdd) v(clk) v(code_p) v(code_p_b) v(code_n) v(code_n_b) v(c1_short) v(c2_short) v(legs_on) v(tp_on)
+.save i(vv1p) i(vv1n) v(vdd) v(clk) v(code_p) v(code_p_b) v(code_n) v(code_n_b)
++ v(element_p1) v(element_p2) v(element_n1) v(element_n2) v(c1_short) v(c2_short) v(legs_on) v(tp_on)
 
 .control
 * EXPECTED STATE
@@ -55,6 +60,13 @@ compose want_code_p values 0 1 0 0 1 0 1 0 0 1 0 0 0 1
 compose want_code_n values 0 0 0 1 0 1 0 0 0 0 0 1 0 0
 let want_code_p_b = 1 - want_code_p
 let want_code_n_b = 1 - want_code_n
+* Code 0 takes the elements' two states in turn: the first after reset, the
+* other at the next code 0, and the first again throughout test after its
+* first cycle (checks 7 and 8).
+compose want_element_p1 values 0 1 0 0 1 0 1 1 0 1 0 0 0 1
+compose want_element_p2 values 1 1 1 0 1 0 1 0 1 1 1 0 1 1
+compose want_element_n1 values 0 0 0 1 0 1 0 1 0 0 0 1 0 0
+compose want_element_n2 values 1 0 1 1 0 1 0 0 1 0 1 1 1 0
 compose want_test values 0 0 0 0 0 0 0 1 1 0 0 0 0 0
 compose want_rst values 0 1 1 1 1 1 1 1 1 1 0 1 1 1
 let want_c1_short = want_rst eq 0
@@ -77,7 +89,7 @@ while k < length(tcheck)
   if after_edge[k] = 1
     let search_from = tcheck[k] - 2.5n
     let search_ns = search_from * 1e9
-    foreach out code_p code_p_b code_n code_n_b
+    foreach out code_p code_p_b code_n code_n_b element_p1 element_p2 element_n1 element_n2
       let wanted = want_$out
       if wanted[k] ne wanted[k - 1]
         let delay = -1
@@ -102,7 +114,8 @@ if (failed = 0) & (timed > 0)
   echo "switch_drive_ns = $&switch_drive_ns"
 end
 
-linearize i(vv1p) i(vv1n) v(clk) v(vdd) v(code_p) v(code_p_b) v(code_n) v(code_n_b) v(c1_short) v(c2_short) v(legs_on) v(tp_on)
+linearize i(vv1p) i(vv1n) v(clk) v(vdd) v(code_p) v(code_p_b) v(code_n) v(code_n_b)
++ v(element_p1) v(element_p2) v(element_n1) v(element_n2) v(c1_short) v(c2_short) v(legs_on) v(tp_on)
 
 * CLOCK TO DAC CURRENT
 * The loop sees the charge that the DAC delivers, so each code step is timed at
@@ -159,7 +172,7 @@ while k < length(tcheck)
   let when_ns = tcheck[k] * 1e9
   let index = floor(tcheck[k] / step + 0.5)
   let supply = v(vdd)[index]
-  foreach out code_p code_p_b code_n code_n_b c1_short c2_short legs_on tp_on
+  foreach out code_p code_p_b code_n code_n_b element_p1 element_p2 element_n1 element_n2 c1_short c2_short legs_on tp_on
     let level = v($out)[index]
     let wanted = want_$out
     let want = wanted[k]

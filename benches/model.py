@@ -64,11 +64,16 @@ vrp vrefp 0 {vrefp}
 vrn vrefn 0 {vrefn}
 vp v1p 0 0.48
 vn v1n 0 0.48
+vep1 element_p1 0 0
+vep2 element_p2 0 0
+ven1 element_n1 0 0
+ven2 element_n2 0 0
 vcp code_p 0 0
 vcpb code_p_b 0 {vdd}
 vcn code_n 0 0
 vcnb code_n_b 0 {vdd}
-xdac v1p v1n code_p code_p_b code_n code_n_b ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
+xdac v1p v1n element_p1 element_p2 element_n1 element_n2 code_p code_p_b code_n code_n_b
++ ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
 cdd1 ddp1 0 10f
 cdd2 ddp2 0 10f
 cdd3 ddn1 0 10f
@@ -76,19 +81,13 @@ cdd4 ddn2 0 10f
 .control
 op
 set vddv = $&v(vdd)
-echo "@level 0 $&i(vp) $&i(vn)"
-alter vcp dc = $vddv
-alter vcpb dc = 0
-op
-echo "@level 1 $&i(vp) $&i(vn)"
-alter vcp dc = 0
-alter vcpb dc = $vddv
-alter vcn dc = $vddv
-alter vcnb dc = 0
-op
-echo "@level -1 $&i(vp) $&i(vn)"
+{states}
 .endc
 """
+
+# element drives p1, p2, n1, n2 of each DAC state, high taking the element to VREFN
+DAC_STATES = {"dac_minus": (0, 0, 1, 1), "dac_zero": (0, 1, 0, 1), "dac_zero_swapped": (1, 0, 1, 0),
+              "dac_plus": (1, 1, 0, 0)}
 
 
 def r1_pieces(netlist=None):
@@ -154,13 +153,20 @@ def passives():
 
 
 def dac_levels(header=None, name="dac"):
-    rows = ngspice.run(name, DAC, header=header)
-    levels = {int(row[0]): row[1] - row[2] for row in rows.get("level", [])}
-    if sorted(levels) != [-1, 0, 1]:
-        raise ngspice.SimulationError(f"{name}: DAC levels missing")
-    if not levels[1] < 0 < levels[-1]:
+    """Differential current into v1 of each element state, v1p and v1n held at
+    0.48 V. The direct-path switches stay at code 0, because they feed the adders."""
+    lines = []
+    for state, drives in DAC_STATES.items():
+        lines += [f"alter v{pin} dc = {'$vddv' if high else 0}" for pin, high in zip(("ep1", "ep2", "en1", "en2"), drives)]
+        lines += ["op", f"echo \"@{state} $&i(vp) $&i(vn)\""]
+    rows = ngspice.run(name, DAC.replace("{states}", "\n".join(lines)), header=header)
+    try:
+        levels = {state: rows[state][0][0] - rows[state][0][1] for state in DAC_STATES}
+    except (KeyError, IndexError) as error:
+        raise ngspice.SimulationError(f"{name}: DAC state currents missing") from error
+    if not levels["dac_plus"] < 0 < levels["dac_minus"]:
         raise ngspice.SimulationError(f"{name}: DAC levels have the wrong sign")
-    return {"dac_minus": levels[-1], "dac_zero": levels[0], "dac_plus": levels[1]}
+    return levels
 
 
 def swing_reading(code, swing):
@@ -300,6 +306,7 @@ def main():
         print(f"offset_hi_draw{number}_mv = {1e3 * values['offset_hi']:.3f}")
         print(f"offset_lo_draw{number}_mv = {1e3 * values['offset_lo']:.3f}")
         print(f"dac_zero_draw{number}_na = {1e9 * values['dac_zero']:.2f}")
+        print(f"dac_zero_swapped_draw{number}_na = {1e9 * values['dac_zero_swapped']:.2f}")
     per_draw("sndr", sndrs, "db")
     per_draw("dr", ranges, "db")
     print(f"sndr_db = {min(sndrs):.2f}")

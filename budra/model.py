@@ -16,12 +16,12 @@ BINARY = ROOT / "build" / "model" / "budra_model"
 SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "c_v1_parasitic", "req",
             "gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv", "c2", "c_sum", "int2_gain_db", "int2_gbw",
             "adder_v2_weight", "adder_direct_weight", "adder_threshold", "adder_clock_to_code",
-            "adder_direct_settled", "adder_tau", "dac_swing", "dac_minus", "dac_zero", "dac_plus",
+            "adder_direct_settled", "adder_tau", "dac_swing", "dac_minus", "dac_zero", "dac_zero_swapped", "dac_plus",
             "clock_to_dac", "offset_hi", "offset_lo", "noise_vrms", "noise_band", "rail")
 
 
 # settings that a mismatch draw of the comparators and the DAC replaces
-DRAWN = ("offset_hi", "offset_lo", "dac_minus", "dac_zero", "dac_plus")
+DRAWN = ("offset_hi", "offset_lo", "dac_minus", "dac_zero", "dac_zero_swapped", "dac_plus")
 NOISE_SEEDS = (1, 2, 3)
 # input levels of the dynamic-range sweep, and the DC inputs read for idle tones, in FS
 LEVELS_DBFS = tuple(np.arange(-100.0, -35.0, 5.0))
@@ -121,7 +121,7 @@ def nominal():
                     adder_v2_weight=design.v2_weight, adder_direct_weight=design.direct_weight,
                     adder_threshold=design.threshold, adder_clock_to_code=1e-9, adder_direct_settled=0.99,
                     adder_tau=1.5e-9, dac_swing=loop.DAC_SWING, dac_minus=loop.DAC_SWING / loop.RDAC,
-                    dac_zero=0.0, dac_plus=-loop.DAC_SWING / loop.RDAC, clock_to_dac=1e-9,
+                    dac_zero=0.0, dac_zero_swapped=0.0, dac_plus=-loop.DAC_SWING / loop.RDAC, clock_to_dac=1e-9,
                     offset_hi=0.0, offset_lo=0.0, noise_vrms=0.0, noise_band=loop.BANDWIDTH, rail=1.2)
     for name in ("gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv"):
         settings[name] = 0.99

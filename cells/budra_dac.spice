@@ -1,4 +1,5 @@
-.subckt budra_dac v1p v1n code_p code_p_b code_n code_n_b ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd vss
+.subckt budra_dac v1p v1n element_p1 element_p2 element_n1 element_n2 code_p code_p_b code_n code_n_b
++ ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd vss
 
 * ELEMENTS
 * 64 kOhm each, so every node sees 32 kOhm at every code
@@ -8,11 +9,13 @@ xrn1 sn1 v1n vss budra_dac_element
 xrn2 sn2 v1n vss budra_dac_element
 
 * ELEMENT SWITCHES
-* code +1 takes both v1p elements to VREFN, because the PFA node follows the input
-xsp1 sp1 code_p vrefp vrefn vdd vss budra_dac_switch
-xsp2 sp2 code_n_b vrefp vrefn vdd vss budra_dac_switch
-xsn1 sn1 code_n vrefp vrefn vdd vss budra_dac_switch
-xsn2 sn2 code_p_b vrefp vrefn vdd vss budra_dac_switch
+* A high drive takes its element to VREFN. Code +1 takes both v1p elements to
+* VREFN, because the PFA node follows the input, and code 0 one element of each
+* side, the two in turn (budra_logic).
+xsp1 sp1 element_p1 vrefp vrefn vdd vss budra_dac_switch
+xsp2 sp2 element_p2 vrefp vrefn vdd vss budra_dac_switch
+xsn1 sn1 element_n1 vrefp vrefn vdd vss budra_dac_switch
+xsn2 sn2 element_n2 vrefp vrefn vdd vss budra_dac_switch
 
 * DIRECT PATH TO THE ADDERS
 * separate switches keep the adder legs off the element nodes

@@ -1,40 +1,61 @@
-// Tri-level resistor DAC and direct-path switches, with measured level currents and clock-to-DAC delay.
+// Tri-level resistor DAC and direct-path switches, with measured element-state currents and clock-to-DAC delay.
 module budra_dac
   import budra_model_pkg::*;
 (
   input  logic tick,
   input  logic code_p,
   input  logic code_n,
+  input  logic element_p1, element_p2, element_n1, element_n2,   // high: element at VREFN
   output real  current,        // A differential into the v1 nodes, averaged over the substep that ends at the next edge
   output real  direct_level    // tri-level drive of the direct path, same average
 );
 
-  real level_current [3];      // at codes -1, 0, +1, with v1 at its common mode
+  // Element states, as element_p1, element_p2, element_n1, element_n2 read as a
+  // 4-bit number. Code 0 has two states, which the logic alternates.
+  localparam int MINUS = 32'b0011;
+  localparam int ZERO = 32'b0101;
+  localparam int ZERO_SWAPPED = 32'b1010;
+  localparam int PLUS = 32'b1100;
+
+  real state_current [16];     // with v1 at its common mode
   real delay;                  // rising clock edge to the switches, in substeps
 
   // STATE
-  int  code, previous_code;    // code at the last substep edge, and the one before it changed
-  int  since;                  // substep edges since the code changed
+  // the element state and the code together: 16 * (code + 1) + element state
+  int  state, previous_state;  // at the last substep edge, and the one before it changed
+  int  since;                  // substep edges since it changed
 
   initial begin
-    level_current[0] = setting("dac_minus");
-    level_current[1] = setting("dac_zero");
-    level_current[2] = setting("dac_plus");
+    state_current[MINUS] = setting("dac_minus");
+    state_current[ZERO] = setting("dac_zero");
+    state_current[ZERO_SWAPPED] = setting("dac_zero_swapped");
+    state_current[PLUS] = setting("dac_plus");
     delay = setting("clock_to_dac") / STEP;
-    code = 0;
-    previous_code = 0;
+    state = 16 + ZERO;
+    previous_state = state;
     since = SUBSTEPS;
   end
 
   always @(posedge tick) begin
-    if (next != code) begin
-      previous_code <= code;
-      code <= next;
+    if (next != state) begin
+      previous_state <= state;
+      state <= next;
       since <= 1;
     end else if (since < SUBSTEPS) begin
       since <= since + 1;
     end
   end
+
+  // The flops start at 0 until reset meets a clock edge, so every element sits at
+  // VREFP (0000) before that. The two sides then carry equal currents but for
+  // their mismatch, which the mean of the code-0 states stands for.
+  function automatic real element_current(int combined);
+    int elements = combined % 16;
+    if (elements == 0 || elements == 15) return 0.5 * (state_current[ZERO] + state_current[ZERO_SWAPPED]);
+    if (elements != MINUS && elements != ZERO && elements != ZERO_SWAPPED && elements != PLUS)
+      $fatal(1, "DAC element drives %b belong to no code", elements[3:0]);
+    return state_current[elements];
+  endfunction
 
   // SWITCH
   // The code changes just after a substep edge, at the rising clock edge, and
@@ -44,17 +65,17 @@ module budra_dac
   int  next, former;
   real share;
   always_comb begin
-    next = code_p ? 1 : (code_n ? -1 : 0);
-    if (next != code) begin
-      former = code;
+    next = 16 * (code_p ? 2 : (code_n ? 0 : 1)) + {28'd0, element_p1, element_p2, element_n1, element_n2};
+    if (next != state) begin
+      former = state;
       share = 1.0 - delay;
     end else begin
-      former = previous_code;
+      former = previous_state;
       share = since + 1.0 - delay;
     end
     share = share < 0.0 ? 0.0 : (share > 1.0 ? 1.0 : share);
-    current = share * level_current[next + 1] + (1.0 - share) * level_current[former + 1];
-    direct_level = share * next + (1.0 - share) * former;
+    current = share * element_current(next) + (1.0 - share) * element_current(former);
+    direct_level = share * (next / 16 - 1) + (1.0 - share) * (former / 16 - 1);
   end
 
 endmodule

@@ -15,16 +15,19 @@ module budra_model (
 );
 
   logic above_hi, above_lo, code_p_b, code_n_b;
+  logic element_p1, element_p2, element_n1, element_n2;
   logic c1_short, c2_short, legs_on, tp_on;
 
   budra_logic logic_block (
     .clk, .rst_n, .test,
     .above_hi(open_loop ? decision_hi : above_hi), .above_lo(open_loop ? decision_lo : above_lo),
-    .code_p, .code_p_b, .code_n, .code_n_b, .c1_short, .c2_short, .legs_on, .tp_on
+    .code_p, .code_p_b, .code_n, .code_n_b, .element_p1, .element_p2, .element_n1, .element_n2,
+    .c1_short, .c2_short, .legs_on, .tp_on
   );
 
   budra_analog analog (
     .tick, .clk, .vin, .code_p, .code_p_b, .code_n, .code_n_b,
+    .element_p1, .element_p2, .element_n1, .element_n2,
     .c1_short, .c2_short, .legs_on, .tp_on, .above_hi, .above_lo, .v1, .v2
   );
 

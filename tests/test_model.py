@@ -271,7 +271,8 @@ def test_pulse_without_the_model_fails(tmp_path):
 
 
 # MISMATCH DRAWS
-DRAW = {"offset_hi": 2e-3, "offset_lo": -1e-3, "dac_minus": 25.1e-6, "dac_zero": -5e-9, "dac_plus": -24.9e-6}
+DRAW = {"offset_hi": 2e-3, "offset_lo": -1e-3, "dac_minus": 25.1e-6, "dac_zero": -5e-9, "dac_zero_swapped": 7e-9,
+        "dac_plus": -24.9e-6}
 
 
 def test_draws_round_trip(tmp_path):
@@ -315,3 +316,14 @@ def test_seeds_are_averaged_in_noise_power(tmp_path):
     both = model.sndr_over_draws(noisy, [DRAW], tmp_path, seeds=(1, 2))[0]
     expected = -10 * np.log10(np.mean(10 ** (-np.array(single) / 10)))
     assert both == pytest.approx(expected, abs=1e-9)
+
+
+def test_code_zero_states_alternate(tmp_path):
+    # 40 nA at code 0 folds the tone into its second harmonic unless the logic
+    # alternates the two states, whose errors then cancel in pairs
+    base = model.sndr(model.nominal(), tmp_path, name="base")[0]
+    fixed = model.sndr({**model.nominal(), "dac_zero": 40e-9, "dac_zero_swapped": 40e-9}, tmp_path, name="fixed")[0]
+    rotated = model.sndr({**model.nominal(), "dac_zero": 40e-9, "dac_zero_swapped": -40e-9}, tmp_path,
+                         name="rotated")[0]
+    assert fixed < base - 6
+    assert rotated == pytest.approx(base, abs=1.0)

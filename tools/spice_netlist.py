@@ -43,8 +43,12 @@ def main():
         sys.exit(f"ports differ: RTL {ports}, netlist {list(module['ports'])}")
 
     # NET NAMES
+    # Yosys's own names ($abc$..., $auto$...) hold characters that SPICE reads as
+    # comments or parameters, so such nets are numbered instead.
     names = {}
-    for name, net in sorted(module["netnames"].items(), key=lambda item: item[1]["hide_name"]):
+    for name, net in module["netnames"].items():
+        if net["hide_name"]:
+            continue
         for bit in net["bits"]:
             if isinstance(bit, int) and bit not in names:
                 names[bit] = name if len(net["bits"]) == 1 else f"{name}[{net['bits'].index(bit)}]"
