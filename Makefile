@@ -7,9 +7,9 @@ endif
 
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 
-.PHONY: all logic logic-check layout model clean
+.PHONY: all logic logic-check layout merged model clean
 
-all: logic layout model
+all: logic layout merged model
 
 # LOGIC
 logic: cells/budra_logic.spice
@@ -65,6 +65,15 @@ build/layout/budra_int1.gds: layout/budra_int1.tcl layout/extblock.py
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/budra_int1.tcl < /dev/null > build/layout/magic.log 2>&1
 	test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# Magic extracts every finger and dummy as a device of its own. The benches simulate
+# budra_int1 with its fingers merged (the extracted key of both configurations), so
+# the extraction here sets that key empty to reach Magic's own netlist.
+merged: build/merged/budra_int1.spice
+
+build/merged/budra_int1.spice: build/layout/budra_int1.gds cells/budra_int1.spice signoff/budra_int1.toml tools/merge_fingers.py
+	signoff extract signoff/budra_int1.toml budra_int1 -D merged=
+	$(PYTHON) tools/merge_fingers.py build/extracted/budra_int1.spice $@
 
 # SIGN-OFF AND TESTS
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
