@@ -132,3 +132,14 @@ results:
 .PHONY: crossed
 crossed:
 	$(PYTHON) tools/crossed.py
+
+# LONG RECORDS AT TT, OUTSIDE CI
+# the transistor sine and zero-input runs side by side, the model beside the sine, then doc/long_record.md
+LONG_CYCLES ?= 5161
+LONG_ZERO_CYCLES ?= 1024
+LONG_FREQUENCY ?= 31e3
+LONG_NOTE ?= doc/long_record.md
+.PHONY: long
+long: merged model
+	$(PYTHON) tools/long_record.py run --cycles $(LONG_CYCLES) --zero-cycles $(LONG_ZERO_CYCLES) \
+	    --frequency $(LONG_FREQUENCY) --note $(LONG_NOTE)

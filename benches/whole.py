@@ -62,23 +62,25 @@ def trim_sources(code, ramp=0.0):
     return "\n".join(f"vt{bit} trim{bit} 0 {high if code >> bit & 1 else 0}" for bit in range(5))
 
 
-def run(name, code, cycles, positive, negative, ramp=0.0):
+def run(name, code, cycles, positive, negative, ramp=0.0, timeout=1800, probes=()):
     """Reset for RESET_CYCLES, then convert for cycles. With a ramp (seconds, a
     whole number of periods), the supplies, references and high pins rise from zero
     and the clock starts once they are up. Returns the code at every clock after
     reset, the supply power in mW (each reference current counted at VDD) and the
-    sampling instants."""
+    sampling instants. A record longer than the benches' needs a longer timeout
+    (seconds of ngspice). Probes (nodes such as xdut.v1p) are written at the print
+    step to NAME_probes.txt in the run's folder."""
     try:
-        return _run(name, code, cycles, positive, negative, ramp, FAST)
+        return _run(name, code, cycles, positive, negative, ramp, FAST, timeout, probes)
     except ngspice.SimulationError:
         log = ngspice.workdir() / f"{name}.log"
         if not log.exists() or "Timestep too small" not in log.read_text():
             raise
         print(f"{name}: timestep too small, repeated with {SAFE}", file=sys.stderr)
-        return _run(name + "_safe", code, cycles, positive, negative, ramp, SAFE)
+        return _run(name + "_safe", code, cycles, positive, negative, ramp, SAFE, timeout, probes)
 
 
-def _run(name, code, cycles, positive, negative, ramp, options):
+def _run(name, code, cycles, positive, negative, ramp, options, timeout, probes):
     release = ramp + RESET_CYCLES * PERIOD
     stop = ramp + (RESET_CYCLES + cycles + 0.75) * PERIOD
     supplies = RAMPED.format(ramp=ramp) if ramp else STEADY
@@ -86,18 +88,20 @@ def _run(name, code, cycles, positive, negative, ramp, options):
                              clock_delay=ramp + PERIOD / 2, high=PERIOD / 2 - 100e-12, period=PERIOD,
                              release=release, release_end=release + 1e-9, trim=trim_sources(code, ramp),
                              options=options)
+    probed = "".join(f" v({node})" for node in probes)
+    written = f"\nwrdata {name}_probes.txt{probed}" if probes else ""
     control = f"""
 .control
-save v(code_p) v(code_n) i(vdd) i(vrp)
+save v(code_p) v(code_n) i(vdd) i(vrp){probed}
 tran 2n {stop}
 meas tran idd avg i(vdd) from={release} to={stop}
 meas tran iref avg i(vrp) from={release} to={stop}
 echo "@power $&idd $&iref"
-linearize v(code_p) v(code_n)
-wrdata {name}_codes.txt v(code_p) v(code_n)
+linearize v(code_p) v(code_n){probed}
+wrdata {name}_codes.txt v(code_p) v(code_n){written}
 .endc
 """
-    rows = ngspice.run(name, fixture + control, klu=True)
+    rows = ngspice.run(name, fixture + control, timeout=timeout, klu=True)
     if "power" not in rows:
         raise ngspice.SimulationError(f"{name}: supply current not measured")
     idd, ivrefp = rows["power"][0]
