@@ -112,25 +112,35 @@ def test_note_fails_on_a_record_with_no_tone(tmp_path, modulated):
 
 # PROBES
 def test_swings_known_answer(tmp_path):
-    time = np.linspace(0, 2e-6, 1001)
+    time = np.linspace(0, 2e-6, 2001)
     v1p = 0.48 + 0.01 * np.sin(2 * np.pi * 1e6 * time)
     v2p = 0.45 + 0.2 * np.sin(2 * np.pi * 1e6 * time)
     v1n, v2n = 0.96 - v1p, 0.9 - v2p
-    # a larger swing before settling is left out
+    # a larger swing before the record and a spike between instants count only single-ended
     v2p[time < 0.5e-6] = 1.2
+    v1p[1300] = 0.6
     columns = [column for wave in (v1p, v1n, v2p, v2n) for column in (time, wave)]
     np.savetxt(tmp_path / "probes.txt", np.column_stack(columns))
-    found = long_record.swings(tmp_path / "probes.txt", 0.5e-6)
+    # instants at the peaks of the sine, so the differential peaks are read there
+    instants = 0.75e-6 + np.arange(3) * 0.5e-6
+    found = long_record.swings(tmp_path / "probes.txt", instants)
     assert found["peak_v1"] == pytest.approx(0.02, rel=1e-3)
     assert found["peak_v2"] == pytest.approx(0.4, rel=1e-3)
-    assert found["v1_range"] == pytest.approx((0.47, 0.49), abs=1e-4)
+    assert found["v1_range"] == pytest.approx((0.47, 0.6), abs=1e-4)
     assert found["v2_range"] == pytest.approx((0.25, 0.65), abs=1e-4)
+    # between the peaks the readings are lower
+    assert long_record.swings(tmp_path / "probes.txt", instants + 0.125e-6)["peak_v1"] == pytest.approx(0.02 * np.sqrt(0.5),
+                                                                                                      rel=1e-3)
 
 
-def test_swings_fail_on_missing_probes(tmp_path):
+def test_swings_fail_on_missing_probes_or_a_short_run(tmp_path):
     np.savetxt(tmp_path / "probes.txt", np.zeros((10, 4)))
     with pytest.raises(ValueError, match="probes"):
-        long_record.swings(tmp_path / "probes.txt", 0.0)
+        long_record.swings(tmp_path / "probes.txt", np.array([0.0]))
+    time = np.linspace(0, 1e-6, 11)
+    np.savetxt(tmp_path / "probes.txt", np.column_stack([time, 0 * time] * 4))
+    with pytest.raises(ValueError, match="cover"):
+        long_record.swings(tmp_path / "probes.txt", np.array([0.5e-6, 1.5e-6]))
 
 
 def test_bench_refuses_a_corner_other_than_tt(tmp_path, monkeypatch):

@@ -70,28 +70,32 @@ def read_codes(path):
     return facts, np.array(codes[int(facts["settle"]):])
 
 
-def swings(path, settle_time):
-    """Peak differential and lowest and highest single-ended voltages of v1 and v2
-    after settling."""
+def swings(path, instants):
+    """Peak differential v1 and v2 at the instants (the falling clock edges, where
+    the model reads them too), and the lowest and highest single-ended voltages
+    from the first instant on."""
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 2 * len(PROBES):
         raise ValueError(f"{path}: expected {len(PROBES)} probes")
-    keep = data[:, 0] >= settle_time
-    v1p, v1n, v2p, v2n = (data[keep, 2 * index + 1] for index in range(len(PROBES)))
-    return {"peak_v1": np.abs(v1p - v1n).max(), "peak_v2": np.abs(v2p - v2n).max(),
-            "v1_range": (min(v1p.min(), v1n.min()), max(v1p.max(), v1n.max())),
-            "v2_range": (min(v2p.min(), v2n.min()), max(v2p.max(), v2n.max()))}
+    time = data[:, 0]
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise ValueError(f"{path}: the probes do not cover the record")
+    v1p, v1n, v2p, v2n = (data[:, 2 * index + 1] for index in range(len(PROBES)))
+    keep = time >= instants[0]
+    return {"peak_v1": np.abs(np.interp(instants, time, v1p - v1n)).max(),
+            "peak_v2": np.abs(np.interp(instants, time, v2p - v2n)).max(),
+            "v1_range": (min(v1p[keep].min(), v1n[keep].min()), max(v1p[keep].max(), v1n[keep].max())),
+            "v2_range": (min(v2p[keep].min(), v2n[keep].min()), max(v2p[keep].max(), v2n[keep].max()))}
 
 
 # BENCHES, RUN BY SIGNOFF AT TT
 def transistors(name, code, cycles, positive, negative):
     import whole
     before = children_cpu()
-    codes, power, _ = whole.run(name, code, SETTLE + cycles, positive, negative,
-                                timeout=SECONDS_A_CYCLE * (whole.RESET_CYCLES + SETTLE + cycles), probes=PROBES)
+    codes, _, instants = whole.run(name, code, SETTLE + cycles, positive, negative,
+                                   timeout=SECONDS_A_CYCLE * (whole.RESET_CYCLES + SETTLE + cycles), probes=PROBES)
     seconds = children_cpu() - before
-    settle_time = (whole.RESET_CYCLES + SETTLE) * whole.PERIOD
-    return codes, seconds, swings(ngspice.workdir() / f"{name}_probes.txt", settle_time)
+    return codes, seconds, swings(ngspice.workdir() / f"{name}_probes.txt", instants[SETTLE:])
 
 
 def bench(kind, cycles, frequency, folder=FOLDER):
@@ -125,7 +129,7 @@ def bench(kind, cycles, frequency, folder=FOLDER):
 
     codes, seconds, swing = transistors(f"long_{kind}", chosen.code, cycles, positive, negative)
     facts.update(source="transistors", cpu_seconds=f"{seconds:.0f}",
-                 peak_v1=f"{swing['peak_v1']:.5f}", peak_v2=f"{swing['peak_v2']:.5f}",
+                 peak_v1=f"{swing['peak_v1']:.4g}", peak_v2=f"{swing['peak_v2']:.4g}",
                  v1_range="{:.4f} {:.4f}".format(*swing["v1_range"]),
                  v2_range="{:.4f} {:.4f}".format(*swing["v2_range"]))
     write_codes(f"{prefix}_codes.txt", codes, facts)
@@ -135,8 +139,8 @@ def bench(kind, cycles, frequency, folder=FOLDER):
     if kind == "sine":
         modelled, peak_v1, peak_v2 = model.run(settings, folder, LEVEL_DBFS, tone, cycles, settle=SETTLE,
                                                name="sine_model")
-        model_facts = {**facts, "source": "model", "settle": 0, "peak_v1": f"{peak_v1:.5f}",
-                       "peak_v2": f"{peak_v2:.5f}"}
+        model_facts = {**facts, "source": "model", "settle": 0, "peak_v1": f"{peak_v1:.4g}",
+                       "peak_v2": f"{peak_v2:.4g}"}
         for key in ("cpu_seconds", "v1_range", "v2_range"):
             model_facts.pop(key)
         write_codes(f"{prefix}_model_codes.txt", modelled, model_facts)
@@ -196,10 +200,11 @@ def note(folder, path, command):
     for source, facts in (("transistors", sine_facts), ("model", model_facts)):
         figures = rows[source]
         lines.append(f"| {source} | {figures['sndr']:.2f} dB | {figures['hd2']:.1f} dBc | {figures['hd3']:.1f} dBc "
-                     f"| {figures['floor']:.1f} dBc | {1e3 * float(facts['peak_v1']):.1f} mV "
-                     f"| {1e3 * float(facts['peak_v2']):.1f} mV |")
+                     f"| {figures['floor']:.1f} dBc | {1e3 * float(facts['peak_v1']):.3g} mV "
+                     f"| {1e3 * float(facts['peak_v2']):.3g} mV |")
     lines += ["", "A harmonic within a few dB of the floor is not resolved by this record. The peaks are "
-              "differential, after settling. On transistors v1 stayed within "
+              "differential, read at the falling clock edges after settling, where the model reads them. "
+              "On transistors v1 stayed within "
               f"{sine_facts['v1_range'].replace(' ', ' to ')} V and v2 within {sine_facts['v2_range'].replace(' ', ' to ')} V "
               "single-ended.", ""]
 
@@ -218,8 +223,10 @@ def note(folder, path, command):
                    f"codes of the {zero_cycles} away from 0 and a mean of {zero.mean():+.4f}.")
     lines += [f"With both inputs at the common mode, {zero_cycles} cycles after {int(zero_facts['settle'])} of "
               f"settling at trim code {zero_facts['trim_code']}, {finding} The run took "
-              f"{zero_facts['cpu_seconds']} s of CPU. On transistors v1 stayed within "
-              f"{zero_facts['v1_range'].replace(' ', ' to ')} V and v2 within {zero_facts['v2_range'].replace(' ', ' to ')} V.", ""]
+              f"{zero_facts['cpu_seconds']} s of CPU. At the falling clock edges the differential v1 peaked at "
+              f"{1e3 * float(zero_facts['peak_v1']):.3g} mV and v2 at {1e3 * float(zero_facts['peak_v2']):.3g} mV, "
+              f"and single-ended v1 stayed within {zero_facts['v1_range'].replace(' ', ' to ')} V and v2 within "
+              f"{zero_facts['v2_range'].replace(' ', ' to ')} V.", ""]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
     return rows, (name, period)
