@@ -20,7 +20,7 @@ LEVEL_DBFS = -3.0
 # Cycles after reset that are left out of every record. The startup bench holds the
 # sinc3 mean within 1.5 % FS 5.94 us (190 cycles) after reset at every corner.
 SETTLE = 256
-# ngspice time-out a simulated cycle, twelve times what the merged netlist costs at tt
+# ngspice time-out a simulated cycle, ten times what a sine run costs at tt
 SECONDS_A_CYCLE = 10.0
 PROBES = ("xdut.v1p", "xdut.v1n", "xdut.v2p", "xdut.v2n")
 RATE = 1 / loop.PERIOD
