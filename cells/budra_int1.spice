@@ -94,7 +94,7 @@ xrvb4 rvb3 rvb4 vss rppd w=0.5u l=31.2u b=0
 xrvb5 rvb4 rvb5 vss rppd w=0.5u l=31.2u b=0
 xrvb6 rvb5 rvb6 vss rppd w=0.5u l=31.2u b=0
 xrvb7 rvb6 rvb7 vss rppd w=0.5u l=31.2u b=0
-xrvb8 rvb7 vref vss rppd w=0.5u l=31.2u b=0
+xrvb8 rvb7 vrefp vss rppd w=0.5u l=31.2u b=0
 .ends budra_int1
 
 * one trimmed tail: 21 fixed units plus binary bits, each behind its own drain switch
