@@ -19,8 +19,6 @@ SWINGS = {"gmr1": 0.0, "gmr1_50mv": 0.05, "gmr1_100mv": 0.1, "gmr1_200mv": 0.2, 
 DRAWS = 5
 # The trip-point search of a draw stops at 0.3 mV, a tenth of the offset's sigma.
 DRAW_SEARCH_STEPS = 10
-# gate load that no bench measures, the loop study's estimate
-ESTIMATES = {"c_sum": 50e-15}
 # band over which the v1 capacitance is fitted to the node's susceptance
 FIT_BAND = (0.25e6, 5e6)
 
@@ -216,10 +214,13 @@ def draw(number):
 
 
 def second_integrator():
+    """The amplifier's gain and bandwidth, and the unity crossing of the
+    integrator's differential loop, which the summing nodes' capacitance sets."""
     figures = ngspice.run_deck("int2", ROOT / "benches" / "int2.sp")
-    if figures.get("dc_gain_db", -1) <= 0 or figures.get("gbw_mhz", -1) <= 0:
-        raise ngspice.SimulationError("second integrator's gain or bandwidth not measured")
-    return {"int2_gain_db": figures["dc_gain_db"], "int2_gbw": 1e6 * figures["gbw_mhz"]}
+    if any(figures.get(name, -1) <= 0 for name in ("dc_gain_db", "gbw_mhz", "dm_ugf_mhz")):
+        raise ngspice.SimulationError("second integrator's gain, bandwidth or loop crossing not measured")
+    return {"int2_gain_db": figures["dc_gain_db"], "int2_gbw": 1e6 * figures["gbw_mhz"],
+            "int2_loop_unity": 1e6 * figures["dm_ugf_mhz"]}
 
 
 def clock_to_dac():
@@ -257,9 +258,10 @@ def measure(draws=0, workers=3, code=None, readings=None):
 
         settings = {"req": front_end.REQ, "dac_swing": ngspice.param("vrefp") - ngspice.param("vrefn"),
                     "noise_band": np.diff(model.sndr_band())[0], "rail": ngspice.param("vdd"),
-                    "offset_hi": 0.0, "offset_lo": 0.0, **ESTIMATES}
+                    "offset_hi": 0.0, "offset_lo": 0.0}
         for job in jobs:
             settings.update(job.result())
+        settings["c_sum"] = model.sum_capacitance(settings, settings.pop("int2_loop_unity"))
         settings.update({name: job.result() for name, job in swings.items()})
         settings["noise_vrms"] = noise.result()
         settings["c_v1_parasitic"], error = model.fit_v1_parasitic(settings, *admittance.result())

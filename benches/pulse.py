@@ -59,37 +59,43 @@ def decision_time(k):
     return (whole.RESET_CYCLES + k) * whole.PERIOD
 
 
-def forced(level, net):
+def forced(level, net, then=0):
     """Forced comparator output: code 0 (above_hi low, above_lo high) at every
-    decision but PULSE_AT, which takes the given level."""
-    idle = 1 if net == "lo" else 0
-    pulsed = 1 if level == 1 else 0
-    if pulsed == idle:
-        return "dc {vdd}" if idle else "dc 0"
-    start = decision_time(PULSE_AT) + FORCED_DELAY
-    end = decision_time(PULSE_AT + 1) + FORCED_DELAY
-    rest, active = ("{vdd}", "0") if idle else ("0", "{vdd}")
-    points = [(0, rest), (start, rest), (start + EDGE, active), (end, active), (end + EDGE, rest)]
-    return "pwl(" + " ".join(f"{t:.6e} {v}" for t, v in points) + ")"
+    decision but PULSE_AT, which takes the given level, and the one after it,
+    which takes `then`."""
+    def high(code):
+        return code > 0 if net == "hi" else code >= 0
+
+    codes = {PULSE_AT: level, PULSE_AT + 1: then}
+    points = [(0.0, high(0))]
+    for decision in (PULSE_AT, PULSE_AT + 1, PULSE_AT + 2):
+        before, now = high(codes.get(decision - 1, 0)), high(codes.get(decision, 0))
+        if now != before:
+            start = decision_time(decision) + FORCED_DELAY
+            points += [(start, before), (start + EDGE, now)]
+    if len(points) == 1:
+        return "dc {vdd}" if points[0][1] else "dc 0"
+    return "pwl(" + " ".join(f"{t:.6e} {'{vdd}' if value else 0}" for t, value in points) + ")"
 
 
-def transistor_response(code, level=1, name="pulse"):
+def transistor_response(code, level=1, name="pulse", then=0):
     """Differential upper (hip - hin) and lower (lop - lon) adder nodes at
     decision PULSE_AT and the AFTER decisions after it, in volts, with the loop
-    open at the quantizer and one decision of the given level forced."""
-    if level not in (1, -1):
-        raise ValueError(f"level must be +1 or -1, not {level}")
+    open at the quantizer, one decision of the given level forced and `then`
+    at the decision after it."""
+    if level not in (1, -1) or then not in (-1, 0, 1):
+        raise ValueError(f"levels {level} and {then} are not codes")
     try:
-        return _response(code, level, name, whole.FAST)
+        return _response(code, level, name, whole.FAST, then)
     except ngspice.SimulationError:
         log = ngspice.workdir() / f"{name}.log"
         if not log.exists() or "Timestep too small" not in log.read_text():
             raise
         print(f"{name}: timestep too small, repeated with {whole.SAFE}", file=sys.stderr)
-        return _response(code, level, name + "_safe", whole.SAFE)
+        return _response(code, level, name + "_safe", whole.SAFE, then)
 
 
-def _response(code, level, name, options):
+def _response(code, level, name, options, then):
     period = whole.PERIOD
     release = decision_time(0)
     last = decision_time(PULSE_AT + AFTER)
@@ -97,7 +103,7 @@ def _response(code, level, name, options):
     fixture = FIXTURE.format(root=whole.ROOT, supplies=whole.STEADY, vcm=ngspice.param("vcm"), clock_delay=period / 2,
                              high=period / 2 - EDGE, period=period, release=release,
                              release_end=release + 1e-9, trim=whole.trim_sources(code),
-                             forced_hi=forced(level, "hi"), forced_lo=forced(level, "lo"),
+                             forced_hi=forced(level, "hi", then), forced_lo=forced(level, "lo", then),
                              source=SOURCE_OHMS, options=options)
     saved = " ".join(f"v({node})" for node in NODES)
     control = f"""

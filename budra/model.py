@@ -150,6 +150,23 @@ def v1_admittance(settings, frequency):
             + (1 - summing) / r2 - out / rg + 1 / settings["rg_load"])
 
 
+def sum_capacitance(settings, loop_unity):
+    """Capacitance on each summing node of the second integrator beyond C2 and Cz
+    (the amplifier's input, Miller part included) that puts the unity crossing of
+    the model's differential loop gain, A(s) C2 s / (s (C2 + Cz + Cs) + 1/R2),
+    where the int2 bench's Tian probe measures it (loop_unity, Hz)."""
+    gain = 10 ** (settings["int2_gain_db"] / 20)
+    omega = 2 * np.pi * loop_unity
+    if not (np.isfinite(omega) and 0 < loop_unity < settings["int2_gbw"]):
+        raise ModelError(f"loop unity crossing {loop_unity:.4g} Hz is not below the amplifier's gain-bandwidth")
+    amplifier = gain / abs(1 + 1j * omega * gain / (2 * np.pi * settings["int2_gbw"]))
+    total = np.sqrt((amplifier * omega * settings["c2"]) ** 2 - 1 / settings["r2"] ** 2) / omega
+    capacitance = total - settings["c2"] - settings["cz"]
+    if capacitance <= 0:
+        raise ModelError("the summing node's capacitance comes out negative: the loop is faster than C2 and Cz allow")
+    return capacitance
+
+
 def fit_v1_parasitic(settings, frequency, susceptance):
     """Capacitance on each v1 node beyond C1, Cz and the damping network that
     brings the model's susceptance to the measured one, least squares of the
@@ -214,16 +231,17 @@ def run(settings, folder, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15, 
     return code, peaks["peak_v1"], peaks["peak_v2"]
 
 
-def pulse_response(settings, folder, level=1, after=12, name="pulse", trace=False, binary=BINARY):
+def pulse_response(settings, folder, level=1, after=12, name="pulse", trace=False, binary=BINARY, then=0):
     """Adder nodes of the open loop after a single code pulse. The comparators'
     decisions are replaced by code 0 at every falling edge after reset, except at
-    decision PULSE_AT, which is the pulse's level (+1 or -1); input and noise are
-    zero. Returns an array of after + 1 rows, decision PULSE_AT (the last one
+    decision PULSE_AT, which is the pulse's level (+1 or -1), and the decision
+    after it, which is `then` (0, or -level for a pulse and its opposite); input
+    and noise are zero. Returns an array of after + 1 rows, decision PULSE_AT (the last one
     before the pulse reaches the DAC) and the `after` decisions that follow, and
     two columns, the upper and lower node in V with their thresholds."""
     check(settings)
-    if level not in (-1, 1):
-        raise ModelError(f"{name}: pulse level {level} is not +1 or -1")
+    if level not in (-1, 1) or then not in (-1, 0, 1):
+        raise ModelError(f"{name}: pulse levels {level} and {then} are not codes")
     if after < 1:
         raise ModelError(f"{name}: no decision asked for after the pulse")
     folder = Path(folder)
@@ -231,7 +249,7 @@ def pulse_response(settings, folder, level=1, after=12, name="pulse", trace=Fals
     nodes = folder / f"{name}.nodes"
     decisions = PULSE_AT + after + 1
     arguments = {**settings, "noise_vrms": 0.0, "amplitude": 0.0, "frequency": 0.0, "dc": 0.0, "settle": 0,
-                 "samples": decisions, "seed": 1, "pulse_at": PULSE_AT, "pulse": level}
+                 "samples": decisions, "seed": 1, "pulse_at": PULSE_AT, "pulse": level, "pulse_after": then}
     execute(arguments, {"nodes": nodes}, folder, name, trace, binary)
     record = np.loadtxt(nodes, ndmin=2)
     if record.shape != (decisions, 3) or not np.array_equal(record[:, 0], np.arange(decisions)):

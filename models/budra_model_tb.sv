@@ -30,6 +30,7 @@ module budra_model_tb
   logic open_loop = 1'b0;
   logic decision_hi = 1'b0, decision_lo = 1'b1;
   int  level, pulse_at;
+  int  level_after = 0;        // decision after the pulse, for a pulse and its opposite
 
   budra_model dut (.tick, .clk, .rst_n, .test, .vin, .open_loop, .decision_hi, .decision_lo,
                    .code_p, .code_n, .v1, .v2);
@@ -43,6 +44,7 @@ module budra_model_tb
     if ($value$plusargs("pulse=%d", level)) begin
       open_loop = 1'b1;
       pulse_at = int'(setting("pulse_at"));
+      void'($value$plusargs("pulse_after=%d", level_after));
       if (!$value$plusargs("nodes=%s", path)) $fatal(1, "+nodes=FILE is missing");
     end else if (!$value$plusargs("codes=%s", path)) begin
       $fatal(1, "+codes=FILE is missing");
@@ -92,15 +94,22 @@ module budra_model_tb
 
   // OPEN-LOOP PULSE
   // With +pulse=LEVEL the comparators only watch: decision k after release
-  // (k = 0 at release) is code 0, except decision pulse_at, which is LEVEL. The
-  // logic registers it as in conversion. One line a decision goes to +nodes=FILE
+  // (k = 0 at release) is code 0, except decision pulse_at, which is LEVEL, and
+  // decision pulse_at + 1, which is +pulse_after (0 unless given). The logic
+  // registers them as in conversion. One line a decision goes to +nodes=FILE
   // with the upper and lower adder nodes that the comparators took, from the
   // rising edge after it, where the comparators have long settled.
+  function automatic int forced(int decision);
+    if (decision == pulse_at) return level;
+    if (decision == pulse_at + 1) return level_after;
+    return 0;
+  endfunction
+
   always @(negedge clk) begin
     if (rst_n && open_loop) begin
       cycle <= cycle + 1;
-      decision_hi <= cycle + 1 == pulse_at && level > 0;
-      decision_lo <= cycle + 1 != pulse_at || level >= 0;
+      decision_hi <= forced(cycle + 1) > 0;
+      decision_lo <= forced(cycle + 1) >= 0;
     end
   end
 

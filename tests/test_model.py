@@ -327,3 +327,35 @@ def test_code_zero_states_alternate(tmp_path):
                          name="rotated")[0]
     assert fixed < base - 6
     assert rotated == pytest.approx(base, abs=1.0)
+
+
+# SUMMING NODE CAPACITANCE
+def loop_crossing(settings):
+    """Unity crossing of the model's differential loop gain, by bisection."""
+    gain = 10 ** (settings["int2_gain_db"] / 20)
+    def magnitude(frequency):
+        s = 2j * np.pi * frequency
+        amplifier = gain / (1 + s * gain / (2 * np.pi * settings["int2_gbw"]))
+        total = settings["c2"] + settings["cz"] + settings["c_sum"]
+        return abs(amplifier * s * settings["c2"] / (s * total + 1 / settings["r2"]))
+    low, high = 1e5, settings["int2_gbw"]
+    for _ in range(200):
+        middle = np.sqrt(low * high)
+        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
+    return low
+
+
+def test_sum_capacitance_known_answer():
+    settings = {**model.nominal(), "c_sum": 400e-15, "int2_gbw": 111e6, "int2_gain_db": 66.0}
+    crossing = loop_crossing(settings)
+    assert model.sum_capacitance(settings, crossing) == pytest.approx(400e-15, rel=1e-4)
+    # half the crossing frequency is about twice the total capacitance
+    doubled = model.sum_capacitance(settings, crossing / 2) + settings["c2"] + settings["cz"]
+    assert doubled / (400e-15 + settings["c2"] + settings["cz"]) == pytest.approx(2.0, rel=0.02)
+
+
+@pytest.mark.parametrize("crossing", [0.0, 200e6, float("nan"), 60e6])
+def test_sum_capacitance_rejects_impossible_crossings(crossing):
+    settings = {**model.nominal(), "int2_gbw": 111e6, "int2_gain_db": 66.0}
+    with pytest.raises(model.ModelError):
+        model.sum_capacitance(settings, crossing)
