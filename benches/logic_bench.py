@@ -17,7 +17,10 @@ PACKAGE = ROOT / "models/budra_model_pkg.sv"
 LEFT_OUT = {"budra_model_pkg.sv", "budra_model.sv", "budra_model_tb.sv"}
 TESTBENCH = ROOT / "benches/logic_bench_tb.sv"
 FIELDS = ("checks", "errors", "cycles_conversion", "cycles_test", "cycles_reset",
-          "codes_plus", "codes_zero", "codes_minus")
+          "codes_plus", "codes_zero", "codes_minus", "zeros_unswapped", "zeros_swapped",
+          "swaps_cleared_by_test", "swaps_cleared_by_reset")
+# every count but checks and errors must be above 0 in a clean run
+EXERCISED = FIELDS[2:]
 SUMMARY = re.compile(r"^summary: " + " ".join(rf"{field} = (\d+)" for field in FIELDS) + "$")
 BUILD_SECONDS = 900
 RUN_SECONDS = 300
@@ -56,6 +59,30 @@ def build(work):
     return binary
 
 
+class BenchError(Exception):
+    pass
+
+
+def summary_of(output):
+    """The counts of the simulation's summary line, and the mismatch lines before it."""
+    summaries = [SUMMARY.match(line.strip()) for line in output.splitlines() if line.startswith("summary:")]
+    if len(summaries) != 1 or summaries[0] is None:
+        raise BenchError(f"{len(summaries)} summary lines in the simulation output, or one unparsed")
+    mismatches = [line for line in output.splitlines() if line.startswith("mismatch ")]
+    return dict(zip(FIELDS, (int(group) for group in summaries[0].groups()))), mismatches
+
+
+def figures(summary):
+    """checks and errors of a run. A clean run that left a mode, a code, a code-0
+    state or a clearing of swap out has not exercised the logic and gives none."""
+    unexercised = [field for field in EXERCISED if summary[field] == 0]
+    if summary["checks"] == 0:
+        raise BenchError("no output was checked")
+    if unexercised and summary["errors"] == 0:
+        raise BenchError(f"no mismatch, but nothing counted in {', '.join(unexercised)}")
+    return {"checks": summary["checks"], "errors": summary["errors"]}
+
+
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build/logic_bench"))
     work.mkdir(parents=True, exist_ok=True)
@@ -71,26 +98,18 @@ def main():
     if result.returncode != 0:
         fail(f"the simulation exited with {result.returncode}\n{(result.stdout + result.stderr)[-2000:]}")
 
-    summary = None
-    for line in result.stdout.splitlines():
-        if line.startswith("mismatch "):
+    try:
+        summary, mismatches = summary_of(result.stdout)
+        for line in mismatches:
             print(line, file=sys.stderr)
-        match = SUMMARY.match(line.strip())
-        if match:
-            summary = dict(zip(FIELDS, (int(group) for group in match.groups())))
-    if summary is None:
-        fail("no summary line in the simulation output")
-
-    for field in FIELDS[2:]:
-        print(f"{field} = {summary[field]}")
-    print(f"checks = {summary['checks']}")
-
-    # A clean run that left a mode or a code out has not exercised the logic,
-    # so it gives no figure. A run with mismatches fails on its count.
-    unexercised = [field for field in FIELDS[2:] if summary[field] == 0]
-    if unexercised and summary["errors"] == 0:
-        fail(f"no mismatch, but nothing counted in {', '.join(unexercised)}")
-    print(f"errors = {summary['errors']}")
+        for field in EXERCISED:
+            print(f"{field} = {summary[field]}")
+        # A run with mismatches fails on its count.
+        values = figures(summary)
+    except BenchError as error:
+        fail(str(error))
+    for name, value in values.items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

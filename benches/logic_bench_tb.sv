@@ -40,11 +40,13 @@ module logic_bench_tb;
   // DEVICES
   logic above_hi, above_lo;
   logic code_p, code_p_b, code_n, code_n_b, c1_short, c2_short, legs_on, tp_on;
+  logic element_p1, element_p2, element_n1, element_n2;
   real v1, v2;
 
   budra_analog analog (
     .tick(tick), .clk(clk), .vin(vin),
     .code_p(code_p), .code_p_b(code_p_b), .code_n(code_n), .code_n_b(code_n_b),
+    .element_p1(element_p1), .element_p2(element_p2), .element_n1(element_n1), .element_n2(element_n2),
     .c1_short(c1_short), .c2_short(c2_short), .legs_on(legs_on), .tp_on(tp_on),
     .above_hi(above_hi), .above_lo(above_lo), .v1(v1), .v2(v2)
   );
@@ -52,25 +54,48 @@ module logic_bench_tb;
   budra_logic dut (
     .clk(clk), .rst_n(rst_n), .test(test), .above_hi(above_hi), .above_lo(above_lo),
     .code_p(code_p), .code_p_b(code_p_b), .code_n(code_n), .code_n_b(code_n_b),
+    .element_p1(element_p1), .element_p2(element_p2), .element_n1(element_n1), .element_n2(element_n2),
     .c1_short(c1_short), .c2_short(c2_short), .legs_on(legs_on), .tp_on(tp_on)
   );
 
   // REFERENCE
   // The code is the decision registered at the rising edge: +1 above the upper
   // threshold, -1 below the lower one, 0 between. Test and reset hold code 0.
+  // Code 0 takes the element state that swap selects, and swap toggles at every
+  // code 0 in conversion. Test clears it one edge late, so the first code 0 in
+  // test may still be the swapped state.
+  localparam logic [3:0] PLUS = 4'b1100;   // element_p1, element_p2, element_n1, element_n2
+  localparam logic [3:0] MINUS = 4'b0011;
+  localparam logic [3:0] ZERO = 4'b0101;
+  localparam logic [3:0] ZERO_SWAPPED = 4'b1010;
+
   int code = 0;
+  logic swap = 1'b0;
+  logic [3:0] elements = ZERO;
+  int swaps_cleared_by_test = 0, swaps_cleared_by_reset = 0;
 
   always @(posedge clk or negedge rst_n) begin
-    if (!rst_n) code <= 0;
-    else if (test) code <= 0;
-    else if (above_hi) code <= 1;
-    else if (above_lo) code <= 0;
-    else code <= -1;
+    int next;
+    if (!rst_n) begin
+      if (swap) swaps_cleared_by_reset++;
+      code <= 0;
+      swap <= 1'b0;
+      elements <= ZERO;
+    end else begin
+      if (test) next = 0;
+      else if (above_hi) next = 1;
+      else if (above_lo) next = 0;
+      else next = -1;
+      if (test && swap) swaps_cleared_by_test++;
+      code <= next;
+      elements <= next == 1 ? PLUS : next == -1 ? MINUS : swap ? ZERO_SWAPPED : ZERO;
+      swap <= !test && (swap ^ (next == 0));
+    end
   end
 
-  function automatic logic [7:0] expected();
+  function automatic logic [11:0] expected();
     logic in_reset = !rst_n;
-    return {code == 1, code != 1, code == -1, code != -1,
+    return {code == 1, code != 1, code == -1, code != -1, elements,
             in_reset, in_reset || test, !test, test};
   endfunction
 
@@ -79,20 +104,24 @@ module logic_bench_tb;
   int checks = 0;
   int cycles_conversion = 0, cycles_test = 0, cycles_reset = 0;
   int codes_plus = 0, codes_zero = 0, codes_minus = 0;
+  int zeros_unswapped = 0, zeros_swapped = 0;
+  int trace;                             // per-cycle record in cycles.txt
 
   task automatic compare(string when);
-    string names [8] = '{"tp_on", "legs_on", "c2_short", "c1_short",
-                         "code_n_b", "code_n", "code_p_b", "code_p"};
-    logic [7:0] got = {code_p, code_p_b, code_n, code_n_b, c1_short, c2_short, legs_on, tp_on};
-    logic [7:0] want = expected();
+    string names [12] = '{"tp_on", "legs_on", "c2_short", "c1_short",
+                          "element_n2", "element_n1", "element_p2", "element_p1",
+                          "code_n_b", "code_n", "code_p_b", "code_p"};
+    logic [11:0] got = {code_p, code_p_b, code_n, code_n_b, element_p1, element_p2, element_n1, element_n2,
+                        c1_short, c2_short, legs_on, tp_on};
+    logic [11:0] want = expected();
     checks++;
-    for (int bit_index = 0; bit_index < 8; bit_index++) begin
+    for (int bit_index = 0; bit_index < 12; bit_index++) begin
       if (got[bit_index] !== want[bit_index]) begin
         errors++;
         if (errors <= REPORTED)
-          $display("mismatch at %0.3f ns, cycle %0d, %s: %s = %b, want %b (rst_n = %b, test = %b, code %0d)",
+          $display("mismatch at %0.3f ns, cycle %0d, %s: %s = %b, want %b (rst_n = %b, test = %b, code %0d, swap %b)",
                    $realtime, cycle, when, names[bit_index], got[bit_index], want[bit_index],
-                   rst_n, test, code);
+                   rst_n, test, code, swap);
       end
     end
   endtask
@@ -101,13 +130,19 @@ module logic_bench_tb;
   always @(posedge clk) begin
     #(PERIOD_NS / 4.0);
     compare("cycle");
+    $fdisplay(trace, "%0d %b %b %0d %b%b%b%b %.6f %.6f", cycle, rst_n, test,
+              code_p ? 1 : (code_n ? -1 : 0), element_p1, element_p2, element_n1, element_n2, v1, v2);
     if (!rst_n) cycles_reset++;
     else if (test) cycles_test++;
     else begin
       cycles_conversion++;
       if (code_p && !code_n) codes_plus++;
       else if (!code_p && code_n) codes_minus++;
-      else if (!code_p && !code_n) codes_zero++;
+      else if (!code_p && !code_n) begin
+        codes_zero++;
+        if ({element_p1, element_p2, element_n1, element_n2} == ZERO) zeros_unswapped++;
+        if ({element_p1, element_p2, element_n1, element_n2} == ZERO_SWAPPED) zeros_swapped++;
+      end
     end
   end
 
@@ -127,14 +162,29 @@ module logic_bench_tb;
     #(rise_time + (fraction + 1.0 / (3.0 * SUBSTEPS)) * PERIOD_NS - $realtime);
   endtask
 
+  // Test and the reset pulse wait for the next cycle with swap set, at most
+  // SWAP_WAIT cycles, so that both have a swap to clear.
+  localparam int SWAP_WAIT = 40;
+  task automatic at_swap(longint first, real fraction);
+    at_cycle(first, fraction);
+    for (int waited = 0; !swap; waited++) begin
+      if (waited == SWAP_WAIT) $fatal(1, "no swap within %0d cycles of cycle %0d", SWAP_WAIT, first);
+      at_cycle(cycle + 1, fraction);
+    end
+  endtask
+
   initial begin
+    trace = $fopen("cycles.txt", "w");
+    if (trace == 0) $fatal(1, "can't write cycles.txt");
+    $fdisplay(trace, "# cycle rst_n test code elements v1 v2");
+
     at_cycle(16, 0.3);      rst_n = 1'b1;   // power-up reset released into conversion
-    at_cycle(1100, 0.6);    test = 1'b1;    // conversion to test
+    at_swap(1100, 0.6);     test = 1'b1;    // conversion to test
     at_cycle(1200, 0.3);    rst_n = 1'b0;   // reset in test
     at_cycle(1216, 0.7);    rst_n = 1'b1;   // reset released in test
     at_cycle(1300, 0.4);    test = 1'b0;    // test released into conversion
-    at_cycle(1800, 0.1);    rst_n = 1'b0;   // reset pulse between two edges
-    at_cycle(1800, 0.35);   rst_n = 1'b1;
+    at_swap(1800, 0.1);     rst_n = 1'b0;   // reset pulse between two edges
+    at_cycle(cycle, 0.35);  rst_n = 1'b1;
     at_cycle(2300, 0.2);    rst_n = 1'b0;   // reset in conversion
     at_cycle(2305, 0.6);    test = 1'b1;    // test raised during reset
     at_cycle(2310, 0.3);    rst_n = 1'b1;   // reset released in test
@@ -142,8 +192,10 @@ module logic_bench_tb;
     at_cycle(2401, 0.2);    test = 1'b1;    // test held for less than a period
     at_cycle(2401, 0.45);   test = 1'b0;
     wait (cycle == 3400);
-    $display("summary: checks = %0d errors = %0d cycles_conversion = %0d cycles_test = %0d cycles_reset = %0d codes_plus = %0d codes_zero = %0d codes_minus = %0d",
-             checks, errors, cycles_conversion, cycles_test, cycles_reset, codes_plus, codes_zero, codes_minus);
+    $fclose(trace);
+    $display("summary: checks = %0d errors = %0d cycles_conversion = %0d cycles_test = %0d cycles_reset = %0d codes_plus = %0d codes_zero = %0d codes_minus = %0d zeros_unswapped = %0d zeros_swapped = %0d swaps_cleared_by_test = %0d swaps_cleared_by_reset = %0d",
+             checks, errors, cycles_conversion, cycles_test, cycles_reset, codes_plus, codes_zero, codes_minus,
+             zeros_unswapped, zeros_swapped, swaps_cleared_by_test, swaps_cleared_by_reset);
     $finish;
   end
 
