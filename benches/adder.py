@@ -215,6 +215,38 @@ def figures(time, wave, vdd):
     return dict(settled=settled, weights=weights, delays=delays, taus=taus, v2_weights=v2_weights)
 
 
+# cycles whose rising edges see no code or v2 step, for the precharge kick
+QUIET_CYCLES = (3, 4, 5, 10, 11, 12, 13, 18, 19, 20, 21, 26, 27, 28, 29, 34, 35, 36)
+KICK_WINDOW = 5e-9
+
+
+def kick(time, wave, vdd, cycles=QUIET_CYCLES, window=KICK_WINDOW):
+    """The comparators' precharge at the rising edge moves each node's difference
+    in proportion to the difference itself, and the node's time constant brings
+    it back. Returns the kick's area (the integral over the window of the move
+    over the difference before the edge, in seconds) and its mean time after the
+    edge, each the mean over the quiet edges and both nodes."""
+    rises = crossings(time, wave["clk"], vdd / 2, +1)
+    areas, centres = [], []
+    for cycle in cycles:
+        edge = rises[np.argmin(np.abs(rises - rise(cycle)))]
+        if abs(edge - rise(cycle)) > PERIOD / 4:
+            raise ngspice.SimulationError(f"no rising clock edge near cycle {cycle}")
+        after = (time >= edge) & (time <= edge + window)
+        for positive, negative in (("hip", "hin"), ("lop", "lon")):
+            difference = wave[positive] - wave[negative]
+            before = float(np.interp(edge - 50e-12, time, difference))
+            if abs(before) < 10e-3:
+                continue
+            share = (difference[after] - before) / before
+            area = np.trapezoid(share, time[after])
+            areas.append(area)
+            centres.append(np.trapezoid(share * (time[after] - edge), time[after]) / area)
+    if len(areas) < 4:
+        raise ngspice.SimulationError("too few quiet edges with a node difference to read the precharge kick")
+    return float(np.mean(areas)), float(np.mean(centres))
+
+
 def measure(name="adder"):
     rows = ngspice.run(name, deck(), timeout=1200)
     if any(key not in rows for key in ("rest", "probed", "common", "threshold")):
@@ -222,6 +254,7 @@ def measure(name="adder"):
     resistance = max((probed - rest) / TEST_CURRENT for rest, probed in zip(rows["rest"][0], rows["probed"][0]))
     time, wave = read_wave(ngspice.workdir() / "adder_wave.txt")
     result = figures(time, wave, ngspice.param("vdd"))
+    kick_area, kick_time = kick(time, wave, ngspice.param("vdd"))
     tau = max(result["taus"])
     return {"r_node_kohm": resistance / 1e3,
             "tau_ns": tau * 1e9,
@@ -231,14 +264,16 @@ def measure(name="adder"):
             "v2_weight": float(np.mean(result["v2_weights"])),
             "threshold_mv": 1e3 * rows["threshold"][0][0],
             "clock_to_code_ns": max(result["delays"]) * 1e9,
-            "common_mode_v": rows["common"][0][0]}
+            "common_mode_v": rows["common"][0][0],
+            "kick_area_ns": kick_area * 1e9,
+            "kick_time_ns": kick_time * 1e9}
 
 
 def main():
     measured = measure()
     for name, digits in (("r_node_kohm", 3), ("tau_ns", 3), ("c_node_ff", 1), ("direct_settled_pct", 2),
                          ("direct_weight", 4), ("v2_weight", 4), ("threshold_mv", 2), ("clock_to_code_ns", 3),
-                         ("common_mode_v", 3)):
+                         ("common_mode_v", 3), ("kick_area_ns", 4), ("kick_time_ns", 4)):
         print(f"{name} = {measured[name]:.{digits}f}")
 
 

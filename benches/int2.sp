@@ -79,6 +79,16 @@ xopen open_inp open_inn open_p open_n open_p open_n open_reference open_hold ope
 xload_open_p open_p vadder 0 adder_load
 xload_open_n open_n vadder 0 adder_load
 
+* OUTPUT IMPEDANCE
+* The integrator in conversion with v1 held, and a differential current into its
+* outputs. The adders pull on v2 through their legs, so the model takes this too.
+ibias_zout 0 ibias_zout {iref}
+xzout v1 v1 zout_p zout_n on off ibias_zout vrefp vrefn vdd 0 budra_int2
+xload_zout_p zout_p vadder 0 adder_load
+xload_zout_n zout_n vadder 0 adder_load
+izout_p 0 zout_p dc 0 ac 0.5
+izout_n 0 zout_n dc 0 ac 0.5 180
+
 * LOOP GAINS IN CONVERSION, TEST AND RESET
 xconversion on off vrefp vrefn vdd 0 v1 vadder int2_probes
 xtestmode off on vrefp vrefn vdd 0 v1 vadder int2_probes
@@ -101,6 +111,13 @@ echo "vout_diff_test = $&vout_diff_test"
 echo "vsum_cm_test = $&vsum_cm_test"
 
 ac dec 20 1 10g
+
+* the integrator's transfer from v1 to v2 and to its summing nodes, and its
+* output impedance, which the model bench fits its second integrator to
+let int2_out = v(v2p) - v(v2n)
+let int2_sum = v(xdut.sum_p) - v(xdut.sum_n)
+let int2_zout = v(zout_p) - v(zout_n)
+wrdata int2_transfer.txt real(int2_out) imag(int2_out) real(int2_sum) imag(int2_sum) real(int2_zout) imag(int2_zout)
 
 * open-loop gain from the integrator at 1 Hz, where C2 carries no current
 let dut_db = db(v(v2p) - v(v2n))

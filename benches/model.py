@@ -10,9 +10,10 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from budra import model, ngspice, trim  # noqa: E402
+from budra import model, ngspice, pulse, trim  # noqa: E402
 import adder  # noqa: E402
 import front_end  # noqa: E402
+import pulse as pulse_bench  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SWINGS = {"gmr1": 0.0, "gmr1_50mv": 0.05, "gmr1_100mv": 0.1, "gmr1_200mv": 0.2, "gmr1_300mv": 0.3}
@@ -23,7 +24,7 @@ DRAW_SEARCH_STEPS = 10
 FIT_BAND = (0.25e6, 5e6)
 
 PASSIVES = """
-* R1 as netlisted, then the damping, resonator, R2 and the MIM units, each driven alone
+* R1 as netlisted, then the damping, resonator, R2, an adder's v2 leg and the MIM units, each driven alone
 vr1 r1_0 0 1
 {r1}
 vdamp damp 0 1
@@ -36,6 +37,8 @@ vseries series 0 1
 xseries series 0 0 budra_int2_line l=244.78u
 vr2 r2 0 1
 xr2 r2 0 0 budra_int2_line l=61.19u
+vleg leg 0 1
+xleg leg 0 0 rppd w=1u l=97.85u b=0
 vc1 c1 0 0 ac 1
 xc1 c1 0 cap_cmim w=32.6u l=32.6u
 vc2 c2 0 0 ac 1
@@ -46,7 +49,7 @@ vcdamp cdamp 0 0 ac 1
 xcdamp cdamp 0 cap_cmim w=32.6u l=32.6u
 .control
 op
-echo "@ohms $&i(vr1) $&i(vdamp) $&i(vsource) $&i(vshunt) $&i(vseries) $&i(vr2)"
+echo "@ohms $&i(vr1) $&i(vdamp) $&i(vsource) $&i(vshunt) $&i(vseries) $&i(vr2) $&i(vleg)"
 ac lin 1 1meg 1meg
 let c1 = imag(i(vc1)) / (2 * pi * 1e6)
 let c2 = imag(i(vc2)) / (2 * pi * 1e6)
@@ -138,7 +141,7 @@ def passives():
                    for index, parameters in enumerate(chain))
     rows = ngspice.run("passives", PASSIVES.replace("{r1}", r1))
     try:
-        (r1, damp, source, shunt, series, r2), = [[-1 / current for current in row] for row in rows["ohms"]]
+        (r1, damp, source, shunt, series, r2, leg), = [[-1 / current for current in row] for row in rows["ohms"]]
         (c1, c2, cz, cdamp), = [[abs(value) for value in row] for row in rows["farads"]]
     except (KeyError, ValueError) as error:
         raise ngspice.SimulationError("passive readings missing") from error
@@ -147,7 +150,7 @@ def passives():
     return {"rin": front_end.SOURCE_OHMS + r1, "r_damp": damp, "r2": r2,
             "rg": source + series + source * series / half,
             "rg_load": series + source * half / (source + half),
-            "c1": 4 * c1, "c2": c2, "cz": cz, "c_damp": cdamp}
+            "c1": 4 * c1, "c2": c2, "cz": cz, "c_damp": cdamp, "adder_v2_leg": leg}
 
 
 def dac_levels(header=None, name="dac"):
@@ -213,14 +216,26 @@ def draw(number):
     return values
 
 
+# The second integrator's fit may leave this much of its measured response.
+INT2_FIT_ERROR = 0.1
+
+
 def second_integrator():
-    """The amplifier's gain and bandwidth, and the unity crossing of the
-    integrator's differential loop, which the summing nodes' capacitance sets."""
+    """The amplifier's DC gain and open-loop gain-bandwidth, and the integrator's
+    measured response from v1 to v2 and to its summing nodes, which the model's
+    second integrator is fitted to."""
     figures = ngspice.run_deck("int2", ROOT / "benches" / "int2.sp")
-    if any(figures.get(name, -1) <= 0 for name in ("dc_gain_db", "gbw_mhz", "dm_ugf_mhz")):
-        raise ngspice.SimulationError("second integrator's gain, bandwidth or loop crossing not measured")
+    if any(figures.get(name, -1) <= 0 for name in ("dc_gain_db", "gbw_mhz")):
+        raise ngspice.SimulationError("second integrator's gain or bandwidth not measured")
+    path = ngspice.workdir() / "int2_transfer.txt"
+    if not path.exists():
+        raise ngspice.SimulationError("second integrator's response not written")
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 12:
+        raise ngspice.SimulationError(f"unexpected columns in {path}")
     return {"int2_gain_db": figures["dc_gain_db"], "int2_gbw": 1e6 * figures["gbw_mhz"],
-            "int2_loop_unity": 1e6 * figures["dm_ugf_mhz"]}
+            "int2_response": (data[:, 0], data[:, 1] + 1j * data[:, 3], data[:, 5] + 1j * data[:, 7]),
+            "int2_impedance": (data[:, 0], data[:, 9] + 1j * data[:, 11])}
 
 
 def clock_to_dac():
@@ -235,15 +250,17 @@ def adder_settings():
     return {"adder_v2_weight": measured["v2_weight"], "adder_direct_weight": measured["direct_weight"],
             "adder_threshold": 1e-3 * measured["threshold_mv"], "adder_tau": 1e-9 * measured["tau_ns"],
             "adder_direct_settled": 1e-2 * measured["direct_settled_pct"],
-            "adder_clock_to_code": 1e-9 * measured["clock_to_code_ns"]}
+            "adder_clock_to_code": 1e-9 * measured["clock_to_code_ns"],
+            "adder_kick_area": 1e-9 * measured["kick_area_ns"], "adder_kick_time": 1e-9 * measured["kick_time_ns"]}
 
 
-def measure(draws=0, workers=3, code=None, readings=None):
+def measure(draws=0, workers=3, code=None, readings=None, pulse_pair=False):
     """Every model setting at this corner, from the block benches, at the trimmed
     code (searched here unless given), with the comparators offset-free and the
     DAC as drawn, and the given number of mismatch draws of the comparators and
-    the DAC (model.DRAWN). A dict given as readings receives the relative
-    susceptance error of v1 left by the capacitance fit."""
+    the DAC (model.DRAWN). A dict given as readings receives the errors that the
+    fits leave, and with pulse_pair the transistors' response to a DAC pulse and
+    its opposite with the loop open (benches/pulse.py)."""
     # The trim runs here while the pool measures the other blocks, and the
     # readings at the trimmed code join the pool's queue once it is known.
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -252,6 +269,8 @@ def measure(draws=0, workers=3, code=None, readings=None):
         drawn = [pool.submit(draw, number) for number in range(1, draws + 1)]
         if code is None:
             code = trim.pick(front_end.gain_readings()).code
+        if pulse_pair:
+            response = pool.submit(pulse_bench.transistor_response, code, 1, "pulse_pair", -1)
         swings = {name: pool.submit(swing_reading, code, swing) for name, swing in SWINGS.items()}
         noise = pool.submit(noise_reading, code)
         admittance = pool.submit(v1_susceptance, code)
@@ -261,13 +280,23 @@ def measure(draws=0, workers=3, code=None, readings=None):
                     "offset_hi": 0.0, "offset_lo": 0.0}
         for job in jobs:
             settings.update(job.result())
-        settings["c_sum"] = model.sum_capacitance(settings, settings.pop("int2_loop_unity"))
+        fitted, int2_error = model.fit_int2(settings, *settings.pop("int2_response"))
+        impedance, zout_error = model.fit_output_impedance(settings, *settings.pop("int2_impedance"))
+        if max(int2_error, zout_error) > INT2_FIT_ERROR:
+            raise ngspice.SimulationError(f"the second integrator's fit leaves {100 * int2_error:.1f} % of its "
+                                          f"response and {100 * zout_error:.1f} % of its output impedance")
+        settings.update(fitted)
+        settings.update(impedance)
         settings.update({name: job.result() for name, job in swings.items()})
         settings["noise_vrms"] = noise.result()
         settings["c_v1_parasitic"], error = model.fit_v1_parasitic(settings, *admittance.result())
         draws = [job.result() for job in drawn]
     if readings is not None:
         readings["v1_susceptance_error"] = error
+        readings["int2_fit_error"] = int2_error
+        readings["zout_fit_error"] = zout_error
+        if pulse_pair:
+            readings["pulse_pair"] = response.result()
     return code, settings, draws
 
 
@@ -278,7 +307,7 @@ def per_draw(name, values, unit, digits=2):
 
 def main():
     readings = {}
-    code, settings, draws = measure(DRAWS, readings=readings)
+    code, settings, draws = measure(DRAWS, readings=readings, pulse_pair=True)
     folder = ngspice.workdir()
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
@@ -295,6 +324,14 @@ def main():
     levels = tones[:, :, 0]
     loudest = np.unravel_index(np.argmax(levels), levels.shape)
 
+    # the transistors ran without mismatch, so the model takes its offset-free
+    # comparators and the drawn DAC
+    transistors = readings["pulse_pair"]
+    modelled = model.pulse_response(settings, folder, 1, pulse_bench.AFTER, name="pulse_pair", then=-1)
+    np.savetxt(folder / "pulse_pair.txt", np.column_stack([transistors, modelled]),
+               header="upper and lower adder node, V differential, transistors then model, decisions "
+                      f"{pulse_bench.PULSE_AT} to {pulse_bench.PULSE_AT + pulse_bench.AFTER}, by benches/model.py")
+
     print(f"code = {code}")
     for name in ("gmr1", "gmr1_300mv", "int2_gain_db", "noise_vrms"):
         print(f"{name} = {settings[name]:.5g}")
@@ -302,6 +339,10 @@ def main():
     print(f"clock_to_dac_ns = {1e9 * settings['clock_to_dac']:.3f}")
     print(f"c_v1_parasitic_pf = {1e12 * settings['c_v1_parasitic']:.4f}")
     print(f"v1_susceptance_error_pct = {100 * np.max(np.abs(readings['v1_susceptance_error'])):.3f}")
+    print(f"int2_fit_error_pct = {100 * readings['int2_fit_error']:.2f}")
+    print(f"int2_zout_fit_error_pct = {100 * readings['zout_fit_error']:.2f}")
+    print(f"c_sum_ff = {1e15 * settings['c_sum']:.1f}")
+    print(f"c2_effective_ff = {1e15 * settings['c2']:.2f}")
     print(f"dac_plus_ua = {1e6 * settings['dac_plus']:.4f}")
     print(f"dac_minus_ua = {1e6 * settings['dac_minus']:.4f}")
     for number, values in enumerate(draws, 1):
@@ -318,6 +359,8 @@ def main():
     print(f"idle_tone_dbfs = {levels[loudest]:.1f}")
     print(f"idle_tone_khz = {1e-3 * tones[loudest][1]:.2f}")
     print(f"idle_tone_dc_fs = {model.IDLE_INPUTS[loudest[1]]:g}")
+    print(f"pulse_peak_mv = {1e3 * pulse.peak(transistors):.2f}")
+    print(f"pulse_error_pct = {pulse.error_pct(transistors, modelled):.3f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,6 @@
-#!/usr/bin/env python3
+"""The whole modulator with its loop opened at the quantizer, for the model
+bench's pulse response."""
+
 import sys
 from pathlib import Path
 
@@ -7,8 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from budra import ngspice, pulse, trim  # noqa: E402
-import front_end  # noqa: E402
+from budra import ngspice, pulse  # noqa: E402
 import whole  # noqa: E402
 
 PULSE_AT = 8                # decision of the pulse, counted from reset release
@@ -139,23 +140,3 @@ wrdata {name}_nodes.txt {saved}
         return pulse.at_edges(time, wave["clk"], [upper, lower], vdd / 2, expected, period / 4)
     except ValueError as error:
         raise ngspice.SimulationError(f"{name}: {error}") from error
-
-
-def main():
-    level = int(ngspice.param("level", 1))
-    chosen = trim.pick(front_end.gain_readings())
-    response = transistor_response(chosen.code, level)
-    np.savetxt(ngspice.workdir() / "pulse_response.txt", response,
-               header=f"upper and lower adder node, V differential, decisions {PULSE_AT} to {PULSE_AT + AFTER}, "
-                      f"level {level}, code {chosen.code}, by benches/pulse.py")
-    steps = response - response[0]
-    print(f"code = {chosen.code}")
-    print(f"peak_mv = {1e3 * pulse.peak(response):.3f}")
-    for k in range(1, AFTER + 1):
-        print(f"upper_{k}_mv = {1e3 * steps[k, 0]:.3f}")
-    for k in range(1, AFTER + 1):
-        print(f"lower_{k}_mv = {1e3 * steps[k, 1]:.3f}")
-
-
-if __name__ == "__main__":
-    ngspice.guard(main, "pulse")

@@ -451,8 +451,11 @@ def changed(design, condition, name, size):
     raise ValueError(f"no change named {name}")
 
 
-def pulse_pair(design, condition, after=12):
-    """Pulse response as the transistor bench gives it: the adder at the
-    pulse's decision and the decisions after, as the upper and lower node."""
-    response = pulse_response(design, condition, after + 1)
+def pulse_pair(design, condition, after=12, then=-1):
+    """Response to one DAC pulse and `then` times it at the next decision (a
+    pulse and its opposite by default), as the transistor bench gives it: the
+    adder at the pulse's decision and the decisions after, as the upper and
+    lower node."""
+    single = pulse_response(design, condition, after + 1)
+    response = single + then * np.concatenate([[0.0], single[:-1]])
     return np.column_stack([response, response])

@@ -15,8 +15,10 @@ BINARY = ROOT / "build" / "model" / "budra_model"
 # every setting that the model's modules read
 SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "c_v1_parasitic", "req",
             "gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv", "c2", "c_sum", "int2_gain_db", "int2_gbw",
-            "adder_v2_weight", "adder_direct_weight", "adder_threshold", "adder_clock_to_code",
-            "adder_direct_settled", "adder_tau", "dac_swing", "dac_minus", "dac_zero", "dac_zero_swapped", "dac_plus",
+            "int2_pole2", "int2_zero_inverse", "int2_coupling_zero", "int2_coupling_pole",
+            "int2_zout", "int2_zout_zero", "int2_zout_pole1", "int2_zout_pole2", "int2_zout_low_zero",
+            "int2_zout_low_pole", "adder_v2_leg", "adder_v2_weight", "adder_direct_weight", "adder_threshold", "adder_clock_to_code",
+            "adder_direct_settled", "adder_tau", "adder_kick_area", "adder_kick_time", "dac_swing", "dac_minus", "dac_zero", "dac_zero_swapped", "dac_plus",
             "clock_to_dac", "offset_hi", "offset_lo", "noise_vrms", "noise_band", "rail")
 
 
@@ -118,9 +120,12 @@ def nominal():
     settings = dict(rin=rin, c1=loop.C1, cz=design.cz, r2=design.r2, rg=design.rg, rg_load=design.rg_load,
                     r_damp=1e12, c_damp=1e-18, c_v1_parasitic=design.v1_wire, req=1 / (1 / rin + 1 / loop.RDAC),
                     c2=design.c2, c_sum=design.sum_cap, int2_gain_db=60.0, int2_gbw=150e6,
-                    adder_v2_weight=design.v2_weight, adder_direct_weight=design.direct_weight,
+                    int2_pole2=1e12, int2_zero_inverse=0.0, int2_coupling_zero=1e5, int2_coupling_pole=1e5,
+                    int2_zout=0.0, int2_zout_zero=1e9, int2_zout_pole1=1e9, int2_zout_pole2=1e9,
+                    int2_zout_low_zero=1e3, int2_zout_low_pole=1e3,
+                    adder_v2_leg=design.legs()["v2"][0], adder_v2_weight=design.v2_weight, adder_direct_weight=design.direct_weight,
                     adder_threshold=design.threshold, adder_clock_to_code=1e-9, adder_direct_settled=0.99,
-                    adder_tau=1.5e-9, dac_swing=loop.DAC_SWING, dac_minus=loop.DAC_SWING / loop.RDAC,
+                    adder_tau=1.5e-9, adder_kick_area=0.0, adder_kick_time=1e-9, dac_swing=loop.DAC_SWING, dac_minus=loop.DAC_SWING / loop.RDAC,
                     dac_zero=0.0, dac_zero_swapped=0.0, dac_plus=-loop.DAC_SWING / loop.RDAC, clock_to_dac=1e-9,
                     offset_hi=0.0, offset_lo=0.0, noise_vrms=0.0, noise_band=loop.BANDWIDTH, rail=1.2)
     for name in ("gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv"):
@@ -129,42 +134,140 @@ def nominal():
 
 
 # V1 NODE ADMITTANCE
+def amplifier(settings, s):
+    """The second integrator's amplifier as budra_integrator2.sv has it, at s:
+    the DC gain, the first stage's coupling step, two poles and a zero."""
+    gain = 10 ** (settings["int2_gain_db"] / 20)
+    first = 2 * np.pi * settings["int2_gbw"] / gain
+    second = 2 * np.pi * settings["int2_pole2"]
+    zero_term = 1 + s * settings["int2_zero_inverse"] / (2 * np.pi)
+    coupling = (1 + s / (2 * np.pi * settings["int2_coupling_zero"])) / (1 + s / (2 * np.pi * settings["int2_coupling_pole"]))
+    return -gain * coupling * zero_term / ((1 + s / first) * (1 + s / second))
+
+
+def int2_transfer(settings, frequency):
+    """v2 and the summing node per volt of v1, with v1 driven, from the node
+    equations of budra_integrator2.sv."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    cz, c2, r2 = (settings[name] for name in ("cz", "c2", "r2"))
+    gain = amplifier(settings, s)
+    summing = (1 / r2 + s * cz) / (s * (cz + c2 + settings["c_sum"]) + 1 / r2 - s * c2 * gain)
+    return -gain * summing, summing
+
+
 def v1_admittance(settings, frequency):
     """Small-signal admittance of the v1 node in conversion, in the model's units
     (one side's current over one side's voltage), from the node equations of
     budra_pfa_integrator.sv and budra_integrator2.sv."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    c1, cz, c2, r2, rg = (settings[name] for name in ("c1", "cz", "c2", "r2", "rg"))
-    gain = 10 ** (settings["int2_gain_db"] / 20)
-    pole = 2 * np.pi * settings["int2_gbw"] / gain
-
-    # second integrator, per volt of v1
-    amplifier = -gain * pole / (s + pole)
-    summing = (1 / r2 + s * cz) / (s * (cz + c2 + settings["c_sum"]) + 1 / r2 - s * c2 * amplifier)
-    out = amplifier * summing
+    c1, cz, r2, rg = (settings[name] for name in ("c1", "cz", "r2", "rg"))
+    v2, summing = int2_transfer(settings, frequency)
 
     # current out of v1, per volt
     return (s * (2 * c1 + cz + settings["c_v1_parasitic"]) - s * cz * summing
             + (1 - settings["gmr1"]) / settings["req"]
             + 2 / (settings["r_damp"] + 1 / (s * settings["c_damp"]))
-            + (1 - summing) / r2 - out / rg + 1 / settings["rg_load"])
+            + (1 - summing) / r2 + v2 / rg + 1 / settings["rg_load"])
 
 
-def sum_capacitance(settings, loop_unity):
-    """Capacitance on each summing node of the second integrator beyond C2 and Cz
-    (the amplifier's input, Miller part included) that puts the unity crossing of
-    the model's differential loop gain, A(s) C2 s / (s (C2 + Cz + Cs) + 1/R2),
-    where the int2 bench's Tian probe measures it (loop_unity, Hz)."""
-    gain = 10 ** (settings["int2_gain_db"] / 20)
-    omega = 2 * np.pi * loop_unity
-    if not (np.isfinite(omega) and 0 < loop_unity < settings["int2_gbw"]):
-        raise ModelError(f"loop unity crossing {loop_unity:.4g} Hz is not below the amplifier's gain-bandwidth")
-    amplifier = gain / abs(1 + 1j * omega * gain / (2 * np.pi * settings["int2_gbw"]))
-    total = np.sqrt((amplifier * omega * settings["c2"]) ** 2 - 1 / settings["r2"] ** 2) / omega
-    capacitance = total - settings["c2"] - settings["cz"]
-    if capacitance <= 0:
-        raise ModelError("the summing node's capacitance comes out negative: the loop is faster than C2 and Cz allow")
-    return capacitance
+# band over which the second integrator is fitted to its measured response
+INT2_FIT_BAND = (1e3, 100e6)
+
+
+INT2_FITTED = ("int2_gbw", "int2_pole2", "int2_zero_inverse", "int2_coupling_zero", "int2_coupling_pole", "c_sum",
+               "c2")
+
+
+def fit_int2(settings, frequency, v2, summing):
+    """The second integrator's gain-bandwidth, second pole, zero, coupling step
+    and summing-node capacitance (INT2_FITTED) that bring the model's response
+    (int2_transfer) to the measured one over INT2_FIT_BAND, the DC gain held at
+    its setting. v2 and summing are the measured complex transfers from v1.
+    Returns the settings and the largest relative error left in either transfer."""
+    from scipy.optimize import least_squares
+
+    frequency = np.asarray(frequency, dtype=float)
+    v2 = np.asarray(v2, dtype=complex)
+    summing = np.asarray(summing, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != v2.shape or frequency.shape != summing.shape:
+        raise ModelError("need matching frequency and transfer arrays")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(v2)) and np.all(np.isfinite(summing))):
+        raise ModelError("transfer reading holds a value that is not finite")
+    band = (frequency >= INT2_FIT_BAND[0]) & (frequency <= INT2_FIT_BAND[1])
+    if band.sum() < 10 or np.any(v2[band] == 0) or np.any(summing[band] == 0):
+        raise ModelError("transfer reading does not cover the fitted band")
+    frequency, v2, summing = frequency[band], v2[band], summing[band]
+
+    def model_settings(p):
+        return {**settings, "int2_gbw": np.exp(p[0]), "int2_pole2": np.exp(p[1]), "int2_zero_inverse": p[2] * 1e-9,
+                "int2_coupling_zero": np.exp(p[3]), "int2_coupling_pole": np.exp(p[4]), "c_sum": np.exp(p[5]),
+                "c2": settings["c2"] * p[6]}
+
+    def residual(p):
+        fitted_v2, fitted_summing = int2_transfer(model_settings(p), frequency)
+        return np.concatenate([np.log(fitted_v2 / v2).view(float), np.log(fitted_summing / summing).view(float)])
+
+    # bounds that keep each element physical: poles and zeros within the
+    # simulated range, and C2 within 30 % of the drawn capacitor
+    low = [np.log(10e6), np.log(10e6), -20.0, np.log(100.0), np.log(100.0), np.log(10e-15), 0.7]
+    high = [np.log(2e9), np.log(10e9), 20.0, np.log(10e6), np.log(10e6), np.log(3e-12), 1.3]
+    start = [np.log(settings["int2_gbw"]), np.log(3 * settings["int2_gbw"]), 0.0, np.log(50e3), np.log(100e3),
+             np.log(300e-15), 1.0]
+    result = least_squares(residual, start, bounds=(low, high), x_scale=0.1)
+    fitted = model_settings(result.x)
+    fitted_v2, fitted_summing = int2_transfer(fitted, frequency)
+    error = max(np.max(np.abs(fitted_v2 / v2 - 1)), np.max(np.abs(fitted_summing / summing - 1)))
+    return {name: fitted[name] for name in INT2_FITTED}, error
+
+
+def output_impedance(settings, frequency):
+    """The second integrator's differential output impedance as
+    budra_integrator2.sv has it: R0 (1 + s/zl)/(1 + s/pl) (1 + s/z) / ((1 + s/p1)(1 + s/p2)),
+    the first term for the integrator's loop gain, which falls at low frequency."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+
+    def term(name):
+        return 1 + s / (2 * np.pi * settings[name])
+
+    return (settings["int2_zout"] * term("int2_zout_low_zero") / term("int2_zout_low_pole")
+            * term("int2_zout_zero") / (term("int2_zout_pole1") * term("int2_zout_pole2")))
+
+
+# band over which the output impedance is fitted: from below the band to well past the clock
+ZOUT_FIT_BAND = (10e3, 100e6)
+ZOUT_FITTED = ("int2_zout", "int2_zout_zero", "int2_zout_pole1", "int2_zout_pole2", "int2_zout_low_zero",
+               "int2_zout_low_pole")
+
+
+def fit_output_impedance(settings, frequency, impedance):
+    """R0, the zero and the two poles of output_impedance that bring it to the
+    measured differential output impedance over ZOUT_FIT_BAND. Returns the
+    settings and the largest relative error left."""
+    from scipy.optimize import least_squares
+
+    frequency = np.asarray(frequency, dtype=float)
+    impedance = np.asarray(impedance, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != impedance.shape:
+        raise ModelError("need matching frequency and impedance arrays")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(impedance))):
+        raise ModelError("impedance reading holds a value that is not finite")
+    band = (frequency >= ZOUT_FIT_BAND[0]) & (frequency <= ZOUT_FIT_BAND[1])
+    if band.sum() < 10 or np.any(impedance[band] == 0):
+        raise ModelError("impedance reading does not cover the fitted band")
+    frequency, impedance = frequency[band], impedance[band]
+
+    def model_settings(p):
+        return {**settings, **dict(zip(ZOUT_FITTED, np.exp(p)))}
+
+    def residual(p):
+        return np.log(output_impedance(model_settings(p), frequency) / impedance).view(float)
+
+    start = np.log([abs(impedance[0]), 2e6, 20e6, 100e6, 200e3, 20e3])
+    result = least_squares(residual, start, bounds=(np.log([1.0] + [1e3] * 5), np.log([1e7] + [1e10] * 5)),
+                           x_scale=0.1)
+    fitted = model_settings(result.x)
+    error = np.max(np.abs(output_impedance(fitted, frequency) / impedance - 1))
+    return {name: fitted[name] for name in ZOUT_FITTED}, error
 
 
 def fit_v1_parasitic(settings, frequency, susceptance):

@@ -20,12 +20,18 @@ module budra_analog (
     .legs_on, .c1_short, .v1, .v1_slope
   );
 
+  // The adders' v2 legs return to the comparator nodes, not to the fixed level
+  // of the int2 bench, so the nodes pull v2 through its output impedance.
+  real adder_v2_leg, load;
+  initial adder_v2_leg = budra_model_pkg::setting("adder_v2_leg");
+  assign load = (node_hi + node_lo) / adder_v2_leg;
+
   budra_integrator2 second (
-    .tick, .v1, .v1_slope, .legs_on, .c2_short, .sum, .sum_slope, .out
+    .tick, .v1, .v1_slope, .legs_on, .c2_short, .load, .sum, .sum_slope, .out
   );
 
-  budra_adder #(.SIDE(1.0)) adder_hi (.tick, .out, .direct_level, .node(node_hi));
-  budra_adder #(.SIDE(-1.0)) adder_lo (.tick, .out, .direct_level, .node(node_lo));
+  budra_adder #(.SIDE(1.0)) adder_hi (.tick, .clk, .out, .direct_level, .node(node_hi));
+  budra_adder #(.SIDE(-1.0)) adder_lo (.tick, .clk, .out, .direct_level, .node(node_lo));
 
   real taken_hi, taken_lo;
   budra_comparator #(.OFFSET("offset_hi")) comparator_hi (

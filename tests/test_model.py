@@ -329,33 +329,79 @@ def test_code_zero_states_alternate(tmp_path):
     assert rotated == pytest.approx(base, abs=1.0)
 
 
-# SUMMING NODE CAPACITANCE
-def loop_crossing(settings):
-    """Unity crossing of the model's differential loop gain, by bisection."""
-    gain = 10 ** (settings["int2_gain_db"] / 20)
-    def magnitude(frequency):
-        s = 2j * np.pi * frequency
-        amplifier = gain / (1 + s * gain / (2 * np.pi * settings["int2_gbw"]))
-        total = settings["c2"] + settings["cz"] + settings["c_sum"]
-        return abs(amplifier * s * settings["c2"] / (s * total + 1 / settings["r2"]))
-    low, high = 1e5, settings["int2_gbw"]
-    for _ in range(200):
-        middle = np.sqrt(low * high)
-        low, high = (middle, high) if magnitude(middle) > 1 else (low, middle)
-    return low
+# SECOND INTEGRATOR FIT
+FIT_FREQUENCY = np.logspace(0, 10, 201)
+DRAWN_INT2 = {**model.nominal(), "int2_gain_db": 66.0, "int2_gbw": 70e6, "int2_pole2": 110e6,
+              "int2_zero_inverse": -6e-9, "int2_coupling_zero": 30e3, "int2_coupling_pole": 90e3, "c_sum": 560e-15,
+              "c2": 59e-15}
 
 
-def test_sum_capacitance_known_answer():
-    settings = {**model.nominal(), "c_sum": 400e-15, "int2_gbw": 111e6, "int2_gain_db": 66.0}
-    crossing = loop_crossing(settings)
-    assert model.sum_capacitance(settings, crossing) == pytest.approx(400e-15, rel=1e-4)
-    # half the crossing frequency is about twice the total capacitance
-    doubled = model.sum_capacitance(settings, crossing / 2) + settings["c2"] + settings["cz"]
-    assert doubled / (400e-15 + settings["c2"] + settings["cz"]) == pytest.approx(2.0, rel=0.02)
+def test_int2_fit_known_answer():
+    v2, summing = model.int2_transfer(DRAWN_INT2, FIT_FREQUENCY)
+    fitted, error = model.fit_int2({**DRAWN_INT2, "c2": 57e-15, "int2_gbw": 111e6}, FIT_FREQUENCY, v2, summing)
+    assert error < 1e-3
+    assert fitted["c2"] == pytest.approx(59e-15, rel=0.01)
+    assert fitted["c_sum"] == pytest.approx(560e-15, rel=0.05)
 
 
-@pytest.mark.parametrize("crossing", [0.0, 200e6, float("nan"), 60e6])
-def test_sum_capacitance_rejects_impossible_crossings(crossing):
-    settings = {**model.nominal(), "int2_gbw": 111e6, "int2_gain_db": 66.0}
+def test_int2_fit_cannot_hide_a_doubled_c2():
+    v2, summing = model.int2_transfer({**DRAWN_INT2, "c2": 118e-15}, FIT_FREQUENCY)
+    _, error = model.fit_int2(DRAWN_INT2, FIT_FREQUENCY, v2, summing)
+    assert error > 0.1
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "zero", "shape"])
+def test_int2_fit_rejects_garbled_readings(garble):
+    v2, summing = model.int2_transfer(DRAWN_INT2, FIT_FREQUENCY)
+    frequency = FIT_FREQUENCY
+    if garble == "short":
+        frequency, v2, summing = frequency[:5], v2[:5], summing[:5]
+    elif garble == "nan":
+        v2 = v2.copy()
+        v2[50] = np.nan
+    elif garble == "zero":
+        summing = np.zeros_like(summing)
+    else:
+        v2 = v2[:-1]
     with pytest.raises(model.ModelError):
-        model.sum_capacitance(settings, crossing)
+        model.fit_int2(DRAWN_INT2, frequency, v2, summing)
+
+
+# OUTPUT IMPEDANCE FIT
+DRAWN_ZOUT = {**model.nominal(), "int2_zout": 8800.0, "int2_zout_zero": 1.7e6, "int2_zout_pole1": 17e6,
+              "int2_zout_pole2": 120e6, "int2_zout_low_zero": 110e3, "int2_zout_low_pole": 4.3e3}
+
+
+def test_output_impedance_fit_known_answer():
+    impedance = model.output_impedance(DRAWN_ZOUT, FIT_FREQUENCY)
+    fitted, error = model.fit_output_impedance(model.nominal(), FIT_FREQUENCY, impedance)
+    assert error < 1e-3
+    again = model.output_impedance({**model.nominal(), **fitted}, [1e6, 10e6])
+    assert again == pytest.approx(model.output_impedance(DRAWN_ZOUT, [1e6, 10e6]), rel=1e-3)
+    doubled, _ = model.fit_output_impedance(model.nominal(), FIT_FREQUENCY, 2 * impedance)
+    assert model.output_impedance({**model.nominal(), **doubled}, [1e6])[0] == pytest.approx(2 * again[0], rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "zero"])
+def test_output_impedance_fit_rejects_garbled_readings(garble):
+    impedance = model.output_impedance(DRAWN_ZOUT, FIT_FREQUENCY)
+    frequency = FIT_FREQUENCY
+    if garble == "short":
+        frequency, impedance = frequency[:5], impedance[:5]
+    elif garble == "nan":
+        impedance = impedance.copy()
+        impedance[100] = np.nan
+    else:
+        impedance = np.zeros_like(impedance)
+    with pytest.raises(model.ModelError):
+        model.fit_output_impedance(model.nominal(), frequency, impedance)
+
+
+def test_adders_pull_v2_through_the_output_impedance(tmp_path):
+    # with an output impedance the direct path's step at the nodes reaches v2
+    # and the node at the next decision moves by its share
+    plain = model.pulse_response(model.nominal(), tmp_path, name="plain")
+    pulled = model.pulse_response({**model.nominal(), **{k: v for k, v in DRAWN_ZOUT.items() if "zout" in k}},
+                                  tmp_path, name="pulled")
+    step = (pulled - pulled[0])[1, 0] - (plain - plain[0])[1, 0]
+    assert step < -1e-3

@@ -7,6 +7,7 @@ import os
 import subprocess
 import sys
 import time
+from dataclasses import replace
 from multiprocessing import Pool
 from pathlib import Path
 
@@ -37,6 +38,16 @@ CHECK_SEEDS = tuple(range(33, 65))
 DITHER = 1e-9               # V/sqrt(Hz) differential at the input
 SPREAD_MAX = 0.2            # dB, standard deviation of the nominal mean
 GBW_CHECK = 1 / 3
+
+# The loop around which the changes are taken is the drawn one with the second
+# integrator and the DAC as the benches measure them at tt: 137 MHz and 66 dB
+# open-loop, a summing node that puts the integrator's loop crossing at the
+# measured 12.6 MHz as a single pole would (320 fF), and 0.59 ns from the clock
+# to the DAC current.
+NOMINAL_GBW = 137e6
+NOMINAL_GAIN_DB = 66.0
+NOMINAL_SUM_CAP = 320e-15
+NOMINAL_CLOCK_TO_DAC = 0.59e-9
 
 FACTORS = (1.25, 1.5, 2.0, 3.0, 5.0, 10.0)
 GRIDS = {
@@ -152,8 +163,10 @@ def section(report):
              f"Run of `python3 tools/pulse_limit.py --doc doc/loop.md` (make pulse-limit) on commit "
              f"{report['commit']}, {report['seconds']:.0f} s, loop study only.", "",
              f"The nominal condition is RC {nominal.rc}, Gm*R1 {nominal.gmr1}, the second integrator's "
-             f"amplifier at {nominal.gain_db:.0f} dB and {nominal.gbw / 1e6:.0f} MHz, and the DAC "
-             f"{nominal.clock_to_dac * 1e9:.0f} ns after the rising edge. Each SQNR is the mean noise power "
+             f"amplifier at {nominal.gain_db:.0f} dB and {nominal.gbw / 1e6:.0f} MHz with "
+             f"{NOMINAL_SUM_CAP * 1e15:.0f} fF on each summing node, which give the integrator's loop "
+             f"crossing that the int2 bench measures at tt, and the DAC "
+             f"{nominal.clock_to_dac * 1e9:.2f} ns after the rising edge. Each SQNR is the mean noise power "
              f"of {len(SEEDS)} records at {LEVEL:.0f} dBFS and 31 kHz ({SAMPLES} samples), one a seed "
              f"({SEEDS[0]} to {SEEDS[-1]}), each with a seeded white input noise of "
              f"{DITHER * 1e9:.0f} nV/sqrt(Hz). Without that noise the seeds fall on a few limit cycles, "
@@ -165,8 +178,10 @@ def section(report):
              f"give {report['check_sqnr']:.2f} dB.", "",
              f"Each change below is the smallest, from a grid walked outwards and then {STEPS} bisection "
              f"steps, that costs {COST_DB:.0f} dB of SQNR. The pulse difference is the worst difference of "
-             f"the adder's response over the {AFTER} decisions after one DAC pulse, against the nominal "
-             f"loop, in % of the nominal response's peak (budra/pulse.py, error_pct).", "",
+             f"the adder's response over the {AFTER} decisions after one DAC pulse and its opposite at the "
+             f"next decision, against the nominal loop, in % of the nominal response's peak "
+             f"(budra/pulse.py, error_pct). The opposite pulse keeps v2 within its working swing, where a "
+             f"single pulse of the open loop would take it past 0.8 V.", "",
              "| change | direction | 1 dB size | value there | SQNR there | pulse difference |",
              "|---|---|---|---|---|---|"]
     for row in report["rows"]:
@@ -212,7 +227,8 @@ def value_words(name, design, condition):
 
 def study(jobs):
     started = time.time()
-    design, nominal = loop.CHOSEN, loop.Condition()
+    design = replace(loop.CHOSEN, sum_cap=NOMINAL_SUM_CAP)
+    nominal = loop.Condition(gbw=NOMINAL_GBW, gain_db=NOMINAL_GAIN_DB, clock_to_dac=NOMINAL_CLOCK_TO_DAC)
     reference = loop.pulse_pair(design, nominal, AFTER)
     with Pool(jobs) as pool:
         def sqnr_of(seeds, changed_design, changed_condition):
