@@ -31,10 +31,11 @@ def level_at(cycle):
 
 
 def code_pwl(net):
-    """Driver input for a code net; the driver inverts."""
+    """Driver input for an element drive, code 0 in its first state; the driver
+    inverts."""
     def value(level):
-        high = {"code_p": level == 1, "code_p_b": level != 1,
-                "code_n": level == -1, "code_n_b": level != -1}[net]
+        high = {"element_p1": level == 1, "element_p2": level != -1,
+                "element_n1": level == -1, "element_n2": level != 1}[net]
         return "0" if high else "{vdd}"
     points = [(0.0, value(level_at(0)))]
     for cycle in sorted(LEVELS)[1:]:
@@ -57,7 +58,7 @@ def deck():
         f"xdrive_{net}_p {net} drive_{net} vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u\n"
         f"xdrive_{net}_n {net} drive_{net} 0 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u\n"
         f"cw_{net} {net} 0 20f"
-        for net in ("code_p", "code_p_b", "code_n", "code_n_b"))
+        for net in ("element_p1", "element_p2", "element_n1", "element_n2"))
     return f"""
 .option method=gear reltol=1e-4
 
@@ -86,17 +87,11 @@ rv1n v1 v1n 1k
 cv1p v1p 0 16p
 cv1n v1n 0 16p
 
-* CODE DRIVERS, LIKE THE LOGIC'S OUTPUT CELLS
+* ELEMENT DRIVERS, LIKE THE LOGIC'S FLOPS
 {drivers}
 
 * BLOCKS
-xdac v1p v1n element_p1 element_p2 element_n1 element_n2 code_p code_p_b code_n code_n_b
-+ ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
-* the elements stay at code 0, because only the direct path reaches the adders
-vep1 element_p1 0 0
-vep2 element_p2 0 {{vdd}}
-ven1 element_n1 0 0
-ven2 element_n2 0 {{vdd}}
+xdac v1p v1n element_p1 element_p2 element_n1 element_n2 ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
 xadd v2p v2n ddp1 ddp2 ddn1 ddn2 vrefp vrefn hip hin lop lon 0 budra_adder
 xcmphi hip hin clk above_hi above_hi_b vdd 0 budra_cmp
 xcmplo lop lon clk above_lo above_lo_b vdd 0 budra_cmp
@@ -134,9 +129,9 @@ let lop1 = v(lop)
 echo "@probed $&hip1 $&lop1"
 alter ihi dc = 0
 alter ilo dc = 0
-save v(hip) v(hin) v(lop) v(lon) v(clk) v(code_p) v(code_n_b) v(v2p) v(v2n)
+save v(hip) v(hin) v(lop) v(lon) v(clk) v(element_p1) v(element_p2) v(v2p) v(v2n)
 tran 10p {stop} 0 20p
-wrdata adder_wave.txt v(hip) v(hin) v(lop) v(lon) v(clk) v(code_p) v(code_n_b) v(v2p) v(v2n)
+wrdata adder_wave.txt v(hip) v(hin) v(lop) v(lon) v(clk) v(element_p1) v(element_p2) v(v2p) v(v2n)
 .endc
 """
 
@@ -159,7 +154,7 @@ def read_wave(path):
         raise ngspice.SimulationError(f"unexpected waveform columns in {path}")
     time = data[:, 0]
     columns = data[:, 1::2]
-    names = ["hip", "hin", "lop", "lon", "clk", "code_p", "code_n_b", "v2p", "v2n"]
+    names = ["hip", "hin", "lop", "lon", "clk", "element_p1", "element_p2", "v2p", "v2n"]
     return time, dict(zip(names, columns.T))
 
 
@@ -192,7 +187,7 @@ def figures(time, wave, vdd):
             settled.append((now - before) / (final - before))
             weights.append(-(final - before) / (2 * 0.8 * step))
         edge_rise = rises[np.argmin(np.abs(rises - rise(cycle)))]
-        net = "code_p" if (level_at(cycle) == 1 or level_at(cycle - 1) == 1) else "code_n_b"
+        net = "element_p1" if (level_at(cycle) == 1 or level_at(cycle - 1) == 1) else "element_p2"
         edges = np.concatenate([crossings(time, wave[net], half, +1), crossings(time, wave[net], half, -1)])
         after = edges[(edges > edge_rise) & (edges < edge_rise + PERIOD / 2)]
         if not len(after):

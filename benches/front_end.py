@@ -36,10 +36,6 @@ vtest legs_on 0 0
 vc2 c2_short 0 {vdd}
 vc1 c1_short 0 0
 vtp tp_on 0 {vdd}
-vcp code_p 0 0
-vcpb code_p_b 0 {vdd}
-vcn code_n 0 0
-vcnb code_n_b 0 {vdd}
 vep1 element_p1 0 0
 vep2 element_p2 0 {vdd}
 ven1 element_n1 0 0
@@ -53,8 +49,7 @@ vt4 trim4 0 0
 * BLOCKS
 xbias iref ipfa iint2 vdd 0 budra_bias
 xint1 vinp vinn v1p v1n atp atn trim0 trim1 trim2 trim3 trim4 c1_short tp_on ipfa vrefp vrefn cmfb cmfb vdd 0 budra_int1
-xdac v1p v1n element_p1 element_p2 element_n1 element_n2 code_p code_p_b code_n code_n_b
-+ ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
+xdac v1p v1n element_p1 element_p2 element_n1 element_n2 ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
 """
 
 # In test mode R2 is open and Cz carries no DC, so the DC readings leave the

@@ -39,13 +39,12 @@ module logic_bench_tb;
 
   // DEVICES
   logic above_hi, above_lo;
-  logic code_p, code_p_b, code_n, code_n_b, c1_short, c2_short, legs_on, tp_on;
+  logic code_p, code_n, c1_short, c2_short, legs_on, tp_on;
   logic element_p1, element_p2, element_n1, element_n2;
   real v1, v2;
 
   budra_analog analog (
     .tick(tick), .clk(clk), .vin(vin),
-    .code_p(code_p), .code_p_b(code_p_b), .code_n(code_n), .code_n_b(code_n_b),
     .element_p1(element_p1), .element_p2(element_p2), .element_n1(element_n1), .element_n2(element_n2),
     .c1_short(c1_short), .c2_short(c2_short), .legs_on(legs_on), .tp_on(tp_on),
     .above_hi(above_hi), .above_lo(above_lo), .v1(v1), .v2(v2)
@@ -53,7 +52,7 @@ module logic_bench_tb;
 
   budra_logic dut (
     .clk(clk), .rst_n(rst_n), .test(test), .above_hi(above_hi), .above_lo(above_lo),
-    .code_p(code_p), .code_p_b(code_p_b), .code_n(code_n), .code_n_b(code_n_b),
+    .code_p(code_p), .code_n(code_n),
     .element_p1(element_p1), .element_p2(element_p2), .element_n1(element_n1), .element_n2(element_n2),
     .c1_short(c1_short), .c2_short(c2_short), .legs_on(legs_on), .tp_on(tp_on)
   );
@@ -61,16 +60,15 @@ module logic_bench_tb;
   // REFERENCE
   // The code is the decision registered at the rising edge: +1 above the upper
   // threshold, -1 below the lower one, 0 between. Test and reset hold code 0.
-  // Code 0 takes the element state that swap selects, and swap toggles at every
-  // code 0 in conversion. Test clears it one edge late, so the first code 0 in
-  // test may still be the swapped state.
+  // turn toggles at every code 0 in conversion and code 0 takes the state that
+  // the new turn selects, the swapped one on turn. Test clears turn at once.
   localparam logic [3:0] PLUS = 4'b1100;   // element_p1, element_p2, element_n1, element_n2
   localparam logic [3:0] MINUS = 4'b0011;
   localparam logic [3:0] ZERO = 4'b0101;
   localparam logic [3:0] ZERO_SWAPPED = 4'b1010;
 
   int code = 0;
-  logic swap = 1'b0;
+  logic swap = 1'b0;           // turn
   logic [3:0] elements = ZERO;
   int swaps_cleared_by_test = 0, swaps_cleared_by_reset = 0;
 
@@ -88,15 +86,14 @@ module logic_bench_tb;
       else next = -1;
       if (test && swap) swaps_cleared_by_test++;
       code <= next;
-      elements <= next == 1 ? PLUS : next == -1 ? MINUS : swap ? ZERO_SWAPPED : ZERO;
+      elements <= next == 1 ? PLUS : next == -1 ? MINUS : (!test && !swap) ? ZERO_SWAPPED : ZERO;
       swap <= !test && (swap ^ (next == 0));
     end
   end
 
-  function automatic logic [11:0] expected();
+  function automatic logic [9:0] expected();
     logic in_reset = !rst_n;
-    return {code == 1, code != 1, code == -1, code != -1, elements,
-            in_reset, in_reset || test, !test, test};
+    return {code == 1, code == -1, elements, in_reset, in_reset || test, !test, test};
   endfunction
 
   // COMPARISON
@@ -108,14 +105,13 @@ module logic_bench_tb;
   int trace;                             // per-cycle record in cycles.txt
 
   task automatic compare(string when);
-    string names [12] = '{"tp_on", "legs_on", "c2_short", "c1_short",
-                          "element_n2", "element_n1", "element_p2", "element_p1",
-                          "code_n_b", "code_n", "code_p_b", "code_p"};
-    logic [11:0] got = {code_p, code_p_b, code_n, code_n_b, element_p1, element_p2, element_n1, element_n2,
-                        c1_short, c2_short, legs_on, tp_on};
-    logic [11:0] want = expected();
+    string names [10] = '{"tp_on", "legs_on", "c2_short", "c1_short",
+                          "element_n2", "element_n1", "element_p2", "element_p1", "code_n", "code_p"};
+    logic [9:0] got = {code_p, code_n, element_p1, element_p2, element_n1, element_n2,
+                       c1_short, c2_short, legs_on, tp_on};
+    logic [9:0] want = expected();
     checks++;
-    for (int bit_index = 0; bit_index < 12; bit_index++) begin
+    for (int bit_index = 0; bit_index < 10; bit_index++) begin
       if (got[bit_index] !== want[bit_index]) begin
         errors++;
         if (errors <= REPORTED)

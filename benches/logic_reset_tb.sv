@@ -4,7 +4,7 @@
 module logic_reset_tb;
 
   localparam int CASES = 108;
-  localparam int OUTPUTS = 12;
+  localparam int OUTPUTS = 10;
   localparam real HALF = 15.625;
 
   // TIMELINE
@@ -43,7 +43,7 @@ module logic_reset_tb;
 
   for (genvar k = 0; k < CASES; k++) begin : dut
     logic clk, rst_n, test, above_hi, above_lo;
-    logic code_p, code_p_b, code_n, code_n_b, c1_short, c2_short, legs_on, tp_on;
+    logic code_p, code_n, c1_short, c2_short, legs_on, tp_on;
     logic element_p1, element_p2, element_n1, element_n2;
 
     assign clk = clock_of(k) == 0 ? 1'b0 : clock_of(k) == 1 ? 1'b1 : clock_running;
@@ -54,12 +54,12 @@ module logic_reset_tb;
 
     budra_logic logic_under_test (
       .clk(clk), .rst_n(rst_n), .test(test), .above_hi(above_hi), .above_lo(above_lo),
-      .code_p(code_p), .code_p_b(code_p_b), .code_n(code_n), .code_n_b(code_n_b),
+      .code_p(code_p), .code_n(code_n),
       .element_p1(element_p1), .element_p2(element_p2), .element_n1(element_n1), .element_n2(element_n2),
       .c1_short(c1_short), .c2_short(c2_short), .legs_on(legs_on), .tp_on(tp_on)
     );
 
-    assign outputs[k*OUTPUTS +: OUTPUTS] = {code_p, code_p_b, code_n, code_n_b,
+    assign outputs[k*OUTPUTS +: OUTPUTS] = {code_p, code_n,
                                             element_p1, element_p2, element_n1, element_n2,
                                             c1_short, c2_short, legs_on, tp_on};
   end
@@ -71,7 +71,7 @@ module logic_reset_tb;
   function automatic string output_name(int bit_index);
     string names [OUTPUTS] = '{"tp_on", "legs_on", "c2_short", "c1_short",
                                "element_n2", "element_n1", "element_p2", "element_p1",
-                               "code_n_b", "code_n", "code_p_b", "code_p"};
+                               "code_n", "code_p"};
     return names[bit_index];
   endfunction
 
@@ -83,13 +83,13 @@ module logic_reset_tb;
     return 2'bxx;
   endfunction
 
-  // Element drives (p1, p2, n1, n2) of a code. Reset clears swap, and a steady
-  // code 0 in conversion swaps the state at every edge, so the edges after
-  // release take the plain state first.
+  // Element drives (p1, p2, n1, n2) of a code. Reset clears turn, and a steady
+  // code 0 in conversion toggles it at every edge, so the edges after release
+  // take the swapped state first.
   function automatic logic [3:0] elements_of(logic [1:0] code, logic test, int edges);
     if (code === 2'b10) return 4'b1100;
     if (code === 2'b01) return 4'b0011;
-    if (code === 2'b00) return !test && edges % 2 == 0 ? 4'b1010 : 4'b0101;
+    if (code === 2'b00) return !test && edges % 2 == 1 ? 4'b1010 : 4'b0101;
     return 4'bxxxx;
   endfunction
 
@@ -101,7 +101,7 @@ module logic_reset_tb;
       logic test = level(test_of(index));
       bit clocked = !in_reset && edges > 0 && clock_of(index) == 2;
       if (clocked) code = next_code(index);
-      want = {code[1], ~code[1], code[0], ~code[0], elements_of(code, test, clocked ? edges : 1),
+      want = {code[1], code[0], elements_of(code, test, clocked ? edges : 0),
               in_reset, in_reset | test, ~test, test};
 
       for (int bit_index = 0; bit_index < OUTPUTS; bit_index++) begin

@@ -20,17 +20,16 @@ vtest test 0 pwl(0 0 218.75n 0 218.85n {vdd} 281.25n {vdd} 281.35n 0)
 vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd} 305n {vdd} 305.1n 0 315n 0 315.1n {vdd})
 
 * DEVICE UNDER TEST
-xdut clk rst_n test above_hi above_lo code_p code_p_b code_n code_n_b
+xdut clk rst_n test above_hi above_lo code_p code_n
 + element_p1 element_p2 element_n1 element_n2 c1_short c2_short legs_on tp_on vdd 0 budra_logic
 
 * LOADS
-* The code nets drive the DAC's element and direct-path switches, with the top
-* level's wire estimates. 20 fF stands in for the mode switches and their wires.
-xdac v1p v1n element_p1 element_p2 element_n1 element_n2 code_p code_p_b code_n code_n_b ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
+* The element drives switch the DAC's elements and its direct path, and the code
+* nets only leave the macro, each with the top level's wire estimate. 20 fF
+* stands in for the mode switches and their wires.
+xdac v1p v1n element_p1 element_p2 element_n1 element_n2 ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
 cp code_p 0 20f
-cpb code_p_b 0 20f
 cn code_n 0 20f
-cnb code_n_b 0 20f
 cep1 element_p1 0 20f
 cep2 element_p2 0 20f
 cen1 element_n1 0 20f
@@ -46,7 +45,7 @@ cl legs_on 0 20f
 ct tp_on 0 20f
 
 .option method=gear reltol=1e-4
-.save i(vv1p) i(vv1n) v(vdd) v(clk) v(code_p) v(code_p_b) v(code_n) v(code_n_b)
+.save i(vv1p) i(vv1n) v(vdd) v(clk) v(code_p) v(code_n)
 + v(element_p1) v(element_p2) v(element_n1) v(element_n2) v(c1_short) v(c2_short) v(legs_on) v(tp_on)
 
 .control
@@ -58,15 +57,12 @@ compose tcheck values 10n 48.875n 80.125n 111.375n 142.625n 173.875n 205.125n 23
 compose after_edge values 0 1 1 1 1 1 1 1 1 1 0 1 1 1
 compose want_code_p values 0 1 0 0 1 0 1 0 0 1 0 0 0 1
 compose want_code_n values 0 0 0 1 0 1 0 0 0 0 0 1 0 0
-let want_code_p_b = 1 - want_code_p
-let want_code_n_b = 1 - want_code_n
-* Code 0 takes the elements' two states in turn: the first after reset, the
-* other at the next code 0, and the first again throughout test after its
-* first cycle (checks 7 and 8).
-compose want_element_p1 values 0 1 0 0 1 0 1 1 0 1 0 0 0 1
-compose want_element_p2 values 1 1 1 0 1 0 1 0 1 1 1 0 1 1
-compose want_element_n1 values 0 0 0 1 0 1 0 1 0 0 0 1 0 0
-compose want_element_n2 values 1 0 1 1 0 1 0 0 1 0 1 1 1 0
+* Code 0 takes the elements' two states in turn, the second state at the first
+* code 0 after reset, and the first state throughout test.
+compose want_element_p1 values 0 1 1 0 1 0 1 0 0 1 0 0 1 1
+compose want_element_p2 values 1 1 0 0 1 0 1 1 1 1 1 0 0 1
+compose want_element_n1 values 0 0 1 1 0 1 0 0 0 0 0 1 1 0
+compose want_element_n2 values 1 0 0 1 0 1 0 1 1 0 1 1 0 0
 compose want_test values 0 0 0 0 0 0 0 1 1 0 0 0 0 0
 compose want_rst values 0 1 1 1 1 1 1 1 1 1 0 1 1 1
 let want_c1_short = want_rst eq 0
@@ -78,8 +74,8 @@ let want_tp_on = want_test eq 1
 tran 50p 405n
 
 * CLOCK TO SWITCH DRIVE
-* Every code net is timed from the rising clock edge before each check at which
-* it changed. The two checks in reset follow no clock edge.
+* Every element drive is timed from the rising clock edge before each check at
+* which it changed. The two checks in reset follow no clock edge.
 let half = v(vdd)[0] / 2
 let switch_drive = 0
 let timed = 0
@@ -89,7 +85,7 @@ while k < length(tcheck)
   if after_edge[k] = 1
     let search_from = tcheck[k] - 2.5n
     let search_ns = search_from * 1e9
-    foreach out code_p code_p_b code_n code_n_b element_p1 element_p2 element_n1 element_n2
+    foreach out element_p1 element_p2 element_n1 element_n2
       let wanted = want_$out
       if wanted[k] ne wanted[k - 1]
         let delay = -1
@@ -109,12 +105,12 @@ while k < length(tcheck)
   let k = k + 1
 end
 let switch_drive_ns = switch_drive * 1e9
-echo "switch drive timed on $&timed code edges, $&failed failed"
+echo "switch drive timed on $&timed edges, $&failed failed"
 if (failed = 0) & (timed > 0)
   echo "switch_drive_ns = $&switch_drive_ns"
 end
 
-linearize i(vv1p) i(vv1n) v(clk) v(vdd) v(code_p) v(code_p_b) v(code_n) v(code_n_b)
+linearize i(vv1p) i(vv1n) v(clk) v(vdd) v(code_p) v(code_n)
 + v(element_p1) v(element_p2) v(element_n1) v(element_n2) v(c1_short) v(c2_short) v(legs_on) v(tp_on)
 
 * CLOCK TO DAC CURRENT
@@ -172,7 +168,7 @@ while k < length(tcheck)
   let when_ns = tcheck[k] * 1e9
   let index = floor(tcheck[k] / step + 0.5)
   let supply = v(vdd)[index]
-  foreach out code_p code_p_b code_n code_n_b element_p1 element_p2 element_n1 element_n2 c1_short c2_short legs_on tp_on
+  foreach out code_p code_n element_p1 element_p2 element_n1 element_n2 c1_short c2_short legs_on tp_on
     let level = v($out)[index]
     let wanted = want_$out
     let want = wanted[k]

@@ -69,12 +69,7 @@ vep1 element_p1 0 0
 vep2 element_p2 0 0
 ven1 element_n1 0 0
 ven2 element_n2 0 0
-vcp code_p 0 0
-vcpb code_p_b 0 {vdd}
-vcn code_n 0 0
-vcnb code_n_b 0 {vdd}
-xdac v1p v1n element_p1 element_p2 element_n1 element_n2 code_p code_p_b code_n code_n_b
-+ ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
+xdac v1p v1n element_p1 element_p2 element_n1 element_n2 ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd 0 budra_dac
 cdd1 ddp1 0 10f
 cdd2 ddp2 0 10f
 cdd3 ddn1 0 10f
@@ -155,7 +150,7 @@ def passives():
 
 def dac_levels(header=None, name="dac"):
     """Differential current into v1 of each element state, v1p and v1n held at
-    0.48 V. The direct-path switches stay at code 0, because they feed the adders."""
+    0.48 V."""
     lines = []
     for state, drives in DAC_STATES.items():
         lines += [f"alter v{pin} dc = {'$vddv' if high else 0}" for pin, high in zip(("ep1", "ep2", "en1", "en2"), drives)]

@@ -41,14 +41,15 @@ vtest test 0 0
 * The comparators run on their outputs cmp_hi and cmp_lo alone, and the logic
 * takes the forced decisions in their place.
 xanalog vinp vinn vrefp vrefn iref clk trim0 trim1 trim2 trim3 trim4 atp atn cmp_hi cmp_lo
-+ code_p code_p_b code_n code_n_b element_p1 element_p2 element_n1 element_n2 c1_short c2_short legs_on tp_on
-+ vdd 0 budra_analog
++ element_p1 element_p2 element_n1 element_n2 c1_short c2_short legs_on tp_on vdd 0 budra_analog
 vforce_hi forced_hi 0 {forced_hi}
 vforce_lo forced_lo 0 {forced_lo}
 rforce_hi forced_hi above_hi {source}
 rforce_lo forced_lo above_lo {source}
-xlogic clk rst_n test above_hi above_lo code_p code_p_b code_n code_n_b element_p1 element_p2 element_n1 element_n2
+xlogic clk rst_n test above_hi above_lo code_p code_n element_p1 element_p2 element_n1 element_n2
 + c1_short c2_short legs_on tp_on vdd 0 budra_logic
+cw_cp code_p 0 20f
+cw_cn code_n 0 20f
 {options}
 """
 

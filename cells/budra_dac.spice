@@ -1,5 +1,4 @@
-.subckt budra_dac v1p v1n element_p1 element_p2 element_n1 element_n2 code_p code_p_b code_n code_n_b
-+ ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd vss
+.subckt budra_dac v1p v1n element_p1 element_p2 element_n1 element_n2 ddp1 ddp2 ddn1 ddn2 vrefp vrefn vdd vss
 
 * ELEMENTS
 * 64 kOhm each, so every node sees 32 kOhm at every code
@@ -18,11 +17,13 @@ xsn1 sn1 element_n1 vrefp vrefn vdd vss budra_dac_switch
 xsn2 sn2 element_n2 vrefp vrefn vdd vss budra_dac_switch
 
 * DIRECT PATH TO THE ADDERS
-* separate switches keep the adder legs off the element nodes
-xdp1 ddp1 code_p vrefp vrefn vdd vss budra_dac_direct
-xdp2 ddp2 code_n_b vrefp vrefn vdd vss budra_dac_direct
-xdn1 ddn1 code_n vrefp vrefn vdd vss budra_dac_direct
-xdn2 ddn2 code_p_b vrefp vrefn vdd vss budra_dac_direct
+* Separate switches keep the adder legs off the element nodes. They take the
+* element drives, so at code 0 the two legs of a node trade places as the
+* elements do, and the node keeps its level.
+xdp1 ddp1 element_p1 vrefp vrefn vdd vss budra_dac_direct
+xdp2 ddp2 element_p2 vrefp vrefn vdd vss budra_dac_direct
+xdn1 ddn1 element_n1 vrefp vrefn vdd vss budra_dac_direct
+xdn2 ddn2 element_n2 vrefp vrefn vdd vss budra_dac_direct
 .ends budra_dac
 
 * One 0.7 um strip, netlisted as eight pieces because the kit's rppd lumps a

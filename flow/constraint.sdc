@@ -1,9 +1,8 @@
 current_design budra_logic
 
 set clk_period 31.25
-set code_outputs [get_ports {code_p code_p_b code_n code_n_b}]
+set code_outputs [get_ports {code_p code_n}]
 set element_outputs [get_ports {element_p1 element_p2 element_n1 element_n2}]
-set dac_outputs [concat $code_outputs $element_outputs]
 set mode_outputs [get_ports {c1_short c2_short legs_on tp_on}]
 
 # CLOCK
@@ -29,10 +28,14 @@ set_false_path -hold -from [get_ports rst_n]
 
 # OUTPUT BUDGETS
 # The loop's excess delay is half a period plus the clock-to-DAC delay, and the
-# loop is fitted with the DAC switches' drives valid within 1 ns of the rising
-# edge at the clk pin. The output delay holds that budget, clock tree included.
-set_output_delay -clock clk -max [expr {$clk_period - 1.0}] $dac_outputs
-set_output_delay -clock clk -min 0.0 $dac_outputs
+# loop is fitted with the DAC's element and direct-path drives valid within 1 ns
+# of the rising edge at the clk pin. The output delay holds that budget, clock
+# tree included. The code only leaves the macro, for a register that takes it
+# at the falling edge, so 2 ns leaves it more than 13 ns of set-up there.
+set_output_delay -clock clk -max [expr {$clk_period - 1.0}] $element_outputs
+set_output_delay -clock clk -min 0.0 $element_outputs
+set_output_delay -clock clk -max [expr {$clk_period - 2.0}] $code_outputs
+set_output_delay -clock clk -min 0.0 $code_outputs
 
 # The mode outputs are decoded from test and rst_n alone, so their 2 ns budget
 # counts from those pins.
@@ -40,10 +43,11 @@ set_max_delay 2.0 -from [get_ports {test rst_n}] -to $mode_outputs
 
 # LOADS
 # Switch gates at about 1.5 fF/um (tt, full swing) and 20 fF of wire a net: an
-# element drive carries one 12 um element switch, a code net one 3 um direct-path
-# switch, and legs_on the four 16 um leg switches of the second integrator.
-set_load 0.038 $element_outputs
-set_load 0.025 $code_outputs
+# element drive carries a 12 um element switch and a 3 um direct-path switch,
+# and legs_on the four 16 um leg switches of the second integrator. A code pin
+# gets 20 fF of wire and 25 fF for the gate that takes it outside the macro.
+set_load 0.0425 $element_outputs
+set_load 0.045 $code_outputs
 set_load 0.02 [get_ports {c1_short c2_short tp_on}]
 set_load 0.12 [get_ports legs_on]
 

@@ -3,7 +3,6 @@ module budra_analog (
   input  logic tick,           // substep strobe, budra_model_pkg::SUBSTEPS a clock period
   input  logic clk,
   input  real  vin,            // V differential
-  input  logic code_p, code_p_b, code_n, code_n_b,
   input  logic element_p1, element_p2, element_n1, element_n2,
   input  logic c1_short, c2_short, legs_on, tp_on,
   output logic above_hi, above_lo,
@@ -41,10 +40,8 @@ module budra_analog (
     .tick, .clk, .node(node_lo), .above(above_lo), .taken(taken_lo)
   );
 
-  // The complements drive the other switch of each direct-path pair, so the model takes the true rails.
   budra_dac dac (
-    .tick, .code_p, .code_n, .element_p1, .element_p2, .element_n1, .element_n2,
-    .current(dac_current), .direct_level
+    .tick, .element_p1, .element_p2, .element_n1, .element_n2, .current(dac_current), .direct_level
   );
 
   assign v2 = -out;

@@ -3,9 +3,7 @@ module budra_dac
   import budra_model_pkg::*;
 (
   input  logic tick,
-  input  logic code_p,
-  input  logic code_n,
-  input  logic element_p1, element_p2, element_n1, element_n2,   // high: element at VREFN
+  input  logic element_p1, element_p2, element_n1, element_n2,   // high: element and direct leg at VREFN
   output real  current,        // A differential into the v1 nodes, averaged over the substep that ends at the next edge
   output real  direct_level    // tri-level drive of the direct path, same average
 );
@@ -21,8 +19,7 @@ module budra_dac
   real delay;                  // rising clock edge to the switches, in substeps
 
   // STATE
-  // the element state and the code together: 16 * (code + 1) + element state
-  int  state, previous_state;  // at the last substep edge, and the one before it changed
+  int  state, previous_state;  // element state at the last substep edge, and the one before it changed
   int  since;                  // substep edges since it changed
 
   initial begin
@@ -31,7 +28,7 @@ module budra_dac
     state_current[ZERO_SWAPPED] = setting("dac_zero_swapped");
     state_current[PLUS] = setting("dac_plus");
     delay = setting("clock_to_dac") / STEP;
-    state = 16 + ZERO;
+    state = ZERO;
     previous_state = state;
     since = SUBSTEPS;
   end
@@ -46,15 +43,21 @@ module budra_dac
     end
   end
 
-  // The flops start at 0 until reset meets a clock edge, so every element sits at
-  // VREFP (0000) before that. The two sides then carry equal currents but for
-  // their mismatch, which the mean of the code-0 states stands for.
-  function automatic real element_current(int combined);
-    int elements = combined % 16;
+  // The flops start at 0 until reset meets a clock edge, and before that the
+  // drives sit at 0101 or, with the complements unknown, at 0000 or 1111. Both
+  // sides then carry equal currents but for their mismatch, which the mean of the
+  // code-0 states stands for.
+  function automatic real element_current(int elements);
     if (elements == 0 || elements == 15) return 0.5 * (state_current[ZERO] + state_current[ZERO_SWAPPED]);
     if (elements != MINUS && elements != ZERO && elements != ZERO_SWAPPED && elements != PLUS)
       $fatal(1, "DAC element drives %b belong to no code", elements[3:0]);
     return state_current[elements];
+  endfunction
+
+  // Tri-level drive of the direct path, whose legs switch with the elements: +1
+  // with both v1p drives high, -1 with both v1n drives high, 0 otherwise.
+  function automatic int direct_code(int elements);
+    return elements == PLUS ? 1 : (elements == MINUS ? -1 : 0);
   endfunction
 
   // SWITCH
@@ -65,7 +68,7 @@ module budra_dac
   int  next, former;
   real share;
   always_comb begin
-    next = 16 * (code_p ? 2 : (code_n ? 0 : 1)) + {28'd0, element_p1, element_p2, element_n1, element_n2};
+    next = {28'd0, element_p1, element_p2, element_n1, element_n2};
     if (next != state) begin
       former = state;
       share = 1.0 - delay;
@@ -75,7 +78,7 @@ module budra_dac
     end
     share = share < 0.0 ? 0.0 : (share > 1.0 ? 1.0 : share);
     current = share * element_current(next) + (1.0 - share) * element_current(former);
-    direct_level = share * (next / 16 - 1) + (1.0 - share) * (former / 16 - 1);
+    direct_level = share * direct_code(next) + (1.0 - share) * direct_code(former);
   end
 
 endmodule

@@ -14,20 +14,19 @@ module budra_model (
   output real  v2
 );
 
-  logic above_hi, above_lo, code_p_b, code_n_b;
+  logic above_hi, above_lo;
   logic element_p1, element_p2, element_n1, element_n2;
   logic c1_short, c2_short, legs_on, tp_on;
 
   budra_logic logic_block (
     .clk, .rst_n, .test,
     .above_hi(open_loop ? decision_hi : above_hi), .above_lo(open_loop ? decision_lo : above_lo),
-    .code_p, .code_p_b, .code_n, .code_n_b, .element_p1, .element_p2, .element_n1, .element_n2,
+    .code_p, .code_n, .element_p1, .element_p2, .element_n1, .element_n2,
     .c1_short, .c2_short, .legs_on, .tp_on
   );
 
   budra_analog analog (
-    .tick, .clk, .vin, .code_p, .code_p_b, .code_n, .code_n_b,
-    .element_p1, .element_p2, .element_n1, .element_n2,
+    .tick, .clk, .vin, .element_p1, .element_p2, .element_n1, .element_n2,
     .c1_short, .c2_short, .legs_on, .tp_on, .above_hi, .above_lo, .v1, .v2
   );
 

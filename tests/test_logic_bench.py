@@ -66,8 +66,8 @@ def test_run_without_checks_gives_no_figure():
 
 # FAULTS IN THE ELEMENT ROTATION
 # Each case patches a copy of the logic, and the bench run on that copy must
-# count mismatches. swap_kept_in_test and swap_kept_in_reset are caught only
-# because test and the reset pulse wait for a set swap.
+# count mismatches. turn_kept_in_test and turn_kept_in_reset are caught only
+# because test and the reset pulse wait for a set turn.
 def bench_copy(tmp_path, patch):
     for folder in ("budra", "models", "rtl"):
         shutil.copytree(ROOT / folder, tmp_path / folder,
@@ -81,8 +81,8 @@ def bench_copy(tmp_path, patch):
     return tmp_path
 
 
-@pytest.mark.parametrize("patch", ["swap_kept_in_test.patch", "no_rotation.patch",
-                                   "swap_kept_in_reset.patch"])
+@pytest.mark.parametrize("patch", ["turn_kept_in_test.patch", "no_rotation.patch",
+                                   "turn_kept_in_reset.patch"])
 def test_bench_catches_a_fault(tmp_path, patch):
     copy = bench_copy(tmp_path, patch)
     result = subprocess.run([sys.executable, str(copy / "benches" / "logic_bench.py")], cwd=copy,

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import logic_reset  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "logic"
-CHECKS = 11472      # 108 copies, 12 outputs, 9 points, less the code and elements left open
+CHECKS = 9576       # 108 copies, 10 outputs, 9 points, less the code and elements left open
 
 
 def patched_rtl(tmp_path, patch):
@@ -30,7 +30,7 @@ def test_rtl_has_no_unknown_or_wrong_output(tmp_path):
 
 # Each fault must show, as a wrong value or an unknown, on the outputs it touches.
 @pytest.mark.parametrize("patch, unknowns, wrong", [
-    ("swap_kept_in_reset.patch", True, False),
+    ("turn_kept_in_reset.patch", True, False),
     ("no_rotation.patch", False, True),
     ("element_reset_swapped.patch", False, True),
 ])

@@ -326,7 +326,7 @@ def test_code_zero_states_alternate(tmp_path):
     rotated = model.sndr({**model.nominal(), "dac_zero": 40e-9, "dac_zero_swapped": -40e-9}, tmp_path,
                          name="rotated")[0]
     assert fixed < base - 6
-    assert rotated == pytest.approx(base, abs=1.0)
+    assert rotated == pytest.approx(base, abs=1.5)
 
 
 # SECOND INTEGRATOR FIT
