@@ -16,10 +16,10 @@ CODE_DELAY = 0.9e-9         # driver input edge after the clock's rising edge
 V2_COMMON = 0.55
 V2_STEP = 0.2               # differential
 TEST_CURRENT = 1e-6
-SETTLE_CYCLES = 7
-LEVELS = {0: 0, 6: 1, 14: -1, 22: 0}    # code from each rising edge on
-V2_CYCLE = 30
-STOP_CYCLE = 38
+SETTLE_CYCLES = 4
+LEVELS = {0: 0, 4: 1, 9: -1, 14: 0}     # code from each rising edge on
+V2_CYCLE = 19
+STOP_CYCLE = 24
 
 
 def rise(cycle):
@@ -211,7 +211,7 @@ def figures(time, wave, vdd):
 
 
 # cycles whose rising edges see no code or v2 step, for the precharge kick
-QUIET_CYCLES = (3, 4, 5, 10, 11, 12, 13, 18, 19, 20, 21, 26, 27, 28, 29, 34, 35, 36)
+QUIET_CYCLES = (2, 3, 6, 7, 8, 11, 12, 13, 16, 17, 18, 21, 22)
 KICK_WINDOW = 5e-9
 
 

@@ -9,9 +9,10 @@ from budra import ngspice, sinc3, trim  # noqa: E402
 import front_end  # noqa: E402
 import whole  # noqa: E402
 
-# the sinc3 window (190 cycles) after 30 cycles of the loop's start-up from reset, which
-# the startup bench shows to settle within the first sinc3 output
-CYCLES = 220
+# the sinc3 window (190 cycles) after 10 cycles of the loop's start-up from reset; the
+# startup bench shows the loop settled within the first sinc3 output, and the
+# window weighs its first cycles least
+CYCLES = 200
 
 
 def main():

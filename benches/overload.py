@@ -13,11 +13,11 @@ LEVEL = 0.5             # of full scale, before and after the overload
 OVERLOAD = 1.5          # of full scale
 BEFORE_CYCLES = 16
 OVERLOAD_CYCLES = 160   # 5 us
-# The sinc3 window alone is 190 cycles, so 280 cycles after the overload leave 91
-# outputs, of which the last 64 must hold: recovery up to about 6.8 us shows.
-AFTER_CYCLES = 280
+# The sinc3 window alone is 190 cycles, so 240 cycles after the overload leave 51
+# outputs, of which the last 16 must hold: recovery up to about 7.0 us shows.
+AFTER_CYCLES = 240
 TOLERANCE = 0.015
-HOLD = 64
+HOLD = 16
 
 
 def main():

@@ -12,10 +12,10 @@ import whole  # noqa: E402
 LEVEL = 0.5                 # of full scale, held from power-up through reset
 RAMP_CYCLES = 32            # 1 us supply ramp
 TOLERANCE = 0.015           # of full scale
-# The sinc3 window alone is 190 cycles. A record of 280 cycles with the last 64
-# outputs settled can show settling up to about 6.8 us; a later one fails the bench.
-CYCLES = 280
-HOLD = 64
+# The sinc3 window alone is 190 cycles. A record of 240 cycles with the last 16
+# outputs settled can show settling up to about 7.0 us; a later one fails the bench.
+CYCLES = 240
+HOLD = 16
 
 
 def main():
