@@ -168,3 +168,98 @@ A review of the revised plan (loop resynthesis, inverter-based second integrator
      - minor
      - VREFP ramps with VDD and stops at 1.0 V.
      - ``startup`` bench
+
+Review of the model and the figures
+-----------------------------------
+
+Review runs on the model and the whole-circuit benches found the model's settings and the figures taken from it short of the transistors. The cases below come from those runs and from the work that followed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The model decided on the node plus the comparator's offset, where the offset bench gives the trip point, so every offset entered mirrored.
+     - serious
+     - The model decides on the node against the trip point.
+     - ``tests/test_model.py`` (a +10 mV offset raises the DC trip point at the code); ``model`` bench, rows sndr and dr_stretch
+   * - M2
+     - The one figure that compared the model with the transistors, the sinc3 output of a 125 kHz sine, stayed near 0.2 % FS with the second integrator's bandwidth divided by 5, which cost 9 dB of SNDR.
+     - serious
+     - The model bench opens the loop at the quantizer on transistors and in the model, sends a DAC pulse and its opposite through the real logic and switches, and compares the adder nodes at the next twelve decisions. The limit is the least pulse difference that a single loop change costing 1 dB of SQNR makes in the loop study.
+     - ``model`` bench at every corner, row pulse_response (limit from ``make pulse-limit`` in ``doc/loop.md``); ``tests/test_pulse_row.py`` (a third of the second integrator's gain-bandwidth reads about nine times the limit)
+   * - M3
+     - The dynamic range rested on one DAC mismatch draw, whose zero-state current started a limit cycle at zero input. Without it the code stays at 0 below -80 dBFS, and the spectrum measure raised on such a record.
+     - serious
+     - SNDR and DR are the worst of five fixed-seed mismatch draws of the comparators and the DAC at the corner, SNDR averaged over three noise seeds in each, printed with their spread. A record of one code has an SNDR of minus infinity. The largest in-band idle tone for DC inputs of 1e-4 to 1e-3 FS is printed.
+     - ``model`` bench, rows sndr, sndr_stretch and dr_stretch, figures sndr_spread_db, dr_spread_db and idle_tone_dbfs; ``tests/test_spectrum.py``
+   * - M4
+     - The model's DAC clipped its switch share for any delay under two substeps, so the measured clock-to-DAC delay never reached the codes.
+     - serious
+     - The DAC and the direct path switch at the set delay after the rising edge, with the share of the substep on each side.
+     - ``tests/test_model.py`` (the switch instant follows the setting, and SQNR moves between 0.2 and 0.5 ns)
+   * - M5
+     - The noise estimate held the second integrator in reset, so its amplifier and R2 were missing, and the model spread the flicker noise below 2 kHz over its band.
+     - serious
+     - The noise row and the model's setting both take the second integrator in conversion, referred from v2. The model's setting covers the SNDR's noise bins.
+     - ``noise`` bench, row input_noise and the model band's figure; ``tests/test_model.py`` (the model's in-band noise within 0.3 dB of its setting)
+   * - M6
+     - The model's v1 capacitance was 5 to 6 % below the transistors' susceptance from 0.25 to 5 MHz.
+     - minor
+     - The capacitance beyond C1, Cz and the damping network is fitted to the node's .ac susceptance at the corner.
+     - ``model`` bench, figure v1_susceptance_error_pct; ``tests/test_model.py``
+   * - M7
+     - The DAC elements were netlisted as single rppd strips, which hide their line delay, and the clock-to-DAC row timed only the switch gate. Timed at the current, the delay was 1.03 ns at ss_cold with 1 um elements.
+     - serious
+     - Each element is netlisted in eight pieces, the row times the centroid of the DAC's current step, and the elements are 0.7 um wide (0.85 ns at ss_cold). The model and the loop study take the corner's figure.
+     - ``logic_tran`` bench, row clock_to_dac at every corner; the loop study's corner rows (``doc/loop.md``)
+   * - M8
+     - The extracted budra_int1 carried 309 transistors against 62 in its schematic, which made the whole-circuit runs too long for CI on two cores.
+     - serious
+     - A make step merges parallel fingers as m copies and drops shorted dummies, keeping every capacitor, and both configurations simulate that netlist.
+     - ``tests/test_merge.py``; signoff's LVS and wiring figure on the merged netlist; CPU time printed by ``.ci/run``
+   * - M9
+     - Code 0 takes one element of each side to each reference, so the elements' mismatch is an error present only at code 0, which folded the tone into its second harmonic. Five draws gave 65.5 to 74.4 dB at tt.
+     - serious
+     - The two elements of each side trade places at every code 0 (turn in budra_logic). The mean of the two zero states then equals half the sum of the +1 and -1 states, and the rest alternates.
+     - ``model`` bench, row sndr over the draws; ``tests/test_model.py`` (a 40 nA zero-state error costs 14 dB without the rotation and none with it); logic bench and reset test
+   * - M10
+     - The model put 50 fF on the second integrator's summing nodes, where its PMOS gates and coupling capacitors put several hundred. The corrected model read 69.2 dB at ff_hot.
+     - serious
+     - The model fits its second integrator to the int2 bench's measured responses and output impedance at the corner. The Miller capacitors are 50 fF, which brings ff_hot back to 73.3 dB.
+     - ``model`` bench, rows sndr and pulse_response, figures int2_fit_error_pct and int2_zout_fit_error_pct
+   * - M11
+     - The adders' legs return to the comparator nodes, which move with the direct path and the comparators' kick, and the model's v2 ignored them.
+     - moderate
+     - The model pulls v2 through the measured output impedance by the adders' current and carries the precharge kick that the adder bench measures.
+     - ``model`` bench, row pulse_response; ``adder`` bench, figures kick_area_ns and kick_time_ns
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+The review of the plan's later sections (the shared design review's DR21 to DR27) found the cases below. This work covers DR21 in part and DR23. DR22 and DR24 to DR27 belong to the dither mode, the drawn macro and power-down, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR21
+     - The noise target was set at tt, and at ss_cold 76 dB would need about 25 uVrms.
+     - serious
+     - The noise row and the model's noise now count the second integrator. Scaling the front end is not done, and the stretch rows stay missed.
+     - ``noise`` bench; ``model`` bench, sndr_stretch and dr_stretch printed as missed
+   * - DR23
+     - The whole-circuit runs alone spent CI's CPU budget.
+     - serious
+     - budra_int1 is simulated with its fingers merged, the records are cut to what their figures need, and ``.ci/run`` prints its CPU time.
+     - CPU time printed by ``.ci/run``

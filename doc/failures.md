@@ -92,3 +92,27 @@ Shortening the overload bench to 250 cycles after the overload left 61 sinc3 out
 
 ## Model SNDR below 72 dB at ss_cold, from the damping capacitor
 The first run of the model bench at every corner gave 74.8, 70.7 and 74.6 dB at tt, ss_cold and ff_hot (`signoff sim signoff/budra.toml model` on commit 1fceb45, with the logic's clock-to-DAC figure added). The model took C1 and the damping network from the kit at each corner. The damping network's 1.6 pF acts across v1 in the band, so the v1 node had 9.6 pF where the loop was fitted for 8 pF, and the first integrator's coefficient was 17 % low. At ss_cold, where every RC product is already 1.21 of nominal, that cost about 3 dB. The same model without the damping network read 74.0 dB at ss_cold. C1 is now four 1.6 pF units (6.4 pF), so C1 and the damping capacitor are together the 8 pF of the fit, and budra_int1 was drawn again with the smaller units.
+
+## Clock to the DAC current over 1 ns at ss_cold
+Timed at the switch gate, the clock-to-DAC delay read 0.30 to 0.47 ns. Each 64 kOhm element is an rppd strip, a distributed line that the kit's model lumps at its ends, so netlisted as one piece it hid the line's delay. Netlisted in eight pieces and timed at the centroid of the differential current step, the 1 um elements gave 0.76, 1.03 and 0.61 ns at tt, ss_cold and ff_hot, over the loop's 1 ns at ss_cold (logic_tran bench, `signoff sim` at each corner, on the netlist that commit 6601558 then drew 0.7 um wide). The elements are now 0.7 um wide, which gives 0.60, 0.85 and 0.46 ns for 1.4 times the element mismatch.
+
+## DAC element mismatch folded the tone into its second harmonic
+With five mismatch draws at each corner, the model gave 65.5 to 74.4 dB at tt (model bench on commit 1130302). Code 0 takes one element of each side to VREFP and the other to VREFN, so the zero state carries the elements' mismatch (about 21 nA sigma with 0.7 um elements, from 40 draws of budra_dac), and an error present only at code 0 folds the signal into its even harmonics. The same draws with the zero state's current set to half the sum of the +1 and -1 currents gave 74.1 to 75.2 dB. The logic now alternates the two ways of taking code 0 (turn), and 40 draws on transistors showed that the mean of the two zero states equals half the sum of the +1 and -1 states to 0.02 nA, so the even-order error cancels and the alternating rest is shaped. The SNDR spread over the draws fell to 0.3 dB at tt.
+
+## Four more flops doubled the whole-circuit run time
+The first rotation registered all four element drives beside the code and swap registers, seven flops. A 60-cycle whole-circuit run then took 1.68 s of CPU a cycle at tt, against 0.83 s before the change. Each element drive is the complement of the first element of the other side, so two element registers and turn now hold everything, the elements and the direct path switch straight from their Q and Q_N, and the code is decoded for the pins only. The same run takes 1.29 s a cycle. The rest of the rise over 0.83 s comes from the rotation's switching at every code 0 (0.95 s a cycle with turn held). These figures come from 60-cycle runs at +0.5 FS and tt under `signoff sim`, from a bench that was not committed.
+
+## Code pins decoded after the flops missed their budget
+Decoding the code from the element registers put one gate between the flops and the code pins, and the flow read -0.12 ns of setup slack against the 1 ns budget that the DAC switches need. The direct path now switches from the element drives, so the code pins only leave the macro, and they get 2 ns, which still leaves a register at the falling edge more than 13 ns. The flow reads 0.115 ns of setup slack on the element drives and 0.206 ns of hold slack.
+
+## Second integrator slower in the loop than the fit assumed
+The model took the summing node's load as the loop study's 50 fF. The int2 bench's loop crossing (8.8 MHz at tt against the 18 MHz that 50 fF and 111 MHz give) shows about 420 fF, most of it the first stage's PMOS gates and the coupling capacitors of its NMOS halves. With that capacitance the model's SNDR at ff_hot fell to 69.2 dB (70.0 dB SQNR), below the 72 dB row. The Miller capacitors are now 50 fF instead of 100 fF, which raises the loop crossing to 10.1 to 14.1 MHz and the open-loop gain-bandwidth to 118 to 145 MHz, with the differential phase margin at 77 degrees or more and the common-mode margin at 51 degrees or more (int2 and stability benches at each corner on commit 5a2f428).
+
+## Model's second integrator too simple for the pulse response
+The pulse response with the loop open showed the model 11 to 14 % of the peak off the transistors with the summing node's capacitance fitted, most of it in the first two decisions. The transistors' v2 moves within a nanosecond of the DAC edge. An ac reading of the integrator alone showed the response linear and slow, so the fast part is not the amplifier. The adder legs pull v2 through the integrator's closed-loop output impedance, about 400 Ohm at 1 MHz and 3 kOhm at 30 MHz, and the comparators' precharge kicks the nodes by about 0.4 times their difference for a nanosecond. The model now fits its second integrator to the int2 bench's measured responses from v1 to v2 and to the summing node and to its output impedance, lets the adders pull v2 through that impedance, and carries the precharge kick that the adder bench measures. The difference fell to 3.5 to 3.9 %.
+
+## Single pulse drove the open loop out of range
+One DAC pulse with the loop open takes v2 to 0.85 V differential within twelve decisions, where the inverter-based second integrator compresses, while the loop keeps v2 within about 0.36 V at -3 dBFS. The pulse response is therefore taken as a pulse and its opposite at the next decision, which keeps v2 within 0.2 V, and the loop study's limit is taken on the same excitation.
+
+## Model gain 0.3 % off the transistor sine
+The model bench read R1 as the schematic's one 73.7 um strip, while the layout that the benches simulate draws it as two halves with heads of their own, 70 Ohm more at tt. With R1 read as netlisted, the model's sinc3 output moved from 0.31 % above the transistors' to 0.04 % below, and sine.model_agree_pct_fs from 0.113 to 0.018 % FS (sine bench at tt on commits 66d494d and 9b1b965). The schematic now draws R1, the degeneration resistors and the reference divider in the layout's pieces.

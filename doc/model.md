@@ -9,16 +9,16 @@ A small C++ main (models/budra_model_main.cpp) flips the testbench's strobe once
 | module | file | equation |
 |---|---|---|
 | PFA integrator | budra_pfa_integrator.sv | (2 C1 + Cz + Cp) dv1/dt = vin/Rin + Idac - G(v1) v1 - (v1 - sum)/R2 + out/Rg - v1/Rg,load - 2 (v1 - vd)/Rd + Cz dsum/dt, with Cd dvd/dt = (v1 - vd)/Rd |
-| second integrator | budra_integrator2.sv | dout/dt = p (-A sum - out), p = 2 pi GBW / A, and (Cz + C2 + Cs) dsum/dt = (v1 - sum)/R2 + Cz dv1/dt + C2 dout/dt |
-| adder | budra_adder.sv | node = w2 v2 through the measured node time constant, plus -2 (VREFP - VREFN) wd times the direct switches' level through a time constant of its own, minus (upper) or plus (lower) the threshold |
+| second integrator | budra_integrator2.sv | (Cz + C2 + Cs) dsum/dt = (v1 - sum)/R2 + Cz dv1/dt + C2 da/dt, where a = A(s) sum is the amplifier's share of -v2 and A(s) = -A (1 + s/zc)/(1 + s/pc) (1 + s/z) / ((1 + s/p1)(1 + s/p2)), p1 = 2 pi GBW / A; -v2 = a - Zout(s) i, with i the adders' current into v2 |
+| adder | budra_adder.sv | node = w2 v2 through the measured node time constant, plus -2 (VREFP - VREFN) wd times the direct switches' level through a time constant of its own, minus (upper) or plus (lower) the threshold, plus the comparator's precharge kick |
 | comparator | budra_comparator.sv | above = node > offset, with the node of the edge at which the clock fell, held for a period. The offset is the trip point that benches/offset.sp finds |
-| DAC | budra_dac.sv | Idac is the measured Norton current of each code, switched at the clock-to-DAC delay after the rising edge, with the share of a substep on each side of the switch. The direct path's level switches with it |
+| DAC | budra_dac.sv | Idac is the measured Norton current of each of the four element states (+1, -1 and the two ways of taking code 0), switched at the clock-to-DAC delay after the rising edge, with the share of a substep on each side of the switch. The direct path's level switches with it |
 | noise | budra_noise.sv | white, Gaussian, held for a clock period, with the .noise estimate spread evenly over the SNDR's noise bins |
 | analog part | budra_analog.sv | the modules above, wired as in cells/budra.spice |
 | modulator | budra_model.sv | budra_analog and budra_logic, whose decisions can be forced (open-loop pulse mode) |
 | testbench | budra_model_tb.sv, budra_model_main.cpp | clock, reset, input and records |
 
-All voltages are differential and every element is that of one side, so a capacitor across v1p and v1n counts twice. The first integrator is H(s) = 1/(2 R1 C1 s + 1 - Gm R1) in this form, with R1 = Req = Rin || RDAC and the node conductance G = (1 - Gm R1)/Req. The PFA's compression enters through G, which is read at five swings of v1 and taken as piecewise linear in v1 squared, so the node current is its integral. The damping network (20 kOhm and 1.6 pF across v1) has a state of its own. Reset and test short C1, and C2 by the differential shorts, as the logic's outputs say. Test opens R2 and the resonator legs, and Cz stays connected as in the cell.
+All voltages are differential and every element is that of one side, so a capacitor across v1p and v1n counts twice. The element drives come from budra_logic, which takes the two code-0 states in turn (turn), as in the circuit. The first integrator is H(s) = 1/(2 R1 C1 s + 1 - Gm R1) in this form, with R1 = Req = Rin || RDAC and the node conductance G = (1 - Gm R1)/Req. The PFA's compression enters through G, which is read at five swings of v1 and taken as piecewise linear in v1 squared, so the node current is its integral. The damping network (20 kOhm and 1.6 pF across v1) has a state of its own. Reset and test short C1, and C2 by the differential shorts, as the logic's outputs say. Test opens R2 and the resonator legs, and Cz stays connected as in the cell.
 
 ### Timing
 
@@ -30,39 +30,41 @@ With `+trace=FILE` the testbench writes one line a substep with the clock, the c
 
 ## Open-loop pulse mode
 
-For a comparison of the loop filter with the transistors, pulse_response in budra/model.py opens the loop at the quantizer. The comparators still take their nodes but no longer decide. After reset is released at a falling edge, decision k = 0, 1, 2 ... is code 0 (above_hi = 0, above_lo = 1), except decision 8, which is the pulse's level (+1 with both high, -1 with both low). budra_logic registers it at the next rising edge, and the DAC and the direct path switch as in conversion. The input and the noise are zero. The result holds the upper and lower adder nodes, thresholds included, that the comparators took at decision 8 (the last before the pulse reaches the DAC) and at the decisions after it.
+For a comparison of the loop filter with the transistors, pulse_response in budra/model.py opens the loop at the quantizer. The comparators still take their nodes but no longer decide. After reset is released at a falling edge, decision k = 0, 1, 2 ... is code 0 (above_hi = 0, above_lo = 1), except decision 8, which is the pulse's level (+1 with both high, -1 with both low), and decision 9, which is +pulse_after (0 unless given, -1 for the model bench's comparison). budra_logic registers it at the next rising edge, and the DAC and the direct path switch as in conversion. The input and the noise are zero. The result holds the upper and lower adder nodes, thresholds included, that the comparators took at decision 8 (the last before the pulse reaches the DAC) and at the decisions after it.
 
 | testbench plusarg | meaning |
 |---|---|
 | +pulse=LEVEL | open loop, with LEVEL (-1, 0 or +1) at decision pulse_at; 0 leaves the loop open at code 0 throughout |
 | +pulse_at=K | decision of the pulse |
+| +pulse_after=LEVEL | the decision after it |
 | +nodes=FILE | one line a decision: its number, the upper node and the lower node in V |
 
 The tests hold the mode to two known answers. With v2's weight at zero and the DAC switching three whole substeps after the clock, as the adder bench's code edge does, the first node after the pulse is the threshold less exactly the direct step's settled share. With the second integrator's bandwidth divided by 3 the response moves about 170 times more than with twice the substeps (`make model MODEL_DIR=build/model/substeps_200 MODEL_SUBSTEPS=200`), so the substep resolves it.
 
-With the tt settings, a +1 pulse takes v1 down by 51 mV within its period. The damping capacitor then takes back about 8 mV within a cycle, and v1 relaxes slowly from -43 mV. v2 ramps by about 80 mV a cycle, and the upper node reaches -0.89 V at the twelfth decision after the pulse. The second integrator's inverters compress well before v2 gets there, which the model leaves out, so a comparison should weigh the first few decisions most.
+With the tt settings, a +1 pulse takes v1 down by 51 mV within its period, and a -1 pulse after it brings v1 back to within 3 mV. v2 swings to about -0.2 V at the second decision and settles near -0.08 V.
 
 ## Settings
 
-benches/model.py measures every setting at the corner through the header and netlist that signoff gives it, and writes them to model.settings in its run folder. The model stops on any setting that is missing. models/settings holds the three corners' files, for `make run` and the datasheet curves. The files there now come from `signoff sim signoff/budra.toml model --corner CORNER` on commit 9b1b965, the same bench that a sign-off run uses (`make settings` copies them from a sign-off run).
+benches/model.py measures every setting at the corner through the header and netlist that signoff gives it, and writes them to model.settings in its run folder. The model stops on any setting that is missing. models/settings holds the three corners' files, for `make run` and the datasheet curves. `make settings` copies them from a sign-off run.
 
 | setting | from |
 |---|---|
 | gmr1, gmr1_50mv to gmr1_300mv | production trim at the corner, then the node conductance at the trimmed code with v1 forced at 0, 50, 100, 200 and 300 mV differential (front_end.admittance_sweep) |
 | rin | R1 as the netlist from signoff holds it, the chain of rppd pieces from vinp to v1p in budra_int1, and the 1 kOhm source |
-| c1, r2, rg, rg_load, r_damp, c_damp, cz, c2 | an operating point and an .ac point of each drawn element's geometry at the corner (the MIM units, the R2 line, the T network's three arms, the damping resistor) |
+| c1, r2, rg, rg_load, r_damp, c_damp, cz, adder_v2_leg | an operating point and an .ac point of each drawn element's geometry at the corner (the MIM units, the R2 line, the T network's three arms, the damping resistor, an adder's v2 leg) |
 | c_v1_parasitic | the capacitance on each v1 node beyond C1, Cz and the damping network, fitted to the .ac susceptance of the v1 nodes (below) |
-| int2_gain_db, int2_gbw | benches/int2.sp, the amplifier with the adders as load |
-| adder_tau, adder_direct_settled, adder_v2_weight, adder_direct_weight, adder_threshold, adder_clock_to_code | benches/adder.py, the adder nodes with the comparators, the DAC's direct switches and their drivers |
-| dac_minus, dac_zero, dac_plus | budra_dac at each code with v1p and v1n held at 0.48 V, one mismatch draw (seed 103) |
-| offset_hi, offset_lo | benches/offset.sp, one mismatch draw each (seeds 101 and 102) |
-| clock_to_dac | benches/logic_tran.sp, the mapped logic driving the DAC's switches |
+| int2_gain_db | benches/int2.sp, the amplifier's gain at 1 Hz with the adders as load |
+| int2_gbw, int2_pole2, int2_zero_inverse, int2_coupling_zero, int2_coupling_pole, c_sum, c2 | fitted to the integrator's ac responses from benches/int2.sp (second integrator, above) |
+| int2_zout and its zeros and poles | fitted to the integrator's output impedance from benches/int2.sp |
+| adder_tau, adder_direct_settled, adder_v2_weight, adder_direct_weight, adder_threshold, adder_clock_to_code, adder_kick_area, adder_kick_time | benches/adder.py, the adder nodes with the comparators, the DAC's direct switches and their drivers |
+| dac_minus, dac_zero, dac_zero_swapped, dac_plus | budra_dac in each element state with v1p and v1n held at 0.48 V, without mismatch; each mismatch draw replaces them |
+| offset_hi, offset_lo | zero; each mismatch draw replaces them with the trip points of benches/offset.sp (a 10-step search) |
+| clock_to_dac | benches/logic_tran.sp, the mapped logic driving budra_dac, timed at the centroid of the DAC's current step |
 | noise_vrms, noise_band | .noise at the trimmed code over the SNDR's noise bins, and the width of that band (below) |
 | req | the trim's Req, in which the Gm*R1 readings are expressed |
 | rail | the corner's supply, the most that v1 and v2 can swing differentially |
-| c_sum | 50 fF of inverter gates on each summing node, the loop study's estimate |
 
-A mismatch draw is taken by the corner's header with the kit's mismatch sections in place of its corner sections and a fixed seed (ngspice.mismatch_header). The sine bench measures the same settings at tt without mismatch, because its transistor run has none.
+A mismatch draw is taken by the corner's header with the kit's mismatch sections in place of its corner sections and a fixed seed (ngspice.mismatch_header). Draw n (1 to 5) takes seeds 91 + 10 n, 92 + 10 n and 93 + 10 n for the upper comparator, the lower comparator and the DAC. The settings file holds the settings without mismatch and, as drawN.name lines, the five draws' comparator trip points and DAC currents (read_draws in budra/model.py). The sine bench and the long record measure the settings at tt without mismatch, because their transistor runs have none.
 
 ### R1
 
@@ -74,11 +76,29 @@ The model's admittance of v1 is v1_admittance in budra/model.py, written from th
 
 | corner | c_v1_parasitic | largest susceptance error left, 0.25 to 5 MHz |
 |---|---|---|
-| tt | 0.880 pF | 0.37 %, at 0.25 MHz |
-| ss_cold | 0.847 pF | 0.13 %, at 0.25 MHz |
-| ff_hot | 0.939 pF | 1.01 %, at 0.25 MHz |
+| tt | 0.837 pF | 0.79 % |
+| ss_cold | 0.809 pF | 0.42 % |
+| ff_hot | 0.878 pF | 1.93 % |
 
-These are the model bench's figures on commit 9b1b965 (`signoff sim`, budra_int1 extracted, the other blocks schematic). Above 0.5 MHz the error is below 0.2 % at every corner. The largest error sits at the low end, where the second integrator and the resonator leg carry most of the susceptance, so it says more about the single-pole amplifier than about the capacitance. The 30 fF wire estimate that c_v1_parasitic replaces left the model's susceptance 5.1 to 5.9 % low over the band (15.88 against 16.74 pF at 1 MHz at tt, node_admittance bench on commit ec58454). Most of the difference is the PFA's devices.
+These are the model bench's figures on commit ed074ac (`signoff sim`, budra_int1 extracted, the other blocks schematic). The largest error sits at the low end of the band, where the second integrator and the resonator leg carry most of the susceptance. The 30 fF wire estimate that c_v1_parasitic replaces left the model's susceptance 5.1 to 5.9 % low over the band (15.88 against 16.74 pF at 1 MHz at tt, node_admittance bench on commit ec58454). Most of the difference is the PFA's devices.
+
+### Second integrator
+
+The amplifier's DC gain comes from the int2 bench at 1 Hz. Everything else of the second integrator is fitted to what the int2 bench measures at the corner, because a single pole with the loop study's 50 fF on the summing nodes made the integrator twice as fast in the loop as the transistors (see doc/failures.md). The bench writes the integrator's ac response from v1 to v2 and to the summing nodes, with the adders' legs as load, and its differential output impedance with v1 held.
+
+- fit_int2 takes GBW, the second pole, a zero, the step that the first stage's coupling capacitors give (zc, pc), the summing node's capacitance Cs and an effective C2 (within 30 % of the drawn MIM), and fits the two responses from 1 kHz to 100 MHz in log magnitude and phase.
+- fit_output_impedance fits Zout(s) = R0 (1 + s/zl)/(1 + s/pl) (1 + s/z) / ((1 + s/p1)(1 + s/p2)) from 10 kHz to 100 MHz. The first term carries the integrator's loop gain, which falls at low frequency.
+- The adders' v2 legs return to the comparator nodes, not to the fixed level of the bench, so budra_analog feeds the second integrator (node_hi + node_lo)/Rleg, and v2 moves by Zout(s) times that current. The summing node sees only the amplifier's share through C2, because the measured impedance already holds C2's feedback.
+
+The bench fails if either fit leaves more than 10 % of its reading over its band. The figures of the model bench at each corner:
+
+| corner | GBW, p2 (fitted) | Cs | C2 effective against drawn | fit error, response | fit error, impedance |
+|---|---|---|---|---|---|
+| tt | 65.4 MHz, 115 MHz | 569 fF | 58.8 against 57.0 fF | 6.5 % | 4.4 % |
+| ss_cold | 75.3 MHz, 114 MHz | 582 fF | 64.4 against 62.6 fF | 6.6 % | 5.8 % |
+| ff_hot | 182 MHz, 109 MHz | 555 fF | 53.5 against 51.4 fF | 5.5 % | 1.9 % |
+
+The largest errors sit at the top of the band. Below 10 MHz the response is within 2.4 % and the impedance within 6 %. The poles and zeros are those of a fit, not of the circuit: the ff_hot fit puts its first pole above its second. The comparator's precharge at the rising edge moves each adder node's difference by about 0.4 of itself for about a nanosecond. The adder bench reads the move's area over the difference (0.47 to 0.49 ns) and its mean time after the edge (1.25 to 1.45 ns), and the model adds an exponential of that area and time at every rising edge, which pulls v2 through Zout too.
 
 ### Input noise
 
@@ -90,37 +110,48 @@ front_end.noise runs .noise on the front end in conversion at the trimmed code, 
 | noise over the SNDR's bins | 38.53 uVrms |
 | the same, C2 shorted and v1 read (before) | 36.5 uVrms over 100 Hz to 250 kHz |
 
-The figures are from `signoff sim signoff/budra.toml noise --corner tt` on commit 66d494d (budra_int1 extracted). We ran a copy of that run's deck by hand with the sweep taken to 10 MHz and the spectrum written. The input-referred density falls as 1/f from 751 nV/rtHz at 100 Hz and 244 nV/rtHz at 1 kHz to a floor of about 70 nV/rtHz from 30 to 150 kHz. It rises again to 82 nV/rtHz at 250 kHz, where the gain from the input to v2 falls (from 362 at low frequency, with a peak of about 700 near 100 kHz, to 91) and the second integrator's noise shows. The model bench reads the SNDR band at 38.53, 37.95 and 41.33 uVrms at tt, ss_cold and ff_hot. The test of the model's noise puts 2 mVrms in and reads it back over the SNDR's bins 0.07 dB low, with a spread of 0.05 dB on the mean of sixteen seeds.
+The figures are from `signoff sim signoff/budra.toml noise --corner tt` on commit 66d494d (budra_int1 extracted). We ran a copy of that run's deck by hand with the sweep taken to 10 MHz and the spectrum written. The input-referred density falls as 1/f from 751 nV/rtHz at 100 Hz and 244 nV/rtHz at 1 kHz to a floor of about 70 nV/rtHz from 30 to 150 kHz. It rises again to 82 nV/rtHz at 250 kHz, where the gain from the input to v2 falls (from 362 at low frequency, with a peak of about 700 near 100 kHz, to 91) and the second integrator's noise shows. The model bench reads the SNDR band at 38.51, 37.94 and 41.30 uVrms at tt, ss_cold and ff_hot (commit ed074ac). The test of the model's noise puts 2 mVrms in and reads it back over the SNDR's bins 0.07 dB low, with a spread of 0.05 dB on the mean of sixteen seeds.
 
 ## Figures
 
-- model.sndr_db: a -3 dBFS tone on the odd bin nearest 31 kHz, 2^15 codes after 512 cycles of settling (256 bins in band), Hann window, signal over the rest of the band (budra/spectrum.sndr).
-- model.dr_db: full scale over the input level at which SNDR falls to 0 dB, interpolated in a sweep from -100 to 0 dBFS in 5 dB steps (budra/spectrum.dynamic_range).
+The model bench runs the model, at the corner's settings, on five mismatch draws of the comparators and the DAC (Settings):
+
+- model.sndr_db: the worst draw's SNDR for a -3 dBFS tone on the odd bin nearest 31 kHz, 2^15 codes after 512 cycles of settling (256 bins in band), Hann window, signal over the rest of the band (budra/spectrum.sndr). Each draw's figure averages the noise power of noise seeds 1, 2 and 3. The bench prints every draw's figure and the spread.
+- model.dr_db: the worst draw's full scale over the input level at which SNDR falls to 0 dB, interpolated in a sweep from -100 to -40 dBFS in 5 dB steps with noise seed 1 (budra/spectrum.dynamic_range). A level whose code never leaves 0 reads minus infinity, and the crossing below such a level is taken with SNDR falling 1 dB a dB.
+- model.idle_tone_dbfs: the largest in-band line of the code, DC bins left out, for DC inputs of 1e-4, 2e-4, 3e-4, 5e-4, 7e-4 and 1e-3 FS over the five draws (budra/spectrum.idle_tone).
+- model.pulse_error_pct: the worst difference of the model's open-loop pulse response from the transistors' over twelve decisions, in % of the transistors' peak (next section).
 - sine.model_agree_pct_fs: rms difference of the sinc3 outputs of the model and of the transistor run on the same -3 dBFS, 125 kHz input from reset release, in % of full scale.
 
-The model bench prints the fitted c_v1_parasitic and its largest susceptance error beside the settings it printed before. The rows take noise seed 1. The table adds seeds 2 to 5 (2 and 3 for ss_cold and the dynamic range), run by budra/model.py on the settings of that bench run.
+`make run` runs the model at tt from models/settings/tt.settings and prints the same SNDR figure, worst of the draws, each over noise seeds 1 to 3, with the spread.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | trimmed code | 6 | 10 | 8 |
-| model.sndr_db, seed 1 | 74.21 dB | 74.60 dB | 74.53 dB |
-| SNDR, seeds 1 to 5 | 74.21, 73.85, 74.27, 74.28, 74.58 dB, mean 74.24 | 74.60, 74.49, 73.56 dB (1 to 3), mean 74.22 | 74.53, 74.57, 74.51, 74.13, 74.61 dB, mean 74.47 |
-| model.dr_db, seed 1 | 75.19 dB | 73.75 dB | 75.02 dB |
-| dynamic range, seeds 1 to 3 | 75.19, 78.19, 77.21 dB | 73.75, 76.28, 75.15 dB | 75.02, 77.05, 75.62 dB |
-| peak v1, peak v2 | 32.0, 355.5 mV | 24.6, 315.9 mV | 54.1, 498.7 mV |
+| SNDR of the draws | 74.95, 74.96, 74.89, 75.07, 74.78 dB | 74.50, 73.83, 74.08, 73.04, 74.20 dB | 73.94, 73.83, 73.29, 74.01, 73.89 dB |
+| model.sndr_db (spread) | 74.78 dB (0.29 dB) | 73.04 dB (1.46 dB) | 73.29 dB (0.72 dB) |
+| DR of the draws | 74.62, 70.83, 75.18, 75.35, 72.63 dB | 74.18, 69.52, 72.20, 71.46, 70.15 dB | 73.47, 75.02, 73.43, 75.33, 76.73 dB |
+| model.dr_db (spread) | 70.83 dB (4.52 dB) | 69.52 dB (4.66 dB) | 73.43 dB (3.30 dB) |
+| largest idle tone | -83.2 dBFS at 4.9 kHz (3e-4 FS) | -74.0 dBFS at 250 kHz (1e-3 FS) | -75.6 dBFS at 29.3 kHz (1e-3 FS) |
+| model.pulse_error_pct | 3.49 % | 3.90 % | 3.70 % |
 
-The settings are those of `signoff sim signoff/budra.toml model --corner CORNER` on commit 9b1b965 (budra_int1 extracted, the other blocks schematic), now in models/settings. The dynamic range moves by 3 dB from seed to seed. At the low levels the in-band noise depends on the level, so a crossing of 0 dB interpolated from one seed is a rough figure.
+These are `signoff sim signoff/budra.toml model --corner tt,ss_cold,ff_hot` on commit ed074ac (budra_int1 extracted, the other blocks schematic). The sndr row holds with about 1 dB at ss_cold and ff_hot. Both stretch rows are missed. Draw 2, whose DAC zero state is the smallest, leaves the code at 0 from -80 dBFS down (the dead zone), which sets the worst dynamic range at tt and ss_cold.
 
-The model's corrections moved the SNDR at tt (mean of seeds 1 to 5) as follows, each step on the previous settings:
+The corrections moved the SNDR at tt as follows, each step on the previous settings:
 
 | step | SNDR at tt |
 |---|---|
-| settings of the CI run of 99ddfa6, model of 670e3ac | 75.45 dB |
+| settings of the CI run of 99ddfa6, model of 670e3ac, mean of noise seeds 1 to 5 | 75.45 dB |
 | comparator offset as the trip point (96c91af) | 74.70 dB |
 | DAC and comparator timing (ec58454) | 74.61 dB |
 | new bench run: v1 capacitance, noise over the SNDR's bins, R1 as drawn (settings of 9b1b965) | 74.24 dB |
+| five mismatch draws, one DAC zero state (1130302), worst draw | 65.49 dB |
+| code-0 states in turn, second integrator fitted, Miller capacitors at 50 fF, adders on v2 (ed074ac), worst draw | 74.78 dB |
 
-With the same steps the ss_cold mean of seeds 1 to 3 went from 75.00 through 74.16 and 74.47 dB to 74.22 dB, and the ff_hot mean of seeds 1 to 5 from 74.60 through 74.31 and 74.39 dB to 74.47 dB. The offset's sign costs most, because the true trip points of this draw (+1.7 and -3.5 mV at tt) widen the band of code 0 where their mirror narrowed it.
+## Open loop against the transistors
+
+The model bench runs benches/pulse.py beside the model: the whole modulator on transistors at the trimmed code, without mismatch, with the comparators' outputs cut from the logic and the logic's inputs forced. Decision 8 after reset release is +1 and decision 9 is -1, every other decision code 0. The real logic registers them and switches the DAC and the direct path. Both take the adder nodes at the falling clock edge at the comparators, decision 8 and the twelve after it, and the model runs the same sequence (pulse_response with then = -1) from the bench's settings without mismatch. A single pulse would take v2 to 0.85 V with the loop open, where the transistors compress, while a pulse and its opposite keep it within 0.2 V.
+
+The row pulse_response holds the worst difference at every corner to 4.79 % of the transistors' peak. That limit is the least pulse difference that a single change of the loop costing 1 dB of SQNR makes in the loop study (`make pulse-limit`, doc/loop.md). tests/test_pulse_row.py checks, on a record of the tt run, that a third of the second integrator's gain-bandwidth reads about nine times the limit. The differences left are largest at the second decision after the pulse (about 5 mV of 150), where the comparators' evaluation kick, which the model leaves out, pulls v2.
 
 ## Model against the transistor sine
 
@@ -141,10 +172,10 @@ Only Rin and the DAC levels set the gain at 125 kHz, and the difference was the 
 
 ## What the model leaves out
 
-- The second integrator's output swing. v1 and v2 are held within the supply, but the inverters compress well before that, so overload, the top of the amplitude sweep and the later decisions of the open-loop pulse mode are optimistic.
-- The resonator's and the adders' load on the amplifier's output, beyond what the int2 bench's gain includes, and any pole of the amplifier beyond the first.
+- The second integrator's output swing. v1 and v2 are held within the supply, but the inverters compress well before that, so overload and the top of the amplitude sweep are optimistic.
+- The second integrator's load on v1 beyond its linear response, and the adders' current moving the summing node.
 - The adder's distributed direct legs are two first-order paths, one for v2 and one for the direct step, matched at the next decision.
-- Comparator hysteresis, metastability and kickback, and any DAC error beyond the level currents (switch resistance, edge shape, direct-path mismatch).
+- Comparator hysteresis, metastability and the evaluation kick at the falling edge, and any DAC error beyond the four state currents (switch resistance, edge shape, direct-path mismatch).
 - Flicker noise as such. The model spreads the .noise estimate white over the SNDR's bins, so the 1/f part within them is spread over the band, and the noise below 1.46 kHz, which the SNDR does not count, is left out.
 - Even-order terms of the PFA, because its conductance is read as the mean of both signs of v1.
 - Clock jitter, supply and reference noise, and the common mode of every node.
