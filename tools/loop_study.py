@@ -31,13 +31,12 @@ MSA_DROP = 6.0
 CURVE = tuple(range(-80, 1, 5))
 R2_VALUES = (150e3, 200e3, 250e3, 300e3)
 GBW_VALUES = (75e6, 100e6, 125e6, 150e6, 200e6, 250e6, 1e9)
-# the amplifier is fast where the passives are fast and slow where they are slow;
-# the last five rows are the drawn amplifier's gain-bandwidth with the adder load
-# (int2 bench) and the clock to the DAC current's centroid (logic_tran bench) at
-# ff_hot, tt, ss_cold, ff_hot_lv and ff_hot_wcs
-TRACKED = ((0.8, 300e6, 1e-9), (0.8, 1e9, 1e-9), (1.2, 100e6, 1e-9), (1.2, 75e6, 1e-9),
-           (0.8, 97e6, 0.46e-9), (1.0, 111e6, 0.60e-9), (1.2, 117e6, 0.85e-9), (0.8, 86e6, 0.55e-9),
-           (1.2, 89e6, 0.50e-9))
+# The amplifier is fast where the passives are fast and slow where they are slow.
+# Each row is (RC, gain-bandwidth, clock to DAC, summing-node capacitance). The
+# drawn amplifier is no single pole (doc/model.md), so its corners are left to
+# the model, whose second integrator is fitted to the int2 bench.
+TRACKED = ((0.8, 300e6, 1e-9, 50e-15), (0.8, 1e9, 1e-9, 50e-15), (1.2, 100e6, 1e-9, 50e-15),
+           (1.2, 75e6, 1e-9, 50e-15))
 DELAY_VALUES = (0.4e-9, 0.6e-9, 0.8e-9, 1.0e-9)
 DC_INPUTS = (0.0, 1e-4, 1e-3, 3e-3, 1e-2)
 AIM = 78.0
@@ -202,11 +201,12 @@ def study(jobs):
         for (g, _), result in zip(gbw_jobs, gbw_results):
             gbw_table.setdefault(g, []).append(None if result is None else result[0])
         report["gbw"] = gbw_table
-        tracked_jobs = [((rc, g, delay), loop.Condition(rc=rc, gmr1=gmr1, gbw=g, clock_to_dac=delay))
-                        for rc, g, delay in TRACKED for gmr1 in GMR1_VALUES]
-        tracked = averaged(pool, [(design, c) for _, c in tracked_jobs])
+        tracked_jobs = [((rc, g, delay, cap), replace(design, sum_cap=cap),
+                         loop.Condition(rc=rc, gmr1=gmr1, gbw=g, clock_to_dac=delay))
+                        for rc, g, delay, cap in TRACKED for gmr1 in GMR1_VALUES]
+        tracked = averaged(pool, [(tracked_design, c) for _, tracked_design, c in tracked_jobs])
         report["tracked"] = {}
-        for (key, _), result in zip(tracked_jobs, tracked):
+        for (key, _, _), result in zip(tracked_jobs, tracked):
             report["tracked"].setdefault(key, []).append(None if result is None else result[0])
 
         # clock-to-DAC delay, the fit's 1 ns and below
@@ -372,13 +372,15 @@ def render(report, seconds):
         lines.append(f"| {gbw / 1e6:.0f} MHz | {worst_of(values):.1f} dB |")
     lines += [
         "",
-        "With the bandwidth and the clock-to-DAC delay following the corner, worst of the two Gm*R1 values:",
+        "With the bandwidth, the summing node and the clock-to-DAC delay following the corner, worst of the two "
+        "Gm*R1 values:",
         "",
-        "| RC | GBW | clock to DAC | SQNR |",
-        "|---|---|---|---|",
+        "| RC | GBW | summing node | clock to DAC | SQNR |",
+        "|---|---|---|---|---|",
     ]
-    for (rc, gbw, delay), values in report["tracked"].items():
-        lines.append(f"| {rc} | {gbw / 1e6:.0f} MHz | {delay * 1e9:.2f} ns | {worst_of(values):.1f} dB |")
+    for (rc, gbw, delay, cap), values in report["tracked"].items():
+        lines.append(f"| {rc} | {gbw / 1e6:.0f} MHz | {cap * 1e15:.0f} fF | {delay * 1e9:.2f} ns | "
+                     f"{worst_of(values):.1f} dB |")
     lines += [
         "",
         "### Clock-to-DAC delay",
