@@ -24,11 +24,16 @@ FIXTURE = """
 * SUPPLIES AND REFERENCES
 {supplies}
 
-* MIXER OUTPUT MODEL AT ZERO INPUT, 1 KOHM A SIDE
+* MIXER OUTPUT MODEL AT ZERO INPUT, 1 KOHM AND 50 FF A SIDE
 vip ip 0 {vcm}
 vin in 0 {vcm}
 rsp ip vinp 1k
 rsn in vinn 1k
+* The mixer's output and the pin carry capacitance. Without it ngspice's step
+* collapsed at vinp in two of three runs after the DAC drives changed at every
+* code 0, and its 0.1 ns pole is far above the band.
+csp vinp 0 50f
+csn vinn 0 50f
 
 * CLOCK, RESET AND PINS
 vclk clock 0 pulse(0 {{vdd}} {clock_delay} 100p 100p {high} {period})

@@ -20,11 +20,16 @@ FIXTURE = """
 * SUPPLIES AND REFERENCES
 {supplies}
 
-* MIXER OUTPUT MODEL, 1 KOHM A SIDE
+* MIXER OUTPUT MODEL, 1 KOHM AND 50 FF A SIDE
 vip ip 0 {positive}
 vin in 0 {negative}
 rsp ip vinp 1k
 rsn in vinn 1k
+* The mixer's output and the pin carry capacitance. Without it ngspice's step
+* collapsed at vinp in two of three runs after the DAC drives changed at every
+* code 0, and its 0.1 ns pole is far above the band.
+csp vinp 0 50f
+csn vinn 0 50f
 
 * CLOCK, RESET AND PINS
 vclk clock 0 pulse(0 {{vdd}} {clock_delay} 100p 100p {high} {period})
@@ -68,7 +73,7 @@ def run(name, code, cycles, positive, negative, ramp=0.0, timeout=1800, probes=(
     and the clock starts once they are up. Returns the code at every clock after
     reset, the supply power in mW (each reference current counted at VDD) and the
     sampling instants. A record longer than the benches' needs a longer timeout
-    (seconds of ngspice). Probes (nodes such as xdut.v1p) are written at the print
+    (seconds of ngspice). Probes (nodes such as xdut.xanalog.v1p) are written at the print
     step to NAME_probes.txt in the run's folder."""
     try:
         return _run(name, code, cycles, positive, negative, ramp, FAST, timeout, probes)

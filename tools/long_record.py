@@ -22,7 +22,7 @@ LEVEL_DBFS = -3.0
 SETTLE = 256
 # ngspice time-out a simulated cycle, ten times what a sine run costs at tt
 SECONDS_A_CYCLE = 10.0
-PROBES = ("xdut.v1p", "xdut.v1n", "xdut.v2p", "xdut.v2n")
+PROBES = ("xdut.xanalog.v1p", "xdut.xanalog.v1n", "xdut.xanalog.v2p", "xdut.xanalog.v2n")
 RATE = 1 / loop.PERIOD
 BENCHES = {"sine": "long_sine", "zero": "long_zero"}
 

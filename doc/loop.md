@@ -2,7 +2,7 @@
 
 Budra is a second-order continuous-time loop with a tri-level quantizer, clocked at 32 MHz. We set its coefficients from a discrete-time target NTF and fit the continuous-time loop to it with the loop's whole excess delay. The fit, the time-step model of the loop and the study over RC and Gm*R1 are in budra/loop.py and tools/loop_study.py. `make loop` runs the study and rewrites the generated section at the end of this note.
 
-With the drawn values below, the worst of the six study conditions (RC 0.8, 1.0 and 1.2 of nominal, each with a trimmed Gm*R1 of 0.95 and 0.995) gives 77.3 dB SQNR at -3 dBFS and 31 kHz, at RC 1.2 and Gm*R1 0.95. That meets the 76 dB that the loop needs and misses the 78 dB aim of the loop budget (Budra architecture, section Budgets) by 0.7 dB. The maximum stable amplitude is -2 dBFS at RC 0.8 and -1 dBFS in the other conditions. These figures come from `make loop` on commit 16ae393 (about 7 minutes on one core), and the run on commit 6601558, which added the corners' delays, gave them again.
+With the drawn values below, the worst of the six study conditions (RC 0.8, 1.0 and 1.2 of nominal, each with a trimmed Gm*R1 of 0.95 and 0.995) gives 77.3 dB SQNR at -3 dBFS and 31 kHz, at RC 1.2 and Gm*R1 0.95. That meets the 76 dB that the loop needs and misses the 78 dB aim of the loop budget (Budra architecture, section Budgets) by 0.7 dB. The maximum stable amplitude is -2 dBFS at RC 0.8 and -1 dBFS in the other conditions. These figures come from `make loop` on commit 16ae393 (about 7 minutes on one core), and the runs on commits 6601558 and 2314e8b, which added the delay table and the summing node of the corner rows, gave them again.
 
 ## Target
 
@@ -46,9 +46,9 @@ tests/test_loop.py holds the drawn values to the target within 5 % of the larges
 
 The comparators decide at the falling clock edge. The logic registers the decision at the rising edge, and the DAC and the direct path switch after the clock-to-DAC delay. The loop was fitted with 1 ns for that delay, and the six conditions keep it.
 
-We time the delay where the loop sees it, at the DAC current. The logic_tran bench drives budra_dac from the mapped logic with v1p and v1n held at 0.48 V, and takes each code step at the centroid of its differential current step (the rising clock edge plus the integral of the share of the step still to come). The elements are 64 kOhm rppd strips, each a distributed line, so budra_dac netlists every element as eight pieces. Timed at the switch gate, as before, the delay read 0.30, 0.47 and 0.21 ns at tt, ss_cold and ff_hot. At the current, with the elements 1 um wide, it read 0.76, 1.03 and 0.61 ns, over the 1 ns limit at ss_cold. The elements are now 0.7 um wide, which gives 0.60, 0.85 and 0.46 ns (`signoff sim signoff/budra.toml logic_tran` on commit 6601558), and 0.55 to 0.81 ns at the crossed corners. The model takes the corner's figure.
+We time the delay where the loop sees it, at the DAC current. The logic_tran bench drives budra_dac from the mapped logic with v1p and v1n held at 0.48 V, and takes each code step at the centroid of its differential current step (the rising clock edge plus the integral of the share of the step still to come). The elements are 64 kOhm rppd strips, each a distributed line, so budra_dac netlists every element as eight pieces. Timed at the switch gate, as before, the delay read 0.30, 0.47 and 0.21 ns at tt, ss_cold and ff_hot. At the current, with the elements 1 um wide, it read 0.76, 1.03 and 0.61 ns, over the 1 ns limit at ss_cold. The elements are now 0.7 um wide, which gave 0.60, 0.85 and 0.46 ns (`signoff sim signoff/budra.toml logic_tran` on commit 6601558), and 0.55 to 0.81 ns at the crossed corners. Since commit f42cbef the element drives switch the direct path too, and the delay reads 0.61, 0.87 and 0.47 ns. The model takes the corner's figure.
 
-The generated delay table shows that the fitted loop loses little between 0.6 and 1 ns and about 1 dB at 0.4 ns, and the corner rows of the bandwidth table run each corner with its own delay.
+The generated delay table shows that the fitted loop loses little between 0.6 and 1 ns and about 1 dB at 0.4 ns.
 
 ## Adder
 
@@ -86,7 +86,9 @@ R2 loads v1, so a larger R2 leaves the first integrator's pole lower and the SQN
 
 ## Second integrator's amplifier
 
-The study runs the amplifier at 60 dB DC gain, the least allowed, as a single pole at the stated gain-bandwidth, with 50 fF on each summing node. The loop is fitted at 150 MHz. The worst of the six conditions holds 76 dB from about 100 MHz to 250 MHz (generated table). Below that range the Cz path is too late at RC 0.8, and above it the fit's compensation of the amplifier's delay is too much at RC 1.2. At the locked corners the amplifier is fast where the passives are fast, and then the loop holds 80 dB at RC 0.8 with 1 GHz and 76.6 dB at RC 1.2 with 75 MHz. The harmful pairings are a fast amplifier with slow passives and the reverse, which the crossed corners ff_hot_wcs and ss_cold_bcs produce. The amplifier's gain-bandwidth should therefore stay within 100 to 250 MHz over the corners with this fit, and a design that lands elsewhere needs the fit repeated at its own figure. The amplifier must also drive v2 to the peaks below, about 300 mV a side at RC 0.8. The drawn amplifier (cells/budra_int2.spice) measures 111 MHz at tt, 117 MHz at ss_cold and 97 MHz at ff_hot with the adder load, and 86 to 120 MHz at the crossed corners (int2 bench, `signoff sim` at each corner). With each corner's own bandwidth and clock-to-DAC delay, the loop holds 78.1 dB at RC 0.8 (ff_hot, 97 MHz, 0.46 ns), 79.5 dB at RC 1.0 (tt, 111 MHz, 0.60 ns), 77.7 dB at RC 1.2 (ss_cold, 117 MHz, 0.85 ns) and 76.5 dB at the crossed ff_hot_lv (RC 0.8, 86 MHz, 0.55 ns), each the worse of the two Gm*R1 values (the last rows of the generated bandwidth table, `make loop` on commit 6601558). Fast passives meet a slower amplifier at ff_hot_lv, so that pairing is the loop's worst.
+The study runs the amplifier at 60 dB DC gain, the least allowed, as a single pole at the stated gain-bandwidth, with 50 fF on each summing node. The loop is fitted at 150 MHz. The worst of the six conditions holds 76 dB from about 100 MHz to 250 MHz (generated table). Below that range the Cz path is too late at RC 0.8, and above it the fit's compensation of the amplifier's delay is too much at RC 1.2. At the locked corners the amplifier is fast where the passives are fast, and then the loop holds 80 dB at RC 0.8 with 1 GHz and 76.6 dB at RC 1.2 with 75 MHz. The harmful pairings are a fast amplifier with slow passives and the reverse, which the crossed corners ff_hot_wcs and ss_cold_bcs produce. The amplifier must also drive v2 to the peaks below, about 300 mV a side at RC 0.8.
+
+The drawn amplifier is no such single pole. Its summing nodes carry several hundred fF of the first stage's PMOS gates and of the coupling capacitors to its NMOS halves, its gain steps up by about three above the coupling corner near 30 to 90 kHz, and its output impedance rises to about 3 kOhm at 30 MHz. With its Miller capacitors at 50 fF it measures 137, 145 and 118 MHz open-loop at tt, ss_cold and ff_hot, and the integrator's loop crosses unity at 12.6, 14.1 and 10.1 MHz (int2 bench, `signoff sim` at each corner on commit 5a2f428). A single pole with 50 fF would cross at about 22 MHz. The model therefore fits its second integrator to the bench's measured responses at each corner (doc/model.md), and the corner figures of the loop come from the model, held to the transistors by the pulse-response row. A single pole fitted to the loop crossing alone read 68.6 dB at ff_hot in this study, where the fitted model reads 78 dB of SQNR and the transistors' pulse response agrees with the fitted model to 3.7 %. With the Miller capacitors at 100 fF the fitted model read 70.0 dB of SQNR at ff_hot, which is why they were halved (doc/failures.md).
 
 ## Signal levels
 
@@ -109,7 +111,7 @@ The study is quantization only. It has no comparator offset, DAC mismatch, therm
 ## Study results
 
 <!-- generated by tools/loop_study.py, begin -->
-Run of `python3 tools/loop_study.py` (32768 samples, Hann window, 256 in-band bins, quantization only, 173 s).
+Run of `python3 tools/loop_study.py` (32768 samples, Hann window, 256 in-band bins, quantization only, 149 s).
 
 ### Target
 
@@ -179,8 +181,8 @@ DC inputs at the same condition, highest in-band tone and the mean code:
 
 | DC input, FS | highest tone in band | mean code |
 |---|---|---|
-| 0 | -240.0 dBFS | 0.00000 |
-| 0.0001 | -240.0 dBFS | 0.00000 |
+| 0 | -inf dBFS | 0.00000 |
+| 0.0001 | -inf dBFS | 0.00000 |
 | 0.001 | -82.8 dBFS | 0.00101 |
 | 0.003 | -74.0 dBFS | 0.00302 |
 | 0.01 | -87.0 dBFS | 0.01007 |
@@ -210,19 +212,14 @@ Coefficients fitted at 150 MHz, amplifier at 60 dB.
 | 250 MHz | 76.2 dB |
 | 1000 MHz | 74.6 dB |
 
-With the bandwidth and the clock-to-DAC delay following the corner, worst of the two Gm*R1 values:
+With the bandwidth, the summing node and the clock-to-DAC delay following the corner, worst of the two Gm*R1 values:
 
-| RC | GBW | clock to DAC | SQNR |
-|---|---|---|---|
-| 0.8 | 300 MHz | 1.00 ns | 80.6 dB |
-| 0.8 | 1000 MHz | 1.00 ns | 80.4 dB |
-| 1.2 | 100 MHz | 1.00 ns | 77.0 dB |
-| 1.2 | 75 MHz | 1.00 ns | 76.6 dB |
-| 0.8 | 97 MHz | 0.46 ns | 78.1 dB |
-| 1.0 | 111 MHz | 0.60 ns | 79.5 dB |
-| 1.2 | 117 MHz | 0.85 ns | 77.7 dB |
-| 0.8 | 86 MHz | 0.55 ns | 76.5 dB |
-| 1.2 | 89 MHz | 0.50 ns | 77.0 dB |
+| RC | GBW | summing node | clock to DAC | SQNR |
+|---|---|---|---|---|
+| 0.8 | 300 MHz | 50 fF | 1.00 ns | 80.6 dB |
+| 0.8 | 1000 MHz | 50 fF | 1.00 ns | 80.4 dB |
+| 1.2 | 100 MHz | 50 fF | 1.00 ns | 77.0 dB |
+| 1.2 | 75 MHz | 50 fF | 1.00 ns | 76.6 dB |
 
 ### Clock-to-DAC delay
 

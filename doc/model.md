@@ -153,6 +153,10 @@ The model bench runs benches/pulse.py beside the model: the whole modulator on t
 
 The row pulse_response holds the worst difference at every corner to 4.79 % of the transistors' peak. That limit is the least pulse difference that a single change of the loop costing 1 dB of SQNR makes in the loop study (`make pulse-limit`, doc/loop.md). tests/test_pulse_row.py checks, on a record of the tt run, that a third of the second integrator's gain-bandwidth reads about nine times the limit. The differences left are largest at the second decision after the pulse (about 5 mV of 150), where the comparators' evaluation kick, which the model leaves out, pulls v2.
 
+### At a crossed corner
+
+The loop study's single-pole picture flagged fast passives with a slow amplifier at low supply, so the model bench ran once at ff_hot_lv (ff, 85 C, 1.08 V, passives bcs), outside CI (`signoff sim signoff/crossed/budra_crossed.toml model --corner ff_hot_lv` on commit e495546). The worst draw reads 72.48 dB (draws 72.48 to 73.41 dB), within 0.5 dB of the sndr row, and the dynamic range 70.41 dB. The pulse response differs from the transistors' by 7.60 % there, over the row's 4.79 %, most of it (12 mV of 159) at the second decision after the pulse, where the locked corners leave about 5 mV. That case is listed in signoff/pending.
+
 ## Model against the transistor sine
 
 The sine bench (`signoff sim signoff/budra.toml sine --corner tt`, commit 9b1b965, budra_int1 extracted) reads model.model_agree_pct_fs = 0.018 % FS. On commit 66d494d, before R1 was read as drawn, it read 0.113 % FS on the same transistor record. Sine fits of the sinc3 outputs over that record put the model's amplitude 0.31 % above the transistors'. We ran the model against the transistor record with one setting changed at a time:
