@@ -131,8 +131,11 @@ loop:
 	$(PYTHON) tools/loop_study.py --doc doc/loop.md
 
 # RESULTS OF THE LAST SIGN-OFF RUN
+# doc/results.md and the datasheet's generated table from the last `make test`; LABEL names the run
+LABEL ?= the last local signoff run
 results:
-	$(PYTHON) tools/results.py build/signoff/budra/spec/table.md doc/results.md
+	$(PYTHON) tools/results.py --run build/signoff/budra --config signoff/budra.toml \
+	    --run build/signoff/budra_int1 --config signoff/budra_int1.toml --label "$(LABEL)"
 
 # CROSSED CORNERS, OUTSIDE CI
 .PHONY: crossed

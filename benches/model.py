@@ -188,9 +188,9 @@ def draw_seeds(number):
 
 def offset(seed, name):
     """Trip point of one mismatch sample of budra_cmp, from the offset bench's deck
-    with a shorter search and without its timing readings."""
+    with DRAW_SEARCH_STEPS steps of search and without its timing readings."""
     deck = (ROOT / "benches" / "offset.sp").read_text()
-    for line, short in (("let steps = 14", f"let steps = {DRAW_SEARCH_STEPS}"), ("let timing = 1", "let timing = 0")):
+    for line, short in (("let steps = 10", f"let steps = {DRAW_SEARCH_STEPS}"), ("let timing = 1", "let timing = 0")):
         if deck.count(line) != 1:
             raise ngspice.SimulationError(f"benches/offset.sp no longer holds '{line}' once")
         deck = deck.replace(line, short)

@@ -27,9 +27,12 @@ xflop qreg qregb clk q vddl vddl 0 sg13g2_dfrbp_1
 set noaskquit
 
 * SEARCH LENGTH
-* The model bench runs this deck for its mismatch draws with a shorter search
-* and without the kickback, delay and current readings.
-let steps = 14
+* The two ends of +-40 mV, then 8 halvings: the trip point lies within
+* +-0.16 mV of the reading, whose rounding (0.09 mV rms) adds less than 0.1 %
+* to a sigma of 3 mV or more. The search took 14 steps before, 40 % more
+* transients. The model bench runs this deck for its mismatch draws with the same
+* search and without the kickback, delay and current readings.
+let steps = 10
 let timing = 1
 
 * Results live in the constant plot, because each tran opens a new plot.

@@ -55,7 +55,8 @@ xlogic clk rst_n test above_hi above_lo code_p code_n element_p1 element_p2 elem
 + c1_short c2_short legs_on tp_on vdd 0 budra_logic
 cw_cp code_p 0 20f
 cw_cn code_n 0 20f
-{options}
+
+{pins}{options}
 """
 
 NODES = ["clk", "xanalog.hip", "xanalog.hin", "xanalog.lop", "xanalog.lon"]
@@ -107,7 +108,8 @@ def _response(code, level, name, options, then):
     release = decision_time(0)
     last = decision_time(PULSE_AT + AFTER)
     stop = last + period / 4
-    fixture = FIXTURE.format(root=whole.ROOT, supplies=whole.STEADY, vcm=ngspice.param("vcm"), clock_delay=period / 2,
+    fixture = FIXTURE.format(root=whole.ROOT, supplies=whole.STEADY, pins=whole.TEST_PINS, vcm=ngspice.param("vcm"),
+                             clock_delay=period / 2,
                              high=period / 2 - EDGE, period=period, release=release,
                              release_end=release + 1e-9, trim=whole.trim_sources(code),
                              forced_hi=forced(level, "hi", then), forced_lo=forced(level, "lo", then),

@@ -38,7 +38,17 @@ vrst rst_n 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
 vtest test 0 0
 {trim}
 xdut vinp vinn vrefp vrefn iref clk rst_n test trim0 trim1 trim2 trim3 trim4 code_p code_n atp atn vdd 0 budra
-{options}
+
+{pins}{options}
+"""
+
+TEST_PINS = """* TEST PINS
+* atp and atn, the test-mode outputs, see a pad with its ESD or a test bus,
+* 1 pF each. Left open in conversion they floated on their couplings (11.6 fF
+* to vinp, 25 fF to each other and to the gate line of C1's short) and
+* ngspice's step collapsed at vinp at clock edges (doc/failures.md).
+catp atp 0 1p
+catn atn 0 1p
 """
 
 STEADY = """vdd vdd 0 {vdd}
@@ -89,7 +99,7 @@ def _run(name, code, cycles, positive, negative, ramp, options, timeout, probes)
     release = ramp + RESET_CYCLES * PERIOD
     stop = ramp + (RESET_CYCLES + cycles + 0.75) * PERIOD
     supplies = RAMPED.format(ramp=ramp) if ramp else STEADY
-    fixture = FIXTURE.format(root=ROOT, supplies=supplies, positive=positive, negative=negative,
+    fixture = FIXTURE.format(root=ROOT, supplies=supplies, pins=TEST_PINS, positive=positive, negative=negative,
                              clock_delay=ramp + PERIOD / 2, high=PERIOD / 2 - 100e-12, period=PERIOD,
                              release=release, release_end=release + 1e-9, trim=trim_sources(code, ramp),
                              options=options)
