@@ -147,6 +147,13 @@ crossed:
 pulse-limit:
 	$(PYTHON) tools/pulse_limit.py --doc doc/loop.md
 
+# SUPPLY AND REFERENCE RECORD AT TT, OUTSIDE CI
+# the sine bench's tone with ideal sources and with 10 Ohm and 1.5 nH in series with
+# VDD, VREFP and VREFN, then doc/supply_record.md
+.PHONY: supply
+supply: merged
+	$(PYTHON) tools/supply_record.py run --note doc/supply_record.md
+
 # LONG RECORDS AT TT, OUTSIDE CI
 # the transistor sine and zero-input runs side by side, the model beside the sine, then doc/long_record.md
 LONG_CYCLES ?= 5161

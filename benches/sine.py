@@ -21,13 +21,30 @@ CYCLES = 490
 SETTLE = 40
 
 
+def sources(amplitude):
+    """Input sources of both sides: the tone starts at reset release."""
+    vcm = ngspice.param("vcm")
+    start = whole.RESET_CYCLES * whole.PERIOD
+    return (f"dc {vcm} sin({vcm} {amplitude / 2} {FREQUENCY} {start})",
+            f"dc {vcm} sin({vcm} {-amplitude / 2} {FREQUENCY} {start})", start)
+
+
+def fit(code, instants, start, amplitude):
+    """sinc3 outputs of the code and of the input after SETTLE, and the amplitude
+    of each from a sine fit, in FS units."""
+    phase = 2 * np.pi * FREQUENCY * (instants - start)
+    reference = np.where(instants > start, amplitude * np.sin(phase), 0) / whole.FULL_SCALE
+    filtered = sinc3.sinc3(code)[SETTLE:]
+    expected = sinc3.sinc3(reference)[SETTLE:]
+    measured, _, _ = sinc3.sine_fit(filtered, FREQUENCY, whole.CLOCK)
+    wanted, _, _ = sinc3.sine_fit(expected, FREQUENCY, whole.CLOCK)
+    return filtered, expected, measured, wanted
+
+
 def main():
     chosen = trim.pick(front_end.gain_readings())
     amplitude = whole.FULL_SCALE * 10 ** (LEVEL_DBFS / 20)
-    vcm = ngspice.param("vcm")
-    start = whole.RESET_CYCLES * whole.PERIOD
-    positive = f"dc {vcm} sin({vcm} {amplitude / 2} {FREQUENCY} {start})"
-    negative = f"dc {vcm} sin({vcm} {-amplitude / 2} {FREQUENCY} {start})"
+    positive, negative, start = sources(amplitude)
 
     # The model's settings are measured beside the long transistor run. The
     # transistors are run without mismatch and are silent in a transient, so the
@@ -40,13 +57,8 @@ def main():
     model.write_settings(ngspice.workdir() / "model.settings", settings, "tt, no mismatch, by benches/sine.py")
     model_code, _, _ = model.run(settings, ngspice.workdir(), LEVEL_DBFS, FREQUENCY, CYCLES, settle=0, name="sine_model")
 
-    phase = 2 * np.pi * FREQUENCY * (instants - start)
-    reference = np.where(instants > start, amplitude * np.sin(phase), 0) / whole.FULL_SCALE
-    filtered = sinc3.sinc3(code)[SETTLE:]
-    expected = sinc3.sinc3(reference)[SETTLE:]
+    filtered, expected, measured_amplitude, reference_amplitude = fit(code, instants, start, amplitude)
     modelled = sinc3.sinc3(model_code)[SETTLE:]
-    measured_amplitude, _, _ = sinc3.sine_fit(filtered, FREQUENCY, whole.CLOCK)
-    reference_amplitude, _, _ = sinc3.sine_fit(expected, FREQUENCY, whole.CLOCK)
     np.savetxt(ngspice.workdir() / "sine_decimated.txt", np.column_stack([filtered, expected, modelled]),
                header="sinc3 of code, sinc3 of input, sinc3 of the model's code (FS units)")
 

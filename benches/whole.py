@@ -77,41 +77,48 @@ def trim_sources(code, ramp=0.0):
     return "\n".join(f"vt{bit} trim{bit} 0 {high if code >> bit & 1 else 0}" for bit in range(5))
 
 
-def run(name, code, cycles, positive, negative, ramp=0.0, timeout=1800, probes=()):
+def run(name, code, cycles, positive, negative, ramp=0.0, timeout=1800, probes=(), supplies=None, raw=()):
     """Reset for RESET_CYCLES, then convert for cycles. With a ramp (seconds, a
     whole number of periods), the supplies, references and high pins rise from zero
     and the clock starts once they are up. Returns the code at every clock after
     reset, the supply power in mW (each reference current counted at VDD) and the
     sampling instants. A record longer than the benches' needs a longer timeout
     (seconds of ngspice). Probes (nodes such as xdut.xanalog.v1p) are written at the print
-    step to NAME_probes.txt in the run's folder."""
+    step to NAME_probes.txt in the run's folder. Supplies, a deck like STEADY, takes
+    its place, and raw vectors (such as i(vrn)) are written at every time point
+    that ngspice took, before the print step, to NAME_raw.txt."""
+    extra = (probes, supplies, raw)
     try:
-        return _run(name, code, cycles, positive, negative, ramp, FAST, timeout, probes)
+        return _run(name, code, cycles, positive, negative, ramp, FAST, timeout, extra)
     except ngspice.SimulationError:
         log = ngspice.workdir() / f"{name}.log"
         if not log.exists() or "Timestep too small" not in log.read_text():
             raise
         print(f"{name}: timestep too small, repeated with {SAFE}", file=sys.stderr)
-        return _run(name + "_safe", code, cycles, positive, negative, ramp, SAFE, timeout, probes)
+        return _run(name + "_safe", code, cycles, positive, negative, ramp, SAFE, timeout, extra)
 
 
-def _run(name, code, cycles, positive, negative, ramp, options, timeout, probes):
+def _run(name, code, cycles, positive, negative, ramp, options, timeout, extra):
+    probes, supplies, raw = extra
     release = ramp + RESET_CYCLES * PERIOD
     stop = ramp + (RESET_CYCLES + cycles + 0.75) * PERIOD
-    supplies = RAMPED.format(ramp=ramp) if ramp else STEADY
+    if supplies is None:
+        supplies = RAMPED.format(ramp=ramp) if ramp else STEADY
     fixture = FIXTURE.format(root=ROOT, supplies=supplies, pins=TEST_PINS, positive=positive, negative=negative,
                              clock_delay=ramp + PERIOD / 2, high=PERIOD / 2 - 100e-12, period=PERIOD,
                              release=release, release_end=release + 1e-9, trim=trim_sources(code, ramp),
                              options=options)
     probed = "".join(f" v({node})" for node in probes)
     written = f"\nwrdata {name}_probes.txt{probed}" if probes else ""
+    unsampled = "".join(f" {vector}" for vector in raw if vector not in ("i(vdd)", "i(vrp)"))
+    kept = f"\nwrdata {name}_raw.txt" + "".join(f" {vector}" for vector in raw) if raw else ""
     control = f"""
 .control
-save v(code_p) v(code_n) i(vdd) i(vrp){probed}
+save v(code_p) v(code_n) i(vdd) i(vrp){probed}{unsampled}
 tran 2n {stop}
 meas tran idd avg i(vdd) from={release} to={stop}
 meas tran iref avg i(vrp) from={release} to={stop}
-echo "@power $&idd $&iref"
+echo "@power $&idd $&iref"{kept}
 linearize v(code_p) v(code_n){probed}
 wrdata {name}_codes.txt v(code_p) v(code_n){written}
 .endc

@@ -43,43 +43,7 @@ The loop is set from a second-order target NTF with optimised zeros (pydsm, out-
 
 ## Results
 
-The extracted and model columns come from the clean-clone CI run of `.ci/run` on commit 99ddfa6 (`signoff run signoff/budra.toml` and `signoff run signoff/budra_int1.toml`). The CI run of d564648, which changed only the solver of the whole-circuit and trim decks and the order of the runs, gave every figure again unchanged, and doc/results.md is its table. Both runs ended SIGNOFF PASS on both configurations: every row met, and the three planted faults of signoff/budra.toml and the layout fault of signoff/budra_int1.toml caught. In that run every bench that lists budra_int1 simulates its extracted layout, the other blocks are schematics with estimated wire loads, and the model rows come from the real-number model with the settings that the model bench measured at the same corner. The schematic columns simulate budra_int1's schematic instead: `signoff sim signoff/budra.toml BENCH --schematic` on commit e2bd222, and for int1_sweep on commit 8307dce. They predate the change of C1 from 8 to 6.4 pF, which no DC row sees, and they were not run again. "same" marks rows whose benches do not contain budra_int1. The whole-circuit rows (dc, sine, startup, overload) were run only with the extracted core. The CI run of 99ddfa6 took 3712 s on 8 cores and that of d564648 2974 s, against the 30-minute aim.
-
-| row | limit | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic |
-|---|---|---|---|---|---|---|---|
-| Gm*R1 at the trimmed code (code) | 0.95 to 0.995 | 0.985 (6) | 0.984 (6) | 0.987 (10) | 0.986 (10) | 0.988 (8) | 0.987 (8) |
-| largest Gm*R1 step between codes | at most 0.03 | 0.0147 | 0.0147 | 0.0172 | 0.0174 | 0.0143 | 0.0144 |
-| largest step, budra_int1 alone (int1_sweep) | at most 0.03 | 0.0147 | 0.0147 | 0.0154 | 0.0156 | 0.0142 | 0.0142 |
-| Gm*R1 spread at code 0, sigma/mean of 30 samples | at most 1.33 % | 0.799 % | 0.741 % |  |  |  |  |
-| comparator offset, sigma of 30 samples (budra_cmp) | at most 8 mV | 3.47 mV | same |  |  |  |  |
-| DC error at -0.5, 0, +0.5 FS, worst | at most 1.5 % FS | 0.015 % FS | not run | 0.290 % FS | not run | 0.331 % FS | not run |
-| -3 dBFS sine at 125 kHz, sinc3 amplitude error | at most 1.5 % FS | 0.103 % FS | not run |  |  |  |  |
-| supply power, reference currents counted at VDD | at most 0.75 mW | 0.289 mW | not run |  |  |  |  |
-| input-referred noise, 100 Hz to 250 kHz, .noise estimate | at most 45 uVrms | 36.5 uVrms | 36.4 uVrms |  |  |  |  |
-| SNDR at -3 dBFS and 31 kHz, model (row sndr) | at least 72 dB | 75.23 dB | not run | 74.65 dB | not run | 74.88 dB | not run |
-| SNDR, stretch row | at least 76 dB (printed) | 75.23 dB, missed | | 74.65 dB, missed | | 74.88 dB, missed | |
-| dynamic range, model, stretch row | at least 78 dB (printed) | 77.4 dB, missed | | 75.8 dB, missed | | 74.5 dB, missed | |
-| model against the transistor sine, rms of the sinc3 outputs' difference | at most 1 % FS | 0.108 % FS | not run |  |  |  |  |
-| second integrator, differential phase margin | at least 45 deg | 86.8 deg | 86.8 deg | 85.5 deg | 85.5 deg | 89.1 deg | 89.1 deg |
-| second integrator, common-mode phase margin, worst of conversion, test, reset | at least 45 deg | 62.3 deg | 65.2 deg | 64.4 deg | 67.8 deg | 59.4 deg | 61.7 deg |
-| PFA common-mode phase margin | at least 45 deg | 81.5 deg | 85.1 deg | 79.7 deg | 83.8 deg | 87.0 deg | 89.1 deg |
-| start-up, reset release to sinc3 within 1.5 % FS | at most 20 us | 5.94 us | not run | 5.94 us | not run | 5.94 us | not run |
-| logic bench around the model, errors | 0 | 0 | | | | | |
-| Icarus reset test, unknown outputs | 0 | 0 | | | | | |
-| flow, setup and hold slack at slow and fast with a 5 % derate | at least 0 ns | 0.161 ns, 0.313 ns | | | | | |
-| flow, routing violations | 0 | 0 | | | | | |
-| overload recovery, 1.5 FS for 5 us (project row) | at most 20 us | 5.94 us | not run |  |  |  |  |
-| Gm*R1 of the tt code held over -20 to 85 C and 1.08 to 1.32 V, highest (project row) | at most 0.999 | 0.987 | 0.986 |  |  |  |  |
-| second integrator DC gain with the adder load (project row) | at least 60 dB | 66.0 dB | same | 67.3 dB | same | 61.6 dB | same |
-| v1 node conductance x Req, lowest over frequency (project row) | above 0 | 0.0389 | 0.0392 | 0.0359 | 0.0362 | 0.0406 | 0.0407 |
-| direct-path step settled at the next decision (project row) | at least 97.8 % | 99.26 % | same | 98.79 % | same | 99.57 % | same |
-| PFA bias current after a 10 us supply ramp (project row) | at least 2 uA | 4.99 uA | same | 3.57 uA | same | 7.26 uA | same |
-| logic netlist on transistors, missed outputs (project row) | 0 | 0 | same | 0 | same | 0 | same |
-| clock edge to the DAC switch drive, logic netlist on transistors (project row) | at most 1 ns | 0.301 ns | same | 0.469 ns | same | 0.213 ns | same |
-
-The trim bench also prints the voltage across the PFA's tails at the trimmed code: 366, 175 and 558 mV for the PMOS tails and 216, 165 and 260 mV for the NMOS tails with their code switches (tt, ss_cold, ff_hot, extracted). Gm*R1 runs from 0.906 at code 0 to 1.186 at code 31 at tt. budra_int1 is 54,980 um2 (signoff's area figure in the CI run of 99ddfa6).
-
-The plot below is the sine bench's sinc3 output in that run, against the input through the same filter and against the model's output for the same input (tools/plot_sine.py).
+RESULTS_PLACEHOLDER
 
 ![sinc3 output of the sine bench](doc/sine_tt.png)
 
