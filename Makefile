@@ -105,9 +105,11 @@ signoff:
 	exit $$status
 
 # MAIN JOB
-# the model at tt, from the settings that the model bench measured there
+# the model at a corner (CORNER=tt, ss_cold or ff_hot), from the settings that the
+# model bench measured there
+CORNER ?= tt
 run: model
-	$(PYTHON) tools/model_run.py models/settings/tt.settings
+	$(PYTHON) tools/model_run.py models/settings/$(CORNER).settings
 
 # TRANSISTOR SINE AT TT
 .PHONY: sine

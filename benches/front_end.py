@@ -75,7 +75,7 @@ def tester(load="10meg"):
     return f"ratp atp 0 {load}\nratn atn 0 {load}\n"
 
 
-def null_points(codes, name):
+def null_points(codes, name, header=None):
     """Input that nulls v1 at each code, from a DC sweep; None where v1 never
     crosses zero in the span (railed)."""
     lines = []
@@ -83,7 +83,7 @@ def null_points(codes, name):
         lines += [set_code(code),
                   f"dc vdiff {-NULL_SPAN} {NULL_SPAN} {2 * NULL_SPAN / (NULL_POINTS - 1)}",
                   f"wrdata null_{code}.txt v(atp)-v(atn)"]
-    ngspice.run(name, FIXTURE + tester() + control(lines), klu=True)
+    ngspice.run(name, FIXTURE + tester() + control(lines), klu=True, header=header)
     folder = ngspice.workdir()
     nulls = {}
     for code in codes:
@@ -98,7 +98,7 @@ def null_points(codes, name):
     return nulls
 
 
-def gain_readings(codes=range(32), name="trim", chunk=4):
+def gain_readings(codes=range(32), name="trim", chunk=4, header=None):
     """Settled gain at each code, as a tester reads it on the test pins: the null
     first, then a small step each way about it. Like a tester, it walks up the
     codes and stops after the first chunk that holds a code above the target,
@@ -107,14 +107,14 @@ def gain_readings(codes=range(32), name="trim", chunk=4):
     readings = []
     for first in range(0, len(codes), chunk):
         group = codes[first:first + chunk]
-        readings += _gain_chunk(group, f"{name}_{group[0]}")
+        readings += _gain_chunk(group, f"{name}_{group[0]}", header)
         if any(r.above_one or r.gmr1 > trim.TARGET for r in readings):
             break
     return readings
 
 
-def _gain_chunk(codes, name):
-    nulls = null_points(codes, name + "_null")
+def _gain_chunk(codes, name, header=None):
+    nulls = null_points(codes, name + "_null", header)
     lines = []
     for code in codes:
         if nulls[code] is None:
@@ -123,7 +123,7 @@ def _gain_chunk(codes, name):
         for tag, sign in (("hi", 1), ("lo", -1)):
             lines += [f"alter vdiff dc = {nulls[code] + sign * STEP}", "op", "let dv = v(atp) - v(atn)",
                       f"echo \"@{tag} {code} $&dv\""]
-    rows = ngspice.run(name + "_step", FIXTURE + tester() + control(lines), klu=True) if lines else {}
+    rows = ngspice.run(name + "_step", FIXTURE + tester() + control(lines), klu=True, header=header) if lines else {}
     high = {int(r[0]): r[1] for r in rows.get("hi", [])}
     low = {int(r[0]): r[1] for r in rows.get("lo", [])}
     readings = []

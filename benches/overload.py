@@ -33,14 +33,17 @@ def main():
         high = vcm + sign * OVERLOAD * whole.FULL_SCALE / 2
         sides.append(f"pwl(0 {low} {start} {low} {start + edge} {high} {end} {high} {end + edge} {low})")
     cycles = BEFORE_CYCLES + OVERLOAD_CYCLES + AFTER_CYCLES
-    code, _, _ = whole.run("overload", chosen.code, cycles, *sides)
+    code, _, instants = whole.run("overload", chosen.code, cycles, *sides, probes=whole.STATES)
 
     during = code[BEFORE_CYCLES:BEFORE_CYCLES + OVERLOAD_CYCLES]
     after = code[BEFORE_CYCLES + OVERLOAD_CYCLES:]
     settled = sinc3.settling_index(after, LEVEL, TOLERANCE, HOLD)
+    # v1 and v2 back in their settled band, which the sinc3 window does not bound
+    states = whole.states_settled("overload", instants[BEFORE_CYCLES + OVERLOAD_CYCLES:])
     print(f"code = {chosen.code}")
     print(f"overload_mean_fs = {during.mean():.4f}")
     print(f"recovery_us = {1e6 * (settled + 1) * whole.PERIOD:.3f}")
+    print(f"states_recovery_us = {1e6 * (states + 1) * whole.PERIOD:.3f}")
     print(f"mean_fs = {sinc3.settled_mean(after):.5f}")
 
 

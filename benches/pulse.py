@@ -93,14 +93,7 @@ def transistor_response(code, level=1, name="pulse", then=0):
     at the decision after it."""
     if level not in (1, -1) or then not in (-1, 0, 1):
         raise ValueError(f"levels {level} and {then} are not codes")
-    try:
-        return _response(code, level, name, whole.FAST, then)
-    except ngspice.SimulationError:
-        log = ngspice.workdir() / f"{name}.log"
-        if not log.exists() or "Timestep too small" not in log.read_text():
-            raise
-        print(f"{name}: timestep too small, repeated with {whole.SAFE}", file=sys.stderr)
-        return _response(code, level, name + "_safe", whole.SAFE, then)
+    return whole.repeated(name, lambda deck, options: _response(code, level, deck, options, then))
 
 
 def _response(code, level, name, options, then):

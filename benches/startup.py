@@ -25,11 +25,15 @@ def main():
     offset = LEVEL * whole.FULL_SCALE / 2
     positive = f"pwl(0 0 {ramp} {vcm + offset})"
     negative = f"pwl(0 0 {ramp} {vcm - offset})"
-    code, power, _ = whole.run("startup", chosen.code, CYCLES, positive, negative, ramp=ramp)
+    code, power, instants = whole.run("startup", chosen.code, CYCLES, positive, negative, ramp=ramp,
+                                      probes=whole.STATES)
     settled = sinc3.settling_index(code, LEVEL, TOLERANCE, HOLD)
+    # v1 and v2 back in their settled band, which the sinc3 window does not bound
+    states = whole.states_settled("startup", instants)
     # code k is taken k + 1 periods after reset is released
     print(f"code = {chosen.code}")
     print(f"settle_us = {1e6 * (settled + 1) * whole.PERIOD:.3f}")
+    print(f"states_settle_us = {1e6 * (states + 1) * whole.PERIOD:.3f}")
     print(f"mean_fs = {sinc3.settled_mean(code):.5f}")
     print(f"supply_mw = {power:.4f}")
 

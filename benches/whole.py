@@ -64,12 +64,15 @@ vrn vrefn 0 pwl(0 0 {{{ramp} * vrefn / vdd}} {{vrefn}})
 iiref vdd iref pwl(0 0 {ramp} {{iref}})"""
 
 # A 2 ns print step cut a 76-cycle run by a quarter against 0.5 ns and gave the
-# same codes. reltol = 1e-3 keeps the whole circuit's PSP devices (about 560 with
-# the extracted budra_int1) within the sine bench's time. cshunt puts 0.1 fF on every node, far below the wire loads, and stops the step collapse that
-# the StrongARMs' regeneration caused. A run that still stops on 'timestep too
-# small' is repeated once at reltol = 1e-4.
+# same codes. reltol = 1e-3 keeps the whole circuit's PSP devices within the sine
+# bench's time. cshunt puts 0.1 fF on every node, far below the wire loads, and
+# stops the step collapse that the StrongARMs' regeneration caused.
 FAST = ".option method=gear reltol=1e-3 vntol=1e-5 cshunt=1e-16"
-SAFE = ".option method=gear reltol=1e-4 cshunt=1e-16"
+# Some runs still stop on 'timestep too small' at a clock edge, each at the same
+# instant every time it runs (doc/failures.md). A stopped run is repeated with
+# abstol = 0.1 nA, which costs no more and takes another path through the edge,
+# and then once more at reltol = 1e-4, which costs about twice as much.
+RETRIES = (("retry", FAST + " abstol=1e-10"), ("safe", ".option method=gear reltol=1e-4 cshunt=1e-16"))
 
 
 def trim_sources(code, ramp=0.0):
@@ -77,7 +80,8 @@ def trim_sources(code, ramp=0.0):
     return "\n".join(f"vt{bit} trim{bit} 0 {high if code >> bit & 1 else 0}" for bit in range(5))
 
 
-def run(name, code, cycles, positive, negative, ramp=0.0, timeout=1800, probes=(), supplies=None, raw=()):
+def run(name, code, cycles, positive, negative, ramp=0.0, timeout=1800, probes=(), supplies=None, raw=(),
+        header=None):
     """Reset for RESET_CYCLES, then convert for cycles. With a ramp (seconds, a
     whole number of periods), the supplies, references and high pins rise from zero
     and the clock starts once they are up. Returns the code at every clock after
@@ -86,20 +90,30 @@ def run(name, code, cycles, positive, negative, ramp=0.0, timeout=1800, probes=(
     (seconds of ngspice). Probes (nodes such as xdut.xanalog.v1p) are written at the print
     step to NAME_probes.txt in the run's folder. Supplies, a deck like STEADY, takes
     its place, and raw vectors (such as i(vrn)) are written at every time point
-    that ngspice took, before the print step, to NAME_raw.txt."""
-    extra = (probes, supplies, raw)
-    try:
-        return _run(name, code, cycles, positive, negative, ramp, FAST, timeout, extra)
-    except ngspice.SimulationError:
-        log = ngspice.workdir() / f"{name}.log"
-        if not log.exists() or "Timestep too small" not in log.read_text():
-            raise
-        print(f"{name}: timestep too small, repeated with {SAFE}", file=sys.stderr)
-        return _run(name + "_safe", code, cycles, positive, negative, ramp, SAFE, timeout, extra)
+    that ngspice took, before the print step, to NAME_raw.txt. A repeated run
+    writes its files under NAME too. A header (ngspice.mismatch_header) replaces the
+    corner's."""
+    extra = (probes, supplies, raw, name, header)
+    return repeated(name, lambda deck, options: _run(deck, code, cycles, positive, negative, ramp, options,
+                                                      timeout, extra))
+
+
+def repeated(name, attempt):
+    """attempt(deck, options) with FAST, and again with each of RETRIES while it
+    stops on 'timestep too small'."""
+    attempts = [(name, FAST)] + [(f"{name}_{suffix}", options) for suffix, options in RETRIES]
+    for number, (deck, options) in enumerate(attempts):
+        try:
+            return attempt(deck, options)
+        except ngspice.SimulationError:
+            log = ngspice.workdir() / f"{deck}.log"
+            if number == len(attempts) - 1 or not log.exists() or "Timestep too small" not in log.read_text():
+                raise
+            print(f"{deck}: timestep too small, repeated with {attempts[number + 1][1]}", file=sys.stderr)
 
 
 def _run(name, code, cycles, positive, negative, ramp, options, timeout, extra):
-    probes, supplies, raw = extra
+    probes, supplies, raw, files, header = extra
     release = ramp + RESET_CYCLES * PERIOD
     stop = ramp + (RESET_CYCLES + cycles + 0.75) * PERIOD
     if supplies is None:
@@ -109,21 +123,23 @@ def _run(name, code, cycles, positive, negative, ramp, options, timeout, extra):
                              release=release, release_end=release + 1e-9, trim=trim_sources(code, ramp),
                              options=options)
     probed = "".join(f" v({node})" for node in probes)
-    written = f"\nwrdata {name}_probes.txt{probed}" if probes else ""
-    unsampled = "".join(f" {vector}" for vector in raw if vector not in ("i(vdd)", "i(vrp)"))
-    kept = f"\nwrdata {name}_raw.txt" + "".join(f" {vector}" for vector in raw) if raw else ""
+    written = f"\nwrdata {files}_probes.txt{probed}" if probes else ""
+    unsampled = "".join(f" {vector}" for vector in raw if vector not in ("i(vdd)", "i(vrp)", "i(vrn)"))
+    kept = f"\nwrdata {files}_raw.txt" + "".join(f" {vector}" for vector in raw) if raw else ""
     control = f"""
 .control
-save v(code_p) v(code_n) i(vdd) i(vrp){probed}{unsampled}
+save v(code_p) v(code_n) i(vdd) i(vrp) i(vrn){probed}{unsampled}
 tran 2n {stop}
 meas tran idd avg i(vdd) from={release} to={stop}
 meas tran iref avg i(vrp) from={release} to={stop}
-echo "@power $&idd $&iref"{kept}
+meas tran irefn avg i(vrn) from={release} to={stop}
+echo "@power $&idd $&iref"
+echo "@refn $&irefn"{kept}
 linearize v(code_p) v(code_n){probed}
 wrdata {name}_codes.txt v(code_p) v(code_n){written}
 .endc
 """
-    rows = ngspice.run(name, fixture + control, timeout=timeout, klu=True)
+    rows = ngspice.run(name, fixture + control, timeout=timeout, klu=True, header=header)
     if "power" not in rows:
         raise ngspice.SimulationError(f"{name}: supply current not measured")
     idd, ivrefp = rows["power"][0]
@@ -131,8 +147,15 @@ wrdata {name}_codes.txt v(code_p) v(code_n){written}
     if idd >= 0 or ivrefp >= 0:
         raise ngspice.SimulationError(f"{name}: supply currents read {idd:.4g} A and {ivrefp:.4g} A, "
                                       "a source that sinks current")
+    if "refn" not in rows:
+        raise ngspice.SimulationError(f"{name}: VREFN current not measured")
     vdd = ngspice.param("vdd")
     power_mw = -1e3 * vdd * (idd + ivrefp)
+    # average current that each pin's source delivers (negative: it sinks)
+    currents = {"vdd_ua": -1e6 * idd, "vrefp_ua": -1e6 * ivrefp, "vrefn_ua": -1e6 * rows["refn"][0][0],
+                "iref_ua": 1e6 * ngspice.param("iref")}
+    (ngspice.workdir() / f"{files}_pins.txt").write_text(
+        "".join(f"{key} = {value:.3f}\n" for key, value in currents.items()))
     data = np.loadtxt(ngspice.workdir() / f"{name}_codes.txt")
     time, code_p, code_n = data[:, 0], data[:, 1], data[:, 3]
     # rising edges at (n + 1/2) T after the ramp; sample half a period later
@@ -145,3 +168,46 @@ wrdata {name}_codes.txt v(code_p) v(code_n){written}
     if np.any(high & low):
         raise ngspice.SimulationError(f"{name}: code_p and code_n both high")
     return high.astype(int) - low.astype(int), power_mw, instants
+
+
+# STATE RECOVERY
+# The loop's states probed at every falling clock edge, where the comparators
+# decide and the model reads them too.
+STATES = ("xdut.xanalog.v1p", "xdut.xanalog.v1n", "xdut.xanalog.v2p", "xdut.xanalog.v2n")
+# the settled band: the end of the record, widened by a tenth of its width a side
+BAND_CYCLES = 96
+BAND_MARGIN = 0.1
+
+
+def pin_currents(name):
+    """Average current of each supply and reference pin in run NAME, in uA, as the
+    pin's source delivers it (negative: the source sinks)."""
+    path = ngspice.workdir() / f"{name}_pins.txt"
+    return {key.strip(): float(value) for key, _, value in
+            (line.partition("=") for line in path.read_text().splitlines())}
+
+
+def states_settled(name, instants):
+    """Index of the first cycle from which differential v1 and v2 stay within the
+    band that each occupies over the last BAND_CYCLES cycles of the record, widened
+    by BAND_MARGIN of its width on each side, from the probes of run NAME (whole.run
+    with probes=STATES). The sinc3 window does not bound it from below, so it shows
+    how fast the loop itself reaches its working trajectory."""
+    path = ngspice.workdir() / f"{name}_probes.txt"
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(STATES):
+        raise ngspice.SimulationError(f"{path}: expected {len(STATES)} probes")
+    if instants.size < 2 * BAND_CYCLES:
+        raise ngspice.SimulationError(f"{name}: {instants.size} cycles, fewer than twice the band's {BAND_CYCLES}")
+    time = data[:, 0]
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise ngspice.SimulationError(f"{path}: the probes do not cover the record")
+    v1p, v1n, v2p, v2n = (data[:, 2 * index + 1] for index in range(len(STATES)))
+    outside = np.zeros(instants.size, dtype=bool)
+    for positive, negative in ((v1p, v1n), (v2p, v2n)):
+        state = np.interp(instants, time, positive - negative)
+        low, high = state[-BAND_CYCLES:].min(), state[-BAND_CYCLES:].max()
+        margin = BAND_MARGIN * (high - low)
+        outside |= (state < low - margin) | (state > high + margin)
+    found = np.flatnonzero(outside)
+    return 0 if found.size == 0 else int(found[-1]) + 1

@@ -17,10 +17,22 @@ def main():
     parser.add_argument("--out", default="build/model/run")
     arguments = parser.parse_args()
 
-    settings = model.read_settings(arguments.settings)
-    draws = model.read_draws(arguments.settings)
+    path = Path(arguments.settings)
+    if not path.is_file():
+        corners = ", ".join(sorted(found.stem for found in path.parent.glob("*.settings"))) or "none"
+        sys.exit(f"{path}: no such settings file (corners in {path.parent}: {corners})")
+    if not arguments.frequency > 0:
+        sys.exit(f"--frequency {arguments.frequency:g}: the tone needs a frequency above 0 Hz")
+    if not -200 < arguments.level <= 0:
+        sys.exit(f"--level {arguments.level:g}: the level is in dBFS, at most 0")
+    try:
+        settings = model.read_settings(path)
+        draws = model.read_draws(path)
+        model.check(settings)
+    except (model.ModelError, ValueError) as error:
+        sys.exit(f"{path}: {error}")
     if not draws:
-        sys.exit(f"{arguments.settings} holds no mismatch draws")
+        sys.exit(f"{path} holds no mismatch draws")
     sndrs = model.sndr_over_draws(settings, draws, Path(arguments.out), amplitude_dbfs=arguments.level,
                                   frequency=arguments.frequency, workers=3)
     print(f"settings: {arguments.settings}")

@@ -80,8 +80,7 @@ def bench(kind, folder=FOLDER):
     raw = [f"i({source})" for source, _, _ in PINS] + [f"v({node})" for _, node, _ in PINS]
     name = f"supply_{kind}"
     code, power, instants = whole.run(name, chosen.code, sine.CYCLES, positive, negative, supplies=supplies, raw=raw)
-    saved = [ngspice.workdir() / f"{name}{suffix}_raw.txt" for suffix in ("_safe", "")]
-    path = next(path for path in saved if path.exists())
+    path = ngspice.workdir() / f"{name}_raw.txt"
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[1] != 2 * len(raw):
         raise ngspice.SimulationError(f"{path}: expected {len(raw)} vectors")

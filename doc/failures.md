@@ -29,7 +29,7 @@ The 700-cycle sine did not finish within the bench's 20 minutes with gear integr
 ## Transient stopped on 'timestep too small'
 Whole-circuit runs stopped with 'timestep too small' 0.3 to 0.5 ns after a falling clock edge, when the StrongARMs regenerate, while the loop itself was converting normally. It happened at v1p, vinp, iref and clk, in four of about twenty runs, both with trtol = 20 and with the default trtol. A copy of the run that stopped at 4.78 us (dc bench, tt, +0.5 FS) ran through with cshunt = 0.1 fF, which puts that capacitance on every node, with trtol at its default and at 20. A copy of the one that stopped at 3.6 us ran through with cshunt and trtol = 20. The runs now use reltol = 1e-3, vntol = 10 uV, the default trtol and cshunt = 0.1 fF, and a run that still stops this way is repeated once at reltol = 1e-4 (benches/whole.py). 0.1 fF is far below the estimated wire loads of 5 to 30 fF. With trtol = 20 the sine bench was no faster (about 10 minutes either way, and 0.369 against 0.376 % FS), so trtol stays at its default.
 
-It came back with the merged extraction and the DAC in pieces. In the clean-clone CI run of 93fb5bb, two of the nine dc runs (tt at -0.5 FS, ff_hot at +0.5 FS) stopped with 'timestep too small ... trouble with node vinp' at 2.578 and 3.484 us, each at the start of a rising clock edge, and were repeated at reltol = 1e-4 for about twice the CPU; `make long` on the same commit stopped the same way 28.75 us into the long sine record. Each stop repeats at the same instant when its deck is run again. Copies of those decks, each run only up to just past its stop, showed: ngspice's default sparse solver in place of KLU ran through the tt and long decks but stopped at the same instant in the ff_hot deck; maxord = 2 stopped there too; gmin = 1e-10 and abstol = 1e-10 ran through the ff_hot deck; rshunt = 1 TOhm on every node ran through the dc decks but stopped 24.03 us into the long record. The test pins atp and atn were open in conversion: they floated on their couplings, 11.6 fF to vinp, 25 fF to each other and 24 fF to the gate line of C1's short, with only the off test switches' leakage to v1. With 1 pF on each pin, the load of a pad with its ESD or a test bus, all three decks ran through their stops (tt to 2.7 us, ff_hot to 3.7 us, the long sine to 29.5 us), and every whole-circuit and pulse bench now loads the pins so. The repeat at reltol = 1e-4 stays as a safety net, and a bench that uses it says so on its error output; this is three decks, not a proof that no other stop remains.
+It came back with the merged extraction and the DAC in pieces. In the clean-clone CI run of 93fb5bb, two of the nine dc runs (tt at -0.5 FS, ff_hot at +0.5 FS) stopped with 'timestep too small ... trouble with node vinp' at 2.578 and 3.484 us, each at the start of a rising clock edge, and were repeated at reltol = 1e-4 for about twice the CPU; `make long` on the same commit stopped the same way 28.75 us into the long sine record. Each stop repeats at the same instant when its deck is run again. Copies of those decks, each run only up to just past its stop, showed: ngspice's default sparse solver in place of KLU ran through the tt and long decks but stopped at the same instant in the ff_hot deck; maxord = 2 stopped there too; gmin = 1e-10 and abstol = 1e-10 ran through the ff_hot deck; rshunt = 1 TOhm on every node ran through the dc decks but stopped 24.03 us into the long record. The test pins atp and atn were open in conversion: they floated on their couplings, 11.6 fF to vinp, 25 fF to each other and 24 fF to the gate line of C1's short, with only the off test switches' leakage to v1. With 1 pF on each pin, the load of a pad with its ESD or a test bus, all three decks ran through their stops (tt to 2.7 us, ff_hot to 3.7 us, the long sine to 29.5 us), and every whole-circuit and pulse bench now loads the pins so. That did not remove the cause. In the clean-clone CI run of 02d5504, which has the pin load, the dc run at tt and -0.5 FS stopped at 6.641 us, again at the start of a rising clock edge, now with 'trouble with node clk', and a run of the overload bench at tt on the same circuit (`signoff sim`, outside CI) stopped at 12.532 us, 1 ns after a falling edge, also at clk. A copy of that dc deck with abstol = 0.1 nA ran through 6.8 us. The stops are chaotic: every change of options or loads moves the whole trajectory and the stops with it, so a single deck that runs through proves little. The cause is not found. A stopped run is now repeated first with abstol = 0.1 nA at the same cost, and only then at reltol = 1e-4 (benches/whole.py), and each repeat is printed on the bench's error output.
 
 ## Noise analysis could not find its operating point
 After v1 moved to 0.48 V, the .noise run stopped at its own DC solution ('timestep too small' at vinp, frequency 0), because ngspice's noise analysis does not step the sources as a plain operating point does. The noise and node-admittance runs now solve the operating point first and pass every node voltage to the analysis as a .nodeset (benches/front_end.py).
