@@ -24,12 +24,17 @@ FOLDER = ROOT / "build" / "supply"
 BENCHES = {"ideal": "supply_ideal", "impedance": "supply_impedance"}
 SERIES_OHMS = 10.0
 SERIES_HENRY = 1.5e-9
+# The node between each resistor and inductor carries 10 fF, or ngspice's step
+# collapsed there (doc/failures.md); it is 3 kOhm at 5 GHz, so the 10 Ohm holds
+# over the clock's harmonics.
+SERIES_NODE_FARAD = 10e-15
 # ngspice names, the pin each source drives, and the source's series nodes
 PINS = (("vdd", "vdd", "VDD"), ("vrp", "vrefp", "VREFP"), ("vrn", "vrefn", "VREFN"))
 
 IMPEDANCE = "\n".join(
     f"{source} {node}_source 0 {{{node}}}\nr{source} {node}_source {node}_series {SERIES_OHMS:g}\n"
-    f"l{source} {node}_series {node} {SERIES_HENRY:g}" for source, node, _ in PINS
+    f"l{source} {node}_series {node} {SERIES_HENRY:g}\nc{source} {node}_series 0 {SERIES_NODE_FARAD:g}"
+    for source, node, _ in PINS
 ) + "\niiref vdd iref {iref}"
 
 
@@ -122,7 +127,7 @@ def note(folder, path):
              f"bench's input, {ideal['level_dbfs']:g} dBFS at {ideal['tone_hz'] / 1e3:g} kHz for "
              f"{ideal['cycles']} cycles after reset, trim code {ideal['trim_code']}, once with ideal VDD, VREFP "
              f"and VREFN sources and once with {SERIES_OHMS:g} Ohm and {SERIES_HENRY * 1e9:g} nH in series "
-             "with each. No cell decouples these pins. Currents are those that each source delivers "
+             f"with each ({SERIES_NODE_FARAD * 1e15:g} fF at the node between them). No cell decouples these pins. Currents are those that each source delivers "
              "(negative: the source sinks), averaged over the record after reset and at their extremes on "
              "ngspice's own time points. The charge per code step is the slope of a straight-line fit of the "
              "charge that a pin carries in each clock period, from the rising edge that changes the DAC, "

@@ -118,3 +118,6 @@ One DAC pulse with the loop open takes v2 to 0.85 V differential within twelve d
 
 ## Model gain 0.3 % off the transistor sine
 The model bench read R1 as the schematic's one 73.7 um strip, while the layout that the benches simulate draws it as two halves with heads of their own, 70 Ohm more at tt. With R1 read as netlisted, the model's sinc3 output moved from 0.31 % above the transistors' to 0.04 % below, and sine.model_agree_pct_fs from 0.113 to 0.018 % FS (sine bench at tt on commits 66d494d and 9b1b965). The schematic now draws R1, the degeneration resistors and the reference divider in the layout's pieces.
+
+## Series inductance in the supply record stopped the transient
+The first run of the supply record, with 10 Ohm and 1.5 nH in series with VDD, VREFP and VREFN, stopped at 0.98 us with 'timestep too small' at the node between the resistor and the inductor in VDD, and its repeat at reltol = 1e-4 at 1.92 us. That node had only cshunt's 0.1 fF. With 10 fF on each of the three nodes, about the package lead's own capacitance and 3 kOhm at 5 GHz, a copy of the run went through 2.5 us, and tools/supply_record.py puts it in.
