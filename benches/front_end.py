@@ -1,9 +1,20 @@
 """Test-mode fixture of the first integrator with its loads, shared by the benches
 that trim it."""
 
+import fcntl
+import hashlib
+import json
+import os
+from pathlib import Path
+
 import numpy as np
 
 from budra import ngspice, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+# Readings are kept by a hash of everything that they depend on, so benches at the
+# same corner on the same netlists share one trim.
+CACHE = ROOT / "build" / "trim_cache"
 
 SOURCE_OHMS = 1e3
 R1_OHMS = 19e3
@@ -102,8 +113,30 @@ def gain_readings(codes=range(32), name="trim", chunk=4, header=None):
     """Settled gain at each code, as a tester reads it on the test pins: the null
     first, then a small step each way about it. Like a tester, it walks up the
     codes and stops after the first chunk that holds a code above the target,
-    because DC solutions past Gm*R1 = 1 are slow and no code there can be picked."""
+    because DC solutions past Gm*R1 = 1 are slow and no code there can be picked.
+    A run with the same corner, netlists, codes and sources reuses the readings
+    of the first (CACHE); runs that start together wait for it."""
     codes = list(codes)
+    header_path = header or os.environ.get("SIGNOFF_HEADER")
+    netlist_path = os.environ.get("SIGNOFF_NETLIST")
+    if not header_path or not netlist_path:
+        raise ngspice.SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run under signoff)")
+    digest = hashlib.sha256()
+    for path in (header_path, netlist_path, __file__, ngspice.__file__):
+        digest.update(Path(path).read_bytes())
+    digest.update(json.dumps([codes, chunk]).encode())
+    CACHE.mkdir(parents=True, exist_ok=True)
+    stored = CACHE / f"{digest.hexdigest()[:24]}.json"
+    with open(stored.with_suffix(".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if stored.exists():
+            return [trim.read(code, gain, RATIO) for code, gain in json.loads(stored.read_text())]
+        readings = _measured_readings(codes, name, chunk, header)
+        stored.write_text(json.dumps([[reading.code, reading.gain] for reading in readings]))
+    return readings
+
+
+def _measured_readings(codes, name, chunk, header):
     readings = []
     for first in range(0, len(codes), chunk):
         group = codes[first:first + chunk]
