@@ -133,7 +133,8 @@ loop:
 	$(PYTHON) tools/loop_study.py --doc doc/loop.md
 
 # RESULTS OF THE LAST SIGN-OFF RUN
-# doc/results.md and the datasheet's generated table from the last `make test`; LABEL names the run
+# doc/results.md and the generated tables of the datasheet and the README from the last
+# `make test`; LABEL names the run
 LABEL ?= the last local signoff run
 results:
 	$(PYTHON) tools/results.py --run build/signoff/budra --config signoff/budra.toml \

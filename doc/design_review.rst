@@ -239,6 +239,41 @@ Review runs on the model and the whole-circuit benches found the model's setting
      - The model pulls v2 through the measured output impedance by the adders' current and carries the precharge kick that the adder bench measures.
      - ``model`` bench, row pulse_response; ``adder`` bench, figures kick_area_ns and kick_time_ns
 
+Review of the second integrator, the recovery figures and the documents
+------------------------------------------------------------------------
+
+Review runs on the second integrator, the whole-circuit benches and the documents found the cases below. Kickback, comparator memory, comparator timing at ss_cold, the DAC switches and the bias start-up showed no fault in the same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S3
+     - The start-up and overload figures read 5.94 us at every corner, the sinc3 window itself, so they could fail but never show how fast the loop recovers.
+     - minor
+     - Both benches also print the first cycle from which v1 and v2 stay within the band that they occupy at the end of the record (states_settle_us, states_recovery_us), which no filter window bounds.
+     - ``startup`` and ``overload`` benches
+   * - S4
+     - The dc row's 0 FS case passed by construction, because the whole circuit had no mismatch and sat exactly on code 0.
+     - moderate
+     - At tt the 0 FS case also runs one fixed-seed mismatch draw of the whole circuit, its trim included, and the row takes the worse of the two.
+     - ``dc`` bench, row dc_accuracy at tt and 0 FS
+   * - S5
+     - Every bench drove VDD, VREFP and VREFN from ideal sources, and the datasheet gave no pin currents, although the supply's charge follows the code and no cell decouples the pins.
+     - moderate
+     - A record outside CI runs the sine with 10 Ohm and 1.5 nH in each pin beside the ideal run, and the dc bench prints each pin's average current at every corner for the datasheet.
+     - ``make supply`` (doc/supply_record.md); ``dc`` bench
+   * - S6
+     - A new user could not start: no set-up commands, `make run` stopped on stale settings files or quietly ran tt for another corner, and a bad argument ended in a traceback.
+     - moderate
+     - The README opens with a quick start, `make run CORNER=` picks the corner, tools/model_run.py checks its arguments and the settings file first and stops with one line, and a test reads every committed settings file through the model's check.
+     - ``tests/test_settings_files.py``
+
 Review of the plan beyond the specification
 -------------------------------------------
 

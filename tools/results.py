@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Copies the specification table of the last `signoff run` into doc/results.md,
 and writes the figure of every row at each corner, from the runs' values.csv,
-into doc/results.md and into the generated section of doc/datasheet.md."""
+into doc/results.md and into the generated sections of doc/datasheet.md and the
+README."""
 
 import argparse
 import csv
@@ -94,6 +95,7 @@ def main():
     parser.add_argument("--label", required=True, help="the run's name in the documents, such as 'CI abc1234'")
     parser.add_argument("--results", type=Path, default=ROOT / "doc" / "results.md")
     parser.add_argument("--datasheet", type=Path, default=ROOT / "doc" / "datasheet.md")
+    parser.add_argument("--readme", type=Path, default=ROOT / "README.md")
     args = parser.parse_args()
 
     table = args.run[0] / "spec" / "table.md"
@@ -117,12 +119,13 @@ def main():
         "ngspice. signoff's Status column says 'on the schematic' for every row of a configuration of kind "
         "models, the extracted rows included.\n\n"
         f"{rows}\n\n## Every row at each corner\n\n{generated}\n\n{corners}\n")
-    sheet = args.datasheet.read_text()
-    if sheet.count(BEGIN) != 1 or sheet.count(END) != 1:
-        sys.exit(f"{args.datasheet}: needs one generated section between '{BEGIN}' and '{END}'")
-    head, rest = sheet.split(BEGIN)
-    _, tail = rest.split(END)
-    args.datasheet.write_text(f"{head}{BEGIN}\n{generated}\n\n{corners}\n{END}{tail}")
+    for document in (args.datasheet, args.readme):
+        text = document.read_text()
+        if text.count(BEGIN) != 1 or text.count(END) != 1:
+            sys.exit(f"{document}: needs one generated section between '{BEGIN}' and '{END}'")
+        head, rest = text.split(BEGIN)
+        _, tail = rest.split(END)
+        document.write_text(f"{head}{BEGIN}\n{generated}\n\n{corners}\n{END}{tail}")
 
 
 if __name__ == "__main__":

@@ -19,6 +19,18 @@ Budra is a second-order continuous-time delta-sigma modulator hard macro on IHP 
 
 The figures come from the clean-clone CI run of `.ci/run` on commit 99ddfa6, called CI 99ddfa6 below, which ended SIGNOFF PASS on both configurations. The section Specification gives every row with its source.
 
+## Corners
+
+Every figure is given at three corners of process, supply and temperature. The input common mode is 0.6 V, VREFP 1.0 V, VREFN 0.2 V and IREF 10 uA at each.
+
+| corner | MOS | resistors, capacitors and HBT | VDD | temperature |
+|---|---|---|---|---|
+| tt | typical | typical | 1.2 V | 27 C |
+| ss_cold | slow | worst case (wcs) | 1.08 V | -20 C |
+| ff_hot | fast | best case (bcs) | 1.32 V | 85 C |
+
+The crossed corners, which pair the MOS with the other supply end or the passives with the other process end (ss_cold_hv, ff_hot_lv, ss_cold_bcs, ff_hot_wcs), are run outside CI and reported in doc/crossed_corners.md.
+
 ## Pins
 
 | pin | direction | level | function |
