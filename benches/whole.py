@@ -44,9 +44,8 @@ xdut vinp vinn vrefp vrefn iref clk rst_n test trim0 trim1 trim2 trim3 trim4 cod
 
 TEST_PINS = """* TEST PINS
 * atp and atn, the test-mode outputs, see a pad with its ESD or a test bus,
-* 1 pF each. Left open in conversion they floated on their couplings (11.6 fF
-* to vinp, 25 fF to each other and to the gate line of C1's short) and
-* ngspice's step collapsed at vinp at clock edges (doc/failures.md).
+* 1 pF each. Open, they would float in conversion on their couplings (11.6 fF
+* to vinp, 25 fF to each other and to the gate line of C1's short).
 catp atp 0 1p
 catn atn 0 1p
 """

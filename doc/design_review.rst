@@ -266,8 +266,8 @@ Review runs on the second integrator, the whole-circuit benches and the document
    * - S5
      - Every bench drove VDD, VREFP and VREFN from ideal sources, and the datasheet gave no pin currents, although the supply's charge follows the code and no cell decouples the pins.
      - moderate
-     - A record outside CI runs the sine with 10 Ohm and 1.5 nH in each pin beside the ideal run, and the dc bench prints each pin's average current at every corner for the datasheet.
-     - ``make supply`` (doc/supply_record.md); ``dc`` bench
+     - A record outside CI runs the sine with 10 Ohm and 1.5 nH in each pin beside the ideal run. The ideal run gives each pin's average and peak current and its charge per code step; the run with the impedance stopped on 'timestep too small' in every attempt so far and is open. The dc bench prints each pin's average current at every corner for the datasheet.
+     - ``make supply`` (doc/supply_record.md, ideal run only); ``dc`` bench
    * - S6
      - A new user could not start: no set-up commands, `make run` stopped on stale settings files or quietly ran tt for another corner, and a bad argument ended in a traceback.
      - moderate

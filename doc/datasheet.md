@@ -9,15 +9,15 @@ Budra is a second-order continuous-time delta-sigma modulator hard macro on IHP 
 | full scale | 1.0 Vpp differential at 0.6 V common mode, from 1 kOhm a side |
 | output | tri-level code (code_p, code_n), registered on every rising clock edge |
 | supply, temperature | 1.08 to 1.32 V, -20 to 85 C |
-| supply power at tt, references counted at VDD | 0.289 mW |
-| input-referred noise, 100 Hz to 250 kHz, tt | 36.5 uVrms (.noise estimate) |
-| SNDR at -3 dBFS, 31 kHz, model | 74.65 dB at the worst corner (ss_cold), 75.23 dB at tt |
-| dynamic range, model | 74.5 dB at the worst corner (ff_hot), 77.4 dB at tt |
+| supply power at tt, references counted at VDD | 0.2945 mW |
+| input-referred noise, 100 Hz to 250 kHz, tt | 40.19 uVrms (.noise estimate, both integrators) |
+| SNDR at -3 dBFS, 31 kHz, model, worst of five mismatch draws | 73.04 dB at the worst corner (ss_cold), 74.78 dB at tt |
+| dynamic range, model, worst of five mismatch draws | 69.52 dB at the worst corner (ss_cold), 70.83 dB at tt |
 | Gm*R1 after trim | 0.985 to 0.988 over the three corners |
-| start-up, reset release to a settled sinc3 output | 5.94 us |
+| start-up, reset release to a settled sinc3 output | 5.94 us (the sinc3 window); v1 and v2 in their settled band after 0.28 us at tt (section Power-up) |
 | area | about 0.104 mm2 (budra_int1 drawn, the rest estimated) |
 
-The figures come from the clean-clone CI run of `.ci/run` on commit 99ddfa6, called CI 99ddfa6 below, which ended SIGNOFF PASS on both configurations. The section Specification gives every row with its source.
+The figures come from the clean-clone CI run of `.ci/run` on commit f0e3994 on two cores, called CI f0e3994 below, which ended SIGNOFF PASS on both configurations, budra and budra_int1. The section Specification gives every row with its source.
 
 ## Corners
 
@@ -44,13 +44,26 @@ The crossed corners, which pair the MOS with the other supply end or the passive
 | test | digital input | 0 to VDD, active high | trim mode (DAC at code 0, R2 and resonator legs open, second integrator held, v1 on atp and atn) |
 | trim0 to trim4 | digital input | 0 to VDD, static | PFA bias code, binary with trim0 the LSB, which gives each of the PFA's three tails (21 + code) units of about 0.14 uA |
 | code_p, code_n | digital output | 0 to VDD | tri-level code, +1 with code_p high (10), 0 as 00 and -1 with code_n high (01), never 11 |
-| atp, atn | analog output | about 0.48 V common mode | v1p and v1n through 1 um transmission gates in test mode, disconnected otherwise, for a load of 10 MOhm or more |
+| atp, atn | analog output | about 0.48 V common mode | v1p and v1n through 1 um transmission gates in test mode, disconnected otherwise, for a load of 10 MOhm or more; the whole-circuit benches load each with 1 pF, a pad with its ESD |
 | vdd | supply | 1.08 to 1.32 V | |
 | vss | ground | 0 V | |
 
 A positive differential input (vinp above vinn) raises the share of +1 codes, and the mean code equals the input in units of full scale. The input pins draw a DC current of about 6 uA a side, because v1 sits at 0.48 V, below the input's 0.6 V common mode. The source must be 1 kOhm a side. Another source resistance changes the input resistance, and with it the gain to the code and the Gm*R1 that the trim sets.
 
-The references feed the DAC elements, which switch between them at every clock, and every figure below was simulated with ideal reference sources. The code outputs also drive the DAC and direct-path switches inside the macro. The logic is timed with 45 fF on each code net, which these switches and the internal wire nearly fill, so the code pins should see one small gate input placed close to the macro.
+The references feed the DAC elements, which switch between them at every clock, and every figure below was simulated with ideal supply and reference sources (section Supply and reference currents). The code outputs also drive the DAC and direct-path switches inside the macro. The logic is timed with 45 fF on each code net, which these switches and the internal wire nearly fill, so the code pins should see one small gate input placed close to the macro.
+
+## Supply and reference currents
+
+The average current of each pin at each corner, from the dc bench of CI f0e3994 (whole circuit, the mean over the -0.5, 0 and +0.5 FS inputs). A negative current is one that the pin's source must sink. IREF is the 10 uA that the bench forces into the pin.
+
+| pin | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VDD | 211.3 uA | 177.7 uA | 250.3 uA |
+| VREFP | 34.9 uA | 31.3 uA | 38.7 uA |
+| VREFN | -26.9 uA | -25.4 uA | -28.8 uA |
+| IREF | 10.0 uA | 10.0 uA | 10.0 uA |
+
+The currents follow the code. In the supply record's ideal run at tt (-3 dBFS at 125 kHz, doc/supply_record.md), VDD peaks at 1.8 mA at the clock edges and carries 57 fC more in a clock period for each unit of code step, VREFP peaks at 0.56 mA and VREFN must sink up to 0.44 mA, so VREFN needs a source that can sink current. No cell decouples VDD, VREFP or VREFN. The effect of a series impedance in these pins on the code has not been simulated yet (doc/supply_record.md), so the supply and references should be decoupled close to the macro.
 
 ## Modes and timing
 
@@ -78,13 +91,25 @@ VREFP and VREFN must come up with VDD or after it, and never ahead of it. The DA
 
 Hold rst_n low while the supply and the references settle, and release it at a falling edge of clk. The startup bench checks this order on the whole circuit at each corner: VDD ramps from 0 in 1 us, VREFP and VREFN rise at the same slope and stop at 1.0 V and 0.2 V, IREF ramps with VDD, a +0.5 FS input is held from the start, and rst_n stays low for 16 cycles (0.5 us) after the ramp while the clock runs.
 
-| corner | reset release to a sinc3 output that stays within 1.5 % FS of +0.5 FS |
-|---|---|
-| tt | 5.94 us |
-| ss_cold | 5.94 us |
-| ff_hot | 5.94 us |
+| corner | reset release to a sinc3 output that stays within 1.5 % FS of +0.5 FS | reset release to v1 and v2 in their settled band |
+|---|---|---|
+| tt | 5.94 us | 0.28 us |
+| ss_cold | 5.94 us | 4.34 us |
+| ff_hot | 5.94 us | 4.03 us |
 
-Figures from CI 99ddfa6 (startup bench, budra_int1 extracted). 5.94 us is the sinc3 window alone (190 cycles), so the first sinc3 output is already settled. The bias block alone starts within a 10 us supply ramp at every corner (bias_starts row). We did not run the whole circuit with ramps slower than 1 us.
+Figures from CI f0e3994 (startup bench, budra_int1 extracted). 5.94 us is the sinc3 window alone (190 cycles), so the first sinc3 output is already settled. The second column is the first cycle from which the differential v1 and v2 stay within the band that each occupies over the record's last 96 cycles, widened by a tenth of its width a side, which shows how fast the loop itself starts. At tt that is 0.28 us. At ss_cold and ff_hot the figure is set by single excursions of v1 and v2 a few mV beyond that band at cycles 97 to 137, which belong to the loop's slow pattern at +0.5 FS rather than to the start-up: at ss_cold the start-up transient ends by cycle 45 (1.4 us), and at ff_hot no cycle before 97 leaves the band (probes of the startup bench in CI f0e3994). A band taken over 96 cycles is too short for that pattern. After an overload of 1.5 FS for 5 us at tt, the sinc3 output is back within 1.5 % FS of +0.5 FS after 5.94 us and v1 and v2 are back in their band after 1.41 us (overload bench, CI f0e3994). The bias block alone starts within a 10 us supply ramp at every corner (bias_starts row). We did not run the whole circuit with ramps slower than 1 us.
+
+## First integrator over its swing
+
+The PFA compresses with v1's swing, so Gm*R1 falls as v1 grows. The model bench reads it from the node conductance at the trimmed code with v1 forced differentially (CI f0e3994, models/settings). At -3 dBFS v1 peaks at about 50 mV at nominal RC and 77 mV at RC 0.8 (doc/loop.md), where the compression is still small. A reading below 0 means that the node's conductance exceeds 1/Req at that swing.
+
+| v1, differential | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 mV | 0.985 | 0.987 | 0.988 |
+| 50 mV | 0.959 | 0.965 | 0.938 |
+| 100 mV | 0.844 | 0.925 | 0.777 |
+| 200 mV | 0.288 | 0.849 | 0.153 |
+| 300 mV | -0.187 | 0.606 | -0.540 |
 
 ## Production trim
 
@@ -111,26 +136,66 @@ We estimate the tester time from the first integrator's time constant in test mo
 | 0.9 | 1.97 us | 13.6 us | 0.86 ms |
 | 0.99 | 19.7 us | 136 us | 8.6 ms |
 
-The trim picks codes 6, 10 and 8 at tt, ss_cold and ff_hot in CI 99ddfa6, so a tester reads 8 to 12 codes. With every code at the 0.9 figure that is 7 ms, and with every code at the 0.99 figure 0.10 s. A walk like the one at tt, with codes 0 to 6 rising evenly from 0.906 to 0.985 and the stopping code given the time of a 0.99 code, takes about 24 ms.
+The trim picks codes 6, 10 and 8 at tt, ss_cold and ff_hot in CI f0e3994, so a tester reads 8 to 12 codes. With every code at the 0.9 figure that is 7 ms, and with every code at the 0.99 figure 0.10 s. A walk like the one at tt, with codes 0 to 6 rising evenly from 0.906 to 0.985 and the stopping code given the time of a 0.99 code, takes about 24 ms.
 
 This is an estimate, not a measurement. It assumes single-pole linear settling from one reading to the next, a source and meter that settle faster than v1, no time for averaging the meter's reading, and the null found by the 61-point sweep. A successive-approximation null of about 11 readings (60 mV down to 30 uV) would cut every per-code figure to about a fifth. Cz (240 fF a side) also loads v1 in test mode and makes every time about 2 % longer.
 
 ## Specification
 
-The table below holds every row of the specification's limits, budra_int1's own row and the project's own rows, with each row's figure at every corner of the final CI run. "Model" rows (sndr, sndr_stretch, dr_stretch, pulse_response) come from the real-number model with the settings that the model bench measured at that corner. Every other row is simulated in ngspice, except the logic rows (Icarus, Verilator and the OpenROAD flow, which times its own slow and fast corners). Benches that list budra_int1 simulate its extracted layout with the fingers merged, and the other blocks are schematics with estimated wire loads. doc/results.md holds signoff's own table of the same run.
+The table below holds every row of the specification's limits, budra_int1's own row and the project's own rows, with each row's figure at every corner of the final CI run. "Model" rows (sndr, sndr_stretch, dr_stretch, pulse_response) come from the real-number model with the settings that the model bench measured at that corner. Every other row is simulated in ngspice, except the logic rows (Icarus, Verilator and the OpenROAD flow, which times its own slow and fast corners). Benches that list budra_int1 simulate its extracted layout with the fingers merged, and the other blocks are schematics with estimated wire loads. doc/results.md holds signoff's own table of the same run. At tt the dc row's 0 FS case also runs one fixed-seed mismatch draw of the whole circuit, trim included, and takes the worse of the two (0.226 % FS, from the draw).
 
 <!-- begin: generated by make results (tools/results.py) -->
+Generated by `make results` (tools/results.py) from the values.csv of the clean-clone CI run of f0e3994 (CI f0e3994): the figure of every row at each corner, with all of a row's cases at that corner. 'netlist' is signoff's word for what the benches simulated; every bench that lists budra_int1 simulates its extracted layout with the fingers merged, and signoff's models configuration calls that 'schematic' too.
+
+'-' marks a corner at which the run gave the row no figure: a row that names its corners, or one with samples, which signoff runs at tt.
+
+| row | limit | tt | ss_cold | ff_hot | unit | netlist |
+|---|---|---|---|---|---|---|
+| gmr1_trimmed | at least 0.95, at most 0.995 | 0.985 | 0.9867 | 0.9878 |  | schematic |
+| trim_step | at most 0.03 | 0.0147 | 0.01713 | 0.01431 |  | schematic |
+| gmr1_spread | at most 0.01333 | 0.008561 (sigma/mean of 30 samples) | - | - |  | schematic |
+| comparator_offset | at most 8 mV | 3.482 (sigma of 30 samples) | - | - | mV | schematic |
+| dc_accuracy | at most 1.5 % FS | 0.018 (-0.5 FS), 0.226 (0.0 FS), 0.02 (0.5 FS) | 0.22 (-0.5 FS), 0 (0.0 FS), 0.216 (0.5 FS) | 0.259 (-0.5 FS), 0 (0.0 FS), 0.264 (0.5 FS) | % FS | schematic |
+| sine_typical | at most 1.5 % FS | 0.079 | - | - | % FS | schematic |
+| supply_power | at most 0.75 mW | 0.2945 | - | - | mW | schematic |
+| input_noise | at most 45 uVrms | 40.19 | - | - | uVrms | schematic |
+| int2_phase_margin | at least 45 deg | 79.29 | 77.45 | 82.52 | deg | schematic |
+| int2_cm_phase_margin | at least 45 deg | 54.41 | 57.38 | 51.11 | deg | schematic |
+| pfa_cm_phase_margin | at least 45 deg | 81.68 | 79.93 | 87.08 | deg | schematic |
+| startup | at most 20 us | 5.938 | 5.938 | 5.938 | us | schematic |
+| sndr | at least 72 dB | 74.78 | 73.04 | 73.29 | dB | schematic |
+| sndr_stretch | at least 76 dB (stretch) | 74.78 | 73.04 | 73.29 | dB | schematic |
+| dr_stretch | at least 78 dB (stretch) | 70.83 | 69.52 | 73.43 | dB | schematic |
+| model_agreement | at most 1 % FS rms | 0.009 | - | - | % FS rms | schematic |
+| logic_bench | at most 0 | 0 | - | - |  | configured |
+| logic_reset | at most 0 | 0 | - | - |  | configured |
+| logic_setup_slack | at least 0 ns | 0.1146 | - | - | ns | configured |
+| logic_hold_slack | at least 0 ns | 0.2057 | - | - | ns | configured |
+| logic_route | at most 0 | 0 | - | - |  | configured |
+| overload_recovery | at most 20 us | 5.938 | - | - | us | schematic |
+| pulse_response | at most 4.79 % | 3.338 | 3.785 | 3.242 | % | schematic |
+| int2_dc_gain | at least 60 dB | 66.05 | 67.31 | 61.62 | dB | schematic |
+| v1_node_passive | at least 0 | 0.0397 | 0.0367 | 0.0415 |  | schematic |
+| adder_direct_settled | at least 97.8 % | 99.26 | 98.79 | 99.57 | % | schematic |
+| bias_starts | at least 2 uA | 4.989 | 3.575 | 7.257 | uA | schematic |
+| logic_netlist | at most 0 | 0 | 0 | 0 |  | schematic |
+| clock_to_dac | at most 1 ns | 0.6096 | 0.8715 | 0.4676 | ns | schematic |
+| one_trim_over_temperature | at most 0.999 | 0.9869 | - | - |  | schematic |
+| int1_trim_step | at most 0.03 | 0.01469 | 0.01544 | 0.01417 |  | extracted budra_int1 |
 <!-- end: generated by make results -->
 
-These rows are not met or not closed:
+These rows and parts are not met or not closed:
 
-- The stretch rows sndr_stretch (76 dB) and dr_stretch (78 dB) are missed at every corner. They are printed and gate nothing. The noise estimate of 36.5 uVrms alone limits SNR at -3 dBFS to about 76.7 dB, so the stretch SNDR needs the PFA's noise cut. The noise alone would give a dynamic range of 79.7 dB, and the model reads 2 to 5 dB less, from the quantization noise and the tri-level loop's behaviour at small inputs.
-- At the crossed corner ss_cold_bcs (ss, -20 C, 1.08 V, bcs resistors and capacitors) the largest step between trim codes is 0.0448 against 0.03, between codes 30 and 31 where Gm*R1 is 1.42 to 1.47. Steps exceed 0.03 only above code 27, and the codes that the trim can pick there step at most 0.011 (`make crossed` on 0b263bf, outside CI). Every other row run at the crossed corners is met.
-- The CI run takes longer than the 30 minutes it aims at (3712 s on 8 cores in CI 99ddfa6, 2974 s in the CI run of d564648, which gave the same figures).
+- The stretch rows sndr_stretch (76 dB) and dr_stretch (78 dB) are missed at every corner. They are printed and gate nothing. The noise of 38 to 41 uVrms over the SNDR's bins alone limits SNR at -3 dBFS to about 76 dB, the worst draw of the comparators' offsets and the DAC's levels costs up to 1.5 dB more, and at zero input the tri-level loop sits in a dead zone, which sets the dynamic range.
+- At the crossed corner ss_cold_bcs (ss, -20 C, 1.08 V, bcs resistors and capacitors) the largest step between trim codes is 0.0448 against 0.03, between codes 30 and 31 where Gm*R1 is 1.42 to 1.47. Steps exceed 0.03 only above code 27, and the codes that the trim can pick there step at most 0.011 (`make crossed` on 0b263bf, outside CI).
+- At the crossed corner ff_hot_lv the model's open-loop pulse response differs from the transistors' by 7.60 % of the peak against the pulse_response row's 4.79 % (model bench on e495546, outside CI, doc/model.md).
+- The second integrator's gain falls with its output swing at ff_hot: 61.7 dB at balance, 59.6 dB at +-0.2 V and 55.0 dB at +-0.3 V differential, because the cascodes and the output PMOS enter triode. The int2_dc_gain row reads the gain at balance, and the bench that reads it over the swing is not merged until the second integrator is biased again (int2 bench on a branch, outside CI).
+- The long transistor sine record and the supply record with a series impedance in each pin stopped on 'timestep too small' in every attempt (doc/long_record.md, doc/supply_record.md).
+- CI took 5340 s on two cores against the 30-minute aim, and 10152 s of CPU.
 
 ## Area
 
-budra_int1 is drawn and takes 54,980 um2, signoff's area of the drawn core in CI 99ddfa6. The other blocks are not drawn, and their areas are estimates from their devices by tools/area_estimate.py, which follows the instances from budra down through cells/*.spice. The rules are:
+budra_int1 is drawn and takes 54,980 um2, signoff's area of the drawn core in CI f0e3994. The other blocks are not drawn, and their areas are estimates from their devices by tools/area_estimate.py, which follows the instances from budra down through cells/*.spice. The rules are:
 
 - MOS: each finger's W/nf by L, grown by a 0.38 um contact strip along L (once more at the row end) and by the two 0.18 um gate end caps along W, then doubled for spacing, wells, dummies and wiring
 - rppd: the strip's width plus 0.36 um of pSD enclosure, by its length plus a 0.6 um contact head at each end, doubled for spacing and wiring
@@ -156,7 +221,7 @@ The total of about 0.104 mm2 is an estimate and counts neither the floorplan, th
 
 ![SNDR against input level](sndr_amplitude.png)
 
-SNDR against input level from the model, at tt and at the worst corner, from the settings that the model bench measured in CI 99ddfa6 (models/settings, `make plots`). The settings files hold six digits, so the curves differ from the CI figures by a few tenths of a dB.
+SNDR against input level from the model, at tt and at the worst corner, from the settings that the model bench measured in CI f0e3994 (models/settings, `make plots`), with the mismatch draws left out.
 
 ![output spectrum](model_spectrum.png)
 
@@ -164,7 +229,7 @@ Output spectrum of the model at tt at -3 dBFS, 2^15 codes with a Hann window, wi
 
 ![Gm*R1 against trim code](gmr1_codes.png)
 
-Gm*R1 against the trim code at tt, ss_cold and ff_hot, from the trim bench's node-conductance sweep in CI 99ddfa6.
+Gm*R1 against the trim code at tt, ss_cold and ff_hot, from the trim bench's node-conductance sweep in CI f0e3994.
 
 ![budra_int1 layout](budra_int1_layout.png)
 
@@ -175,5 +240,5 @@ The drawn first integrator, budra_int1, with the PFA pairs, the interleaved trim
 - Chopping of the PFA and the Q channel are later work.
 - The model leaves several effects out, and the [model notes](model.md) list them.
 - The noise figure is an estimate from .noise at tt, because ngspice has no periodic noise analysis and its devices are silent in transient.
-- Clock jitter, duty cycles other than 50 %, reference and supply impedance and supply noise were not simulated.
+- Clock jitter, duty cycles other than 50 % and supply noise were not simulated, and the record with a reference and supply impedance has not run through.
 - The tri-level loop has a dead zone. A DC input below about 170 uV differential leaves the code at 0 (Loop and signal scaling, section Small inputs), and the dynamic range of the stretch row would need dither or more quantizer levels.

@@ -29,7 +29,7 @@ The 700-cycle sine did not finish within the bench's 20 minutes with gear integr
 ## Transient stopped on 'timestep too small'
 Whole-circuit runs stopped with 'timestep too small' 0.3 to 0.5 ns after a falling clock edge, when the StrongARMs regenerate, while the loop itself was converting normally. It happened at v1p, vinp, iref and clk, in four of about twenty runs, both with trtol = 20 and with the default trtol. A copy of the run that stopped at 4.78 us (dc bench, tt, +0.5 FS) ran through with cshunt = 0.1 fF, which puts that capacitance on every node, with trtol at its default and at 20. A copy of the one that stopped at 3.6 us ran through with cshunt and trtol = 20. The runs now use reltol = 1e-3, vntol = 10 uV, the default trtol and cshunt = 0.1 fF, and a run that still stops this way is repeated once at reltol = 1e-4 (benches/whole.py). 0.1 fF is far below the estimated wire loads of 5 to 30 fF. With trtol = 20 the sine bench was no faster (about 10 minutes either way, and 0.369 against 0.376 % FS), so trtol stays at its default.
 
-It came back with the merged extraction and the DAC in pieces. In the clean-clone CI run of 93fb5bb, two of the nine dc runs (tt at -0.5 FS, ff_hot at +0.5 FS) stopped with 'timestep too small ... trouble with node vinp' at 2.578 and 3.484 us, each at the start of a rising clock edge, and were repeated at reltol = 1e-4 for about twice the CPU; `make long` on the same commit stopped the same way 28.75 us into the long sine record. Each stop repeats at the same instant when its deck is run again. Copies of those decks, each run only up to just past its stop, showed: ngspice's default sparse solver in place of KLU ran through the tt and long decks but stopped at the same instant in the ff_hot deck; maxord = 2 stopped there too; gmin = 1e-10 and abstol = 1e-10 ran through the ff_hot deck; rshunt = 1 TOhm on every node ran through the dc decks but stopped 24.03 us into the long record. The test pins atp and atn were open in conversion: they floated on their couplings, 11.6 fF to vinp, 25 fF to each other and 24 fF to the gate line of C1's short, with only the off test switches' leakage to v1. With 1 pF on each pin, the load of a pad with its ESD or a test bus, all three decks ran through their stops (tt to 2.7 us, ff_hot to 3.7 us, the long sine to 29.5 us), and every whole-circuit and pulse bench now loads the pins so. That did not remove the cause. In the clean-clone CI run of 02d5504, which has the pin load, the dc run at tt and -0.5 FS stopped at 6.641 us, again at the start of a rising clock edge, now with 'trouble with node clk', and a run of the overload bench at tt on the same circuit (`signoff sim`, outside CI) stopped at 12.532 us, 1 ns after a falling edge, also at clk. A copy of that dc deck with abstol = 0.1 nA ran through 6.8 us. The stops are chaotic: every change of options or loads moves the whole trajectory and the stops with it, so a single deck that runs through proves little. The cause is not found. A stopped run is now repeated first with abstol = 0.1 nA at the same cost, and only then at reltol = 1e-4 (benches/whole.py), and each repeat is printed on the bench's error output.
+It came back with the merged extraction and the DAC in pieces. In the clean-clone CI run of 93fb5bb, two of the nine dc runs (tt at -0.5 FS, ff_hot at +0.5 FS) stopped with 'timestep too small ... trouble with node vinp' at 2.578 and 3.484 us, each at the start of a rising clock edge, and were repeated at reltol = 1e-4 for about twice the CPU; `make long` on the same commit stopped the same way 28.75 us into the long sine record. Each stop repeats at the same instant when its deck is run again. Copies of those decks, each run only up to just past its stop, showed: ngspice's default sparse solver in place of KLU ran through the tt and long decks but stopped at the same instant in the ff_hot deck; maxord = 2 stopped there too; gmin = 1e-10 and abstol = 1e-10 ran through the ff_hot deck; rshunt = 1 TOhm on every node ran through the dc decks but stopped 24.03 us into the long record. The test pins atp and atn were open in conversion: they floated on their couplings, 11.6 fF to vinp, 25 fF to each other and 24 fF to the gate line of C1's short, with only the off test switches' leakage to v1. With 1 pF on each pin, the load of a pad with its ESD or a test bus, all three decks ran through their stops (tt to 2.7 us, ff_hot to 3.7 us, the long sine to 29.5 us), and every whole-circuit and pulse bench now loads the pins so. That did not remove the cause. In the clean-clone CI run of 02d5504, which has the pin load, the dc run at tt and -0.5 FS stopped at 6.641 us, again at the start of a rising clock edge, now with 'trouble with node clk', and a run of the overload bench at tt on the same circuit (`signoff sim`, outside CI) stopped at 12.532 us, 1 ns after a falling edge, also at clk. A copy of that dc deck with abstol = 0.1 nA ran through 6.8 us. The stops are chaotic: every change of options or loads moves the whole trajectory and the stops with it, so a single deck that runs through proves little. The cause is not found. gmin = 1e-10, which passed the ff_hot deck, only moved the stops: a copy of the long sine deck of d528382 stopped at 36.17 us instead of 33.11 us, and a copy of the supply record's deck with 100 fF at the series node at 7.69 us instead of 0.98 us. A stopped run is now repeated first with abstol = 0.1 nA at the same cost, and only then at reltol = 1e-4 (benches/whole.py), and each repeat is printed on the bench's error output. In the CI run of f0e3994 two dc runs stopped (tt at -0.5 FS at 6.641 us and ss_cold at +0.5 FS at 1.814 us, both at clk) and both repeats with abstol ran through.
 
 ## Noise analysis could not find its operating point
 After v1 moved to 0.48 V, the .noise run stopped at its own DC solution ('timestep too small' at vinp, frequency 0), because ngspice's noise analysis does not step the sources as a plain operating point does. The noise and node-admittance runs now solve the operating point first and pass every node voltage to the analysis as a .nodeset (benches/front_end.py).
@@ -121,3 +121,14 @@ The model bench read R1 as the schematic's one 73.7 um strip, while the layout t
 
 ## Series inductance in the supply record stopped the transient
 The first run of the supply record, with 10 Ohm and 1.5 nH in series with VDD, VREFP and VREFN, stopped at 0.98 us with 'timestep too small' at the node between the resistor and the inductor in VDD, and its repeat at reltol = 1e-4 at 1.92 us. That node had only cshunt's 0.1 fF. With 10 fF on each of the three nodes, about the package lead's own capacitance and 3 kOhm at 5 GHz, a copy of the run went through 2.5 us, and tools/supply_record.py puts it in.
+
+## 10 GOhm across C2 left the int2 bench on its transient fallback
+Each Tian-probe copy in conversion is an open-loop amplifier at DC, because C2 blocks the output's return to the summing nodes, and the bench's operating point came only from ngspice's transient fallback (vout_cm 0.5724 V at tt against 0.5678 V from a converged solution). 10 GOhm across each C2, as benches/front_end.py uses, gives a DC loop gain of about 0.05, and gmin and source stepping still failed at tt and ss_cold. On branch int2-swing (150f4b1, not merged) the copies return the output difference to the summing nodes through a transconductance behind a low-pass at 1.6e-13 Hz, which leaves the common mode and every ac figure alone. Test and reset short the outputs, so they keep only the common-mode probes, which drops four copies. The operating point then converges at tt and ff_hot, and at ss_cold the first op still falls back on the transient (`signoff sim signoff/budra.toml int2` at each corner on 150f4b1). Main keeps the bench without these copies until the second integrator is biased again, so the CI runs still note the fallback.
+
+## Second integrator's gain over swing at ff_hot not recovered
+With the gain read over +-0.3 V of differential output (int2 bench on branch int2-swing, 150f4b1, not merged), ff_hot falls from 61.7 dB at balance to 55.0 dB at +-0.3 V. The cascodes are 23 mV into triode at balance, but at +0.3 V the output PMOS on the high side is 88 mV into triode as well, because the first stage's outputs sit one NMOS gate voltage (0.37 V) above ground while the output rises to 0.70 V. We tried three changes, each run on a copy of the int2 deck cut to its swing copies and a 1 Hz reading, not committed:
+- second-stage NMOS 8u/1u instead of 12u/1u: 59.2 dB at ff_hot, and xsecond_source at ss_cold keeps 1.5 mV beyond saturation instead of 25 mV
+- the same with the PMOS bias diode and its current sources twice as wide: 59.2 dB at ff_hot, 11 mV at ss_cold
+- the same with the NMOS at 4u/1u and the output PMOS 96u/0.5u: 59.9 dB at ff_hot (60.8 dB at balance), -21 mV at ss_cold
+
+Raising the first stage's output level helps ff_hot and costs the second stage's current source at ss_cold the same amount, since ss_cold has only about 90 mV of slack for both output-side devices at +0.3 V. The cell is unchanged. A fix needs either a lower output common mode or a second-stage supply whose source keeps its margin at ss_cold, and both reach beyond budra_int2.

@@ -122,7 +122,7 @@ The model bench runs the model, at the corner's settings, on five mismatch draws
 - model.pulse_error_pct: the worst difference of the model's open-loop pulse response from the transistors' over twelve decisions, in % of the transistors' peak (next section).
 - sine.model_agree_pct_fs: rms difference of the sinc3 outputs of the model and of the transistor run on the same -3 dBFS, 125 kHz input from reset release, in % of full scale.
 
-`make run` runs the model at tt from models/settings/tt.settings and prints the same SNDR figure, worst of the draws, each over noise seeds 1 to 3, with the spread.
+`make run` runs the model at tt (or at CORNER) from models/settings, which `make settings` copies from the final CI run's model bench, and prints the same SNDR figure, worst of the draws, each over noise seeds 1 to 3, with the spread.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -131,10 +131,10 @@ The model bench runs the model, at the corner's settings, on five mismatch draws
 | model.sndr_db (spread) | 74.78 dB (0.29 dB) | 73.04 dB (1.46 dB) | 73.29 dB (0.72 dB) |
 | DR of the draws | 74.62, 70.83, 75.18, 75.35, 72.63 dB | 74.18, 69.52, 72.20, 71.46, 70.15 dB | 73.47, 75.02, 73.43, 75.33, 76.73 dB |
 | model.dr_db (spread) | 70.83 dB (4.52 dB) | 69.52 dB (4.66 dB) | 73.43 dB (3.30 dB) |
-| largest idle tone | -83.2 dBFS at 4.9 kHz (3e-4 FS) | -74.0 dBFS at 250 kHz (1e-3 FS) | -75.6 dBFS at 29.3 kHz (1e-3 FS) |
-| model.pulse_error_pct | 3.49 % | 3.90 % | 3.70 % |
+| largest idle tone | -83.2 dBFS at 4.9 kHz (0.0003 FS) | -74.0 dBFS at 250.0 kHz (0.001 FS) | -75.6 dBFS at 29.3 kHz (0.001 FS) |
+| model.pulse_error_pct | 3.34 % | 3.79 % | 3.24 % |
 
-These are `signoff sim signoff/budra.toml model --corner tt,ss_cold,ff_hot` on commit ed074ac (budra_int1 extracted, the other blocks schematic). The sndr row holds with about 1 dB at ss_cold and ff_hot. Both stretch rows are missed. Draw 2, whose DAC zero state is the smallest, leaves the code at 0 from -80 dBFS down (the dead zone), which sets the worst dynamic range at tt and ss_cold.
+These are the model bench's figures in the clean-clone CI run of f0e3994 (budra_int1 extracted, the other blocks schematic), the run that doc/results.md names. The sndr row holds with about 1 dB at ss_cold and ff_hot. Both stretch rows are missed. Draw 2, whose DAC zero state is the smallest, leaves the code at 0 from -80 dBFS down (the dead zone), which sets the worst dynamic range at tt and ss_cold.
 
 The corrections moved the SNDR at tt as follows, each step on the previous settings:
 
