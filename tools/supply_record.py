@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from budra import ngspice, sinc3, trim  # noqa: E402
+from budra import ngspice, trim  # noqa: E402
+from long_record import commit  # noqa: E402
 
 CONFIG = "signoff/long/budra_long.toml"
 FOLDER = ROOT / "build" / "supply"
@@ -36,13 +37,6 @@ IMPEDANCE = "\n".join(
     f"l{source} {node}_series {node} {SERIES_HENRY:g}\nc{source} {node}_series 0 {SERIES_NODE_FARAD:g}"
     for source, node, _ in PINS
 ) + "\niiref vdd iref {iref}"
-
-
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "signoff", "tools", "budra"],
-                           cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    return (done.stdout.strip() or "unknown") + (" with uncommitted changes" if dirty else "")
 
 
 def per_cycle_charge(time, current, edges):
@@ -78,6 +72,8 @@ def bench(kind, folder=FOLDER):
     if corner != "tt":
         raise ngspice.SimulationError(f"the supply record runs at tt, not at {corner or 'no corner'}")
     folder.mkdir(parents=True, exist_ok=True)
+    # the tree as the run starts, not as it ends
+    tree = commit()
     chosen = trim.pick(front_end.gain_readings())
     amplitude = whole.FULL_SCALE * 10 ** (sine.LEVEL_DBFS / 20)
     positive, negative, start = sine.sources(amplitude)
@@ -98,7 +94,7 @@ def bench(kind, folder=FOLDER):
         pins[label] = pin_figures(time, data[:, 2 * index + 1], data[:, 2 * (len(PINS) + index) + 1],
                                   edges, steps)
     filtered, _, measured, wanted = sine.fit(code, instants, start, amplitude)
-    record = {"kind": kind, "commit": commit(), "trim_code": chosen.code, "cycles": sine.CYCLES,
+    record = {"kind": kind, "commit": tree, "trim_code": chosen.code, "cycles": sine.CYCLES,
               "tone_hz": sine.FREQUENCY, "level_dbfs": sine.LEVEL_DBFS, "power_mw": power,
               "amplitude_error_pct_fs": 100 * abs(measured - wanted), "pins": pins,
               "code": [int(value) for value in code], "sinc3": [float(value) for value in filtered]}
