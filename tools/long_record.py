@@ -233,17 +233,22 @@ def note(folder, path, command):
 
 
 # DRIVER
-def run(args):
-    command = ["signoff", "sim", CONFIG, BENCHES["sine"], BENCHES["zero"], "--corner", "tt", "-j", "2",
-               "-D", f"cycles={args.cycles}", "-D", f"zero_cycles={args.zero_cycles}", "-D", f"frequency={args.frequency}"]
+def simulate(command, folder):
+    """One `signoff sim` of records outside CI, its output kept in folder/signoff.log."""
     print(" ".join(command))
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    (FOLDER / "signoff.log").write_text(done.stdout + done.stderr)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "signoff.log").write_text(done.stdout + done.stderr)
     print(done.stdout.strip())
     if done.returncode != 0:
         print(done.stderr.strip()[-2000:], file=sys.stderr)
-        raise SystemExit(f"signoff sim exited {done.returncode}; see {FOLDER / 'signoff.log'}")
+        raise SystemExit(f"signoff sim exited {done.returncode}; see {folder / 'signoff.log'}")
+
+
+def run(args):
+    simulate(["signoff", "sim", CONFIG, BENCHES["sine"], BENCHES["zero"], "--corner", "tt", "-j", "2",
+              "-D", f"cycles={args.cycles}", "-D", f"zero_cycles={args.zero_cycles}", "-D",
+              f"frequency={args.frequency}"], FOLDER)
 
 
 def main():

@@ -7,7 +7,6 @@ the impedance on the code (`make supply`)."""
 import argparse
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from budra import ngspice, trim  # noqa: E402
-from long_record import commit  # noqa: E402
+from long_record import commit, simulate  # noqa: E402
 
 CONFIG = "signoff/long/budra_long.toml"
 FOLDER = ROOT / "build" / "supply"
@@ -150,15 +149,7 @@ def note(folder, path):
 
 
 def run():
-    command = ["signoff", "sim", CONFIG, *BENCHES.values(), "--corner", "tt", "-j", "2"]
-    print(" ".join(command))
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    (FOLDER / "signoff.log").write_text(done.stdout + done.stderr)
-    print(done.stdout.strip())
-    if done.returncode != 0:
-        print(done.stderr.strip()[-2000:], file=sys.stderr)
-        raise SystemExit(f"signoff sim exited {done.returncode}; see {FOLDER / 'signoff.log'}")
+    simulate(["signoff", "sim", CONFIG, *BENCHES.values(), "--corner", "tt", "-j", "2"], FOLDER)
 
 
 def main():
