@@ -28,7 +28,6 @@ def main():
     try:
         settings = model.read_settings(path)
         draws = model.read_draws(path)
-        model.check(settings)
     except (model.ModelError, ValueError) as error:
         sys.exit(f"{path}: {error}")
     if not draws:
