@@ -145,6 +145,11 @@ results:
 crossed:
 	$(PYTHON) tools/crossed.py
 
+# PRODUCTION TRIM ON EVERY PROCESS, SUPPLY AND TEMPERATURE, OUTSIDE CI
+.PHONY: room
+room: merged
+	$(PYTHON) tools/room_trim.py --doc doc/room_trim.md
+
 # PULSE-RESPONSE LIMIT FROM THE LOOP STUDY
 .PHONY: pulse-limit
 pulse-limit:

@@ -22,9 +22,9 @@ RDAC_OHMS = 32e3
 RIN = SOURCE_OHMS + R1_OHMS
 REQ = RIN * RDAC_OHMS / (RIN + RDAC_OHMS)
 RATIO = REQ / RIN
-STEP = 20e-6        # differential input step each way about the null
 NULL_SPAN = 0.03    # null search range, differential volts
 NULL_POINTS = 61
+STEP = 40e-6        # differential input step of the staircase through the null
 FORCE = 1e-3        # differential v1 forced through the test pins
 
 FIXTURE = """
@@ -86,32 +86,38 @@ def tester(load="10meg"):
     return f"ratp atp 0 {load}\nratn atn 0 {load}\n"
 
 
-def null_points(codes, name, header=None):
-    """Input that nulls v1 at each code, from a DC sweep; None where v1 never
-    crosses zero in the span (railed)."""
+def _sweeps(sweeps, name, header):
+    """Rising DC sweeps of the input, one for each code: {code: (start, stop, step)}.
+    Returns each code's (input, v1) points."""
     lines = []
-    for code in codes:
-        lines += [set_code(code),
-                  f"dc vdiff {-NULL_SPAN} {NULL_SPAN} {2 * NULL_SPAN / (NULL_POINTS - 1)}",
-                  f"wrdata null_{code}.txt v(atp)-v(atn)"]
+    for code, (start, stop, step) in sweeps.items():
+        lines += [set_code(code), f"dc vdiff {start} {stop} {step}", f"wrdata {name}_{code}.txt v(atp)-v(atn)"]
     ngspice.run(name, FIXTURE + tester() + control(lines), klu=True, header=header)
-    folder = ngspice.workdir()
-    nulls = {}
-    for code in codes:
-        path = folder / f"null_{code}.txt"
+    points = {}
+    for code, (start, stop, step) in sweeps.items():
+        path = ngspice.workdir() / f"{name}_{code}.txt"
         if not path.exists():
             raise ngspice.SimulationError(f"{name}: no sweep written for code {code}")
         rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-        points = [(float(r[0]), float(r[1])) for r in rows]
-        if len(points) != NULL_POINTS:
-            raise ngspice.SimulationError(f"{name}: sweep for code {code} has {len(points)} points")
-        nulls[code] = trim.null_crossing(points)
-    return nulls
+        points[code] = [(float(r[0]), float(r[1])) for r in rows]
+        expected = round((stop - start) / step) + 1
+        if len(points[code]) != expected:
+            raise ngspice.SimulationError(f"{name}: sweep for code {code} has {len(points[code])} "
+                                          f"points, not {expected}")
+    return points
+
+
+def null_brackets(codes, name, header=None):
+    """The two inputs between which v1 first rises through zero at each code, from
+    a DC sweep over the null search range; None where it never does."""
+    step = 2 * NULL_SPAN / (NULL_POINTS - 1)
+    points = _sweeps({code: (-NULL_SPAN, NULL_SPAN, step) for code in codes}, name, header)
+    return {code: trim.null_bracket(points[code]) for code in codes}
 
 
 def gain_readings(codes=range(32), name="trim", chunk=4, header=None):
-    """Settled gain at each code, as a tester reads it on the test pins: the null
-    first, then a small step each way about it. Like a tester, it walks up the
+    """Settled gain at each code, as a tester reads it on the test pins: a coarse
+    sweep brackets the null, then a staircase of small steps crosses it. Like a tester, it walks up the
     codes and stops after the first chunk that holds a code above the target,
     because DC solutions past Gm*R1 = 1 are slow and no code there can be picked.
     A run with the same corner, netlists, codes and sources reuses the readings
@@ -147,25 +153,19 @@ def _measured_readings(codes, name, chunk, header):
 
 
 def _gain_chunk(codes, name, header=None):
-    nulls = null_points(codes, name + "_null", header)
-    lines = []
-    for code in codes:
-        if nulls[code] is None:
-            continue
-        lines += [set_code(code)]
-        for tag, sign in (("hi", 1), ("lo", -1)):
-            lines += [f"alter vdiff dc = {nulls[code] + sign * STEP}", "op", "let dv = v(atp) - v(atn)",
-                      f"echo \"@{tag} {code} $&dv\""]
-    rows = ngspice.run(name + "_step", FIXTURE + tester() + control(lines), klu=True, header=header) if lines else {}
-    high = {int(r[0]): r[1] for r in rows.get("hi", [])}
-    low = {int(r[0]): r[1] for r in rows.get("lo", [])}
+    # The input moves up across the bracket in small steps, as a tester's source does,
+    # each DC point solved from the one below. Separate solutions near the null of a
+    # latched code can both land on one branch and read a gain below 1.
+    brackets = null_brackets(codes, name + "_null", header)
+    found = {code: bracket for code, bracket in brackets.items() if bracket is not None}
+    staircases = {}
+    if found:
+        # one step more each side, for a null that falls on a point of the coarse sweep
+        staircases = _sweeps({code: (low - STEP, high + STEP, STEP) for code, (low, high) in found.items()},
+                             name + "_step", header)
     readings = []
     for code in codes:
-        gain = None
-        if nulls[code] is not None:
-            if code not in high or code not in low:
-                raise ngspice.SimulationError(f"{name}: step readings missing at code {code}")
-            gain = (high[code] - low[code]) / (2 * STEP)
+        gain = trim.gain_across_null(staircases[code]) if code in staircases else None
         readings.append(trim.read(code, gain, RATIO))
     return readings
 

@@ -26,6 +26,9 @@ def main():
     print(f"code = {chosen.code}")
     print(f"gmr1 = {sweep[chosen.code]:.5f}")
     print(f"gmr1_trim_reading = {chosen.gmr1:.5f}")
+    if chosen.code < 31:
+        # the code where the walk stopped, which may lie above 1
+        print(f"gmr1_next = {sweep[chosen.code + 1]:.5f}")
     print(f"max_step = {max(steps):.5f}")
     print(f"gmr1_code0 = {sweep[0]:.5f}")
     print(f"gmr1_code31 = {sweep[31]:.5f}")

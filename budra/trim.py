@@ -16,7 +16,7 @@ class TrimError(RuntimeError):
 @dataclass
 class Reading:
     code: int
-    gain: float | None  # settled differential gain, v1 over vin; None if railed or not converged
+    gain: float | None  # settled differential gain, v1 over vin; None if railed, latched or not converged
     gmr1: float | None = None
     above_one: bool = False
 
@@ -35,9 +35,7 @@ def gmr1_from_admittance(conductance, req):
     return 1.0 - conductance * req
 
 
-def null_crossing(points):
-    """Input at which the output of a DC sweep first crosses zero, by linear
-    interpolation; None if it never does (the output is railed)."""
+def _checked(points):
     points = [(float(x), float(y)) for x, y in points]
     if len(points) < 2:
         raise ValueError("a sweep needs at least two points")
@@ -45,17 +43,42 @@ def null_crossing(points):
         raise ValueError("sweep holds a value that is not finite")
     if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
         raise ValueError("sweep inputs must rise")
+    return points
+
+
+def null_bracket(points):
+    """The two inputs of a rising DC sweep between which the output first rises
+    through zero; None if it never does (railed or latched)."""
+    points = _checked(points)
     for (x0, y0), (x1, y1) in zip(points, points[1:]):
-        if y0 == 0:
-            return x0
-        if (y0 < 0) != (y1 < 0):
-            return x0 - y0 * (x1 - x0) / (y1 - y0)
-    return points[-1][0] if points[-1][1] == 0 else None
+        if y0 < 0 <= y1:
+            return x0, x1
+    return None
+
+
+def gain_across_null(points):
+    """Settled gain from a rising staircase of small input steps through the null:
+    the output's step across zero over the input's step. None where the output
+    falls at any step or never rises through zero.
+
+    Below Gm*R1 = 1 the output has one settled value at each input and rises with
+    it. Above 1 the first integrator latches: v1 sits on one of two branches, each
+    with a low incremental gain, and jumps between them at the null. A step across
+    the jump reads a gain far above that of any code below 1, and an output that
+    falls shows the unstable middle branch, so neither reads as a usable code."""
+    points = _checked(points)
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if y1 < y0:
+            return None
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if y0 < 0 <= y1:
+            return (y1 - y0) / (x1 - x0)
+    return None
 
 
 def read(code, gain, ratio):
     """Turn one settled-gain measurement into a reading, counting a railed,
-    negative or missing gain as above 1."""
+    latched, negative or missing gain as above 1."""
     if gain is None or not math.isfinite(gain) or gain <= 0:
         return Reading(code, gain, None, True)
     return Reading(code, gain, gmr1_from_gain(gain, ratio), False)

@@ -53,7 +53,7 @@ First review
    * - DR8
      - A 20 us transient step misreads a code at 1.005 as 0.985.
      - serious
-     - The trim reads DC solutions, steps 20 uV each way about the null, and counts a negative, railed or missing gain as above 1.
+     - The trim reads DC solutions on a staircase of 40 uV steps through the null, and counts a negative, falling, railed or missing gain as above 1.
      - ``tests/test_trim.py``; ``trim`` bench rows
    * - DR9
      - The RC corner is never trimmed and costs 3 dB of SQNR.
@@ -116,7 +116,7 @@ Second review
    * - 2
      - A 30 us transient reading accepts Gm*R1 up to about 1.004.
      - serious
-     - DC readings at 20 uV steps, the walk stops at the first code above 0.99, and ``trim.gmr1`` comes from a separate DC solution (the node conductance with v1 forced).
+     - DC readings on a 40 uV staircase, the walk stops at the first code above 0.99, and ``trim.gmr1`` comes from a separate DC solution (the node conductance with v1 forced).
      - ``trim`` bench (``gmr1`` against ``gmr1_trim_reading``); ``tests/test_trim.py``
    * - 3
      - Input feedforward legs return unshaped quantization error to the 1 kOhm source.
@@ -273,6 +273,11 @@ Review runs on the second integrator, the whole-circuit benches and the document
      - moderate
      - The README opens with a quick start, `make run CORNER=` picks the corner, tools/model_run.py checks its arguments and the settings file first and stops with one line, and a test reads every committed settings file through the model's check.
      - ``tests/test_settings_files.py``
+   * - S7
+     - At ff, 27 C and 1.2 V code 6 (1.003) latches. Both readings about the null land on one branch, read 0.984, and the trim rejects the part.
+     - serious
+     - The gain is read on a rising 40 uV staircase through the null.
+     - ``tests/test_trim.py``; ``make room``
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -1,6 +1,7 @@
 import csv
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from budra import trim
@@ -96,17 +97,97 @@ def test_readings_taken_from_a_typical_corner_run():
     assert trim.pick(taken).code == 11
 
 
-def test_null_crossing_known_answer():
+def staircases():
+    with open(CASES / "trim_staircases_ff_room.csv") as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    points = {}
+    for row in rows:
+        points.setdefault(int(row["code"]), []).append((float(row["input"]), float(row["v1"])))
+    return points
+
+
+def cubic_staircase(excess, compression, null, start, branch, steps=28, step=40e-6):
+    """v1 of a PFA node whose Gm*R1 is 1 + excess at balance and falls as
+    compression * v1**2, along a rising staircase of inputs. Each point takes the
+    settled value nearest the one below, as a DC sweep does; the first takes the
+    lowest, middle or highest of its values (branch 0, 1 or 2)."""
+    points, previous = [], None
+    for index in range(steps):
+        x = start + index * step
+        # RATIO * (x - null) = (1 - Gm*R1(v1)) * v1
+        roots = np.roots([compression, 0.0, -excess, -RATIO * (x - null)])
+        real = sorted(root.real for root in roots if abs(root.imag) < 1e-12 * max(1.0, abs(root.real)))
+        if previous is None:
+            value = real[min(branch, len(real) - 1)]
+        else:
+            value = min(real, key=lambda root: abs(root - previous))
+        points.append((x, value))
+        previous = value
+    return points
+
+
+def test_null_bracket_known_answer():
     points = [(x / 1000, 50 * (x / 1000 - 0.0012)) for x in range(-5, 6)]
-    assert trim.null_crossing(points) == pytest.approx(0.0012)
-    assert trim.null_crossing([(x, -y) for x, y in points]) == pytest.approx(0.0012)
+    assert trim.null_bracket(points) == pytest.approx((0.001, 0.002))
+    # a falling output has no rising null
+    assert trim.null_bracket([(x, -y) for x, y in points]) is None
 
 
-def test_null_crossing_railed_sweep_gives_none():
-    assert trim.null_crossing([(x, 0.4) for x in range(10)]) is None
+def test_null_bracket_railed_sweep_gives_none():
+    assert trim.null_bracket([(x, 0.4) for x in range(10)]) is None
 
 
-@pytest.mark.parametrize("bad", [[], [(0.0, 1.0)], [(0.0, 1.0), (0.0, -1.0)], [(0.0, float("nan")), (1.0, 1.0)]])
-def test_null_crossing_rejects_garbled_sweep(bad):
+@pytest.mark.parametrize("bad", [[], [(0.0, 1.0)], [(0.0, 1.0), (0.0, -1.0)], [(0.0, float("nan")), (1.0, 1.0)],
+                                 [(1.0, -1.0), (0.0, 1.0)]])
+def test_sweeps_reject_garbled_input(bad):
     with pytest.raises(ValueError):
-        trim.null_crossing(bad)
+        trim.null_bracket(bad)
+    with pytest.raises(ValueError):
+        trim.gain_across_null(bad)
+
+
+def test_gain_across_null_known_answer():
+    for gain in (8.0, 61.5, 16.0):
+        points = [(-4e-5 + index * 4e-5, gain * (-4e-5 + index * 4e-5 - 1.3e-5)) for index in range(5)]
+        assert trim.gain_across_null(points) == pytest.approx(gain)
+
+
+def test_gain_across_null_falling_or_flat_output_gives_none():
+    points = [(index * 4e-5, 30.0 * (2e-5 - index * 4e-5)) for index in range(5)]
+    assert trim.gain_across_null(points) is None
+    assert trim.gain_across_null([(index * 4e-5, 0.02) for index in range(5)]) is None
+    # one step down anywhere, even beside a good crossing
+    rising = [(index * 4e-5, 30.0 * (index * 4e-5 - 6e-5)) for index in range(5)]
+    rising[4] = (rising[4][0], rising[2][1])
+    assert trim.gain_across_null(rising) is None
+
+
+@pytest.mark.parametrize("gmr1", [0.90, 0.95, 0.98, 0.99, 0.995])
+def test_staircase_below_one_reads_its_gmr1(gmr1):
+    points = cubic_staircase(gmr1 - 1.0, 10.0, null=3.7e-6, start=-5e-4, branch=0)
+    reading = trim.read(5, trim.gain_across_null(points), RATIO)
+    assert not reading.above_one
+    assert reading.gmr1 == pytest.approx(gmr1, abs=3e-4)
+
+
+@pytest.mark.parametrize("compression", [5.0, 20.0, 80.0])
+@pytest.mark.parametrize("branch", [0, 1, 2])
+def test_latched_code_never_reads_at_or_below_target(compression, branch):
+    # every excess from a hair above 1 to a whole trim step, wherever the null falls
+    for excess in np.geomspace(1e-7, 0.03, 25):
+        for null in np.linspace(-3e-4, 3e-4, 13):
+            points = cubic_staircase(excess, compression, null, start=-5.6e-4, branch=branch)
+            reading = trim.read(6, trim.gain_across_null(points), RATIO)
+            assert reading.above_one or reading.gmr1 > trim.TARGET, (excess, null)
+
+
+def test_latched_code_taken_from_a_fast_corner_run():
+    # code 5 lies below 1 and codes 6 and 7 above it, in the trim bench at ff, 27 C and 1.2 V
+    points = staircases()
+    taken = [trim.read(code, trim.gain_across_null(points[code]), RATIO) for code in (5, 6, 7)]
+    assert taken[0].gmr1 == pytest.approx(0.9899, abs=2e-4)
+    assert taken[1].gmr1 > 0.999
+    assert taken[2].above_one
+    earlier = readings([0.9219, 0.9370, 0.9513, 0.9649, 0.9776])
+    assert trim.pick(earlier + taken).code == 5
+

@@ -54,6 +54,7 @@ Tests, the README's test command that CI runs (pytest, then `signoff run` on eac
 | `make flow` | runs the OpenROAD flow of budra_logic into build/flow and prints the flow bench's figures |
 | `make loop` | runs the loop study and rewrites its tables in doc/loop.md |
 | `make crossed` | runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.md, outside CI |
+| `make room` | runs the production trim on every process at room temperature, at the ends of the supply and temperature ranges and in mismatch draws, and writes doc/room_trim.md, outside CI |
 | `make long` | runs the long transistor records at tt and writes doc/long_record.md, outside CI (hours) |
 | `make supply` | runs the sine with a series impedance in each supply and reference pin and writes doc/supply_record.md, outside CI |
 
@@ -150,6 +151,7 @@ The loop is set from a second-order target NTF with optimised zeros (pydsm, out-
 - doc/model.md: the real-number model, its settings and what it leaves out
 - doc/loop.md: target NTF, loop values, adder, resonator, R2 choice and the loop study
 - doc/crossed_corners.md: each block's shortest bench at the crossed corners
+- doc/room_trim.md: the production trim on every process at room temperature, over supply, temperature and mismatch
 - doc/results.md: the final CI run's tables, signoff's own and every row at each corner
 - doc/benches.md: what each bench runs and prints
 - doc/drawn_core.md: budra_int1's layout and its matching

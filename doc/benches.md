@@ -4,7 +4,7 @@ Every bench that runs the PFA in its working range runs the production trim at i
 
 | bench | runs | corners | figures |
 |---|---|---|---|
-| trim | production trim on budra_int1 with the DAC and test pins, then Gm*R1 of all 32 codes from the node conductance | all | trim.gmr1, trim.max_step, code, tail voltages |
+| trim | production trim on budra_int1 with the DAC and test pins, then Gm*R1 of all 32 codes from the node conductance | all | trim.gmr1, trim.max_step, code, gmr1_next (the code where the walk stopped), tail voltages |
 | gmr_spread | Gm*R1 at code 0 by DC points | tt, 30 samples | gmr_spread.gmr1 |
 | trim_temperature | trim at the corner, then the held code at -20 and 85 C with 1.08 and 1.32 V | tt | trim_temperature.gmr1_highest, gmr1_lowest |
 | offset | budra_cmp from 20 kOhm sources, binary search | tt, 30 samples | offset.offset_mv, delay_ns |

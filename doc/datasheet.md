@@ -118,27 +118,31 @@ The trim reads Gm*R1 of the first integrator from its settled DC gain in test mo
 1. Drive vinp and vinn through 1 kOhm a side at 0.6 V common mode and load atp and atn with 10 MOhm or more.
 2. Set test = 1 with rst_n = 1 and let clk run. The DAC goes to code 0, R2 and the resonator legs open, the second integrator is held, and v1 appears on atp and atn.
 3. Set the trim pins to the code, starting at 0.
-4. Find the null: sweep the differential input from -30 mV to +30 mV in 1 mV steps (61 DC points), read atp - atn at each, and take the input where it crosses zero by linear interpolation. A sweep that never crosses zero counts as above 1.
-5. Apply the null + 20 uV and the null - 20 uV and read atp - atn at each. The gain G is their difference over 40 uV.
+4. Bracket the null: sweep the differential input from -30 mV to +30 mV in 1 mV steps (61 DC points) and read atp - atn at each. The bracket is the first pair of inputs between which the reading rises through zero. A sweep that never does counts as above 1.
+5. Step the input up through the bracket in 40 uV steps, from one step below it to one step above it (28 DC points), moving the source from each point to the next, and read atp - atn at each. The gain G is the reading's rise across zero over 40 uV. A reading that falls at any step, or never rises through zero, counts as above 1.
 6. Compute Gm*R1 = 1 - (Req/Rin)/G, with Rin = 20 kOhm (source and R1), RDAC = 32 kOhm and Req = Rin || RDAC = 12.3 kOhm, so Req/Rin = 32/52. A railed, negative or missing gain counts as above 1.
 7. Walk up the codes. Stop at the first code that reads above 0.99 (or above 1) and pick the code before it.
 8. Fail the part if no code qualifies (code 0 already reads above 0.99), if a code reads below 0.5, which means the set-up is wrong, or if the readings do not rise from one code to the next on the way.
 9. Write the picked code to trim0 to trim4, set test = 0, and start conversion with a reset as at power-up.
 
+Step 5 must move the source up in small steps and must not read two separate inputs about the null. A code above 1 latches v1 a few tens of mV from zero, on either side, and jumps between the two states at the null. Two readings near the null can then find v1 on one side, where the gain is low, and read such a code below 0.99. The step across the jump reads far above 0.99, and a reading that falls shows the unstable state between the two. On the fast process at 27 C and 1.2 V, code 6 lies at 1.0028 and reads 0.9995 this way, so the walk stops there and picks code 5 (0.98998).
+
+The trim picks a code between 0.980 and 0.992 on every process at 27 C and 1.2 V and at each end of the supply and temperature ranges, each process with its own and with the other passives, and in ten mismatch draws on each process (`make room`, doc/room_trim.md).
+
 The part is trimmed once, at room temperature, and keeps its code. Held at the code trimmed at tt, Gm*R1 stays between 0.965 and 0.987 from -20 to 85 C and 1.08 to 1.32 V (one_trim_over_temperature row). The bench reads the codes in groups of four, so it may read up to three codes past the stop, which does not change the pick.
 
 ### Test time
 
-We estimate the tester time from the first integrator's time constant in test mode, tau = 2*Req*C/(1 - Gm*R1), with Req = 12.3 kOhm and C = 8 pF, which is C1 (6.4 pF) with the v1 damping network's 1.6 pF across it. Each reading is taken once v1 has settled to 0.1 %, about 7 tau. That is far finer than the trim needs, because a gain error e moves the Gm*R1 reading by only (1 - Gm*R1)*e. A code takes 63 readings in the trim as written (61 null points and two steps).
+We estimate the tester time from the first integrator's time constant in test mode, tau = 2*Req*C/(1 - Gm*R1), with Req = 12.3 kOhm and C = 8 pF, which is C1 (6.4 pF) with the v1 damping network's 1.6 pF across it. Each reading is taken once v1 has settled to 0.1 %, about 7 tau. That is far finer than the trim needs, because a gain error e moves the Gm*R1 reading by only (1 - Gm*R1)*e. A code takes 89 readings in the trim as written (61 points for the bracket and 28 for the staircase).
 
-| Gm*R1 | tau | one reading, 0.1 % | one code, 63 readings |
+| Gm*R1 | tau | one reading, 0.1 % | one code, 89 readings |
 |---|---|---|---|
-| 0.9 | 1.97 us | 13.6 us | 0.86 ms |
-| 0.99 | 19.7 us | 136 us | 8.6 ms |
+| 0.9 | 1.97 us | 13.6 us | 1.21 ms |
+| 0.99 | 19.7 us | 136 us | 12.1 ms |
 
-The trim picks codes 6, 10 and 8 at tt, ss_cold and ff_hot in CI f0e3994, so a tester reads 8 to 12 codes. With every code at the 0.9 figure that is 7 ms, and with every code at the 0.99 figure 0.10 s. A walk like the one at tt, with codes 0 to 6 rising evenly from 0.906 to 0.985 and the stopping code given the time of a 0.99 code, takes about 24 ms.
+The trim picks codes 6, 10 and 8 at tt, ss_cold and ff_hot in CI f0e3994, so a tester reads 8 to 12 codes. With every code at the 0.9 figure that is 10 ms, and with every code at the 0.99 figure 0.15 s. A walk like the one at tt, with codes 0 to 6 rising evenly from 0.906 to 0.985 and the stopping code given the time of a 0.99 code, takes about 34 ms.
 
-This is an estimate, not a measurement. It assumes single-pole linear settling from one reading to the next, a source and meter that settle faster than v1, no time for averaging the meter's reading, and the null found by the 61-point sweep. A successive-approximation null of about 11 readings (60 mV down to 30 uV) would cut every per-code figure to about a fifth. Cz (240 fF a side) also loads v1 in test mode and makes every time about 2 % longer.
+This is an estimate, not a measurement. It assumes single-pole linear settling from one reading to the next, a source and meter that settle faster than v1, no time for averaging the meter's reading, and the bracket found by the 61-point sweep. A successive-approximation search for the 1 mV bracket, about 6 readings, would cut every per-code figure to about 40 %. Cz (240 fF a side) also loads v1 in test mode and makes every time about 2 % longer.
 
 ## Specification
 

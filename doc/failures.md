@@ -9,10 +9,13 @@ The first PFA used one 30u/0.5u PMOS finger per side. At 8 uA it needed a Vsg of
 The first noise estimate was 64 uVrms against 45. Flicker noise of the 4u/2u CMFB current sinks, which inject straight into v1, made up two thirds of it (36 uV each, input-referred). The sinks are now 4u/16u, and the PMOS tails went from 16u/2u to 64u/4u. The estimate fell to 38 uVrms at tt (`signoff sim` of the noise bench), and to 37.0 uVrms once the PMOS halves were widened (CI run on a526c7f).
 
 ## Trim read codes above 1 as 0.995
-With a 1 mV differential step each way, the settled swing at gains near 100 reached the PFA's nonlinear range, so the gain read low and codes with Gm*R1 just above 1 read 0.993 to 0.996. The step is now 20 uV each way about the null, which keeps v1 within a few mV at any gain that the trim accepts.
+With a 1 mV differential step each way, the settled swing at gains near 100 reached the PFA's nonlinear range, so the gain read low and codes with Gm*R1 just above 1 read 0.993 to 0.996. The step was cut to 20 uV each way about the null, which keeps v1 within a few mV at any gain that the trim accepts. The entry 'Latched codes read below 1 and rejected fast parts' below replaced the two readings with a staircase of 40 uV steps.
 
 ## DC solutions above 1 read as good codes
 Above Gm*R1 = 1, the DC solution of the test-mode circuit can leave the unstable equilibrium for a railed branch, where the gain reads small and positive (code 16 read 0.91 at tt). A trim that takes the highest qualifying code of a full sweep would pick such a code. The trim now walks up from code 0 and stops at the first code that reads above 0.99, negative, railed or not converged, and fails if the readings stop rising on the way. The readings of that run are kept in tests/cases/trim_readings_tt.csv.
+
+## Latched codes read below 1 and rejected fast parts
+On the ff process with bcs passives at 27 C and 1.2 V, codes 0 to 5 read 0.922 to 0.990 and code 6 read 0.9835, so pick() stopped with 'Gm*R1 does not rise from code 5 to 6' and the part was rejected. Code 6 lies at 1.0028 (node conductance with v1 forced). Above 1 the PFA latches v1 on either side of zero, near +-21 mV at code 6, because its Gm falls with the swing until the node's loss balances it. The null sweep crossed zero at the jump between the two states, and the two separate DC solutions at the null +- 20 uV landed on one branch, whose incremental gain reads below 1. Every higher code read lower still. The locked corners passed only because the code after the pick there reads 0.994 to 0.997, between the target and 1. The trim now takes the coarse sweep's bracket of the null and steps the input up through it in 40 uV steps, each DC point solved from the one below as a tester's source moves. A latched code jumps across zero within one step and reads 0.9995 at code 6, and a staircase that starts on the unstable middle branch falls and counts as above 1 (code 7). tests/test_trim.py holds the three staircases of that run and a cubic model of a latched node over excesses from 1e-7 to 0.03, each of which reads above 0.99 or counts as above 1. `make room` runs the trim on every process at 27 C and 1.2 V, at each end of the supply and temperature ranges and in mismatch draws (doc/room_trim.md).
 
 ## Gain readings quantised by the echo format
 ngspice prints six significant digits, so v(atp) and v(atn) printed apart gave the 40 uV difference to 1 uV, a gain resolution of 0.025. The deck now forms the difference before printing it.
