@@ -125,9 +125,9 @@ The trim reads Gm*R1 of the first integrator from its settled DC gain in test mo
 8. Fail the part if no code qualifies (code 0 already reads above 0.99), if a code reads below 0.5, which means the set-up is wrong, or if the readings do not rise from one code to the next on the way.
 9. Write the picked code to trim0 to trim4, set test = 0, and start conversion with a reset as at power-up.
 
-Step 5 must move the source up in small steps and must not read two separate inputs about the null. A code above 1 latches v1 a few tens of mV from zero, on either side, and jumps between the two states at the null. Two readings near the null can then find v1 on one side, where the gain is low, and read such a code below 0.99. The step across the jump reads far above 0.99, and a reading that falls shows the unstable state between the two. On the fast process at 27 C and 1.2 V, code 6 lies at 1.0028 and reads 0.9995 this way, so the walk stops there and picks code 5 (0.98998).
+Step 5 must move the source up in small steps and must not read two separate inputs about the null. A code above 1 latches v1 a few tens of mV from zero, on either side, and jumps between the two states at the null. Two readings near the null can then find v1 on one side, where the gain is low, and read such a code below 0.99. The step across the jump reads far above 0.99, and a reading that falls shows the unstable state between the two. On the fast process with bcs passives at 27 C and 1.2 V, code 6 lies at 1.0028 and reads 0.9995 this way, so the walk stops there and picks code 5 (0.98998, `make room` on 2993726).
 
-The trim picks a code between 0.980 and 0.992 on every process at 27 C and 1.2 V and at each end of the supply and temperature ranges, each process with its own and with the other passives, and in ten mismatch draws on each process (`make room`, doc/room_trim.md).
+The trim picks a code between 0.977 and 0.992 on every process at 27 C and 1.2 V and at each end of the supply and temperature ranges, each process with its own and with the other passives (45 runs), and in ten mismatch draws on each process at 27 C and 1.2 V. In 8 of the 45 runs the walk stopped at a code above 1 (`make room` on 2993726, doc/room_trim.md).
 
 The part is trimmed once, at room temperature, and keeps its code. Held at the code trimmed at tt, Gm*R1 stays between 0.965 and 0.987 from -20 to 85 C and 1.08 to 1.32 V (one_trim_over_temperature row). The bench reads the codes in groups of four, so it may read up to three codes past the stop, which does not change the pick.
 
