@@ -8,8 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from budra import ngspice, trim  # noqa: E402
 import front_end  # noqa: E402
 
-# A part is trimmed once, at 27 C and the corner's supply, and keeps its code.
-CONDITIONS = [(-20.0, 1.08), (-20.0, 1.32), (85.0, 1.08), (85.0, 1.32)]
+# A part trimmed at the corner keeps its code at every temperature and supply.
+TEMPERATURES = {-20.0: "cold", 27.0: "room", 85.0: "hot"}
+SUPPLIES = {1.08: "low", 1.2: "mid", 1.32: "high"}
+CONDITIONS = [(temperature, supply) for temperature in TEMPERATURES for supply in SUPPLIES]
 
 
 def held(code, temperature, vdd, name):
@@ -22,7 +24,7 @@ def main():
     chosen = trim.pick(front_end.gain_readings())
     at_trim = front_end.admittance_sweep(codes=[chosen.code], name="at_trim")[chosen.code]
     # the same point through the override path, so a .temp or supply that did not
-    # take effect shows as a mismatch rather than as four copies of the trim point
+    # take effect shows as a mismatch rather than as copies of the trim point
     vdd = ngspice.param("vdd")
     again = held(chosen.code, ngspice.param("temp"), vdd, "again")
     if abs(again - at_trim) > 1e-4:
@@ -41,8 +43,7 @@ def main():
     print(f"code = {chosen.code}")
     print(f"gmr1_trim = {at_trim:.5f}")
     for (temperature, supply), value in readings.items():
-        tag = f"{'cold' if temperature < 0 else 'hot'}_{'low' if supply < 1.2 else 'high'}"
-        print(f"gmr1_{tag} = {value:.5f}")
+        print(f"gmr1_{TEMPERATURES[temperature]}_{SUPPLIES[supply]} = {value:.5f}")
     print(f"gmr1_highest = {readings[highest]:.5f}")
     print(f"gmr1_lowest = {readings[lowest]:.5f}")
 

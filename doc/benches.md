@@ -6,7 +6,7 @@ Every bench that runs the PFA in its working range runs the production trim at i
 |---|---|---|---|
 | trim | production trim on budra_int1 with the DAC and test pins, then Gm*R1 of all 32 codes from the node conductance | all | trim.gmr1, trim.max_step, code, gmr1_next (the code where the walk stopped), tail voltages |
 | gmr_spread | Gm*R1 at code 0 by DC points | tt, 30 samples | gmr_spread.gmr1 |
-| trim_temperature | trim at the corner, then the held code at -20 and 85 C with 1.08 and 1.32 V | tt | trim_temperature.gmr1_highest, gmr1_lowest |
+| trim_temperature | trim at the corner, then the held code at -20, 27 and 85 C with 1.08, 1.2 and 1.32 V | tt | trim_temperature.gmr1_highest, gmr1_lowest |
 | offset | budra_cmp from 20 kOhm sources, binary search | tt, 30 samples | offset.offset_mv, delay_ns |
 | noise | .noise of the front end in conversion at the trimmed code, taken at v2 and referred to the input, 100 Hz to 250 kHz, and over the SNDR's noise bins for the model | tt | noise.irn_uvrms |
 | node_admittance | .ac conductance of the v1 nodes in conversion at the trimmed code | all | node_admittance.min_conductance_req |
