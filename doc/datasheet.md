@@ -13,7 +13,7 @@ Budra is a second-order continuous-time delta-sigma modulator hard macro on IHP 
 | input-referred noise, 100 Hz to 250 kHz, tt | 40.19 uVrms (.noise estimate, both integrators) |
 | SNDR at -3 dBFS, 31 kHz, model, worst of five mismatch draws | 73.04 dB at the worst corner (ss_cold), 74.78 dB at tt |
 | dynamic range, model, worst of five mismatch draws | 69.52 dB at the worst corner (ss_cold), 70.83 dB at tt |
-| Gm*R1 after trim | 0.985 to 0.988 over the three corners |
+| Gm*R1 after trim | 0.985 to 0.988, each of the three corners trimmed at its own temperature and supply (section Production trim for a code kept from room temperature) |
 | start-up, reset release to a settled sinc3 output | 5.94 us (the sinc3 window); v1 and v2 in their settled band after 0.28 us at tt (section Power-up) |
 | area | about 0.104 mm2 (budra_int1 drawn, the rest estimated) |
 
@@ -63,7 +63,7 @@ The average current of each pin at each corner, from the dc bench of CI f0e3994 
 | VREFN | -26.9 uA | -25.4 uA | -28.8 uA |
 | IREF | 10.0 uA | 10.0 uA | 10.0 uA |
 
-The currents follow the code. In the supply record's ideal run at tt (-3 dBFS at 125 kHz, doc/supply_record.md), VDD peaks at 1.8 mA at the clock edges and carries 57 fC more in a clock period for each unit of code step, VREFP peaks at 0.56 mA and VREFN must sink up to 0.44 mA, so VREFN needs a source that can sink current. No cell decouples VDD, VREFP or VREFN. The effect of a series impedance in these pins on the code has not been simulated yet (doc/supply_record.md), so the supply and references should be decoupled close to the macro.
+The currents follow the code. In the supply record's ideal run at tt (-3 dBFS at 125 kHz, doc/supply_record.md), VDD peaks at 1.8 mA at the clock edges and carries 57 fC more in a clock period for each unit of code step, VREFP peaks at 0.56 mA and VREFN must sink up to 0.44 mA, so VREFN needs a source that can sink current. No cell decouples VDD, VREFP or VREFN. The sine with 10 Ohm and 1.5 nH in series with each of VDD, VREFP and VREFN was tried (`make supply`) and stopped on 'timestep too small' in the simulator in every attempt, so the effect of a series impedance in these pins on the code is not known (doc/supply_record.md). The supply and references should be decoupled close to the macro.
 
 ## Modes and timing
 
@@ -129,7 +129,7 @@ Step 5 must move the source up in small steps and must not read two separate inp
 
 The trim picks a code between 0.977 and 0.992 on every process at 27 C and 1.2 V and at each end of the supply and temperature ranges, each process with its own and with the other passives (45 runs), and in ten mismatch draws on each process at 27 C and 1.2 V. In 8 of the 45 runs the walk stopped at a code above 1 (`make room` on 2993726, doc/room_trim.md).
 
-The part is trimmed once, at room temperature, and keeps its code. Held at the code trimmed at tt, Gm*R1 stays between 0.965 and 0.987 from -20 to 85 C and 1.08 to 1.32 V (one_trim_over_temperature row). The bench reads the codes in groups of four, so it may read up to three codes past the stop, which does not change the pick.
+The specification's range of 0.95 to 0.995 holds at the code that the trim picks at the temperature and supply where it runs. A code trimmed once at 27 C and 1.2 V and kept stays below 1 over the whole supply and temperature range on every process, but it does not always stay within 0.95 to 0.995. Kept so, code 8 on the ss process with wcs passives reaches 0.99718 at 27 C and 1.32 V, and code 5 on the ff process with bcs passives reaches 0.99603 at -20 C and 1.32 V. On the tt process the kept code 6 stays between 0.9654 and 0.99247, and on either process with the other passives between 0.96623 and 0.99396 (`make room` on 3a54007, doc/room_trim.md). The one_trim_over_temperature row holds the kept code below 1 on the tt process in CI. A part that must hold 0.95 to 0.995 over the whole range on the ss or ff process is trimmed at the temperature and supply where it will run. The bench reads the codes in groups of four, so it may read up to three codes past the stop, which does not change the pick.
 
 ### Test time
 
@@ -142,11 +142,11 @@ We estimate the tester time from the first integrator's time constant in test mo
 
 The trim picks codes 6, 10 and 8 at tt, ss_cold and ff_hot in CI f0e3994, so a tester reads 8 to 12 codes. With every code at the 0.9 figure that is 10 ms, and with every code at the 0.99 figure 0.15 s. A walk like the one at tt, with codes 0 to 6 rising evenly from 0.906 to 0.985 and the stopping code given the time of a 0.99 code, takes about 34 ms.
 
-This is an estimate, not a measurement. It assumes single-pole linear settling from one reading to the next, a source and meter that settle faster than v1, no time for averaging the meter's reading, and the bracket found by the 61-point sweep. A successive-approximation search for the 1 mV bracket, about 6 readings, would cut every per-code figure to about 40 %. Cz (240 fF a side) also loads v1 in test mode and makes every time about 2 % longer.
+This is an estimate, not a measurement. It assumes single-pole linear settling from one reading to the next, a source and meter that settle faster than v1, no time for averaging the meter's reading, and the bracket found by the 61-point sweep. A successive-approximation search for the 1 mV bracket, about 6 readings, would cut every per-code figure to about 40 %. Cz (240 fF a side) also loads v1 in test mode and makes every time about 2 % longer. The times in the table are lower bounds, because C leaves out the capacitance of the PFA's devices and wiring on each v1 node (about 0.84 pF a node at tt in the model bench's fit, doc/model.md) and the pin and tester capacitance on atp and atn. Half of each node's capacitance to ground adds to C.
 
 ## Specification
 
-The table below holds every row of the specification's limits, budra_int1's own row and the project's own rows, with each row's figure at every corner of the final CI run. "Model" rows (sndr, sndr_stretch, dr_stretch, pulse_response) come from the real-number model with the settings that the model bench measured at that corner. Every other row is simulated in ngspice, except the logic rows (Icarus, Verilator and the OpenROAD flow, which times its own slow and fast corners). Benches that list budra_int1 simulate its extracted layout with the fingers merged, and the other blocks are schematics with estimated wire loads. doc/results.md holds signoff's own table of the same run. At tt the dc row's 0 FS case also runs one fixed-seed mismatch draw of the whole circuit, trim included, and takes the worse of the two (0.226 % FS, from the draw).
+The table below holds every row of the specification's limits, budra_int1's own row and the project's own rows, with each row's figure at every corner of the final CI run. "Model" rows (sndr, sndr_stretch, dr_stretch, pulse_response) come from the real-number model with the settings that the model bench measured at that corner. Every other row is simulated in ngspice, except the logic rows (Icarus, Verilator and the OpenROAD flow, which times its own slow and fast corners). Benches that list budra_int1 simulate its extracted layout with the fingers merged, and the other blocks are schematics with estimated wire loads. doc/results.md holds signoff's own table of the same run. At tt the dc row's 0 FS case also runs one fixed-seed mismatch draw of the whole circuit, trim included, and takes the worse of the two (0.226 % FS, from the draw). The gmr1_trimmed row trims at each corner's own temperature and supply.
 
 <!-- begin: generated by make results (tools/results.py) -->
 Generated by `make results` (tools/results.py) from the values.csv of the clean-clone CI run of f0e3994 (CI f0e3994): the figure of every row at each corner, with all of a row's cases at that corner. 'netlist' is signoff's word for what the benches simulated; every bench that lists budra_int1 simulates its extracted layout with the fingers merged, and signoff's models configuration calls that 'schematic' too.
