@@ -145,6 +145,13 @@ results:
 crossed:
 	$(PYTHON) tools/crossed.py
 
+# LONG TRANSISTOR SINE RECORDS AT A CROSSED CORNER, OUTSIDE CI (HOURS)
+# 4096 codes at ff_hot_lv, without mismatch and with one draw, then doc/crossed_sine.md
+SINE_CORNER ?= ff_hot_lv
+.PHONY: crossed-sine
+crossed-sine: merged
+	$(PYTHON) tools/crossed_sine.py --corner $(SINE_CORNER) --doc doc/crossed_sine.md
+
 # PRODUCTION TRIM ON EVERY PROCESS, SUPPLY AND TEMPERATURE, OUTSIDE CI
 .PHONY: room
 room: merged

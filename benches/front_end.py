@@ -216,11 +216,11 @@ def margins(code, name="margins"):
     return {"ptail": ptail, "ntail": ntail, "v1cm": (v1p + v1n) / 2}
 
 
-def operating_point(body, code, name):
+def operating_point(body, code, name, header=None):
     """Node voltages of an operating point, as .nodeset lines for a later analysis
     that must solve the same point without source stepping."""
     lines = [set_code(code), "op", "print all"]
-    ngspice.run(name, body + control(lines))
+    ngspice.run(name, body + control(lines), header=header)
     text = (ngspice.workdir() / f"{name}.log").read_text()
     nodesets = []
     for line in text.splitlines():
@@ -241,18 +241,19 @@ def operating_point(body, code, name):
     return "\n".join(nodesets) + "\n"
 
 
-def noise(code, bands, name="noise"):
+def noise(code, bands, name="noise", header=None):
     """Input-referred noise of the front end in conversion at a code, from .noise,
     over each (start, stop) band in Hz. The second integrator runs as in
     node_admittance, with 10 GOhm across each C2 for its DC point, and the output
     is taken at v2, so that its amplifier and R2 count through the loop filter.
-    Returns the input-referred and the output rms of each band."""
+    Returns the input-referred and the output rms of each band. A header
+    (ngspice.mismatch_header) replaces the corner's."""
     body = (FIXTURE.replace("vtest legs_on 0 0", "vtest legs_on 0 {vdd}")
                    .replace("vc2 c2_short 0 {vdd}", "vc2 c2_short 0 0")
                    .replace("vtp tp_on 0 {vdd}", "vtp tp_on 0 0")
             + LOADS + "rdcp xint2.sum_p v2n 10g\nrdcn xint2.sum_n v2p 10g\n")
     # the noise analysis solves its own operating point without source stepping
-    body += operating_point(body, code, name + "_op")
+    body += operating_point(body, code, name + "_op", header)
     lines = [set_code(code)]
     for index, (start, stop) in enumerate(bands):
         if not 0 < start < stop:
@@ -260,7 +261,7 @@ def noise(code, bands, name="noise"):
         # each analysis leaves its integrated plot as the current one
         lines += [f"noise v(v2p,v2n) vdiff dec 50 {start} {stop}",
                   f"echo \"@noise {index} $&inoise_total $&onoise_total\""]
-    rows = ngspice.run(name, body + control(lines))
+    rows = ngspice.run(name, body + control(lines), header=header)
     totals = {int(row[0]): (row[1], row[2]) for row in rows.get("noise", [])}
     if sorted(totals) != list(range(len(bands))):
         raise ngspice.SimulationError(f"{name}: integrated noise not read for every band")

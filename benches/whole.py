@@ -32,9 +32,9 @@ csp vinp 0 50f
 csn vinn 0 50f
 
 * CLOCK, RESET AND PINS
-vclk clock 0 pulse(0 {{vdd}} {clock_delay} 100p 100p {high} {period})
+{clock}
 rclk clock clk 50
-vrst rst_n 0 pwl(0 0 {release} 0 {release_end} {{vdd}})
+{reset}
 vtest test 0 0
 {trim}
 xdut vinp vinn vrefp vrefn iref clk rst_n test trim0 trim1 trim2 trim3 trim4 code_p code_n atp atn vdd 0 budra
@@ -49,6 +49,17 @@ TEST_PINS = """* TEST PINS
 catp atp 0 1p
 catn atn 0 1p
 """
+
+def clock_source(delay, high=True):
+    """The clock with 100 ps edges, rising first at delay, or with high=False
+    falling first there."""
+    levels = "0 {vdd}" if high else "{vdd} 0"
+    return f"vclk clock 0 pulse({levels} {delay} 100p 100p {PERIOD / 2 - 100e-12} {PERIOD})"
+
+
+def reset_source(release):
+    return f"vrst rst_n 0 pwl(0 0 {release} 0 {release + 1e-9} {{vdd}})"
+
 
 STEADY = """vdd vdd 0 {vdd}
 vrp vrefp 0 {vrefp}
@@ -80,7 +91,7 @@ def trim_sources(code, ramp=0.0):
 
 
 def run(name, code, cycles, positive, negative, ramp=0.0, timeout=1800, probes=(), supplies=None, raw=(),
-        header=None):
+        header=None, max_step=None):
     """Reset for RESET_CYCLES, then convert for cycles. With a ramp (seconds, a
     whole number of periods), the supplies, references and high pins rise from zero
     and the clock starts once they are up. Returns the code at every clock after
@@ -91,8 +102,8 @@ def run(name, code, cycles, positive, negative, ramp=0.0, timeout=1800, probes=(
     its place, and raw vectors (such as i(vrn)) are written at every time point
     that ngspice took, before the print step, to NAME_raw.txt. A repeated run
     writes its files under NAME too. A header (ngspice.mismatch_header) replaces the
-    corner's."""
-    extra = (probes, supplies, raw, name, header)
+    corner's. max_step (seconds) bounds ngspice's time step."""
+    extra = (probes, supplies, raw, name, header, max_step)
     return repeated(name, lambda deck, options: _run(deck, code, cycles, positive, negative, ramp, options,
                                                       timeout, extra))
 
@@ -112,15 +123,14 @@ def repeated(name, attempt):
 
 
 def _run(name, code, cycles, positive, negative, ramp, options, timeout, extra):
-    probes, supplies, raw, files, header = extra
+    probes, supplies, raw, files, header, max_step = extra
     release = ramp + RESET_CYCLES * PERIOD
     stop = ramp + (RESET_CYCLES + cycles + 0.75) * PERIOD
     if supplies is None:
         supplies = RAMPED.format(ramp=ramp) if ramp else STEADY
     fixture = FIXTURE.format(root=ROOT, supplies=supplies, pins=TEST_PINS, positive=positive, negative=negative,
-                             clock_delay=ramp + PERIOD / 2, high=PERIOD / 2 - 100e-12, period=PERIOD,
-                             release=release, release_end=release + 1e-9, trim=trim_sources(code, ramp),
-                             options=options)
+                             clock=clock_source(ramp + PERIOD / 2), reset=reset_source(release),
+                             trim=trim_sources(code, ramp), options=options)
     probed = "".join(f" v({node})" for node in probes)
     written = f"\nwrdata {files}_probes.txt{probed}" if probes else ""
     unsampled = "".join(f" {vector}" for vector in raw if vector not in ("i(vdd)", "i(vrp)", "i(vrn)"))
@@ -128,7 +138,7 @@ def _run(name, code, cycles, positive, negative, ramp, options, timeout, extra):
     control = f"""
 .control
 save v(code_p) v(code_n) i(vdd) i(vrp) i(vrn){probed}{unsampled}
-tran 2n {stop}
+tran 2n {stop}{f" 0 {max_step}" if max_step else ""}
 meas tran idd avg i(vdd) from={release} to={stop}
 meas tran iref avg i(vrp) from={release} to={stop}
 meas tran irefn avg i(vrn) from={release} to={stop}
@@ -210,3 +220,128 @@ def states_settled(name, instants):
         outside |= (state < low - margin) | (state > high + margin)
     found = np.flatnonzero(outside)
     return 0 if found.size == 0 else int(found[-1]) + 1
+
+
+# SEGMENTED RECORDS
+# A record of thousands of cycles meets a time-step collapse about once in 1,000
+# cycles (doc/failures.md), and a stopped run loses all of its record. A long
+# record therefore runs in segments. Each segment starts from every node voltage
+# of the last one's end, and a segment that stops is repeated alone.
+SEGMENT_CYCLES = 128
+# Segments end this long after a rising clock edge, when the DAC has settled,
+# the comparators are in precharge and the latches hold.
+SNAPSHOT = 11e-9
+
+
+def read_state(path):
+    """Node voltages at the last point of an ngspice binary raw file, by node
+    name; branch currents and device-internal nodes are left out."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise ngspice.SimulationError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    count = points = None
+    names, listing = [], False
+    for line in header:
+        if line.startswith("No. Variables:"):
+            count = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            listing = True
+        elif listing and line.strip():
+            fields = line.split()
+            names.append((fields[1], fields[2]))
+    if count is None or points is None or len(names) != count:
+        raise ngspice.SimulationError(f"{path}: raw header not read ({len(names)} of {count} variables)")
+    values = np.frombuffer(data[marker + len(b"Binary:\n"):], dtype="<f8")
+    if values.size != count * points:
+        raise ngspice.SimulationError(f"{path}: {values.size} values where the header promises {count * points}")
+    last = values.reshape(points, count)[-1]
+    state = {}
+    for (name, kind), value in zip(names, last):
+        if kind != "voltage" or "#" in name:
+            continue
+        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        state[node] = float(value)
+    if not state:
+        raise ngspice.SimulationError(f"{path}: no node voltages")
+    return state
+
+
+def record(name, code, cycles, amplitude, frequency, timeout, probes=(), header=None, max_step=None,
+           segment=SEGMENT_CYCLES):
+    """Reset for RESET_CYCLES, then convert a differential tone of amplitude
+    (volts, peak) at frequency about the input common mode for cycles, in segments
+    of `segment` cycles. The tone runs from time zero. Returns the code at every
+    clock after reset and the sampling instants, and writes the probes' values at
+    those instants to NAME_probes.txt. timeout bounds each segment's ngspice run."""
+    vcm = ngspice.param("vcm")
+    codes, instants, sampled = [], [], []
+    state, start, done = None, 0.0, 0
+    index = 0
+    while done < cycles:
+        length = min(segment, cycles - done)
+        first = RESET_CYCLES + done
+        end = (first + length + 0.5) * PERIOD + SNAPSHOT
+        wanted = (np.arange(first, first + length) + 1.0) * PERIOD
+        deck = f"{name}_{index:03d}"
+        result = repeated(deck, lambda run_name, options: _segment(
+            run_name, code, start, end, wanted, vcm, amplitude, frequency, state, options, timeout, probes,
+            header, max_step))
+        segment_codes, segment_probes, state = result
+        codes.append(segment_codes)
+        instants.append(wanted)
+        sampled.append(segment_probes)
+        start, done, index = end, done + length, index + 1
+    instants = np.concatenate(instants)
+    if probes:
+        np.savetxt(ngspice.workdir() / f"{name}_probes.txt", np.column_stack([instants, np.vstack(sampled)]),
+                   header="instant " + " ".join(probes))
+    return np.concatenate(codes), instants
+
+
+def _segment(name, code, start, end, wanted, vcm, amplitude, frequency, state, options, timeout, probes,
+             header, max_step):
+    phase = (360.0 * frequency * start) % 360.0
+    tone = (f"dc {vcm} sin({vcm} {amplitude / 2} {frequency} 0 0 {phase})",
+            f"dc {vcm} sin({vcm} {-amplitude / 2} {frequency} 0 0 {phase})")
+    if state is None:
+        clock, reset = clock_source(PERIOD / 2), reset_source(RESET_CYCLES * PERIOD)
+    else:
+        # the clock is high at the start, so the segment's clock falls first
+        clock, reset = clock_source(PERIOD / 2 - SNAPSHOT, high=False), "vrst rst_n 0 {vdd}"
+    fixture = FIXTURE.format(root=ROOT, supplies=STEADY, pins=TEST_PINS, positive=tone[0], negative=tone[1],
+                             clock=clock, reset=reset, trim=trim_sources(code), options=options)
+    if state is not None:
+        fixture += "".join(f".ic v({node})={value:.9g}\n" for node, value in state.items())
+    stop = end - start
+    probed = "".join(f" v({node})" for node in probes)
+    control = f"""
+.control
+save all
+tran 2n {stop}{f" 0 {max_step}" if max_step else ""}
+set filetype=binary
+write {name}_state.raw
+linearize v(code_p) v(code_n){probed}
+wrdata {name}_codes.txt v(code_p) v(code_n){probed}
+.endc
+"""
+    ngspice.run(name, fixture + control, timeout=timeout, klu=True, header=header)
+    folder = ngspice.workdir()
+    final = read_state(folder / f"{name}_state.raw")
+    (folder / f"{name}_state.raw").unlink()
+    data = np.loadtxt(folder / f"{name}_codes.txt")
+    local = wanted - start
+    time = data[:, 0]
+    if local[-1] > time[-1]:
+        raise ngspice.SimulationError(f"{name}: transient ended early")
+    half = ngspice.param("vdd") / 2
+    high = np.interp(local, time, data[:, 1]) > half
+    low = np.interp(local, time, data[:, 3]) > half
+    if np.any(high & low):
+        raise ngspice.SimulationError(f"{name}: code_p and code_n both high")
+    values = np.column_stack([np.interp(local, time, data[:, 5 + 2 * column]) for column in range(len(probes))]) \
+        if probes else np.zeros((local.size, 0))
+    return high.astype(int) - low.astype(int), values, final

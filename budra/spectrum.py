@@ -5,7 +5,12 @@ import numpy as np
 SIGNAL_HALF_WIDTH = 3  # bins either side of the tone that a Hann window spreads it over
 
 
-def sndr(code, rate, bandwidth, frequency):
+def sndr(code, rate, bandwidth, frequency, half_width=SIGNAL_HALF_WIDTH):
+    """SNDR in dB over the band. half_width is the count of bins either side of the
+    tone that count as signal; a tone coherent with the record needs only 1."""
+    if half_width != int(half_width) or half_width < 1:
+        raise ValueError("the tone's half width is a whole number of bins, 1 or more")
+    half_width = int(half_width)
     code = np.asarray(code, dtype=float)
     if code.ndim != 1 or code.size < 256:
         raise ValueError("need a record of at least 256 samples")
@@ -16,10 +21,10 @@ def sndr(code, rate, bandwidth, frequency):
     power = np.abs(np.fft.rfft((code - code.mean()) * window)) ** 2
     tone = int(round(frequency * n / rate))
     edge = int(bandwidth * n / rate)
-    if tone - SIGNAL_HALF_WIDTH <= 1 or tone + SIGNAL_HALF_WIDTH >= edge:
+    if tone - half_width <= 1 or tone + half_width >= edge:
         raise ValueError("tone too close to DC or the band edge for this record")
     band = power[2:edge + 1]
-    signal = power[tone - SIGNAL_HALF_WIDTH:tone + SIGNAL_HALF_WIDTH + 1].sum()
+    signal = power[tone - half_width:tone + half_width + 1].sum()
     noise = band.sum() - signal
     # A modulator whose input stays inside its dead zone holds one code, and
     # such a record carries no tone at all.
@@ -28,6 +33,15 @@ def sndr(code, rate, bandwidth, frequency):
     if noise <= 0:
         raise ValueError("no noise in band; the record is not a modulator output")
     return 10 * np.log10(signal / noise)
+
+
+def with_noise(sndr_db, signal_rms, noise_rms):
+    """SNDR with a noise estimate added as power: a transient of the transistors is
+    silent, so the .noise estimate, referred to the input, joins its SNDR so."""
+    values = (sndr_db, signal_rms, noise_rms)
+    if not all(np.isfinite(value) for value in values) or signal_rms <= 0 or noise_rms < 0:
+        raise ValueError("SNDR must be finite, the signal above zero and the noise zero or more")
+    return -10 * np.log10(10 ** (-sndr_db / 10) + (noise_rms / signal_rms) ** 2)
 
 
 def idle_tone(code, rate, bandwidth):

@@ -48,6 +48,35 @@ def test_record_of_one_code_has_no_sndr():
     assert spectrum.sndr(np.ones(N), RATE, 250e3, frequency) == -np.inf
 
 
+def test_coherent_tone_needs_one_bin_a_side():
+    n = 4096
+    frequency = 4 * RATE / n
+    t = np.arange(n) / RATE
+    signal = 0.5 * np.sin(2 * np.pi * frequency * t) + 1e-3 * np.random.default_rng(2).standard_normal(n)
+    expected = 10 * np.log10(0.5 ** 2 / 2 / (1e-3 ** 2 * 250e3 / 16e6))
+    assert spectrum.sndr(signal, RATE, 250e3, frequency, half_width=1) == pytest.approx(expected, abs=1.5)
+    with pytest.raises(ValueError, match="too close"):
+        spectrum.sndr(signal, RATE, 250e3, frequency)
+    for bad in (0, 1.5):
+        with pytest.raises(ValueError):
+            spectrum.sndr(signal, RATE, 250e3, frequency, half_width=bad)
+
+
+def test_noise_added_as_power():
+    # equal powers cost 3 dB, noise ten times smaller in power 0.41 dB
+    assert spectrum.with_noise(70.0, 0.25, 0.25 * 10 ** (-70 / 20)) == pytest.approx(70 - 10 * np.log10(2))
+    assert spectrum.with_noise(70.0, 0.25, 0.25 * 10 ** (-80 / 20)) == pytest.approx(70 - 10 * np.log10(1.1))
+    assert spectrum.with_noise(70.0, 0.25, 0.0) == pytest.approx(70.0)
+    # a larger signal makes the same noise count less
+    assert spectrum.with_noise(70.0, 0.5, 40e-6) > spectrum.with_noise(70.0, 0.25, 40e-6)
+
+
+@pytest.mark.parametrize("bad", [(np.inf, 0.25, 4e-5), (70.0, 0.0, 4e-5), (70.0, 0.25, -1e-6), (70.0, 0.25, np.nan)])
+def test_noise_sum_rejects_bad_input(bad):
+    with pytest.raises(ValueError):
+        spectrum.with_noise(*bad)
+
+
 # IDLE TONES
 def test_idle_tone_known_answer():
     t = np.arange(N) / RATE
