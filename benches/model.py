@@ -32,7 +32,7 @@ xdamp damp 0 0 rppd w=1u l=77.86u b=0
 vsource source 0 1
 xsource source 0 0 rppd w=0.5u l=195.82u b=0
 vshunt shunt 0 1
-xshunt shunt 0 0 rppd w=0.5u l=62.66u b=0
+xshunt shunt 0 0 rppd w=0.5u l=150.4u b=0
 vseries series 0 1
 xseries series 0 0 budra_int2_line l=244.78u
 vr2 r2 0 1
@@ -42,9 +42,9 @@ xleg leg 0 0 rppd w=1u l=97.85u b=0
 vc1 c1 0 0 ac 1
 xc1 c1 0 cap_cmim w=32.6u l=32.6u
 vc2 c2 0 0 ac 1
-xc2 c2 0 cap_cmim w=6.11u l=6.11u
+xc2 c2 0 cap_cmim w=8.842u l=8.842u
 vcz cz 0 0 ac 1
-xcz cz 0 cap_cmim w=12.6u l=12.6u
+xcz cz 0 cap_cmim w=12.324u l=12.324u
 vcdamp cdamp 0 0 ac 1
 xcdamp cdamp 0 cap_cmim w=32.6u l=32.6u
 .control
@@ -214,6 +214,48 @@ def draw(number):
 # The second integrator's fit may leave this much of its measured response.
 INT2_FIT_ERROR = 0.1
 
+# The open-loop amplifier with the adders' legs as load and its inputs at 0.48 V,
+# swept differentially through its linear range and beyond.
+INT2_OPEN = """
+.subckt adder_load out vadder vss
+xleg_a out vadder vss rppd w=1u l=97.85u b=0
+xleg_b out vadder vss rppd w=1u l=97.85u b=0
+cwire out vss 50f
+.ends adder_load
+vdd vdd 0 {vdd}
+vadder vadder 0 0.55
+vrp vrefp 0 {vrefp}
+vrn vrefn 0 {vrefn}
+vv1 v1 0 0.48
+von on 0 {vdd}
+voff off 0 0
+vd open_d 0 0
+vcm open_cm 0 0.48
+eopen_p open_inp open_cm open_d 0 0.5
+eopen_n open_inn open_cm open_d 0 -0.5
+ibias 0 ibias {iref}
+xnetwork v1 v1 sum_p sum_n open_p open_n reference hold hold_b on off vrefp vrefn vdd 0 budra_int2_network
+xopen open_inp open_inn open_p open_n open_p open_n reference hold hold_b ibias vdd 0 budra_int2_ota
+xload_p open_p vadder 0 adder_load
+xload_n open_n vadder 0 adder_load
+.control
+op
+dc vd -3m 3m 5u
+wrdata int2_open_dc.txt v(open_p)-v(open_n)
+.endc
+"""
+
+
+def int2_compression():
+    """The amplifier's output against the output that its gain at balance would
+    give, at model.INT2_SWINGS, as the mean of both signs."""
+    ngspice.run("int2_open", INT2_OPEN)
+    path = ngspice.workdir() / "int2_open_dc.txt"
+    if not path.exists():
+        raise ngspice.SimulationError("int2_open: transfer not written")
+    data = np.loadtxt(path)
+    return model.compression_table(data[:, 0], data[:, 1])
+
 
 def second_integrator():
     """The amplifier's DC gain and open-loop gain-bandwidth, and the integrator's
@@ -260,7 +302,7 @@ def measure(draws=0, workers=3, code=None, readings=None, pulse_pair=False):
     # readings at the trimmed code join the pool's queue once it is known.
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = [pool.submit(passives), pool.submit(second_integrator), pool.submit(adder_settings),
-                pool.submit(clock_to_dac), pool.submit(dac_levels)]
+                pool.submit(clock_to_dac), pool.submit(dac_levels), pool.submit(int2_compression)]
         drawn = [pool.submit(draw, number) for number in range(1, draws + 1)]
         if code is None:
             code = trim.pick(front_end.gain_readings()).code

@@ -86,10 +86,13 @@ class Design:
     v1_wire: float = 30e-15
     pieces: int = 8                 # series pieces of every long rppd leg
     threshold: float = 0.05         # V differential at the comparator
+    direct_swing: float = DAC_SWING     # V between the two levels of a direct leg
+    threshold_swing: float = DAC_SWING  # V between the references of the threshold legs
+    unit: float = UNIT              # V at the comparator for one pydsm unit
 
     @property
     def threshold_weight(self):
-        return self.threshold / DAC_SWING
+        return self.threshold / self.threshold_swing
 
     @property
     def rg_shunt(self):
@@ -226,13 +229,13 @@ def matrices(design, condition, frequency=0.0, adder_only=False):
         if not nodes:
             k[a, a] -= g
             if leg == "direct":
-                d[a] -= DAC_SWING * g
+                d[a] -= design.direct_swing * g
             continue
         first = index[nodes[0]]
         m[first, first] = piece
         k[first, first] -= g
         if leg == "direct":
-            d[first] -= DAC_SWING * g
+            d[first] -= design.direct_swing * g
         for left, right in zip(nodes[:-1], nodes[1:]):
             m[index[right], index[right]] = piece
             conductance(left, right, g)
@@ -279,9 +282,9 @@ def pulse_response(design, condition, samples=64):
     return response
 
 
-def target_response(ntf, samples=64):
+def target_response(ntf, samples=64, unit=UNIT):
     """Adder voltage that the target asks for: one pydsm unit is half a level."""
-    return 2 * UNIT * loop_filter_response(ntf, samples)
+    return 2 * unit * loop_filter_response(ntf, samples)
 
 
 FIT_SAMPLES = 48
@@ -303,7 +306,7 @@ def fit_condition(rc=CENTER_RC, gbw=FIT_GBW):
 def fit(ntf, design, condition, samples=FIT_SAMPLES):
     """C2, Cz, the direct weight and Rg that match the loop's sampled pulse
     response to the target loop filter, for a fixed R2."""
-    target = target_response(ntf, samples)
+    target = target_response(ntf, samples, design.unit)
 
     def build(p):
         return replace(design, c2=np.exp(p[0]), cz=np.exp(p[1]), direct_weight=p[2], rg=np.exp(p[3]))
@@ -321,11 +324,15 @@ def fit(ntf, design, condition, samples=FIT_SAMPLES):
 
 
 # DRAWN VALUES
-# The fit rounded to drawable parts. The resonator is a T network a side:
-# 100 kOhm from v2, 16 kOhm to the other side's middle node (32 kOhm between
-# them), 1 MOhm to v1, which is 100k + 1M + 100k * 1M / 16k.
-CHOSEN = Design(r2=250e3, c2=57e-15, cz=240e-15, rg=100e3 + 1e6 + 100e3 * 1e6 / 16e3,
-                rg_source=100e3, rg_series=1e6, adder_node=20e3, direct_weight=0.072)
+# The fit rounded to drawable parts, with v2 and the comparators' unit at half
+# the first cut's, so that the second integrator stays below 0.3 V differential
+# at ff_hot_lv. The direct and threshold legs see 0.4 V between their levels.
+# The resonator is a T network a side: 100 kOhm from v2, 38.4 kOhm to the other
+# side's middle node (76.8 kOhm between them), 1 MOhm to v1, which is
+# 100k + 1M + 100k * 1M / 38.4k.
+CHOSEN = Design(r2=250e3, c2=118.7e-15, cz=229.8e-15, rg=100e3 + 1e6 + 100e3 * 1e6 / 38.4e3,
+                rg_source=100e3, rg_series=1e6, adder_node=20.23e3, direct_weight=0.06734,
+                threshold=0.025, direct_swing=0.4, threshold_swing=0.4, unit=0.025)
 
 
 # TIME-STEP SIMULATION
@@ -404,7 +411,7 @@ def adder_response(design, condition, samples=2000):
     available = PERIOD / 2 - condition.clock_to_dac
     for _ in range(int(round(available / step))):
         state = transition @ state + drive
-    settled = state[adder] / (-2 * DAC_SWING * design.direct_weight)
+    settled = state[adder] / (-2 * design.direct_swing * design.direct_weight)
     return tau, settled
 
 

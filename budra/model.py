@@ -12,12 +12,16 @@ from budra.loop import BANDWIDTH, PERIOD, coherent
 ROOT = Path(__file__).resolve().parent.parent
 BINARY = ROOT / "build" / "model" / "budra_model"
 
+# linear outputs of the second integrator's amplifier, V differential, at which
+# its compression is read; budra_integrator2.sv holds the same list
+INT2_SWINGS = (0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2)
+
 # every setting that the model's modules read
 SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "c_v1_parasitic", "req",
             "gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv", "c2", "c_sum", "int2_gain_db", "int2_gbw",
             "int2_pole2", "int2_zero_inverse", "int2_coupling_zero", "int2_coupling_pole",
             "int2_zout", "int2_zout_zero", "int2_zout_pole1", "int2_zout_pole2", "int2_zout_low_zero",
-            "int2_zout_low_pole", "adder_v2_leg", "adder_v2_weight", "adder_direct_weight", "adder_threshold", "adder_clock_to_code",
+            "int2_zout_low_pole", *(f"int2_out_{int(round(1e3 * swing))}mv" for swing in INT2_SWINGS), "adder_v2_leg", "adder_v2_weight", "adder_direct_weight", "adder_threshold", "adder_clock_to_code",
             "adder_direct_settled", "adder_tau", "adder_kick_area", "adder_kick_time", "dac_swing", "dac_minus", "dac_zero", "dac_zero_swapped", "dac_plus",
             "clock_to_dac", "offset_hi", "offset_lo", "noise_vrms", "noise_band", "rail")
 
@@ -123,14 +127,47 @@ def nominal():
                     int2_pole2=1e12, int2_zero_inverse=0.0, int2_coupling_zero=1e5, int2_coupling_pole=1e5,
                     int2_zout=0.0, int2_zout_zero=1e9, int2_zout_pole1=1e9, int2_zout_pole2=1e9,
                     int2_zout_low_zero=1e3, int2_zout_low_pole=1e3,
-                    adder_v2_leg=design.legs()["v2"][0], adder_v2_weight=design.v2_weight, adder_direct_weight=design.direct_weight,
+                    adder_v2_leg=design.legs()["v2"][0], adder_v2_weight=design.v2_weight,
+                    adder_direct_weight=design.direct_weight * design.direct_swing / loop.DAC_SWING,
                     adder_threshold=design.threshold, adder_clock_to_code=1e-9, adder_direct_settled=0.99,
                     adder_tau=1.5e-9, adder_kick_area=0.0, adder_kick_time=1e-9, dac_swing=loop.DAC_SWING, dac_minus=loop.DAC_SWING / loop.RDAC,
                     dac_zero=0.0, dac_zero_swapped=0.0, dac_plus=-loop.DAC_SWING / loop.RDAC, clock_to_dac=1e-9,
                     offset_hi=0.0, offset_lo=0.0, noise_vrms=0.0, noise_band=loop.BANDWIDTH, rail=1.2)
     for name in ("gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv"):
         settings[name] = 0.99
+    for swing in INT2_SWINGS:
+        settings[f"int2_out_{int(round(1e3 * swing))}mv"] = swing
     return settings
+
+
+def compression_table(inputs, outputs):
+    """An amplifier's output at each of INT2_SWINGS of the output that its gain at
+    balance would give, from a DC sweep of its differential input through zero,
+    as the mean of both signs. A swing beyond the sweep's reach fails."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != outputs.shape or inputs.size < 5:
+        raise ModelError("a compression sweep needs matching inputs and outputs, five points or more")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise ModelError("compression sweep holds a value that is not finite")
+    if np.any(np.diff(inputs) <= 0) or not inputs[0] < 0 < inputs[-1]:
+        raise ModelError("compression sweep inputs must rise through zero")
+    if np.any(np.diff(outputs) <= 0):
+        raise ModelError("the amplifier's output does not rise with its input over the sweep")
+    centre = int(np.argmin(np.abs(inputs)))
+    if centre == 0 or centre == inputs.size - 1:
+        raise ModelError("compression sweep has no points on both sides of zero")
+    gain = (outputs[centre + 1] - outputs[centre - 1]) / (inputs[centre + 1] - inputs[centre - 1])
+    offset = np.interp(0.0, inputs, outputs)
+    table = {}
+    for swing in INT2_SWINGS:
+        reach = swing / gain
+        if reach > min(-inputs[0], inputs[-1]):
+            raise ModelError(f"the sweep ends before a linear output of {swing} V")
+        rise = np.interp(reach, inputs, outputs) - offset
+        fall = offset - np.interp(-reach, inputs, outputs)
+        table[f"int2_out_{int(round(1e3 * swing))}mv"] = (rise + fall) / 2
+    return table
 
 
 # V1 NODE ADMITTANCE

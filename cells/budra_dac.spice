@@ -19,11 +19,25 @@ xsn2 sn2 element_n2 vrefp vrefn vdd vss budra_dac_switch
 * DIRECT PATH TO THE ADDERS
 * Separate switches keep the adder legs off the element nodes. They take the
 * element drives, so at code 0 the two legs of a node trade places as the
-* elements do, and the node keeps its level.
-xdp1 ddp1 element_p1 vrefp vrefn vdd vss budra_dac_direct
-xdp2 ddp2 element_p2 vrefp vrefn vdd vss budra_dac_direct
-xdn1 ddn1 element_n1 vrefp vrefn vdd vss budra_dac_direct
-xdn2 ddn2 element_n2 vrefp vrefn vdd vss budra_dac_direct
+* elements do, and the node keeps its level. Each switch drives a 10k/10k divider
+* to direct_mid, so its leg sees 0.4 V between its levels from 5 kOhm. Two
+* drives are high at every code, so direct_mid carries no current from them.
+xdp1 dsp1 element_p1 vrefp vrefn vdd vss budra_dac_direct
+xdh_p1 dsp1 ddp1 vss rppd w=1u l=38.93u b=0 ; 10 kOhm
+xdl_p1 ddp1 direct_mid vss rppd w=1u l=38.93u b=0
+xdp2 dsp2 element_p2 vrefp vrefn vdd vss budra_dac_direct
+xdh_p2 dsp2 ddp2 vss rppd w=1u l=38.93u b=0 ; 10 kOhm
+xdl_p2 ddp2 direct_mid vss rppd w=1u l=38.93u b=0
+xdn1 dsn1 element_n1 vrefp vrefn vdd vss budra_dac_direct
+xdh_n1 dsn1 ddn1 vss rppd w=1u l=38.93u b=0 ; 10 kOhm
+xdl_n1 ddn1 direct_mid vss rppd w=1u l=38.93u b=0
+xdn2 dsn2 element_n2 vrefp vrefn vdd vss budra_dac_direct
+xdh_n2 dsn2 ddn2 vss rppd w=1u l=38.93u b=0 ; 10 kOhm
+xdl_n2 ddn2 direct_mid vss rppd w=1u l=38.93u b=0
+* 0.6 V between the references, for the dividers
+xdm_high vrefp direct_mid vss rppd w=0.5u l=97.9u b=0 ; 50 kOhm
+xdm_low direct_mid vrefn vss rppd w=0.5u l=97.9u b=0
+xdm_cap direct_mid vss cap_cmim w=25.7u l=25.7u ; 1 pF
 .ends budra_dac
 
 * One 0.7 um strip, netlisted as eight pieces because the kit's rppd lumps a
@@ -48,9 +62,8 @@ xmp out in vrefp vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.4u p
 xmn out in vrefn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends budra_dac_switch
 
-* direct-path switch into two 278 kOhm legs, about 1 kOhm each way, so the
-* two levels of a leg differ by well under 1 % of its weight
+* direct-path switch into its 20 kOhm divider, about 500 Ohm each way
 .subckt budra_dac_direct out in vrefp vrefn vdd vss
-xmp out in vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn out in vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp out in vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmn out in vrefn vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends budra_dac_direct

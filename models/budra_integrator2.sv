@@ -24,6 +24,10 @@ module budra_integrator2
   real zout;                   // output impedance at DC of its fitted form
   real zout_low_ratio, zout_zero_ratio;
   real zout_low_pull, zout_first_pull, zout_second_pull;
+  // output at each linear output of INT2_SWINGS (budra/model.py), V differential
+  localparam int SWINGS = 10;
+  real swing [SWINGS];
+  real compressed [SWINGS];
 
   // STATE
   real coupling, first, second;    // outputs of the amplifier's pole sections
@@ -52,6 +56,9 @@ module budra_integrator2
     second_pull = 1.0 - $exp(-STEP * second_pole);
     direct = second_pole * setting("int2_zero_inverse") / (2.0 * 3.14159265358979);
     rail = setting("rail");
+    swing = '{0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2};
+    for (int k = 0; k < SWINGS; k++)
+      compressed[k] = setting($sformatf("int2_out_%0dmv", $rtoi(swing[k] * 1000.0 + 0.5)));
     zout = setting("int2_zout");
     zout_low_ratio = setting("int2_zout_low_pole") / setting("int2_zout_low_zero");
     zout_zero_ratio = setting("int2_zout_pole1") / setting("int2_zout_zero");
@@ -69,6 +76,24 @@ module budra_integrator2
     first = 0.0;
     second = 0.0;
   end
+
+  // OUTPUT COMPRESSION
+  // The amplifier's output is its linear output passed through the measured DC
+  // transfer, piecewise linear between the readings and held beyond the last.
+  function automatic real compress(real linear);
+    real magnitude, below, below_out;
+    magnitude = linear < 0.0 ? -linear : linear;
+    below = 0.0;
+    below_out = 0.0;
+    for (int k = 0; k < SWINGS; k++) begin
+      if (magnitude <= swing[k])
+        return (linear < 0.0 ? -1.0 : 1.0)
+               * (below_out + (compressed[k] - below_out) * (magnitude - below) / (swing[k] - below));
+      below = swing[k];
+      below_out = compressed[k];
+    end
+    return linear < 0.0 ? -below_out : below_out;
+  endfunction
 
   // OUTPUT IMPEDANCE
   // v2 moves by Z(s) times the adders' current, Z(s) = R0 (1 + s/zl)/(1 + s/pl)
@@ -98,7 +123,7 @@ module budra_integrator2
       coupled = coupling_ratio * (-gain * sum) + (1.0 - coupling_ratio) * coupling_next;
       first_next = first + first_pull * (coupled - first);
       second_next = second + second_pull * (first - second);
-      out_next = clip(direct * first_next + (1.0 - direct) * second_next, rail);
+      out_next = clip(compress(direct * first_next + (1.0 - direct) * second_next), rail);
       drive = zout * load;
       low_next = pulled_low + zout_low_pull * (drive - pulled_low);
       first_pulled_next = pulled_first + zout_first_pull

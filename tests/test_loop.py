@@ -15,7 +15,7 @@ def ntf():
 
 
 def mismatch(design, ntf, rc=1.0):
-    target = loop.target_response(ntf, SAMPLES)
+    target = loop.target_response(ntf, SAMPLES, design.unit)
     response = loop.pulse_response(design, loop.fit_condition(rc=rc), SAMPLES)
     return np.max(np.abs(response - target)) / np.max(np.abs(target))
 

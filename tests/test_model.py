@@ -44,11 +44,19 @@ def test_dc_input_gives_its_mean_code(tmp_path):
     assert np.mean(code) == pytest.approx(-0.25, abs=0.01)
 
 
+# one record's SQNR moves by about a dB from tone to tone, so the comparisons
+# take the mean over three tones
+TONES = (25e3, 31e3, 37e3)
+
+
+def mean_sndr(settings, folder, name):
+    return np.mean([model.sndr(settings, folder, frequency=tone, name=f"{name}_{int(tone)}")[0] for tone in TONES])
+
+
 def test_model_matches_the_loop_study(tmp_path):
     condition = loop.Condition(gmr1=0.99, gain_db=60.0, gbw=150e6)
-    study, _, _ = loop.sqnr(loop.CHOSEN, condition)
-    sndr, _, _ = model.sndr(model.nominal(), tmp_path)
-    assert sndr == pytest.approx(study, abs=1.5)
+    study = np.mean([loop.sqnr(loop.CHOSEN, condition, frequency=tone)[0] for tone in TONES])
+    assert mean_sndr(model.nominal(), tmp_path, "nominal") == pytest.approx(study, abs=1.5)
 
 
 def test_missing_setting_stops_the_model(tmp_path):
@@ -321,10 +329,9 @@ def test_seeds_are_averaged_in_noise_power(tmp_path):
 def test_code_zero_states_alternate(tmp_path):
     # 40 nA at code 0 folds the tone into its second harmonic unless the logic
     # alternates the two states, whose errors then cancel in pairs
-    base = model.sndr(model.nominal(), tmp_path, name="base")[0]
-    fixed = model.sndr({**model.nominal(), "dac_zero": 40e-9, "dac_zero_swapped": 40e-9}, tmp_path, name="fixed")[0]
-    rotated = model.sndr({**model.nominal(), "dac_zero": 40e-9, "dac_zero_swapped": -40e-9}, tmp_path,
-                         name="rotated")[0]
+    base = mean_sndr(model.nominal(), tmp_path, "base")
+    fixed = mean_sndr({**model.nominal(), "dac_zero": 40e-9, "dac_zero_swapped": 40e-9}, tmp_path, "fixed")
+    rotated = mean_sndr({**model.nominal(), "dac_zero": 40e-9, "dac_zero_swapped": -40e-9}, tmp_path, "rotated")
     assert fixed < base - 6
     assert rotated == pytest.approx(base, abs=1.5)
 
@@ -405,3 +412,67 @@ def test_adders_pull_v2_through_the_output_impedance(tmp_path):
                                   tmp_path, name="pulled")
     step = (pulled - pulled[0])[1, 0] - (plain - plain[0])[1, 0]
     assert step < -1e-3
+
+
+# SECOND INTEGRATOR'S COMPRESSION
+def tanh_sweep(gain, limit, offset=0.0, skew=0.0, span=3e-3, points=1201):
+    inputs = np.linspace(-span, span, points)
+    outputs = limit * np.tanh(gain * inputs / limit) * (1 + skew * np.sign(inputs)) + offset
+    return inputs, outputs
+
+
+def test_compression_known_answer():
+    table = model.compression_table(*tanh_sweep(1000.0, 0.4))
+    for swing in model.INT2_SWINGS:
+        assert table[f"int2_out_{int(round(1e3 * swing))}mv"] == pytest.approx(0.4 * np.tanh(swing / 0.4), rel=2e-3)
+
+
+def test_compression_does_not_depend_on_gain_or_offset():
+    first = model.compression_table(*tanh_sweep(1000.0, 0.4))
+    other = model.compression_table(*tanh_sweep(2000.0, 0.4, offset=0.01))
+    assert other == pytest.approx(first, rel=3e-3)
+    # a larger limit compresses less
+    wider = model.compression_table(*tanh_sweep(1000.0, 0.8))
+    assert wider["int2_out_400mv"] > first["int2_out_400mv"]
+
+
+def test_compression_takes_the_mean_of_both_signs():
+    skewed = model.compression_table(*tanh_sweep(1000.0, 0.4, skew=0.1))
+    mirrored = model.compression_table(*tanh_sweep(1000.0, 0.4, skew=-0.1))
+    plain = model.compression_table(*tanh_sweep(1000.0, 0.4))
+    assert skewed == pytest.approx(plain, rel=1e-9)
+    assert mirrored == pytest.approx(plain, rel=1e-9)
+
+
+def test_nominal_amplifier_does_not_compress():
+    settings = model.nominal()
+    assert all(settings[f"int2_out_{int(round(1e3 * swing))}mv"] == swing for swing in model.INT2_SWINGS)
+
+
+@pytest.mark.parametrize("garble", ["short", "falling", "reach", "nan", "one_side"])
+def test_garbled_compression_sweep_fails(garble):
+    inputs, outputs = tanh_sweep(1000.0, 0.4)
+    if garble == "short":
+        inputs, outputs = inputs[:3], outputs[:3]
+    elif garble == "falling":
+        outputs = outputs.copy()
+        outputs[700] = outputs[690]
+    elif garble == "reach":
+        inputs, outputs = tanh_sweep(100.0, 0.4, span=3e-3)
+    elif garble == "nan":
+        outputs = outputs.copy()
+        outputs[5] = np.nan
+    else:
+        inputs, outputs = inputs[600:], outputs[600:]
+    with pytest.raises(model.ModelError):
+        model.compression_table(inputs, outputs)
+
+
+def test_compressed_amplifier_holds_v2_within_its_output(tmp_path):
+    # an amplifier that saturates at 0.1 V keeps the model's v2 within it, a linear one does not
+    limited = {**model.nominal(), **{f"int2_out_{int(round(1e3 * swing))}mv": 0.1 * np.tanh(swing / 0.1)
+                                     for swing in model.INT2_SWINGS}}
+    _, _, free = model.run(model.nominal(), tmp_path, samples=4096, name="free")
+    _, _, held = model.run(limited, tmp_path, samples=4096, name="held")
+    assert free > 0.12
+    assert held < 0.105

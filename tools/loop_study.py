@@ -146,7 +146,7 @@ def study(jobs):
         fitted, error = loop.fit(ntf, design, loop.fit_condition())
         report["fitted"] = fitted
         report["fit_error"] = error
-        target = loop.target_response(ntf, 12)
+        target = loop.target_response(ntf, 12, design.unit)
         report["target"] = target
         report["response_center"] = loop.pulse_response(design, loop.fit_condition(), 12)
         report["response_nominal"] = loop.pulse_response(design, loop.fit_condition(rc=1.0), 12)
