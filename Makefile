@@ -149,7 +149,7 @@ crossed:
 # 4096 codes at ff_hot_lv, without mismatch and with one draw, then doc/crossed_sine.md
 SINE_CORNER ?= ff_hot_lv
 .PHONY: crossed-sine
-crossed-sine: merged
+crossed-sine: merged model
 	$(PYTHON) tools/crossed_sine.py --corner $(SINE_CORNER) --doc doc/crossed_sine.md
 
 # PRODUCTION TRIM ON EVERY PROCESS, SUPPLY AND TEMPERATURE, OUTSIDE CI

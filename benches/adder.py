@@ -215,18 +215,20 @@ QUIET_CYCLES = (2, 3, 6, 7, 8, 11, 12, 13, 16, 17, 18, 21, 22)
 KICK_WINDOW = 5e-9
 
 
-def kick(time, wave, vdd, cycles=QUIET_CYCLES, window=KICK_WINDOW):
-    """The comparators' precharge at the rising edge moves each node's difference
-    in proportion to the difference itself, and the node's time constant brings
-    it back. Returns the kick's area (the integral over the window of the move
-    over the difference before the edge, in seconds) and its mean time after the
-    edge, each the mean over the quiet edges and both nodes."""
-    rises = crossings(time, wave["clk"], vdd / 2, +1)
+def kick(time, wave, vdd, cycles=QUIET_CYCLES, window=KICK_WINDOW, falling=False):
+    """The comparators' precharge at the rising edge, and their evaluation at the
+    falling edge (falling), move each node's difference in proportion to the
+    difference itself, and the node's time constant brings it back. Returns the
+    kick's area (the integral over the window of the move over the difference
+    before the edge, in seconds) and its mean time after the edge, each the mean
+    over the quiet cycles' edges and both nodes."""
+    edges = crossings(time, wave["clk"], vdd / 2, -1 if falling else +1)
     areas, centres = [], []
     for cycle in cycles:
-        edge = rises[np.argmin(np.abs(rises - rise(cycle)))]
-        if abs(edge - rise(cycle)) > PERIOD / 4:
-            raise ngspice.SimulationError(f"no rising clock edge near cycle {cycle}")
+        nominal = rise(cycle) + (PERIOD / 2 if falling else 0.0)
+        edge = edges[np.argmin(np.abs(edges - nominal))]
+        if abs(edge - nominal) > PERIOD / 4:
+            raise ngspice.SimulationError(f"no {'falling' if falling else 'rising'} clock edge near cycle {cycle}")
         after = (time >= edge) & (time <= edge + window)
         for positive, negative in (("hip", "hin"), ("lop", "lon")):
             difference = wave[positive] - wave[negative]
@@ -238,7 +240,7 @@ def kick(time, wave, vdd, cycles=QUIET_CYCLES, window=KICK_WINDOW):
             areas.append(area)
             centres.append(np.trapezoid(share * (time[after] - edge), time[after]) / area)
     if len(areas) < 4:
-        raise ngspice.SimulationError("too few quiet edges with a node difference to read the precharge kick")
+        raise ngspice.SimulationError("too few quiet edges with a node difference to read the comparators' kick")
     return float(np.mean(areas)), float(np.mean(centres))
 
 
@@ -250,6 +252,7 @@ def measure(name="adder"):
     time, wave = read_wave(ngspice.workdir() / "adder_wave.txt")
     result = figures(time, wave, ngspice.param("vdd"))
     kick_area, kick_time = kick(time, wave, ngspice.param("vdd"))
+    fall_area, fall_time = kick(time, wave, ngspice.param("vdd"), falling=True)
     tau = max(result["taus"])
     return {"r_node_kohm": resistance / 1e3,
             "tau_ns": tau * 1e9,
@@ -261,14 +264,17 @@ def measure(name="adder"):
             "clock_to_code_ns": max(result["delays"]) * 1e9,
             "common_mode_v": rows["common"][0][0],
             "kick_area_ns": kick_area * 1e9,
-            "kick_time_ns": kick_time * 1e9}
+            "kick_time_ns": kick_time * 1e9,
+            "fall_kick_area_ns": fall_area * 1e9,
+            "fall_kick_time_ns": fall_time * 1e9}
 
 
 def main():
     measured = measure()
     for name, digits in (("r_node_kohm", 3), ("tau_ns", 3), ("c_node_ff", 1), ("direct_settled_pct", 2),
                          ("direct_weight", 4), ("v2_weight", 4), ("threshold_mv", 2), ("clock_to_code_ns", 3),
-                         ("common_mode_v", 3), ("kick_area_ns", 4), ("kick_time_ns", 4)):
+                         ("common_mode_v", 3), ("kick_area_ns", 4), ("kick_time_ns", 4),
+                         ("fall_kick_area_ns", 4), ("fall_kick_time_ns", 4)):
         print(f"{name} = {measured[name]:.{digits}f}")
 
 

@@ -288,7 +288,9 @@ def adder_settings():
             "adder_threshold": 1e-3 * measured["threshold_mv"], "adder_tau": 1e-9 * measured["tau_ns"],
             "adder_direct_settled": 1e-2 * measured["direct_settled_pct"],
             "adder_clock_to_code": 1e-9 * measured["clock_to_code_ns"],
-            "adder_kick_area": 1e-9 * measured["kick_area_ns"], "adder_kick_time": 1e-9 * measured["kick_time_ns"]}
+            "adder_kick_area": 1e-9 * measured["kick_area_ns"], "adder_kick_time": 1e-9 * measured["kick_time_ns"],
+            "adder_fall_kick_area": 1e-9 * measured["fall_kick_area_ns"],
+            "adder_fall_kick_time": 1e-9 * measured["fall_kick_time_ns"]}
 
 
 def measure(draws=0, workers=3, code=None, readings=None, pulse_pair=False):

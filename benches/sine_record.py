@@ -2,6 +2,7 @@
 import argparse
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -9,8 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from budra import harmonics, loop, ngspice, spectrum, trim  # noqa: E402
+from budra import harmonics, loop, model, ngspice, spectrum, trim  # noqa: E402
 import front_end  # noqa: E402
+import model as model_bench  # noqa: E402
 import whole  # noqa: E402
 
 LEVEL_DBFS = -3.0
@@ -37,11 +39,16 @@ def record(cycles, frequency, seed):
     # the record's bin nearest the frequency, even or odd
     tone = round(frequency * cycles * whole.PERIOD) / (cycles * whole.PERIOD)
     amplitude = loop.FULL_SCALE * 10 ** (LEVEL_DBFS / 20)
-    before = children_cpu()
-    codes, _ = whole.record("record", chosen.code, SETTLE + cycles, amplitude, tone,
-                            timeout=SECONDS_A_CYCLE * whole.SEGMENT_CYCLES, probes=whole.STATES, header=header,
-                            max_step=MAX_STEP)
-    seconds = children_cpu() - before
+    # Without mismatch the model runs the same record from the settings that the
+    # model bench measures beside the transient, silent as the transistors are.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        measured = None if seed else pool.submit(model_bench.measure, 0, 1, chosen.code)
+        before = children_cpu()
+        codes, _ = whole.record("record", chosen.code, SETTLE + cycles, amplitude, tone,
+                                timeout=SECONDS_A_CYCLE * whole.SEGMENT_CYCLES, probes=whole.STATES, header=header,
+                                max_step=MAX_STEP)
+        seconds = children_cpu() - before
+        settings = measured.result()[1] if measured else None
     kept = codes[SETTLE:]
     np.savetxt(ngspice.workdir() / "record_codes.txt", kept, fmt="%d",
                header=f"code after {SETTLE} cycles of settling, {tone:.9g} Hz at {LEVEL_DBFS} dBFS, "
@@ -63,6 +70,18 @@ def record(cycles, frequency, seed):
     print(f"peak_v1_mv = {1e3 * np.abs(v1).max():.1f}")
     print(f"peak_v2_mv = {1e3 * np.abs(v2).max():.1f}")
     print(f"cpu_seconds = {seconds:.0f}")
+
+    if settings is not None:
+        settings["noise_vrms"] = 0.0
+        model.write_settings(ngspice.workdir() / "model.settings", settings,
+                             f"{ngspice.param('temp'):g} C, {ngspice.param('vdd'):g} V, no mismatch, no noise, "
+                             f"trim code {chosen.code}, by benches/sine_record.py")
+        modelled, _, model_v2 = model.run(settings, ngspice.workdir(), LEVEL_DBFS, tone, cycles, settle=SETTLE,
+                                          name="record_model")
+        print(f"model_sndr_db = {spectrum.sndr(modelled, rate, loop.BANDWIDTH, tone, half_width=1):.2f}")
+        for order in (2, 3):
+            print(f"model_hd{order}_dbc = {harmonics.harmonic_dbc(modelled, rate, loop.BANDWIDTH, tone, order):.2f}")
+        print(f"model_peak_v2_mv = {1e3 * model_v2:.1f}")
 
 
 def main():

@@ -22,7 +22,7 @@ SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "c_v1_
             "int2_pole2", "int2_zero_inverse", "int2_coupling_zero", "int2_coupling_pole",
             "int2_zout", "int2_zout_zero", "int2_zout_pole1", "int2_zout_pole2", "int2_zout_low_zero",
             "int2_zout_low_pole", *(f"int2_out_{int(round(1e3 * swing))}mv" for swing in INT2_SWINGS), "adder_v2_leg", "adder_v2_weight", "adder_direct_weight", "adder_threshold", "adder_clock_to_code",
-            "adder_direct_settled", "adder_tau", "adder_kick_area", "adder_kick_time", "dac_swing", "dac_minus", "dac_zero", "dac_zero_swapped", "dac_plus",
+            "adder_direct_settled", "adder_tau", "adder_kick_area", "adder_kick_time", "adder_fall_kick_area", "adder_fall_kick_time", "dac_swing", "dac_minus", "dac_zero", "dac_zero_swapped", "dac_plus",
             "clock_to_dac", "offset_hi", "offset_lo", "noise_vrms", "noise_band", "rail")
 
 
@@ -130,7 +130,8 @@ def nominal():
                     adder_v2_leg=design.legs()["v2"][0], adder_v2_weight=design.v2_weight,
                     adder_direct_weight=design.direct_weight * design.direct_swing / loop.DAC_SWING,
                     adder_threshold=design.threshold, adder_clock_to_code=1e-9, adder_direct_settled=0.99,
-                    adder_tau=1.5e-9, adder_kick_area=0.0, adder_kick_time=1e-9, dac_swing=loop.DAC_SWING, dac_minus=loop.DAC_SWING / loop.RDAC,
+                    adder_tau=1.5e-9, adder_kick_area=0.0, adder_kick_time=1e-9,
+                    adder_fall_kick_area=0.0, adder_fall_kick_time=1e-9, dac_swing=loop.DAC_SWING, dac_minus=loop.DAC_SWING / loop.RDAC,
                     dac_zero=0.0, dac_zero_swapped=0.0, dac_plus=-loop.DAC_SWING / loop.RDAC, clock_to_dac=1e-9,
                     offset_hi=0.0, offset_lo=0.0, noise_vrms=0.0, noise_band=loop.BANDWIDTH, rail=1.2)
     for name in ("gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv"):

@@ -160,8 +160,8 @@ xsecond_p_p outp first_p second_high vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=21.8p
 xsecond_p_n outn first_n second_high vdd sg13_lv_pmos w=64u l=0.5u ng=8 as=21.8p ad=21.8p ps=133u pd=133u
 
 * MILLER COMPENSATION
-xmiller_p first_p zero_p cap_cmim w=5.72u l=5.72u ; 50 fF
-xmiller_n first_n zero_n cap_cmim w=5.72u l=5.72u
+xmiller_p first_p zero_p cap_cmim w=7.018u l=7.018u ; 75 fF
+xmiller_n first_n zero_n cap_cmim w=7.018u l=7.018u
 xnulling_p zero_p outp vss rppd w=1u l=5.7u b=0 ; 1.5 kOhm
 xnulling_n zero_n outn vss rppd w=1u l=5.7u b=0
 

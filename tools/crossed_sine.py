@@ -15,7 +15,9 @@ FIGURES = (("code", "trim code", ""), ("sndr_db", "SNDR", "dB"), ("noise_uvrms",
            ("sndr_noise_db", "SNDR with the noise estimate", "dB"), ("hd2_dbc", "HD2", "dBc"),
            ("hd3_dbc", "HD3", "dBc"), ("floor_dbc", "in-band floor over 3 bins", "dBc"),
            ("peak_v1_mv", "peak differential v1", "mV"), ("peak_v2_mv", "peak differential v2", "mV"),
-           ("cpu_seconds", "CPU of the transient", "s"))
+           ("cpu_seconds", "CPU of the transient", "s"), ("model_sndr_db", "model, SNDR without noise", "dB"),
+           ("model_hd2_dbc", "model, HD2", "dBc"), ("model_hd3_dbc", "model, HD3", "dBc"),
+           ("model_peak_v2_mv", "model, peak differential v2", "mV"))
 RUN = re.compile(r"^(\w+) (\w+): (code=.*)$")
 ROW = re.compile(r"^row (\w+), (.+?): (.*)$")
 
@@ -48,7 +50,9 @@ def write(path, command, commit, corners, runs, rows):
              "the band with a Hann window (budra/spectrum.py), and the .noise estimate of the front end at the "
              "same corner and code, 100 Hz to 250 kHz, is added to it as power, because the transient is silent. "
              "Each harmonic is the power of its bin and the two beside it over that of the tone. The peaks are "
-             "read at the falling clock edges.", "",
+             "read at the falling clock edges. Beside the record without mismatch, the real-number model runs the "
+             "same tone and record from the settings that the model bench measures at the corner and code, "
+             "without noise, as the transient is.", "",
              "## Rows", ""]
     for name in ROWS:
         lines += [f"- {name}: {rows.get(name, 'not measured (the run gave no figure)')}"]
