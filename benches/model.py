@@ -32,7 +32,7 @@ xdamp damp 0 0 rppd w=1u l=77.86u b=0
 vsource source 0 1
 xsource source 0 0 rppd w=0.5u l=195.82u b=0
 vshunt shunt 0 1
-xshunt shunt 0 0 rppd w=0.5u l=150.4u b=0
+xshunt shunt 0 0 rppd w=0.5u l=117.1u b=0
 vseries series 0 1
 xseries series 0 0 budra_int2_line l=244.78u
 vr2 r2 0 1
@@ -42,9 +42,9 @@ xleg leg 0 0 rppd w=1u l=97.85u b=0
 vc1 c1 0 0 ac 1
 xc1 c1 0 cap_cmim w=32.6u l=32.6u
 vc2 c2 0 0 ac 1
-xc2 c2 0 cap_cmim w=8.842u l=8.842u
+xc2 c2 0 cap_cmim w=8.031u l=8.031u
 vcz cz 0 0 ac 1
-xcz cz 0 cap_cmim w=12.324u l=12.324u
+xcz cz 0 cap_cmim w=12.381u l=12.381u
 vcdamp cdamp 0 0 ac 1
 xcdamp cdamp 0 cap_cmim w=32.6u l=32.6u
 .control

@@ -324,15 +324,15 @@ def fit(ntf, design, condition, samples=FIT_SAMPLES):
 
 
 # DRAWN VALUES
-# The fit rounded to drawable parts, with v2 and the comparators' unit at half
-# the first cut's, so that the second integrator stays below 0.3 V differential
-# at ff_hot_lv. The direct and threshold legs see 0.4 V between their levels.
-# The resonator is a T network a side: 100 kOhm from v2, 38.4 kOhm to the other
-# side's middle node (76.8 kOhm between them), 1 MOhm to v1, which is
-# 100k + 1M + 100k * 1M / 38.4k.
-CHOSEN = Design(r2=250e3, c2=118.7e-15, cz=229.8e-15, rg=100e3 + 1e6 + 100e3 * 1e6 / 38.4e3,
-                rg_source=100e3, rg_series=1e6, adder_node=20.23e3, direct_weight=0.06734,
-                threshold=0.025, direct_swing=0.4, threshold_swing=0.4, unit=0.025)
+# The fit rounded to drawable parts, with v2 and the comparators' unit at 0.6 of
+# the first cut's, so that the second integrator stays within its linear range
+# at ff_hot_lv. The direct and threshold legs see 0.48 V between their levels.
+# The resonator is a T network a side: 100 kOhm from v2, 29.9 kOhm to the other
+# side's middle node (59.8 kOhm between them), 1 MOhm to v1, which is
+# 100k + 1M + 100k * 1M / 29.9k.
+CHOSEN = Design(r2=250e3, c2=98.04e-15, cz=231.93e-15, rg=100e3 + 1e6 + 100e3 * 1e6 / 29.9e3,
+                rg_source=100e3, rg_series=1e6, adder_node=20.18e3, direct_weight=0.06833,
+                threshold=0.03, direct_swing=0.48, threshold_swing=0.48, unit=0.03)
 
 
 # TIME-STEP SIMULATION

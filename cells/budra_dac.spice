@@ -19,21 +19,21 @@ xsn2 sn2 element_n2 vrefp vrefn vdd vss budra_dac_switch
 * DIRECT PATH TO THE ADDERS
 * Separate switches keep the adder legs off the element nodes. They take the
 * element drives, so at code 0 the two legs of a node trade places as the
-* elements do, and the node keeps its level. Each switch drives a 10k/10k divider
-* to direct_mid, so its leg sees 0.4 V between its levels from 5 kOhm. Two
+* elements do, and the node keeps its level. Each switch drives an 8k/12k divider
+* to direct_mid, so its leg sees 0.48 V between its levels from 4.8 kOhm. Two
 * drives are high at every code, so direct_mid carries no current from them.
 xdp1 dsp1 element_p1 vrefp vrefn vdd vss budra_dac_direct
-xdh_p1 dsp1 ddp1 vss rppd w=1u l=38.93u b=0 ; 10 kOhm
-xdl_p1 ddp1 direct_mid vss rppd w=1u l=38.93u b=0
+xdh_p1 dsp1 ddp1 vss rppd w=1u l=31.15u b=0 ; 8 kOhm
+xdl_p1 ddp1 direct_mid vss rppd w=1u l=46.72u b=0 ; 12 kOhm
 xdp2 dsp2 element_p2 vrefp vrefn vdd vss budra_dac_direct
-xdh_p2 dsp2 ddp2 vss rppd w=1u l=38.93u b=0 ; 10 kOhm
-xdl_p2 ddp2 direct_mid vss rppd w=1u l=38.93u b=0
+xdh_p2 dsp2 ddp2 vss rppd w=1u l=31.15u b=0 ; 8 kOhm
+xdl_p2 ddp2 direct_mid vss rppd w=1u l=46.72u b=0
 xdn1 dsn1 element_n1 vrefp vrefn vdd vss budra_dac_direct
-xdh_n1 dsn1 ddn1 vss rppd w=1u l=38.93u b=0 ; 10 kOhm
-xdl_n1 ddn1 direct_mid vss rppd w=1u l=38.93u b=0
+xdh_n1 dsn1 ddn1 vss rppd w=1u l=31.15u b=0 ; 8 kOhm
+xdl_n1 ddn1 direct_mid vss rppd w=1u l=46.72u b=0
 xdn2 dsn2 element_n2 vrefp vrefn vdd vss budra_dac_direct
-xdh_n2 dsn2 ddn2 vss rppd w=1u l=38.93u b=0 ; 10 kOhm
-xdl_n2 ddn2 direct_mid vss rppd w=1u l=38.93u b=0
+xdh_n2 dsn2 ddn2 vss rppd w=1u l=31.15u b=0 ; 8 kOhm
+xdl_n2 ddn2 direct_mid vss rppd w=1u l=46.72u b=0
 * 0.6 V between the references, for the dividers
 xdm_high vrefp direct_mid vss rppd w=0.5u l=97.9u b=0 ; 50 kOhm
 xdm_low direct_mid vrefn vss rppd w=0.5u l=97.9u b=0

@@ -22,8 +22,8 @@ xleg_switch_p v1p leg_p legs_on legs_off vdd vss budra_int2_leg_switch
 xleg_switch_n v1n leg_n legs_on legs_off vdd vss budra_int2_leg_switch
 xr2_p leg_p sum_p vss budra_int2_line l=61.19u ; R2 250 kOhm, eight pieces
 xr2_n leg_n sum_n vss budra_int2_line l=61.19u
-xcz_p sum_p v1p cap_cmim w=12.324u l=12.324u ; Cz 230 fF
-xcz_n sum_n v1n cap_cmim w=12.324u l=12.324u
+xcz_p sum_p v1p cap_cmim w=12.381u l=12.381u ; Cz 232 fF
+xcz_n sum_n v1n cap_cmim w=12.381u l=12.381u
 
 * V1 DAMPING
 * The drawn PFA's source nodes carry enough wiring capacitance to bypass the
@@ -37,20 +37,20 @@ xdamp_c damp v1n cap_cmim w=32.6u l=32.6u ; 1.6 pF
 * v2n returns to v1p and v2p to v1n, opened in test like R2
 xrg_switch_p v1p rg_p legs_on legs_off vdd vss budra_int2_leg_switch
 xrg_switch_n v1n rg_n legs_on legs_off vdd vss budra_int2_leg_switch
-* A T network a side gives 3.70 MOhm of transresistance from 1.1 MOhm of rppd:
-* 100 kOhm from v2, 76.8 kOhm between the two middle nodes, 1 MOhm to v1.
+* A T network a side gives 4.44 MOhm of transresistance from 1.1 MOhm of rppd:
+* 100 kOhm from v2, 59.8 kOhm between the two middle nodes, 1 MOhm to v1.
 xrg_series_p rg_p rg_mid_p vss budra_int2_line l=244.78u ; 1 MOhm, eight pieces
 xrg_series_n rg_n rg_mid_n vss budra_int2_line l=244.78u
 xrg_source_p rg_mid_p v2n vss rppd w=0.5u l=195.82u b=0 ; 100 kOhm
 xrg_source_n rg_mid_n v2p vss rppd w=0.5u l=195.82u b=0
-xrg_shunt rg_mid_p rg_mid_n vss rppd w=0.5u l=150.4u b=0 ; 76.8 kOhm
+xrg_shunt rg_mid_p rg_mid_n vss rppd w=0.5u l=117.1u b=0 ; 59.8 kOhm
 
 * FEEDBACK CAPACITORS
-* C2 is twice the first cut's, which halves v2's swing, because the amplifier
-* compresses above about 0.2 V differential at ff_hot_lv. The adder halves the
-* direct path and the thresholds to match, so the loop is the same.
-xc2_p sum_p v2n cap_cmim w=8.842u l=8.842u ; C2 119 fF
-xc2_n sum_n v2p cap_cmim w=8.842u l=8.842u
+* C2 is 1.7 times the first cut's, which takes v2 to 0.6 of its swing, because
+* the amplifier compresses above about 0.2 V differential at ff_hot_lv. The adder
+* takes the direct path and the thresholds to 0.6 to match, so the loop is the same.
+xc2_p sum_p v2n cap_cmim w=8.031u l=8.031u ; C2 98 fF
+xc2_n sum_n v2p cap_cmim w=8.031u l=8.031u
 
 * RESET AND TEST
 * The stages have no tail on the output side, so the amplifier amplifies common
