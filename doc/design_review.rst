@@ -278,6 +278,11 @@ Review runs on the second integrator, the whole-circuit benches and the document
      - serious
      - The gain is read on a rising 40 uV staircase through the null.
      - ``tests/test_trim.py``; ``make room``
+   * - S8
+     - At ff_hot_lv the transistors read 66.6 dB with noise. The second integrator saturates at 0.41 V, v2 peaks at 0.62 V.
+     - serious
+     - v2 and the comparators' unit at 0.6 of the first cut's.
+     - ``make crossed-sine`` (crossed_sndr rows)
 
 Review of the plan beyond the specification
 -------------------------------------------

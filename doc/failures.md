@@ -135,3 +135,10 @@ With the gain read over +-0.3 V of differential output (int2 bench on branch int
 - the same with the NMOS at 4u/1u and the output PMOS 96u/0.5u: 59.9 dB at ff_hot (60.8 dB at balance), -21 mV at ss_cold
 
 Raising the first stage's output level helps ff_hot and costs the second stage's current source at ss_cold the same amount, since ss_cold has only about 90 mV of slack for both output-side devices at +0.3 V. The cell is unchanged. A fix needs either a lower output common mode or a second-stage supply whose source keeps its margin at ss_cold, and both reach beyond budra_int2.
+
+## SNDR on transistors below 72 dB at ff_hot_lv and ff_hot
+The whole circuit on transistors, 4096 codes after 256 of settling at -3 dBFS (the crossed sine bench of 91a1873, with its tone still on an odd bin at 39.06 kHz), read 66.60 dB with the .noise estimate at ff_hot_lv (67.20 dB without it, HD2 -79.9 dBc, HD3 -79.1 dBc) and 70.38 dB on one mismatch draw there, and 70.82 dB at the locked corner ff_hot, against 72 dB. tt and ss_cold read 73.28 and 73.04 dB. The model read 72.48 dB at ff_hot_lv and 73.29 dB at ff_hot. The cause is the second integrator's output range. Swept open-loop with the adders as load, its amplifier keeps 61 dB at balance at ff_hot_lv but 50.3 dB at +-0.3 V differential, and saturates at +-0.41 V (+-0.48 V at ff_hot, +-0.69 V at tt, +-0.75 V at ss_cold), while v2 peaked at 619 mV. Its second stage is an inverter whose PMOS sources share a current-limited node one NMOS and one PMOS gate voltage above ground, so the output's upper limit falls with the threshold voltages at fast and hot corners, and ss_cold leaves no headroom to raise it.
+
+The loop now runs v2 and the comparators' unit at 0.6 of their first values. C2 went from 57 to 98 fF, and the adder's direct and threshold contributions to 0.6 through dividers (the direct-path switches drive 8k/12k dividers to the references' midpoint, the threshold legs end on taps at 0.84 and 0.36 V), with the v2 legs unchanged, so the amplifier keeps its load and DC gain. Cz and the resonator were refitted. Runs of 2048 codes at ff_hot_lv and 46.9 kHz compared the ways to do it: the first design read 72.59 dB, v2 at 0.6 and 0.45 of its swing through heavier v2 legs 76.29 and 75.16 dB, which cost the amplifier 3 to 5 dB of DC gain and the int2_dc_gain row at ff_hot, and v2 at 0.5 through dividers 76.13 dB. At 0.5 the model's open-loop pulse response differed from the transistors' by 4.94 % at tt and 4.96 % at ss_cold against the row's 4.79 %, because about 2.3 mV of the difference does not scale with the unit. Threshold legs of 669 kOhm to the references themselves, tried first, hung a slow line on each adder node and left 95.3 % of the direct step at ss_cold. With C2 doubled the amplifier's loop kept 60.5 deg of phase margin at ss_cold and its output impedance peaked near 40 MHz, beyond the model's two-pole form, so the Miller capacitors went from 50 to 75 fF.
+
+The model now passes the amplifier's output through its measured DC transfer and adds the comparators' kick at the falling edge. With the first design and the DC transfer alone it fell to 35 dB at ff_hot_lv, because the transfer saturates harder than the transistors' v2, which peaked well above the DC limit. HD2 at ff_hot_lv stays near -76 dBc without mismatch in every run of the new loop, so it does not come from v2's swing, and with budra_int1 as its schematic instead of its extraction the record read -77.3 dBc, so it does not come from the layout either. Its source is not found.
