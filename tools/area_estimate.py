@@ -180,7 +180,11 @@ def main():
         sys.exit(f"{lef}: no standard-cell LEF; set PDK_ROOT")
     texts = [path.read_text() for path in sorted((ROOT / "cells").glob("*.spice"))]
     try:
-        rows = estimate(read_subcircuits(texts), standard_cell_sizes(lef.read_text()))
+        subcircuits = read_subcircuits(texts)
+        sizes = standard_cell_sizes(lef.read_text())
+        # the analog blocks sit one level down, in budra_analog
+        rows = estimate(subcircuits, sizes, top="budra_analog")
+        rows += [row for row in estimate(subcircuits, sizes) if row[0] != "budra_analog"]
     except NetlistError as error:
         sys.exit(f"area estimate: {error}")
     missing = set(drawn) - {block for block, _, _ in rows}

@@ -12,9 +12,10 @@ Every bench that runs the PFA in its working range runs the production trim at i
 | node_admittance | .ac conductance of the v1 nodes in conversion at the trimmed code | all | node_admittance.min_conductance_req |
 | int2 | second integrator with the adder load: open-loop gain, the integrator's ac responses and output impedance for the model, loop gains | all | int2.dc_gain_db, gbw_mhz, supply current, common modes |
 | stability | loop gains by Tian probes at the trimmed code: the second integrator's differential loop, its common-mode loop in conversion, test and reset, and the PFA's common-mode loop | all | stability.int2_dm_pm_deg, int2_cm_pm_deg, pfa_cm_pm_deg |
-| adder | adder nodes with comparator loads: resistance, time constant, direct-path step at the next decision, the comparators' precharge kick | all | adder.direct_settled_pct, tau_ns, kick_area_ns |
+| adder | adder nodes with comparator loads: resistance, time constant, direct-path step at the next decision, the comparators' kicks at the precharge and at the evaluation | all | adder.direct_settled_pct, tau_ns, kick_area_ns, fall_kick_area_ns |
 | dc | whole circuit at -0.5, 0 and +0.5 FS, 200 cycles, sinc3-weighted mean | all | dc.error_pct_fs |
 | sine | whole circuit, -3 dBFS at 125 kHz, 490 cycles, sinc3 amplitude against the input through the same sinc3; then the model on the same input with tt settings measured beside the run, without mismatch or noise | tt | sine.amplitude_error_pct_fs, sine.supply_mw, sine.model_agree_pct_fs |
+| crossed_sine, crossed_sine_draw (signoff/crossed, `make crossed-sine`) | whole circuit, -3 dBFS at 31.25 kHz, 4096 codes after 256 of settling in segments of 128 cycles, without mismatch and with one draw of every device; SNDR with the .noise estimate added, HD2, HD3, v1 and v2 peaks; beside the record without mismatch, the model on the same record from settings measured at the corner | ff_hot_lv, ff_hot | crossed_sine.sndr_noise_db, crossed_sine_draw.sndr_noise_db |
 | startup | whole circuit, 1 us ramp of VDD with VREFP stopping at 1.0 V, +0.5 FS held through reset, 240 cycles | all | startup.settle_us |
 | overload | whole circuit, +0.5 FS, then 1.5 FS for 5 us, then +0.5 FS | tt | overload.recovery_us |
 | bias | bias block, operating point and a 10 us supply ramp | all | bias.ipfa_start_ua |
@@ -22,7 +23,7 @@ Every bench that runs the PFA in its working range runs the production trim at i
 | logic | Icarus reset test of the mapped netlist (kit cell models) and the RTL from unknown flops, then budra_logic in the loop of the real-number analog model under Verilator, checked every cycle and at every reset and test edge against the mode table | once | logic.reset_unknowns, logic.errors |
 | int1_sweep | budra_int1 alone with rppd loads and a constant-gm bias, Gm*R1 of all 32 codes (signoff/budra_int1.toml) | all | int1_sweep.max_step |
 | flow | OpenROAD flow of budra_logic, slow and fast corners with a 5 % derate | once | flow.setup_slack_ns, hold_slack_ns, route_violations |
-| model | trim, Gm*R1 over v1's swing, the drawn passives, the v1 nodes' susceptance, int2 with its fits, adder, the DAC's states, logic_tran and .noise at the corner, five mismatch draws of the comparators and the DAC, and the open loop's pulse response on transistors; then the Verilator model over the draws at -3 dBFS, over -100 to -40 dBFS and at small DC inputs, and its pulse response (doc/model.md) | all | model.sndr_db, model.dr_db, model.pulse_error_pct, model.idle_tone_dbfs |
+| model | trim, Gm*R1 over v1's swing, the drawn passives, the v1 nodes' susceptance, int2 with its fits and its open-loop DC transfer, adder, the DAC's states, logic_tran and .noise at the corner, five mismatch draws of the comparators and the DAC, and the open loop's pulse response on transistors; then the Verilator model over the draws at -3 dBFS, over -100 to -40 dBFS and at small DC inputs, and its pulse response (doc/model.md) | all | model.sndr_db, model.dr_db, model.pulse_error_pct, model.idle_tone_dbfs |
 
 The settling figures of the startup and overload benches count from reset release, or from the end of the overload, to the first sinc3 output that stays within 1.5 % FS of +0.5 FS. The sinc3 window alone is 190 cycles (5.94 us), so no figure can be lower.
 

@@ -9,15 +9,15 @@ Budra is a second-order continuous-time delta-sigma modulator hard macro on IHP 
 | full scale | 1.0 Vpp differential at 0.6 V common mode, from 1 kOhm a side |
 | output | tri-level code (code_p, code_n), registered on every rising clock edge |
 | supply, temperature | 1.08 to 1.32 V, -20 to 85 C |
-| supply power at tt, references counted at VDD | 0.2945 mW |
-| input-referred noise, 100 Hz to 250 kHz, tt | 40.19 uVrms (.noise estimate, both integrators) |
-| SNDR at -3 dBFS, 31 kHz, model, worst of five mismatch draws | 73.04 dB at the worst corner (ss_cold), 74.78 dB at tt |
-| dynamic range, model, worst of five mismatch draws | 69.52 dB at the worst corner (ss_cold), 70.83 dB at tt |
+| supply power at tt, references counted at VDD | 0.3607 mW |
+| input-referred noise, 100 Hz to 250 kHz, tt | 40.21 uVrms (.noise estimate, both integrators) |
+| SNDR at -3 dBFS, 31 kHz, model, worst of five mismatch draws | 72.46 dB at the worst corner (ss_cold), 74.18 dB at tt |
+| dynamic range, model, worst of five mismatch draws | 69.50 dB at the worst corner (ss_cold), 70.90 dB at tt |
 | Gm*R1 after trim | 0.985 to 0.988, each of the three corners trimmed at its own temperature and supply (section Production trim for a code kept from room temperature) |
-| start-up, reset release to a settled sinc3 output | 5.94 us (the sinc3 window); v1 and v2 in their settled band after 0.28 us at tt (section Power-up) |
-| area | about 0.104 mm2 (budra_int1 drawn, the rest estimated) |
+| start-up, reset release to a settled sinc3 output | 5.94 us (the sinc3 window); v1 and v2 in their settled band after 0.09 us at tt (section Power-up) |
+| area | about 0.106 mm2 (budra_int1 drawn, the rest estimated) |
 
-The figures come from the clean-clone CI run of `.ci/run` on commit f0e3994 on two cores, called CI f0e3994 below, which ended SIGNOFF PASS on both configurations, budra and budra_int1. The section Specification gives every row with its source.
+The figures come from the clean-clone CI run of `.ci/run` on commit ab6bd94, on the eight cores of the build machine shared with other runs, called CI ab6bd94 below, which ended SIGNOFF PASS on both configurations, budra and budra_int1. The section Specification gives every row with its source.
 
 ## Corners
 
@@ -54,13 +54,15 @@ The references feed the DAC elements, which switch between them at every clock, 
 
 ## Supply and reference currents
 
-The average current of each pin at each corner, from the dc bench of CI f0e3994 (whole circuit, the mean over the -0.5, 0 and +0.5 FS inputs). A negative current is one that the pin's source must sink. IREF is the 10 uA that the bench forces into the pin.
+The average current of each pin at each corner, from the dc bench of CI ab6bd94 (whole circuit, the mean over the -0.5, 0 and +0.5 FS inputs). A negative current is one that the pin's source must sink. IREF is the 10 uA that the bench forces into the pin.
 
 | pin | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VDD | 211.3 uA | 177.7 uA | 250.3 uA |
-| VREFP | 34.9 uA | 31.3 uA | 38.7 uA |
-| VREFN | -26.9 uA | -25.4 uA | -28.8 uA |
+| VDD | 211.6 uA | 177.9 uA | 250.5 uA |
+| VREFP | 89.9 uA | 81.3 uA | 99.4 uA |
+| VREFN | -82.0 uA | -75.5 uA | -89.6 uA |
+
+Most of the reference current, about 55 uA, flows from VREFP to VREFN through the dividers of the direct path and of the comparators' thresholds, whatever the code.
 | IREF | 10.0 uA | 10.0 uA | 10.0 uA |
 
 The currents follow the code. In the supply record's ideal run at tt (-3 dBFS at 125 kHz, doc/supply_record.md), VDD peaks at 1.8 mA at the clock edges and carries 57 fC more in a clock period for each unit of code step, VREFP peaks at 0.56 mA and VREFN must sink up to 0.44 mA, so VREFN needs a source that can sink current. No cell decouples VDD, VREFP or VREFN. The sine with 10 Ohm and 1.5 nH in series with each of VDD, VREFP and VREFN was tried (`make supply`) and stopped on 'timestep too small' in the simulator in every attempt, so the effect of a series impedance in these pins on the code is not known (doc/supply_record.md). The supply and references should be decoupled close to the macro.
@@ -93,15 +95,15 @@ Hold rst_n low while the supply and the references settle, and release it at a f
 
 | corner | reset release to a sinc3 output that stays within 1.5 % FS of +0.5 FS | reset release to v1 and v2 in their settled band |
 |---|---|---|
-| tt | 5.94 us | 0.28 us |
-| ss_cold | 5.94 us | 4.34 us |
-| ff_hot | 5.94 us | 4.03 us |
+| tt | 5.94 us | 0.09 us |
+| ss_cold | 5.94 us | 3.44 us |
+| ff_hot | 5.94 us | 0.03 us |
 
-Figures from CI f0e3994 (startup bench, budra_int1 extracted). 5.94 us is the sinc3 window alone (190 cycles), so the first sinc3 output is already settled. The second column is the first cycle from which the differential v1 and v2 stay within the band that each occupies over the record's last 96 cycles, widened by a tenth of its width a side, which shows how fast the loop itself starts. At tt that is 0.28 us. At ss_cold and ff_hot the figure is set by single excursions of v1 and v2 a few mV beyond that band at cycles 97 to 137, which belong to the loop's slow pattern at +0.5 FS rather than to the start-up: at ss_cold the start-up transient ends by cycle 45 (1.4 us), and at ff_hot no cycle before 97 leaves the band (probes of the startup bench in CI f0e3994). A band taken over 96 cycles is too short for that pattern. After an overload of 1.5 FS for 5 us at tt, the sinc3 output is back within 1.5 % FS of +0.5 FS after 5.94 us and v1 and v2 are back in their band after 1.41 us (overload bench, CI f0e3994). The bias block alone starts within a 10 us supply ramp at every corner (bias_starts row). We did not run the whole circuit with ramps slower than 1 us.
+Figures from CI ab6bd94 (startup bench, budra_int1 extracted). 5.94 us is the sinc3 window alone (190 cycles), so the first sinc3 output is already settled. The second column is the first cycle from which the differential v1 and v2 stay within the band that each occupies over the record's last 96 cycles, widened by a tenth of its width a side, which shows how fast the loop itself starts. At tt that is 0.09 us. At ss_cold the figure is set by single excursions of v1 a few mV beyond that band at cycles 96 and 108, which belong to the loop's slow pattern at +0.5 FS rather than to the start-up, which ends by cycle 18 (0.56 us) (probes of the startup bench in CI ab6bd94). A band taken over 96 cycles is too short for that pattern. After an overload of 1.5 FS for 5 us at tt, the sinc3 output is back within 1.5 % FS of +0.5 FS after 5.94 us and v1 and v2 are back in their band after 2.66 us (overload bench, CI ab6bd94). The bias block alone starts within a 10 us supply ramp at every corner (bias_starts row). We did not run the whole circuit with ramps slower than 1 us.
 
 ## First integrator over its swing
 
-The PFA compresses with v1's swing, so Gm*R1 falls as v1 grows. The model bench reads it from the node conductance at the trimmed code with v1 forced differentially (CI f0e3994, models/settings). At -3 dBFS v1 peaks at about 50 mV at nominal RC and 77 mV at RC 0.8 (doc/loop.md), where the compression is still small. A reading below 0 means that the node's conductance exceeds 1/Req at that swing.
+The PFA compresses with v1's swing, so Gm*R1 falls as v1 grows. The model bench reads it from the node conductance at the trimmed code with v1 forced differentially (CI ab6bd94, models/settings). At -3 dBFS v1 peaks at about 50 mV at nominal RC and 76 mV at RC 0.8 (doc/loop.md), where the compression is still small. A reading below 0 means that the node's conductance exceeds 1/Req at that swing.
 
 | v1, differential | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -140,16 +142,16 @@ We estimate the tester time from the first integrator's time constant in test mo
 | 0.9 | 1.97 us | 13.6 us | 1.21 ms |
 | 0.99 | 19.7 us | 136 us | 12.1 ms |
 
-The trim picks codes 6, 10 and 8 at tt, ss_cold and ff_hot in CI f0e3994, so a tester reads 8 to 12 codes. With every code at the 0.9 figure that is 10 ms, and with every code at the 0.99 figure 0.15 s. A walk like the one at tt, with codes 0 to 6 rising evenly from 0.906 to 0.985 and the stopping code given the time of a 0.99 code, takes about 34 ms.
+The trim picks codes 6, 10 and 8 at tt, ss_cold and ff_hot in CI ab6bd94, so a tester reads 8 to 12 codes. With every code at the 0.9 figure that is 10 ms, and with every code at the 0.99 figure 0.15 s. A walk like the one at tt, with codes 0 to 6 rising evenly from 0.906 to 0.985 and the stopping code given the time of a 0.99 code, takes about 34 ms.
 
 This is an estimate, not a measurement. It assumes single-pole linear settling from one reading to the next, a source and meter that settle faster than v1, no time for averaging the meter's reading, and the bracket found by the 61-point sweep. A successive-approximation search for the 1 mV bracket, about 6 readings, would cut every per-code figure to about 40 %. Cz (240 fF a side) also loads v1 in test mode and makes every time about 2 % longer. The times in the table are lower bounds, because C leaves out the capacitance of the PFA's devices and wiring on each v1 node (about 0.84 pF a node at tt in the model bench's fit, doc/model.md) and the pin and tester capacitance on atp and atn. Half of each node's capacitance to ground adds to C.
 
 ## Specification
 
-The table below holds every row of the specification's limits, budra_int1's own row and the project's own rows, with each row's figure at every corner of the final CI run. "Model" rows (sndr, sndr_stretch, dr_stretch, pulse_response) come from the real-number model with the settings that the model bench measured at that corner. Every other row is simulated in ngspice, except the logic rows (Icarus, Verilator and the OpenROAD flow, which times its own slow and fast corners). Benches that list budra_int1 simulate its extracted layout with the fingers merged, and the other blocks are schematics with estimated wire loads. doc/results.md holds signoff's own table of the same run. At tt the dc row's 0 FS case also runs one fixed-seed mismatch draw of the whole circuit, trim included, and takes the worse of the two (0.226 % FS, from the draw). The gmr1_trimmed row trims at each corner's own temperature and supply.
+The table below holds every row of the specification's limits, budra_int1's own row and the project's own rows, with each row's figure at every corner of the final CI run. "Model" rows (sndr, sndr_stretch, dr_stretch, pulse_response) come from the real-number model with the settings that the model bench measured at that corner. Every other row is simulated in ngspice, except the logic rows (Icarus, Verilator and the OpenROAD flow, which times its own slow and fast corners). Benches that list budra_int1 simulate its extracted layout with the fingers merged, and the other blocks are schematics with estimated wire loads. doc/results.md holds signoff's own table of the same run. At tt the dc row's 0 FS case also runs one fixed-seed mismatch draw of the whole circuit, trim included, and takes the worse of the two (0.227 % FS, from the draw). The gmr1_trimmed row trims at each corner's own temperature and supply.
 
 <!-- begin: generated by make results (tools/results.py) -->
-Generated by `make results` (tools/results.py) from the values.csv of the clean-clone CI run of f0e3994 (CI f0e3994): the figure of every row at each corner, with all of a row's cases at that corner. 'netlist' is signoff's word for what the benches simulated; every bench that lists budra_int1 simulates its extracted layout with the fingers merged, and signoff's models configuration calls that 'schematic' too.
+Generated by `make results` (tools/results.py) from the values.csv of the clean-clone CI run of ab6bd94 (CI ab6bd94): the figure of every row at each corner, with all of a row's cases at that corner. 'netlist' is signoff's word for what the benches simulated; every bench that lists budra_int1 simulates its extracted layout with the fingers merged, and signoff's models configuration calls that 'schematic' too.
 
 '-' marks a corner at which the run gave the row no figure: a row that names its corners, or one with samples, which signoff runs at tt.
 
@@ -159,47 +161,47 @@ Generated by `make results` (tools/results.py) from the values.csv of the clean-
 | trim_step | at most 0.03 | 0.0147 | 0.01713 | 0.01431 |  | schematic |
 | gmr1_spread | at most 0.01333 | 0.008561 (sigma/mean of 30 samples) | - | - |  | schematic |
 | comparator_offset | at most 8 mV | 3.482 (sigma of 30 samples) | - | - | mV | schematic |
-| dc_accuracy | at most 1.5 % FS | 0.018 (-0.5 FS), 0.226 (0.0 FS), 0.02 (0.5 FS) | 0.22 (-0.5 FS), 0 (0.0 FS), 0.216 (0.5 FS) | 0.259 (-0.5 FS), 0 (0.0 FS), 0.264 (0.5 FS) | % FS | schematic |
-| sine_typical | at most 1.5 % FS | 0.079 | - | - | % FS | schematic |
-| supply_power | at most 0.75 mW | 0.2945 | - | - | mW | schematic |
-| input_noise | at most 45 uVrms | 40.19 | - | - | uVrms | schematic |
-| int2_phase_margin | at least 45 deg | 79.29 | 77.45 | 82.52 | deg | schematic |
-| int2_cm_phase_margin | at least 45 deg | 54.41 | 57.38 | 51.11 | deg | schematic |
-| pfa_cm_phase_margin | at least 45 deg | 81.68 | 79.93 | 87.08 | deg | schematic |
+| dc_accuracy | at most 1.5 % FS | 0.013 (-0.5 FS), 0.227 (0.0 FS), 0.013 (0.5 FS) | 0.231 (-0.5 FS), 0 (0.0 FS), 0.23 (0.5 FS) | 0.255 (-0.5 FS), 0 (0.0 FS), 0.254 (0.5 FS) | % FS | schematic |
+| sine_typical | at most 1.5 % FS | 0.082 | - | - | % FS | schematic |
+| supply_power | at most 0.75 mW | 0.3607 | - | - | mW | schematic |
+| input_noise | at most 45 uVrms | 40.21 | - | - | uVrms | schematic |
+| int2_phase_margin | at least 45 deg | 74.03 | 72.57 | 76.57 | deg | schematic |
+| int2_cm_phase_margin | at least 45 deg | 57.11 | 57.52 | 54.78 | deg | schematic |
+| pfa_cm_phase_margin | at least 45 deg | 81.68 | 79.98 | 87.09 | deg | schematic |
 | startup | at most 20 us | 5.938 | 5.938 | 5.938 | us | schematic |
-| sndr | at least 72 dB | 74.78 | 73.04 | 73.29 | dB | schematic |
-| sndr_stretch | at least 76 dB (stretch) | 74.78 | 73.04 | 73.29 | dB | schematic |
-| dr_stretch | at least 78 dB (stretch) | 70.83 | 69.52 | 73.43 | dB | schematic |
-| model_agreement | at most 1 % FS rms | 0.009 | - | - | % FS rms | schematic |
+| sndr | at least 72 dB | 74.18 | 72.46 | 73.52 | dB | schematic |
+| sndr_stretch | at least 76 dB (stretch) | 74.18 | 72.46 | 73.52 | dB | schematic |
+| dr_stretch | at least 78 dB (stretch) | 70.9 | 69.5 | 75.39 | dB | schematic |
+| model_agreement | at most 1 % FS rms | 0.006 | - | - | % FS rms | schematic |
 | logic_bench | at most 0 | 0 | - | - |  | configured |
 | logic_reset | at most 0 | 0 | - | - |  | configured |
 | logic_setup_slack | at least 0 ns | 0.1146 | - | - | ns | configured |
 | logic_hold_slack | at least 0 ns | 0.2057 | - | - | ns | configured |
 | logic_route | at most 0 | 0 | - | - |  | configured |
 | overload_recovery | at most 20 us | 5.938 | - | - | us | schematic |
-| pulse_response | at most 4.79 % | 3.338 | 3.785 | 3.242 | % | schematic |
-| int2_dc_gain | at least 60 dB | 66.05 | 67.31 | 61.62 | dB | schematic |
-| v1_node_passive | at least 0 | 0.0397 | 0.0367 | 0.0415 |  | schematic |
-| adder_direct_settled | at least 97.8 % | 99.26 | 98.79 | 99.57 | % | schematic |
+| pulse_response | at most 4.79 % | 4.546 | 4.77 | 2.98 | % | schematic |
+| int2_dc_gain | at least 60 dB | 66.11 | 67.37 | 61.68 | dB | schematic |
+| v1_node_passive | at least 0 | 0.0395 | 0.0365 | 0.0415 |  | schematic |
+| adder_direct_settled | at least 97.8 % | 98.83 | 98.19 | 99.3 | % | schematic |
 | bias_starts | at least 2 uA | 4.989 | 3.575 | 7.257 | uA | schematic |
 | logic_netlist | at most 0 | 0 | 0 | 0 |  | schematic |
-| clock_to_dac | at most 1 ns | 0.6096 | 0.8715 | 0.4676 | ns | schematic |
-| one_trim_over_temperature | at most 0.999 | 0.9869 | - | - |  | schematic |
+| clock_to_dac | at most 1 ns | 0.6272 | 0.9017 | 0.479 | ns | schematic |
+| one_trim_over_temperature | at most 0.999 | 0.9925 | - | - |  | schematic |
 | int1_trim_step | at most 0.03 | 0.01469 | 0.01544 | 0.01417 |  | extracted budra_int1 |
 <!-- end: generated by make results -->
 
 These rows and parts are not met or not closed:
 
-- The stretch rows sndr_stretch (76 dB) and dr_stretch (78 dB) are missed at every corner. They are printed and gate nothing. The noise of 38 to 41 uVrms over the SNDR's bins alone limits SNR at -3 dBFS to about 76 dB, the worst draw of the comparators' offsets and the DAC's levels costs up to 1.5 dB more, and at zero input the tri-level loop sits in a dead zone, which sets the dynamic range.
+- The stretch rows sndr_stretch (76 dB) and dr_stretch (78 dB) are missed at every corner. They are printed and gate nothing. The noise of 38 to 41 uVrms over the SNDR's bins alone limits SNR at -3 dBFS to about 76 dB, the worst draw of the comparators' offsets and the DAC's levels costs up to 2.4 dB more, and at zero input the tri-level loop sits in a dead zone, which sets the dynamic range.
 - At the crossed corner ss_cold_bcs (ss, -20 C, 1.08 V, bcs resistors and capacitors) the largest step between trim codes is 0.0448 against 0.03, between codes 30 and 31 where Gm*R1 is 1.42 to 1.47. Steps exceed 0.03 only above code 27, and the codes that the trim can pick there step at most 0.011 (`make crossed` on 0b263bf, outside CI).
-- At the crossed corner ff_hot_lv the model's open-loop pulse response differs from the transistors' by 7.60 % of the peak against the pulse_response row's 4.79 % (model bench on e495546, outside CI, doc/model.md).
-- The second integrator's gain falls with its output swing at ff_hot: 61.7 dB at balance, 59.6 dB at +-0.2 V and 55.0 dB at +-0.3 V differential, because the cascodes and the output PMOS enter triode. The int2_dc_gain row reads the gain at balance, and the bench that reads it over the swing is not merged until the second integrator is biased again (int2 bench on a branch, outside CI).
+- The pulse_response row holds the model within 4.79 % of the transistors' open-loop pulse response, the least difference that a 1 dB loop change made in the first cut's loop study. The same study of the current loop gives 3.53 %, which the model misses at tt (4.55 %) and ss_cold (4.77 %) (doc/model.md).
+- The second integrator's gain falls with its output swing: at ff_hot_lv 61.0 dB at balance and 50.3 dB at +-0.3 V differential, with saturation at +-0.41 V, because the cascodes and the output PMOS enter triode. The int2_dc_gain row reads the gain at balance. The loop keeps v2 at 0.6 of its first swing for that reason, about 0.21 V peak at nominal RC, but its peaks still reach the compression (doc/loop.md).
 - The long transistor sine record and the supply record with a series impedance in each pin stopped on 'timestep too small' in every attempt (doc/long_record.md, doc/supply_record.md).
-- CI took 5340 s on two cores against the 30-minute aim, and 10152 s of CPU.
+- CI ab6bd94 took 2291 s of wall time on eight shared cores and 8147 s of CPU. On two cores it took 5340 s against the 30-minute aim (CI f0e3994).
 
 ## Area
 
-budra_int1 is drawn and takes 54,980 um2, signoff's area of the drawn core in CI f0e3994. The other blocks are not drawn, and their areas are estimates from their devices by tools/area_estimate.py, which follows the instances from budra down through cells/*.spice. The rules are:
+budra_int1 is drawn and takes 54,980 um2, signoff's area of the drawn core in CI ab6bd94. The other blocks are not drawn, and their areas are estimates from their devices by tools/area_estimate.py, which follows the instances from budra down through cells/*.spice. The rules are:
 
 - MOS: each finger's W/nf by L, grown by a 0.38 um contact strip along L (once more at the row end) and by the two 0.18 um gate end caps along W, then doubled for spacing, wells, dummies and wiring
 - rppd: the strip's width plus 0.36 um of pSD enclosure, by its length plus a 0.6 um contact head at each end, doubled for spacing and wiring
@@ -209,23 +211,23 @@ budra_int1 is drawn and takes 54,980 um2, signoff's area of the drawn core in CI
 | block | instances | estimate, um2 | counted in the total, um2 |
 |---|---|---|---|
 | budra_bias | 1 | 1,312 | 1,312 |
-| budra_int1 | 1 | 10,823 | 54,980 (drawn) |
-| budra_int2 | 1 | 31,239 | 31,239 |
-| budra_dac | 1 | 2,827 | 2,827 |
-| budra_adder | 1 | 13,026 | 13,026 |
+| budra_int1 | 1 | 10,856 | 54,980 (drawn) |
+| budra_int2 | 1 | 31,348 | 31,348 |
+| budra_dac | 1 | 3,659 | 3,659 |
+| budra_adder | 1 | 13,981 | 13,981 |
 | budra_cmp | 2 | 219 | 219 |
-| budra_logic | 1 | 301 | 301 |
-| total | | | 103,904 |
+| budra_logic | 1 | 573 | 573 |
+| total | | | 106,072 |
 
-Figures from `python3 tools/area_estimate.py --drawn budra_int1=54980` on 99ddfa6's cells. Most of the second integrator's area is rppd, chiefly the two 2 MOhm gate-bias legs and the resonator's 1 MOhm legs, and the adder is rppd alone.
+Figures from `python3 tools/area_estimate.py --drawn budra_int1=54980` on the cells of commit 9034b31. Most of the second integrator's area is rppd, chiefly the two 2 MOhm gate-bias legs and the resonator's 1 MOhm legs, and the adder is rppd alone.
 
-The total of about 0.104 mm2 is an estimate and counts neither the floorplan, the wiring between blocks, nor the power grid. The same rules give budra_int1 10,823 um2, a fifth of its drawn area, because the drawn core spends most of its area on routing channels and one Metal4 spine a net. If the other blocks were drawn in budra_int1's style, the same ratio would put them at about 0.23 mm2 and the macro at about 0.28 mm2. The logic flow's stand-alone layout of budra_logic is 99.8 by 98.3 um, a die set by the platform's power ring and TopMetal straps rather than by its 22 cells (272 um2).
+The total of about 0.106 mm2 is an estimate and counts neither the floorplan, the wiring between blocks, nor the power grid. The same rules give budra_int1 10,856 um2, a fifth of its drawn area, because the drawn core spends most of its area on routing channels and one Metal4 spine a net. If the other blocks were drawn in budra_int1's style, the same ratio would put them at about 0.26 mm2 and the macro at about 0.31 mm2. The logic flow's stand-alone layout of budra_logic is 99.8 by 98.3 um, a die set by the platform's power ring and TopMetal straps rather than by its 22 cells (272 um2).
 
 ## Curves
 
 ![SNDR against input level](sndr_amplitude.png)
 
-SNDR against input level from the model, at tt and at the worst corner, from the settings that the model bench measured in CI f0e3994 (models/settings, `make plots`), with the mismatch draws left out.
+SNDR against input level from the model, at tt and at the worst corner, from the settings that the model bench measured in CI ab6bd94 (models/settings, `make plots`), with the mismatch draws left out.
 
 ![output spectrum](model_spectrum.png)
 
@@ -233,7 +235,7 @@ Output spectrum of the model at tt at -3 dBFS, 2^15 codes with a Hann window, wi
 
 ![Gm*R1 against trim code](gmr1_codes.png)
 
-Gm*R1 against the trim code at tt, ss_cold and ff_hot, from the trim bench's node-conductance sweep in CI f0e3994.
+Gm*R1 against the trim code at tt, ss_cold and ff_hot, from the trim bench's node-conductance sweep in CI ab6bd94.
 
 ![budra_int1 layout](budra_int1_layout.png)
 

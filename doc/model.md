@@ -9,8 +9,8 @@ A small C++ main (models/budra_model_main.cpp) flips the testbench's strobe once
 | module | file | equation |
 |---|---|---|
 | PFA integrator | budra_pfa_integrator.sv | (2 C1 + Cz + Cp) dv1/dt = vin/Rin + Idac - G(v1) v1 - (v1 - sum)/R2 + out/Rg - v1/Rg,load - 2 (v1 - vd)/Rd + Cz dsum/dt, with Cd dvd/dt = (v1 - vd)/Rd |
-| second integrator | budra_integrator2.sv | (Cz + C2 + Cs) dsum/dt = (v1 - sum)/R2 + Cz dv1/dt + C2 da/dt, where a = A(s) sum is the amplifier's share of -v2 and A(s) = -A (1 + s/zc)/(1 + s/pc) (1 + s/z) / ((1 + s/p1)(1 + s/p2)), p1 = 2 pi GBW / A; -v2 = a - Zout(s) i, with i the adders' current into v2 |
-| adder | budra_adder.sv | node = w2 v2 through the measured node time constant, plus -2 (VREFP - VREFN) wd times the direct switches' level through a time constant of its own, minus (upper) or plus (lower) the threshold, plus the comparator's precharge kick |
+| second integrator | budra_integrator2.sv | (Cz + C2 + Cs) dsum/dt = (v1 - sum)/R2 + Cz dv1/dt + C2 da/dt, where a = A(s) sum is the amplifier's share of -v2 and A(s) = -A (1 + s/zc)/(1 + s/pc) (1 + s/z) / ((1 + s/p1)(1 + s/p2)), p1 = 2 pi GBW / A, passed through the amplifier's measured DC transfer; -v2 = a - Zout(s) i, with i the adders' current into v2 |
+| adder | budra_adder.sv | node = w2 v2 through the measured node time constant, plus -2 (VREFP - VREFN) wd times the direct switches' level through a time constant of its own, minus (upper) or plus (lower) the threshold, plus the comparator's kicks at the precharge and at the evaluation |
 | comparator | budra_comparator.sv | above = node > offset, with the node of the edge at which the clock fell, held for a period. The offset is the trip point that benches/offset.sp finds |
 | DAC | budra_dac.sv | Idac is the measured Norton current of each of the four element states (+1, -1 and the two ways of taking code 0), switched at the clock-to-DAC delay after the rising edge, with the share of a substep on each side of the switch. The direct path's level switches with it |
 | noise | budra_noise.sv | white, Gaussian, held for a clock period, with the .noise estimate spread evenly over the SNDR's noise bins |
@@ -56,13 +56,14 @@ benches/model.py measures every setting at the corner through the header and net
 | int2_gain_db | benches/int2.sp, the amplifier's gain at 1 Hz with the adders as load |
 | int2_gbw, int2_pole2, int2_zero_inverse, int2_coupling_zero, int2_coupling_pole, c_sum, c2 | fitted to the integrator's ac responses from benches/int2.sp (second integrator, above) |
 | int2_zout and its zeros and poles | fitted to the integrator's output impedance from benches/int2.sp |
-| adder_tau, adder_direct_settled, adder_v2_weight, adder_direct_weight, adder_threshold, adder_clock_to_code, adder_kick_area, adder_kick_time | benches/adder.py, the adder nodes with the comparators, the DAC's direct switches and their drivers |
+| int2_out_100mv to int2_out_1200mv | the open-loop amplifier's output at linear outputs of 0.1 to 1.2 V, from a DC sweep of its input with the adders' legs as load (benches/model.py, INT2_OPEN), as the mean of both signs |
+| adder_tau, adder_direct_settled, adder_v2_weight, adder_direct_weight, adder_threshold, adder_clock_to_code, adder_kick_area, adder_kick_time, adder_fall_kick_area, adder_fall_kick_time | benches/adder.py, the adder nodes with the comparators, the DAC's direct switches and their drivers |
 | dac_minus, dac_zero, dac_zero_swapped, dac_plus | budra_dac in each element state with v1p and v1n held at 0.48 V, without mismatch; each mismatch draw replaces them |
 | offset_hi, offset_lo | zero; each mismatch draw replaces them with the trip points of benches/offset.sp (a 10-step search) |
 | clock_to_dac | benches/logic_tran.sp, the mapped logic driving budra_dac, timed at the centroid of the DAC's current step |
 | noise_vrms, noise_band | .noise at the trimmed code over the SNDR's noise bins, and the width of that band (below) |
 | req | the trim's Req, in which the Gm*R1 readings are expressed |
-| rail | the corner's supply, the most that v1 and v2 can swing differentially |
+| rail | the corner's supply, the most that v1 can swing differentially |
 
 A mismatch draw is taken by the corner's header with the kit's mismatch sections in place of its corner sections and a fixed seed (ngspice.mismatch_header). Draw n (1 to 5) takes seeds 91 + 10 n, 92 + 10 n and 93 + 10 n for the upper comparator, the lower comparator and the DAC. The settings file holds the settings without mismatch and, as drawN.name lines, the five draws' comparator trip points and DAC currents (read_draws in budra/model.py). The sine bench and the long record measure the settings at tt without mismatch, because their transistor runs have none.
 
@@ -90,15 +91,21 @@ The amplifier's DC gain comes from the int2 bench at 1 Hz. Everything else of th
 - fit_output_impedance fits Zout(s) = R0 (1 + s/zl)/(1 + s/pl) (1 + s/z) / ((1 + s/p1)(1 + s/p2)) from 10 kHz to 100 MHz. The first term carries the integrator's loop gain, which falls at low frequency.
 - The adders' v2 legs return to the comparator nodes, not to the fixed level of the bench, so budra_analog feeds the second integrator (node_hi + node_lo)/Rleg, and v2 moves by Zout(s) times that current. The summing node sees only the amplifier's share through C2, because the measured impedance already holds C2's feedback.
 
-The bench fails if either fit leaves more than 10 % of its reading over its band. The figures of the model bench at each corner:
+- The amplifier's output passes through its DC transfer, which the model bench reads from a sweep of the open-loop amplifier's input (+-3 mV) with the adders' legs as load. The settings give the output at linear outputs of 0.1 to 1.2 V, the mean of both signs, and the model interpolates between them and holds the last beyond. Without mismatch the transfer is odd, so it adds odd harmonics and the clipping of v2 only.
 
-| corner | GBW, p2 (fitted) | Cs | C2 effective against drawn | fit error, response | fit error, impedance |
+The bench fails if either fit leaves more than 10 % of its reading over its band. The figures of the model bench at each corner (`signoff sim signoff/budra.toml model` on commit 9034b31):
+
+| corner | GBW, p2 (fitted) | Cs | C2 effective (98 fF drawn at tt) | fit error, response | fit error, impedance |
 |---|---|---|---|---|---|
-| tt | 65.4 MHz, 115 MHz | 569 fF | 58.8 against 57.0 fF | 6.5 % | 4.4 % |
-| ss_cold | 75.3 MHz, 114 MHz | 582 fF | 64.4 against 62.6 fF | 6.6 % | 5.8 % |
-| ff_hot | 182 MHz, 109 MHz | 555 fF | 53.5 against 51.4 fF | 5.5 % | 1.9 % |
+| tt | 45.1 MHz, 121 MHz | 566 fF | 100.2 fF | 4.9 % | 4.6 % |
+| ss_cold | 58.7 MHz, 121 MHz | 579 fF | 109.9 fF | 4.9 % | 5.8 % |
+| ff_hot | 72.3 MHz, 113 MHz | 553 fF | 90.8 fF | 3.9 % | 2.7 % |
 
-The largest errors sit at the top of the band. Below 10 MHz the response is within 2.4 % and the impedance within 6 %. The poles and zeros are those of a fit, not of the circuit: the ff_hot fit puts its first pole above its second. The comparator's precharge at the rising edge moves each adder node's difference by about 0.4 of itself for about a nanosecond. The adder bench reads the move's area over the difference (0.47 to 0.49 ns) and its mean time after the edge (1.25 to 1.45 ns), and the model adds an exponential of that area and time at every rising edge, which pulls v2 through Zout too.
+| corner | output at 0.1 V | at 0.2 V | at 0.3 V | at 0.4 V | at 0.6 V | at 1.2 V |
+|---|---|---|---|---|---|---|
+| ff_hot | 0.099 V | 0.189 V | 0.259 V | 0.310 V | 0.377 V | 0.479 V |
+
+The poles and zeros are those of a fit, not of the circuit. The comparator's precharge at the rising edge moves each adder node's difference by about 0.4 of itself for about a nanosecond, and its evaluation at the falling edge, after the decision, moves it back by about as much. The adder bench reads each move's area over the difference (0.47 to 0.49 ns at the rising edge, -0.44 to -0.45 ns at the falling edge) and its mean time after the edge (1.26 to 1.46 ns and 1.82 to 1.90 ns), and the model adds an exponential of that area and time at each edge, which pulls v2 through Zout too. With v2 at half its first swing, the model's pulse response at tt differed from the transistors' by 5.26 % without the falling edge's move and by 4.94 % with it.
 
 ### Input noise
 
@@ -127,14 +134,14 @@ The model bench runs the model, at the corner's settings, on five mismatch draws
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | trimmed code | 6 | 10 | 8 |
-| SNDR of the draws | 74.95, 74.96, 74.89, 75.07, 74.78 dB | 74.50, 73.83, 74.08, 73.04, 74.20 dB | 73.94, 73.83, 73.29, 74.01, 73.89 dB |
-| model.sndr_db (spread) | 74.78 dB (0.29 dB) | 73.04 dB (1.46 dB) | 73.29 dB (0.72 dB) |
-| DR of the draws | 74.62, 70.83, 75.18, 75.35, 72.63 dB | 74.18, 69.52, 72.20, 71.46, 70.15 dB | 73.47, 75.02, 73.43, 75.33, 76.73 dB |
-| model.dr_db (spread) | 70.83 dB (4.52 dB) | 69.52 dB (4.66 dB) | 73.43 dB (3.30 dB) |
-| largest idle tone | -83.2 dBFS at 4.9 kHz (0.0003 FS) | -74.0 dBFS at 250.0 kHz (0.001 FS) | -75.6 dBFS at 29.3 kHz (0.001 FS) |
-| model.pulse_error_pct | 3.34 % | 3.79 % | 3.24 % |
+| SNDR of the draws | 74.18, 74.35, 74.29, 75.43, 74.33 dB | 72.85, 72.46, 73.09, 74.83, 72.92 dB | 73.74, 73.52, 73.75, 74.47, 73.71 dB |
+| model.sndr_db (spread) | 74.18 dB (1.25 dB) | 72.46 dB (2.37 dB) | 73.52 dB (0.95 dB) |
+| DR of the draws | 74.34, 70.90, 75.09, 76.79, 72.81 dB | 72.58, 69.50, 72.76, 71.44, 70.47 dB | 75.39, 77.11, 76.78, 76.94, 76.10 dB |
+| model.dr_db (spread) | 70.90 dB (5.89 dB) | 69.50 dB (3.26 dB) | 75.39 dB (1.72 dB) |
+| largest idle tone | -82.1 dBFS at 11.7 kHz (0.0001 FS) | -77.1 dBFS at 11.7 kHz (0.0001 FS) | -73.6 dBFS at 13.7 kHz (0.0007 FS) |
+| model.pulse_error_pct | 4.55 % | 4.77 % | 2.98 % |
 
-These are the model bench's figures in the clean-clone CI run of f0e3994 (budra_int1 extracted, the other blocks schematic), the run that doc/results.md names. The sndr row holds with about 1 dB at ss_cold and ff_hot. Both stretch rows are missed. Draw 2, whose DAC zero state is the smallest, leaves the code at 0 from -80 dBFS down (the dead zone), which sets the worst dynamic range at tt and ss_cold.
+These are the model bench's figures in the clean-clone CI run of ab6bd94 (budra_int1 extracted, the other blocks schematic), the run that doc/results.md names. The sndr row holds with 0.46 dB at ss_cold, where the worst draw sits 2.4 dB below the best. Both stretch rows are missed. Draw 2 sets the worst dynamic range at tt and ss_cold.
 
 The corrections moved the SNDR at tt as follows, each step on the previous settings:
 
@@ -146,16 +153,17 @@ The corrections moved the SNDR at tt as follows, each step on the previous setti
 | new bench run: v1 capacitance, noise over the SNDR's bins, R1 as drawn (settings of 9b1b965) | 74.24 dB |
 | five mismatch draws, one DAC zero state (1130302), worst draw | 65.49 dB |
 | code-0 states in turn, second integrator fitted, Miller capacitors at 50 fF, adders on v2 (ed074ac), worst draw | 74.78 dB |
+| v2 and the comparators' unit at 0.6, the amplifier's DC transfer and the evaluation kick (ab6bd94), worst draw | 74.18 dB |
 
 ## Open loop against the transistors
 
-The model bench runs benches/pulse.py beside the model: the whole modulator on transistors at the trimmed code, without mismatch, with the comparators' outputs cut from the logic and the logic's inputs forced. Decision 8 after reset release is +1 and decision 9 is -1, every other decision code 0. The real logic registers them and switches the DAC and the direct path. Both take the adder nodes at the falling clock edge at the comparators, decision 8 and the twelve after it, and the model runs the same sequence (pulse_response with then = -1) from the bench's settings without mismatch. A single pulse would take v2 to 0.85 V with the loop open, where the transistors compress, while a pulse and its opposite keep it within 0.2 V.
+The model bench runs benches/pulse.py beside the model: the whole modulator on transistors at the trimmed code, without mismatch, with the comparators' outputs cut from the logic and the logic's inputs forced. Decision 8 after reset release is +1 and decision 9 is -1, every other decision code 0. The real logic registers them and switches the DAC and the direct path. Both take the adder nodes at the falling clock edge at the comparators, decision 8 and the twelve after it, and the model runs the same sequence (pulse_response with then = -1) from the bench's settings without mismatch. A single pulse would take v2 far into the amplifier's compression with the loop open, while a pulse and its opposite keep it within its linear range.
 
-The row pulse_response holds the worst difference at every corner to 4.79 % of the transistors' peak. That limit is the least pulse difference that a single change of the loop costing 1 dB of SQNR makes in the loop study (`make pulse-limit`, doc/loop.md). tests/test_pulse_row.py checks, on a record of the tt run, that a third of the second integrator's gain-bandwidth reads about nine times the limit. The differences left are largest at the second decision after the pulse (about 5 mV of 150), where the comparators' evaluation kick, which the model leaves out, pulls v2.
+The row pulse_response holds the worst difference at every corner to 4.79 % of the transistors' peak. That limit is the least pulse difference that a single change of the loop costing 1 dB of SQNR made in the first cut's loop study. The same study of the current loop (`make pulse-limit`, doc/loop.md) gives 3.53 %, set by Gm*R1 0.0425 low, which the model meets at ff_hot but not at tt and ss_cold (signoff/pending). tests/test_pulse_row.py checks, on a record of the tt run, that a third of the second integrator's gain-bandwidth reads about nine times the limit. The differences left are largest at the second decision after the pulse, where the direct path's two-level step has just landed (about 4 mV of 88 at tt and ss_cold). About 2.3 mV of that does not shrink with the comparators' unit, which is why the unit went to 0.6 and not to half of the first cut's (doc/failures.md).
 
 ### At a crossed corner
 
-The loop study's single-pole picture flagged fast passives with a slow amplifier at low supply, so the model bench ran once at ff_hot_lv (ff, 85 C, 1.08 V, passives bcs), outside CI (`signoff sim signoff/crossed/budra_crossed.toml model --corner ff_hot_lv` on commit e495546). The worst draw reads 72.48 dB (draws 72.48 to 73.41 dB), within 0.5 dB of the sndr row, and the dynamic range 70.41 dB. The pulse response differs from the transistors' by 7.60 % there, over the row's 4.79 %, most of it (12 mV of 159) at the second decision after the pulse, where the locked corners leave about 5 mV. That case is listed in signoff/pending.
+The loop study's single-pole picture flagged fast passives with a slow amplifier at low supply, so the model bench runs at ff_hot_lv (ff, 85 C, 1.08 V, passives bcs), outside CI (`signoff sim signoff/crossed/budra_crossed.toml model --corner ff_hot_lv` on commit 9034b31). The worst draw reads 73.01 dB and the dynamic range 71.68 dB, and the pulse response differs from the transistors' by 2.79 % of the peak, within the row's 4.79 %. With the first cut's loop it differed by 7.60 % there (commit e495546), 12 mV of 159 at the second decision after the pulse, where the comparators' evaluation at the falling edge, which the model did not have then, moves the nodes.
 
 ## Model against the transistor sine
 
@@ -176,10 +184,10 @@ Only Rin and the DAC levels set the gain at 125 kHz, and the difference was the 
 
 ## What the model leaves out
 
-- The second integrator's output swing. v1 and v2 are held within the supply, but the inverters compress well before that, so overload and the top of the amplitude sweep are optimistic.
+- The second integrator's large-signal dynamics. Its output follows the amplifier's DC transfer, which saturates at 0.41 V at ff_hot_lv, but on transistors v2 peaked well above that in transients, so where v2 reaches the saturation the model clips harder than the transistors.
 - The second integrator's load on v1 beyond its linear response, and the adders' current moving the summing node.
 - The adder's distributed direct legs are two first-order paths, one for v2 and one for the direct step, matched at the next decision.
-- Comparator hysteresis, metastability and the evaluation kick at the falling edge, and any DAC error beyond the four state currents (switch resistance, edge shape, direct-path mismatch).
+- Comparator hysteresis, metastability, the evaluation kick of a comparator whose input is only a few mV, and any DAC error beyond the four state currents (switch resistance, edge shape, direct-path mismatch).
 - Flicker noise as such. The model spreads the .noise estimate white over the SNDR's bins, so the 1/f part within them is spread over the band, and the noise below 1.46 kHz, which the SNDR does not count, is left out.
-- Even-order terms of the PFA, because its conductance is read as the mean of both signs of v1.
+- Even-order terms of the PFA, because its conductance is read as the mean of both signs of v1, and of the second integrator's DC transfer, taken the same way. The transistors show HD2 near -76 dBc at ff_hot_lv without mismatch, whose source is not found (doc/failures.md).
 - Clock jitter, supply and reference noise, and the common mode of every node.
