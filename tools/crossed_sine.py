@@ -9,8 +9,9 @@ import sys
 from pathlib import Path
 
 CONFIG = "signoff/crossed/budra_crossed.toml"
-BENCHES = {"crossed_sine": "no mismatch", "crossed_sine_draw": "one draw of every device (seed 7)"}
-ROWS = ("crossed_sndr", "crossed_sndr_draw")
+BENCHES = {"crossed_sine": "no mismatch", "crossed_sine_draw": "a draw of every device (seed 7)",
+           "crossed_sine_draw2": "a draw of every device (seed 8)", "crossed_sine_draw3": "a draw of every device (seed 9)"}
+ROWS = ("crossed_sndr", "crossed_sndr_draw", "crossed_sndr_draw2", "crossed_sndr_draw3")
 FIGURES = (("code", "trim code", ""), ("sndr_db", "SNDR", "dB"), ("noise_uvrms", ".noise estimate", "uVrms"),
            ("sndr_noise_db", "SNDR with the noise estimate", "dB"), ("hd2_dbc", "HD2", "dBc"),
            ("hd3_dbc", "HD3", "dBc"), ("floor_dbc", "in-band floor over 3 bins", "dBc"),
