@@ -1,5 +1,7 @@
 import numpy as np
 
+from budra.spectrum import hann
+
 # A coherent tone under a Hann window lands in its own bin and the two beside it.
 HALF_WIDTH = 1
 # the tone must stand this far above the in-band floor of three bins
@@ -25,7 +27,7 @@ def _spectrum(code, rate, bandwidth, frequency):
     edge = int(bandwidth * n / rate)
     if tone - HALF_WIDTH <= 1 or tone + HALF_WIDTH > edge:
         raise ValueError("tone too close to DC or outside the band for this record")
-    power = np.abs(np.fft.rfft((code - code.mean()) * np.hanning(n))) ** 2
+    power = np.abs(np.fft.rfft((code - code.mean()) * hann(n))) ** 2
     return power, tone, edge
 
 

@@ -5,6 +5,18 @@ import numpy as np
 SIGNAL_HALF_WIDTH = 3  # bins either side of the tone that a Hann window spreads it over
 
 
+def hann(n):
+    """Periodic Hann window of n points, the one whose DFT is three bins wide: a tone
+    coherent with the record lands in its own bin and the two beside it and in no
+    other. numpy's hanning is the symmetric window, whose period is a point short, and
+    leaks such a tone into every bin, 78 dB below it two bins away in a record of
+    2048 codes, which caps the SNDR of a pure tone at 77.1 dB there (bin 3) and at
+    80.5 dB in 4096 codes (bin 4)."""
+    if n != int(n) or n < 2:
+        raise ValueError("a window has a whole number of points, 2 or more")
+    return 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(int(n)) / int(n))
+
+
 def sndr(code, rate, bandwidth, frequency, half_width=SIGNAL_HALF_WIDTH):
     """SNDR in dB over the band. half_width is the count of bins either side of the
     tone that count as signal; a tone coherent with the record needs only 1."""
@@ -17,15 +29,16 @@ def sndr(code, rate, bandwidth, frequency, half_width=SIGNAL_HALF_WIDTH):
     if not np.all(np.isfinite(code)):
         raise ValueError("record holds a value that is not finite")
     n = code.size
-    window = np.hanning(n)
+    window = hann(n)
     power = np.abs(np.fft.rfft((code - code.mean()) * window)) ** 2
     tone = int(round(frequency * n / rate))
     edge = int(bandwidth * n / rate)
     if tone - half_width <= 1 or tone + half_width >= edge:
         raise ValueError("tone too close to DC or the band edge for this record")
-    band = power[2:edge + 1]
     signal = power[tone - half_width:tone + half_width + 1].sum()
-    noise = band.sum() - signal
+    # the bins outside the tone summed, not the band less the tone, which rounding
+    # would swamp when the error is 150 dB below the tone
+    noise = power[2:tone - half_width].sum() + power[tone + half_width + 1:edge + 1].sum()
     # A modulator whose input stays inside its dead zone holds one code, and
     # such a record carries no tone at all.
     if signal <= 0:
@@ -54,7 +67,7 @@ def idle_tone(code, rate, bandwidth):
     if not np.all(np.isfinite(code)):
         raise ValueError("record holds a value that is not finite")
     n = code.size
-    window = np.hanning(n)
+    window = hann(n)
     amplitude = np.abs(np.fft.rfft((code - code.mean()) * window)) / (window.sum() / 2)
     edge = int(bandwidth * n / rate)
     if edge < 5:

@@ -185,7 +185,7 @@ def test_garbled_admittance_fails(frequency, reading):
 def in_band_noise(code):
     """Noise power of a code record over the SNDR's bins, in V^2 differential at the input."""
     samples = code.size
-    window = np.hanning(samples)
+    window = spectrum.hann(samples)
     power = np.abs(np.fft.rfft((code - code.mean()) * window)) ** 2
     edge = int(loop.BANDWIDTH * samples / (1 / loop.PERIOD))
     return 2 * power[2:edge + 1].sum() / (samples * np.sum(window ** 2)) * loop.FULL_SCALE ** 2

@@ -153,3 +153,21 @@ def test_dynamic_range_below_a_silent_level():
 def test_dynamic_range_rejects_bad_sweeps(levels, sndrs):
     with pytest.raises(ValueError):
         spectrum.dynamic_range(levels, sndrs)
+
+
+@pytest.mark.parametrize("samples, tone_bin", [(2048, 3), (4096, 4)])
+def test_pure_coherent_tone_leaks_into_no_band_bin(samples, tone_bin):
+    # A record of one clean tone has no error at all, so its SNDR has no floor from
+    # the window: the symmetric Hann window read 77.1 dB (2048, bin 3) and 80.5 dB (4096) here.
+    tone = tone_bin * RATE / samples
+    noise = 1e-8 * np.random.default_rng(3).standard_normal(samples)
+    code = 0.7 * np.sin(2 * np.pi * tone_bin * np.arange(samples) / samples + 0.3) + noise
+    assert spectrum.sndr(code, RATE, 250e3, tone, half_width=1) > 150
+
+
+def test_hann_is_the_periodic_window():
+    window = spectrum.hann(8)
+    assert window[0] == 0 and window[4] == pytest.approx(1.0)
+    assert window[1] == pytest.approx(window[7])
+    with pytest.raises(ValueError):
+        spectrum.hann(1)

@@ -41,7 +41,7 @@ def sndr_against_level(settings, folder, target):
 def output_spectrum(values, folder, target):
     tone = model.coherent(31e3, SAMPLES)
     code, _, _ = model.run(values, folder, -3.0, tone, SAMPLES, name="spectrum")
-    window = np.hanning(SAMPLES)
+    window = spectrum.hann(SAMPLES)
     power = np.abs(np.fft.rfft((code - code.mean()) * window)) ** 2
     # full scale is a tone of amplitude 1 in code units
     power /= (window.sum() / 2) ** 2

@@ -142,3 +142,6 @@ The whole circuit on transistors, 4096 codes after 256 of settling at -3 dBFS (t
 The loop now runs v2 and the comparators' unit at 0.6 of their first values. C2 went from 57 to 98 fF, and the adder's direct and threshold contributions to 0.6 through dividers (the direct-path switches drive 8k/12k dividers to the references' midpoint, the threshold legs end on taps at 0.84 and 0.36 V), with the v2 legs unchanged, so the amplifier keeps its load and DC gain. Cz and the resonator were refitted. Runs of 2048 codes at ff_hot_lv and 46.9 kHz compared the ways to do it: the first design read 72.59 dB, v2 at 0.6 and 0.45 of its swing through heavier v2 legs 76.29 and 75.16 dB, which cost the amplifier 3 to 5 dB of DC gain and the int2_dc_gain row at ff_hot, and v2 at 0.5 through dividers 76.13 dB. At 0.5 the model's open-loop pulse response differed from the transistors' by 4.94 % at tt and 4.96 % at ss_cold against the row's 4.79 %, because about 2.3 mV of the difference does not scale with the unit. Threshold legs of 669 kOhm to the references themselves, tried first, hung a slow line on each adder node and left 95.3 % of the direct step at ss_cold. With C2 doubled the amplifier's loop kept 60.5 deg of phase margin at ss_cold and its output impedance peaked near 40 MHz, beyond the model's two-pole form, so the Miller capacitors went from 50 to 75 fF.
 
 The model now passes the amplifier's output through its measured DC transfer and adds the comparators' kick at the falling edge. With the first design and the DC transfer alone it fell to 35 dB at ff_hot_lv, because the transfer saturates harder than the transistors' v2, which peaked well above the DC limit. HD2 at ff_hot_lv stays near -76 dBc without mismatch in every run of the new loop, so it does not come from v2's swing, and with budra_int1 as its schematic instead of its extraction the record read -77.3 dBc, so it does not come from the layout either. Its source is not found.
+
+## Symmetric Hann window read leakage as second harmonic
+budra/spectrum.py and budra/harmonics.py windowed records with numpy's hanning, the symmetric window whose period is one point short of the record. It leaks a tone coherent with the record into every bin: a pure sine reads HD2 -77.3 dBc and 77.1 dB SNDR in 2048 codes with the tone on bin 3, -78.3 dBc in the centre bin of HD2 and 77.5 dB with the tone on bin 2 (the case of issue 27), and 80.5 dB in 4096 codes on bin 4. The "HD2 near -76 dBc without mismatch" of the 2048-code runs at 46.9 kHz and 31.25 kHz, and the -77.3 dBc that the same record read with budra_int1 as its schematic, were mostly this leakage; the figures of those records read 1 to 3 dB low. Both now use the periodic Hann window (spectrum.hann), under which a coherent tone stays in its three bins, and tests/test_spectrum.py holds a pure tone's SNDR above 150 dB. Taking the leakage out of the issue's figures leaves the draw at about 73.0 dB without noise and 71.1 dB with it, still short of 72 dB, and the circuit without mismatch at about 78 and 73.7 dB.
