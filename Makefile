@@ -111,6 +111,15 @@ CORNER ?= tt
 run: model
 	$(PYTHON) tools/model_run.py models/settings/$(CORNER).settings
 
+# SPREAD OF ONE RECORD'S SNDR
+# the model over 32 realizations of a 4096-code record, as the crossed sine records
+# take it (SETTINGS=a model.settings file, DRAW=0 for none)
+SETTINGS ?= models/settings/$(CORNER).settings
+DRAW ?= 0
+.PHONY: record-spread
+record-spread: model
+	$(PYTHON) tools/record_spread.py $(SETTINGS) --draw $(DRAW)
+
 # TRANSISTOR SINE AT TT
 .PHONY: sine
 sine:
@@ -146,7 +155,7 @@ crossed:
 	$(PYTHON) tools/crossed.py
 
 # LONG TRANSISTOR SINE RECORDS AT A CROSSED CORNER, OUTSIDE CI (HOURS)
-# 4096 codes at ff_hot_lv, without mismatch and with one draw, then doc/crossed_sine.md
+# 4096 codes at ff_hot_lv, without mismatch and with five draws, then doc/crossed_sine.md
 SINE_CORNER ?= ff_hot_lv
 .PHONY: crossed-sine
 crossed-sine: merged model

@@ -181,9 +181,10 @@ def v1_susceptance(code):
 
 
 def draw_seeds(number):
-    """Fixed mismatch seeds of draw number (1, 2, ...): upper and lower comparator, DAC."""
+    """Fixed mismatch seeds of draw number (1, 2, ...): upper and lower comparator,
+    DAC, first integrator."""
     base = 91 + 10 * number
-    return {"offset_hi": base, "offset_lo": base + 1, "dac": base + 2}
+    return {"offset_hi": base, "offset_lo": base + 1, "dac": base + 2, "int1": base + 3}
 
 
 def offset(seed, name):
@@ -209,6 +210,24 @@ def draw(number):
     values["offset_hi"] = offset(seeds["offset_hi"], f"offset_hi_draw{number}")
     values["offset_lo"] = offset(seeds["offset_lo"], f"offset_lo_draw{number}")
     return values
+
+
+# The static transfer is read this many codes below the trimmed one, where Gm*R1
+# stays below 1 on every draw (a draw moves it by about one code), because above
+# 1 the first integrator latches and the sweep jumps across v1 = 0. The term in v1
+# squared moved 3 % over codes 5 to 7 on draws at ff_hot_lv.
+EVEN_CODES_BELOW = 2
+
+
+def pfa_even(code, header=None, name="int1_static"):
+    """The term in v1 squared of the first integrator's static transfer
+    (model.even_term), which the PFA's mismatch sets, EVEN_CODES_BELOW under the code."""
+    return model.even_term(*front_end.static_transfer(max(code - EVEN_CODES_BELOW, 0), name, header))
+
+
+def pfa_even_draw(number, code):
+    """pfa_even of draw number's first integrator, from the code trimmed without mismatch."""
+    return pfa_even(code, ngspice.mismatch_header(draw_seeds(number)["int1"]), f"int1_static_draw{number}")
 
 
 # The second integrator's fit may leave this much of its measured response.
@@ -296,8 +315,8 @@ def adder_settings():
 def measure(draws=0, workers=3, code=None, readings=None, pulse_pair=False):
     """Every model setting at this corner, from the block benches, at the trimmed
     code (searched here unless given), with the comparators offset-free and the
-    DAC as drawn, and the given number of mismatch draws of the comparators and
-    the DAC (model.DRAWN). A dict given as readings receives the errors that the
+    DAC as drawn, and the given number of mismatch draws of the comparators, the
+    DAC and the first integrator's even term (model.DRAWN). A dict given as readings receives the errors that the
     fits leave, and with pulse_pair the transistors' response to a DAC pulse and
     its opposite with the loop open (benches/pulse.py)."""
     # The trim runs here while the pool measures the other blocks, and the
@@ -311,6 +330,8 @@ def measure(draws=0, workers=3, code=None, readings=None, pulse_pair=False):
         if pulse_pair:
             response = pool.submit(pulse_bench.transistor_response, code, 1, "pulse_pair", -1)
         swings = {name: pool.submit(swing_reading, code, swing) for name, swing in SWINGS.items()}
+        even = pool.submit(pfa_even, code)
+        evens = [pool.submit(pfa_even_draw, number, code) for number in range(1, draws + 1)]
         noise = pool.submit(noise_reading, code)
         admittance = pool.submit(v1_susceptance, code)
 
@@ -328,8 +349,9 @@ def measure(draws=0, workers=3, code=None, readings=None, pulse_pair=False):
         settings.update(impedance)
         settings.update({name: job.result() for name, job in swings.items()})
         settings["noise_vrms"] = noise.result()
+        settings["pfa_even"] = even.result()
         settings["c_v1_parasitic"], error = model.fit_v1_parasitic(settings, *admittance.result())
-        draws = [job.result() for job in drawn]
+        draws = [{**job.result(), "pfa_even": term.result()} for job, term in zip(drawn, evens)]
     if readings is not None:
         readings["v1_susceptance_error"] = error
         readings["int2_fit_error"] = int2_error
@@ -373,7 +395,7 @@ def main():
                       f"benches/model.py at {corner}, commit {commit.stdout.strip() or 'unknown'}")
 
     print(f"code = {code}")
-    for name in ("gmr1", "gmr1_300mv", "int2_gain_db", "noise_vrms"):
+    for name in ("gmr1", "gmr1_300mv", "int2_gain_db", "noise_vrms", "pfa_even"):
         print(f"{name} = {settings[name]:.5g}")
     print(f"int2_gbw_mhz = {1e-6 * settings['int2_gbw']:.2f}")
     print(f"clock_to_dac_ns = {1e9 * settings['clock_to_dac']:.3f}")
@@ -390,6 +412,7 @@ def main():
         print(f"offset_lo_draw{number}_mv = {1e3 * values['offset_lo']:.3f}")
         print(f"dac_zero_draw{number}_na = {1e9 * values['dac_zero']:.2f}")
         print(f"dac_zero_swapped_draw{number}_na = {1e9 * values['dac_zero_swapped']:.2f}")
+        print(f"pfa_even_draw{number}_per_v = {values['pfa_even']:.4f}")
     per_draw("sndr", sndrs, "db")
     per_draw("dr", ranges, "db")
     print(f"sndr_db = {min(sndrs):.2f}")

@@ -23,11 +23,11 @@ SETTINGS = ("rin", "c1", "cz", "r2", "rg", "rg_load", "r_damp", "c_damp", "c_v1_
             "int2_zout", "int2_zout_zero", "int2_zout_pole1", "int2_zout_pole2", "int2_zout_low_zero",
             "int2_zout_low_pole", *(f"int2_out_{int(round(1e3 * swing))}mv" for swing in INT2_SWINGS), "adder_v2_leg", "adder_v2_weight", "adder_direct_weight", "adder_threshold", "adder_clock_to_code",
             "adder_direct_settled", "adder_tau", "adder_kick_area", "adder_kick_time", "adder_fall_kick_area", "adder_fall_kick_time", "dac_swing", "dac_minus", "dac_zero", "dac_zero_swapped", "dac_plus",
-            "clock_to_dac", "offset_hi", "offset_lo", "noise_vrms", "noise_band", "rail")
+            "clock_to_dac", "offset_hi", "offset_lo", "pfa_even", "noise_vrms", "noise_band", "rail")
 
 
-# settings that a mismatch draw of the comparators and the DAC replaces
-DRAWN = ("offset_hi", "offset_lo", "dac_minus", "dac_zero", "dac_zero_swapped", "dac_plus")
+# settings that a mismatch draw of the comparators, the DAC and the first integrator replaces
+DRAWN = ("offset_hi", "offset_lo", "dac_minus", "dac_zero", "dac_zero_swapped", "dac_plus", "pfa_even")
 NOISE_SEEDS = (1, 2, 3)
 # input levels of the dynamic-range sweep, and the DC inputs read for idle tones, in FS
 LEVELS_DBFS = tuple(np.arange(-100.0, -35.0, 5.0))
@@ -133,12 +133,34 @@ def nominal():
                     adder_tau=1.5e-9, adder_kick_area=0.0, adder_kick_time=1e-9,
                     adder_fall_kick_area=0.0, adder_fall_kick_time=1e-9, dac_swing=loop.DAC_SWING, dac_minus=loop.DAC_SWING / loop.RDAC,
                     dac_zero=0.0, dac_zero_swapped=0.0, dac_plus=-loop.DAC_SWING / loop.RDAC, clock_to_dac=1e-9,
-                    offset_hi=0.0, offset_lo=0.0, noise_vrms=0.0, noise_band=loop.BANDWIDTH, rail=1.2)
+                    offset_hi=0.0, offset_lo=0.0, pfa_even=0.0, noise_vrms=0.0, noise_band=loop.BANDWIDTH, rail=1.2)
     for name in ("gmr1", "gmr1_50mv", "gmr1_100mv", "gmr1_200mv", "gmr1_300mv"):
         settings[name] = 0.99
     for swing in INT2_SWINGS:
         settings[f"int2_out_{int(round(1e3 * swing))}mv"] = swing
     return settings
+
+
+# |v1| over which the first integrator's static transfer is fitted, about its peaks in conversion
+EVEN_SPAN = 0.1
+
+
+def even_term(inputs, v1, span=EVEN_SPAN):
+    """a2 of input = a0 + a1 v1 + a2 v1^2 + a3 v1^3, fitted to the first integrator's
+    static transfer (a DC sweep of the differential input against v1) where |v1| is
+    within span: the term in v1 squared that a mismatch draw of the PFA leaves, in 1/V."""
+    inputs = np.asarray(inputs, dtype=float)
+    v1 = np.asarray(v1, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != v1.shape:
+        raise ModelError("a static transfer needs matching inputs and v1 readings")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(v1))):
+        raise ModelError("static transfer holds a value that is not finite")
+    if np.any(np.diff(v1) <= 0):
+        raise ModelError("v1 does not rise with the input over the static transfer (latched)")
+    kept = np.abs(v1) <= span
+    if np.count_nonzero(v1[kept] > span / 2) < 3 or np.count_nonzero(v1[kept] < -span / 2) < 3:
+        raise ModelError(f"the static transfer does not reach {span / 2} V of v1 on both sides")
+    return float(np.polynomial.polynomial.polyfit(v1[kept], inputs[kept], 3)[2])
 
 
 def compression_table(inputs, outputs):

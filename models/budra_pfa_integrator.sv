@@ -24,6 +24,7 @@ module budra_pfa_integrator
   real req;                    // the trim's nominal Req, in which Gm*R1 is read
   real swing [5];              // V differential at which Gm*R1 was read
   real gmr1 [5];
+  real even;                   // 1/V: the DC input's term in v1 squared, from mismatch
 
   // STATE
   real damp;                   // voltage on the damping capacitor
@@ -51,6 +52,7 @@ module budra_pfa_integrator
     gmr1[2] = setting("gmr1_100mv");
     gmr1[3] = setting("gmr1_200mv");
     gmr1[4] = setting("gmr1_300mv");
+    even = setting("pfa_even");
     table_current[0] = 0.0;
     for (int k = 1; k < POINTS; k++)
       table_current[k] = table_current[k - 1]
@@ -86,7 +88,7 @@ module budra_pfa_integrator
   endfunction
 
   // DIFFERENTIAL NODE EQUATION
-  // (2 C1 + Cz + Cp) dv1/dt = vin/Rin + Idac - G(v1) v1 - (v1 - sum)/R2
+  // (2 C1 + Cz + Cp) dv1/dt = vin/Rin + Idac - G(v1) v1 - a2 v1^2/Rin - (v1 - sum)/R2
   //                           + out/Rg - v1/Rg_load - 2 (v1 - damp)/Rd + Cz dsum/dt
   real current, damp_current, slope;
   always @(posedge tick) begin
@@ -96,7 +98,7 @@ module budra_pfa_integrator
       damp <= 0.0;
     end else begin
       damp_current = (v1 - damp) / r_damp;
-      current = vin / rin + dac_current + node_current(v1) - 2.0 * damp_current;
+      current = vin / rin + dac_current + node_current(v1) - even * v1 * v1 / rin - 2.0 * damp_current;
       current += cz * sum_slope;
       if (legs_on) current += (sum - v1) / r2 + out / rg - v1 / rg_load;
       slope = current / (2.0 * c1 + cz + c_parasitic);

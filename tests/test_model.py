@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from budra import loop, model, spectrum
+from budra import harmonics, loop, model, spectrum
 
 
 # SETTINGS FILES
@@ -280,7 +280,7 @@ def test_pulse_without_the_model_fails(tmp_path):
 
 # MISMATCH DRAWS
 DRAW = {"offset_hi": 2e-3, "offset_lo": -1e-3, "dac_minus": 25.1e-6, "dac_zero": -5e-9, "dac_zero_swapped": 7e-9,
-        "dac_plus": -24.9e-6}
+        "dac_plus": -24.9e-6, "pfa_even": 0.05}
 
 
 def test_draws_round_trip(tmp_path):
@@ -334,6 +334,49 @@ def test_code_zero_states_alternate(tmp_path):
     rotated = mean_sndr({**model.nominal(), "dac_zero": 40e-9, "dac_zero_swapped": -40e-9}, tmp_path, "rotated")
     assert fixed < base - 6
     assert rotated == pytest.approx(base, abs=1.5)
+
+
+def test_pfa_even_term_adds_a_second_harmonic(tmp_path):
+    # an even term far beyond a draw's (about 0.05/V at ff_hot_lv) folds v1's
+    # swing into the tone's second harmonic, and the model carries it
+    rate = 1 / loop.PERIOD
+    tone = 31 * rate / 2 ** 15
+    code = {}
+    for even in (0.0, 20.0):
+        code[even], _, _ = model.run({**model.nominal(), "pfa_even": even}, tmp_path, frequency=tone,
+                                     name=f"even_{even:g}")
+    clean = harmonics.harmonic_dbc(code[0.0], rate, loop.BANDWIDTH, tone, 2)
+    even = harmonics.harmonic_dbc(code[20.0], rate, loop.BANDWIDTH, tone, 2)
+    assert even > clean + 10
+
+
+# STATIC TRANSFER OF THE FIRST INTEGRATOR
+def test_even_term_known_answer():
+    v1 = np.linspace(-0.13, 0.13, 61)
+    inputs = 1e-3 + 0.02 * v1 + 0.05 * v1 ** 2 + 9.5 * v1 ** 3
+    assert model.even_term(inputs, v1) == pytest.approx(0.05, rel=1e-6)
+
+
+def test_even_term_of_an_odd_transfer_is_zero():
+    v1 = np.linspace(-0.13, 0.13, 61)
+    assert model.even_term(0.02 * v1 + 9.5 * v1 ** 3, v1) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("garble", ["latched", "short", "nan", "shape"])
+def test_garbled_static_transfer_fails(garble):
+    v1 = np.linspace(-0.13, 0.13, 61)
+    inputs = 0.02 * v1 + 9.5 * v1 ** 3
+    if garble == "latched":
+        v1 = np.where(v1 < 0, v1 - 0.05, v1 + 0.05)[::-1]
+    elif garble == "short":
+        v1 = v1 * 0.3
+    elif garble == "nan":
+        v1 = v1.copy()
+        v1[5] = np.nan
+    elif garble == "shape":
+        v1 = v1[:-1]
+    with pytest.raises(model.ModelError):
+        model.even_term(inputs, v1)
 
 
 # SECOND INTEGRATOR FIT

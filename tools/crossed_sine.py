@@ -10,8 +10,11 @@ from pathlib import Path
 
 CONFIG = "signoff/crossed/budra_crossed.toml"
 BENCHES = {"crossed_sine": "no mismatch", "crossed_sine_draw": "a draw of every device (seed 7)",
-           "crossed_sine_draw2": "a draw of every device (seed 8)", "crossed_sine_draw3": "a draw of every device (seed 9)"}
-ROWS = ("crossed_sndr", "crossed_sndr_draw", "crossed_sndr_draw2", "crossed_sndr_draw3")
+           "crossed_sine_draw2": "a draw of every device (seed 8)", "crossed_sine_draw3": "a draw of every device (seed 9)",
+           "crossed_sine_draw4": "a draw of every device (seed 10)",
+           "crossed_sine_draw5": "a draw of every device (seed 11)"}
+ROWS = ("crossed_sndr", "crossed_sndr_draw", "crossed_sndr_draw2", "crossed_sndr_draw3", "crossed_sndr_draw4",
+        "crossed_sndr_draw5")
 FIGURES = (("code", "trim code", ""), ("sndr_db", "SNDR", "dB"), ("noise_uvrms", ".noise estimate", "uVrms"),
            ("sndr_noise_db", "SNDR with the noise estimate", "dB"), ("hd2_dbc", "HD2", "dBc"),
            ("hd3_dbc", "HD3", "dBc"), ("floor_dbc", "in-band floor over 3 bins", "dBc"),
@@ -79,6 +82,8 @@ def main():
     parser.add_argument("--corner", default="ff_hot_lv")
     parser.add_argument("--out", default="build/crossed_sine")
     parser.add_argument("--doc", default="doc/crossed_sine.md")
+    parser.add_argument("--bench", action="append", default=[], choices=list(BENCHES),
+                        help="run only these benches (all unless given); the note then covers them alone")
     parser.add_argument("--from-log", action="append", default=[], metavar="LOG",
                         help="write the note from saved logs of earlier runs instead of running")
     args = parser.parse_args()
@@ -101,14 +106,15 @@ def main():
     dirty = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "budra", "signoff", "layout"],
                            capture_output=True, text=True).stdout.strip()
     commit = f"{commit}{' with uncommitted changes' if dirty else ''}"
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", args.corner, "-j", str(len(BENCHES) * len(corners)),
+    benches = args.bench or list(BENCHES)
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", args.corner, "-j", str(len(benches) * len(corners)),
                "--samples", "0", "--out", args.out]
     done = subprocess.run(command, capture_output=True, text=True)
     # signoff refuses an --out folder that holds files of others, so the log goes beside it
     Path(args.out + ".log").write_text(f"# run: {' '.join(command)} on {commit}\n" + done.stdout + done.stderr)
     runs, rows = parse(done.stdout)
     write(args.doc, [(" ".join(command), commit)], corners, runs, rows)
-    missing = [(bench, corner) for bench in BENCHES for corner in corners if (bench, corner) not in runs]
+    missing = [(bench, corner) for bench in benches for corner in corners if (bench, corner) not in runs]
     print(f"{len(runs)} records, {len(missing)} without figures; see {args.doc}")
     if missing:
         sys.exit(1)

@@ -15,7 +15,7 @@ Every bench that runs the PFA in its working range runs the production trim at i
 | adder | adder nodes with comparator loads: resistance, time constant, direct-path step at the next decision, the comparators' kicks at the precharge and at the evaluation | all | adder.direct_settled_pct, tau_ns, kick_area_ns, fall_kick_area_ns |
 | dc | whole circuit at -0.5, 0 and +0.5 FS, 200 cycles, sinc3-weighted mean | all | dc.error_pct_fs |
 | sine | whole circuit, -3 dBFS at 125 kHz, 490 cycles, sinc3 amplitude against the input through the same sinc3; then the model on the same input with tt settings measured beside the run, without mismatch or noise | tt | sine.amplitude_error_pct_fs, sine.supply_mw, sine.model_agree_pct_fs |
-| crossed_sine, crossed_sine_draw, crossed_sine_draw2, crossed_sine_draw3 (signoff/crossed, `make crossed-sine`) | whole circuit, -3 dBFS at 31.25 kHz, 4096 codes after 256 of settling in segments of 128 cycles, without mismatch and with three draws of every device (seeds 7, 8, 9); SNDR with the .noise estimate added, HD2, HD3, v1 and v2 peaks; beside the record without mismatch, the model on the same record from settings measured at the corner | ff_hot_lv, ff_hot | crossed_sine.sndr_noise_db, crossed_sine_draw*.sndr_noise_db |
+| crossed_sine, crossed_sine_draw to crossed_sine_draw5 (signoff/crossed, `make crossed-sine`) | whole circuit, -3 dBFS at 31.25 kHz, 4096 codes after 256 of settling in segments of 128 cycles, without mismatch and with five draws of every device (seeds 7 to 11); SNDR with the .noise estimate added, HD2, HD3, v1 and v2 peaks; beside the record without mismatch, the model on the same record from settings measured at the corner | ff_hot_lv, ff_hot | crossed_sine.sndr_noise_db, crossed_sine_draw*.sndr_noise_db |
 | startup | whole circuit, 1 us ramp of VDD with VREFP stopping at 1.0 V, +0.5 FS held through reset, 240 cycles | all | startup.settle_us |
 | overload | whole circuit, +0.5 FS, then 1.5 FS for 5 us, then +0.5 FS | tt | overload.recovery_us |
 | bias | bias block, operating point and a 10 us supply ramp | all | bias.ipfa_start_ua |
