@@ -15,7 +15,7 @@ BENCHES = {"crossed_sine": "no mismatch", "crossed_sine_draw": "a draw of every 
            "crossed_sine_draw5": "a draw of every device (seed 11)"}
 ROWS = ("crossed_sndr", "crossed_sndr_draw", "crossed_sndr_draw2", "crossed_sndr_draw3", "crossed_sndr_draw4",
         "crossed_sndr_draw5")
-FIGURES = (("code", "trim code", ""), ("sndr_db", "SNDR", "dB"), ("noise_uvrms", ".noise estimate", "uVrms"),
+FIGURES = (("run", "run on commit", ""), ("code", "trim code", ""), ("sndr_db", "SNDR", "dB"), ("noise_uvrms", ".noise estimate", "uVrms"),
            ("sndr_noise_db", "SNDR with the noise estimate", "dB"), ("hd2_dbc", "HD2", "dBc"),
            ("hd3_dbc", "HD3", "dBc"), ("floor_dbc", "in-band floor over 3 bins", "dBc"),
            ("peak_v1_mv", "peak differential v1", "mV"), ("peak_v2_mv", "peak differential v2", "mV"),
@@ -26,22 +26,23 @@ RUN = re.compile(r"^(\w+) (\w+): (code=.*)$")
 ROW = re.compile(r"^row (\w+), (.+?): (.*)$")
 
 
-def parse(text, runs=None, rows=None):
+def parse(text, runs=None, rows=None, commit=""):
     """Figures of each record by bench and corner, and the status lines of the
-    rows, added to those given."""
+    rows, added to those given, each marked with the commit of its run."""
     runs = {} if runs is None else runs
     rows = {} if rows is None else rows
     for line in text.splitlines():
         row = ROW.match(line)
         if row:
-            rows.setdefault(row.group(1), []).append(("", f"{row.group(2)}: {row.group(3)}"))
+            rows.setdefault(row.group(1), []).append((f" (run on {commit})" if commit else "",
+                                                      f"{row.group(2)}: {row.group(3)}"))
             continue
         run = RUN.match(line)
         if run and run.group(1) in BENCHES:
             pairs = [item.split("=", 1) for item in run.group(3).split(", ")]
             if any(len(pair) != 2 for pair in pairs):
                 raise ValueError(f"unparsed figure line: {line}")
-            runs[(run.group(1), run.group(2))] = dict(pairs)
+            runs[(run.group(1), run.group(2))] = {"run": commit or "-", **dict(pairs)}
     return runs, rows
 
 
@@ -95,8 +96,10 @@ def main():
             if not source:
                 sys.exit(f"{path}: no run line at its top")
             sources.append(source.groups())
-            parse(text, runs, rows)
-            corners += [corner for _, corner in runs if corner not in corners]
+            parse(text, runs, rows, source.group(2))
+            for _, corner in runs:
+                if corner not in corners:
+                    corners.append(corner)
         write(args.doc, sources, corners, runs, rows)
         print(f"{len(runs)} records from {len(sources)} runs; see {args.doc}")
         return
@@ -112,7 +115,7 @@ def main():
     done = subprocess.run(command, capture_output=True, text=True)
     # signoff refuses an --out folder that holds files of others, so the log goes beside it
     Path(args.out + ".log").write_text(f"# run: {' '.join(command)} on {commit}\n" + done.stdout + done.stderr)
-    runs, rows = parse(done.stdout)
+    runs, rows = parse(done.stdout, commit=commit)
     write(args.doc, [(" ".join(command), commit)], corners, runs, rows)
     missing = [(bench, corner) for bench in benches for corner in corners if (bench, corner) not in runs]
     print(f"{len(runs)} records, {len(missing)} without figures; see {args.doc}")
