@@ -283,6 +283,11 @@ Review runs on the second integrator, the whole-circuit benches and the document
      - serious
      - v2 and the comparators' unit at 0.6 of the first cut's.
      - ``make crossed-sine`` (crossed_sndr rows)
+   * - S9
+     - SNDR records read 1 to 5 dB low: numpy's symmetric Hann window leaked the tone, faking HD2 near -76 dBc.
+     - serious
+     - Periodic Hann window; five mismatch draws recorded.
+     - ``tests/test_spectrum.py``; ``make crossed-sine``
 
 Review of the plan beyond the specification
 -------------------------------------------

@@ -55,6 +55,7 @@ Tests, the README's test command that CI runs (pytest, then `signoff run` on eac
 | `make loop` | runs the loop study and rewrites its tables in doc/loop.md |
 | `make crossed` | runs each block's shortest bench at the crossed corners and writes doc/crossed_corners.md, outside CI |
 | `make crossed-sine` | runs the whole circuit on transistors for 4096 codes at ff_hot_lv (SINE_CORNER), without mismatch and with five draws of every device, the model beside the first, and writes doc/crossed_sine.md, outside CI (hours) |
+| `make record-spread SETTINGS=F DRAW=N` | runs the model over 32 realizations of one crossed sine record (4096 codes) from a settings file, with the noise estimate added as power, and prints the spread of its SNDR (seconds) |
 | `make room` | runs the production trim on every process at room temperature, at the ends of the supply and temperature ranges and in mismatch draws, and writes doc/room_trim.md, outside CI |
 | `make long` | runs the long transistor records at tt and writes doc/long_record.md, outside CI (hours) |
 | `make supply` | runs the sine with a series impedance in each supply and reference pin and writes doc/supply_record.md, outside CI |

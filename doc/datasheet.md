@@ -11,13 +11,13 @@ Budra is a second-order continuous-time delta-sigma modulator hard macro on IHP 
 | supply, temperature | 1.08 to 1.32 V, -20 to 85 C |
 | supply power at tt, references counted at VDD | 0.3607 mW |
 | input-referred noise, 100 Hz to 250 kHz, tt | 40.21 uVrms (.noise estimate, both integrators) |
-| SNDR at -3 dBFS, 31 kHz, model, worst of five mismatch draws | 72.46 dB at the worst corner (ss_cold), 74.18 dB at tt |
-| dynamic range, model, worst of five mismatch draws | 69.50 dB at the worst corner (ss_cold), 70.90 dB at tt |
+| SNDR at -3 dBFS, 31 kHz, model, worst of five mismatch draws | 72.66 dB at the worst corner (ss_cold), 74.12 dB at tt (model bench on c1a3f23) |
+| dynamic range, model, worst of five mismatch draws | 69.47 dB at the worst corner (ss_cold), 70.73 dB at tt (model bench on c1a3f23) |
 | Gm*R1 after trim | 0.985 to 0.988, each of the three corners trimmed at its own temperature and supply (section Production trim for a code kept from room temperature) |
 | start-up, reset release to a settled sinc3 output | 5.94 us (the sinc3 window); v1 and v2 in their settled band after 0.09 us at tt (section Power-up) |
 | area | about 0.106 mm2 (budra_int1 drawn, the rest estimated) |
 
-The figures come from the clean-clone CI run of `.ci/run` on commit ab6bd94, on the eight cores of the build machine shared with other runs, called CI ab6bd94 below, which ended SIGNOFF PASS on both configurations, budra and budra_int1. The section Specification gives every row with its source.
+The model's SNDR and dynamic range come from `signoff sim signoff/budra.toml model` on commit c1a3f23, whose draws carry the first integrator's even term and whose spectra take the periodic Hann window. The other figures come from the clean-clone CI run of `.ci/run` on commit ab6bd94, on the eight cores of the build machine shared with other runs, called CI ab6bd94 below, which ended SIGNOFF PASS on both configurations, budra and budra_int1. The section Specification gives every row with its source.
 
 ## Corners
 
@@ -196,6 +196,7 @@ These rows and parts are not met or not closed:
 - At the crossed corner ss_cold_bcs (ss, -20 C, 1.08 V, bcs resistors and capacitors) the largest step between trim codes is 0.0448 against 0.03, between codes 30 and 31 where Gm*R1 is 1.42 to 1.47. Steps exceed 0.03 only above code 27, and the codes that the trim can pick there step at most 0.011 (`make crossed` on 0b263bf, outside CI).
 - The pulse_response row holds the model within 4.79 % of the transistors' open-loop pulse response, the least difference that a 1 dB loop change made in the first cut's loop study. The same study of the current loop gives 3.53 %, which the model misses at tt (4.55 %) and ss_cold (4.77 %) (doc/model.md).
 - The second integrator's gain falls with its output swing: at ff_hot_lv 61.0 dB at balance and 50.3 dB at +-0.3 V differential, with saturation at +-0.41 V, because the cascodes and the output PMOS enter triode. The int2_dc_gain row reads the gain at balance. The loop keeps v2 at 0.6 of its first swing for that reason, about 0.21 V peak at nominal RC, but its peaks still reach the compression (doc/loop.md).
+- On transistors at the crossed corner ff_hot_lv, 4096-code records at -3 dBFS read the SNDR with the .noise estimate at 72.01 to 74.59 dB, without mismatch and on draws of every device (doc/crossed_sine.md). The noise estimate alone limits it to 75.5 dB there, and one record's SNDR spreads by about 0.8 dB (doc/model.md), so the margin on the 72 dB row is thin.
 - The long transistor sine record and the supply record with a series impedance in each pin stopped on 'timestep too small' in every attempt (doc/long_record.md, doc/supply_record.md).
 - CI ab6bd94 took 2291 s of wall time on eight shared cores and 8147 s of CPU. On two cores it took 5340 s against the 30-minute aim (CI f0e3994).
 

@@ -60,12 +60,13 @@ benches/model.py measures every setting at the corner through the header and net
 | adder_tau, adder_direct_settled, adder_v2_weight, adder_direct_weight, adder_threshold, adder_clock_to_code, adder_kick_area, adder_kick_time, adder_fall_kick_area, adder_fall_kick_time | benches/adder.py, the adder nodes with the comparators, the DAC's direct switches and their drivers |
 | dac_minus, dac_zero, dac_zero_swapped, dac_plus | budra_dac in each element state with v1p and v1n held at 0.48 V, without mismatch; each mismatch draw replaces them |
 | offset_hi, offset_lo | zero; each mismatch draw replaces them with the trip points of benches/offset.sp (a 10-step search) |
+| pfa_even | the term in v1 squared of the first integrator's static transfer in test mode, a DC sweep of the input over +-30 mV read at v1 two codes below the trimmed one (front_end.static_transfer, model.even_term, fitted over \|v1\| up to 0.1 V); about zero without mismatch, and each draw reads it on a draw of the first integrator with its DAC |
 | clock_to_dac | benches/logic_tran.sp, the mapped logic driving budra_dac, timed at the centroid of the DAC's current step |
 | noise_vrms, noise_band | .noise at the trimmed code over the SNDR's noise bins, and the width of that band (below) |
 | req | the trim's Req, in which the Gm*R1 readings are expressed |
 | rail | the corner's supply, the most that v1 can swing differentially |
 
-A mismatch draw is taken by the corner's header with the kit's mismatch sections in place of its corner sections and a fixed seed (ngspice.mismatch_header). Draw n (1 to 5) takes seeds 91 + 10 n, 92 + 10 n and 93 + 10 n for the upper comparator, the lower comparator and the DAC. The settings file holds the settings without mismatch and, as drawN.name lines, the five draws' comparator trip points and DAC currents (read_draws in budra/model.py). The sine bench and the long record measure the settings at tt without mismatch, because their transistor runs have none.
+A mismatch draw is taken by the corner's header with the kit's mismatch sections in place of its corner sections and a fixed seed (ngspice.mismatch_header). Draw n (1 to 5) takes seeds 91 + 10 n, 92 + 10 n, 93 + 10 n and 94 + 10 n for the upper comparator, the lower comparator, the DAC and the first integrator. The settings file holds the settings without mismatch and, as drawN.name lines, the five draws' comparator trip points, DAC currents and even terms (read_draws in budra/model.py). The static transfer is read two codes below the trim because above Gm*R1 = 1 the first integrator latches and the sweep jumps across v1 = 0; the term moved 3 % over codes 5 to 7 on the crossed sine records' draws at ff_hot_lv. The sine bench and the long record measure the settings at tt without mismatch, because their transistor runs have none.
 
 ### R1
 
@@ -121,7 +122,7 @@ The figures are from `signoff sim signoff/budra.toml noise --corner tt` on commi
 
 ## Figures
 
-The model bench runs the model, at the corner's settings, on five mismatch draws of the comparators and the DAC (Settings):
+The model bench runs the model, at the corner's settings, on five mismatch draws of the comparators, the DAC and the first integrator's even term (Settings):
 
 - model.sndr_db: the worst draw's SNDR for a -3 dBFS tone on the odd bin nearest 31 kHz, 2^15 codes after 512 cycles of settling (256 bins in band), Hann window, signal over the rest of the band (budra/spectrum.sndr). Each draw's figure averages the noise power of noise seeds 1, 2 and 3. The bench prints every draw's figure and the spread.
 - model.dr_db: the worst draw's full scale over the input level at which SNDR falls to 0 dB, interpolated in a sweep from -100 to -40 dBFS in 5 dB steps with noise seed 1 (budra/spectrum.dynamic_range). A level whose code never leaves 0 reads minus infinity, and the crossing below such a level is taken with SNDR falling 1 dB a dB.
@@ -134,14 +135,15 @@ The model bench runs the model, at the corner's settings, on five mismatch draws
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | trimmed code | 6 | 10 | 8 |
-| SNDR of the draws | 74.18, 74.35, 74.29, 75.43, 74.33 dB | 72.85, 72.46, 73.09, 74.83, 72.92 dB | 73.74, 73.52, 73.75, 74.47, 73.71 dB |
-| model.sndr_db (spread) | 74.18 dB (1.25 dB) | 72.46 dB (2.37 dB) | 73.52 dB (0.95 dB) |
-| DR of the draws | 74.34, 70.90, 75.09, 76.79, 72.81 dB | 72.58, 69.50, 72.76, 71.44, 70.47 dB | 75.39, 77.11, 76.78, 76.94, 76.10 dB |
-| model.dr_db (spread) | 70.90 dB (5.89 dB) | 69.50 dB (3.26 dB) | 75.39 dB (1.72 dB) |
-| largest idle tone | -82.1 dBFS at 11.7 kHz (0.0001 FS) | -77.1 dBFS at 11.7 kHz (0.0001 FS) | -73.6 dBFS at 13.7 kHz (0.0007 FS) |
+| SNDR of the draws | 74.12, 74.45, 74.31, 75.45, 74.34 dB | 72.89, 72.66, 73.02, 74.85, 72.68 dB | 73.74, 73.77, 73.23, 74.59, 73.74 dB |
+| model.sndr_db (spread) | 74.12 dB (1.33 dB) | 72.66 dB (2.20 dB) | 73.23 dB (1.37 dB) |
+| even term of the draws, 1/V | -0.017, 0.004, 0.042, 0.026, -0.000 | 0.016, -0.019, 0.038, -0.010, -0.014 | -0.053, -0.004, 0.059, 0.060, 0.006 |
+| DR of the draws | 74.84, 70.73, 73.55, 75.90, 72.81 dB | 73.05, 69.47, 72.65, 71.46, 70.44 dB | 71.41, 76.89, 76.92, 76.33, 75.92 dB |
+| model.dr_db (spread) | 70.73 dB (5.16 dB) | 69.47 dB (3.58 dB) | 71.41 dB (5.51 dB) |
+| largest idle tone | -82.3 dBFS at 11.7 kHz (0.0001 FS) | -77.4 dBFS at 11.7 kHz (0.0001 FS) | -74.0 dBFS at 5.9 kHz (0.0003 FS) |
 | model.pulse_error_pct | 4.55 % | 4.77 % | 2.98 % |
 
-These are the model bench's figures in the clean-clone CI run of ab6bd94 (budra_int1 extracted, the other blocks schematic), the run that doc/results.md names. The sndr row holds with 0.46 dB at ss_cold, where the worst draw sits 2.4 dB below the best. Both stretch rows are missed. Draw 2 sets the worst dynamic range at tt and ss_cold.
+These are the model bench's figures from `signoff sim signoff/budra.toml model --corner tt,ss_cold,ff_hot` on commit c1a3f23 (budra_int1 extracted, the other blocks schematic), whose settings files models/settings holds. The sndr row holds with 0.66 dB at ss_cold, where the worst draw sits 2.2 dB below the best. Both stretch rows are missed. Draw 2 sets the worst dynamic range at tt and ss_cold. An even term of 0.05/V, the largest that a draw reads, moves the second harmonic of the nominal settings by less than 0.1 dB; the model needs about 5/V for -79 dBc (tests/test_model.py holds 20/V above the clean case by 10 dB).
 
 The corrections moved the SNDR at tt as follows, each step on the previous settings:
 
@@ -154,6 +156,7 @@ The corrections moved the SNDR at tt as follows, each step on the previous setti
 | five mismatch draws, one DAC zero state (1130302), worst draw | 65.49 dB |
 | code-0 states in turn, second integrator fitted, Miller capacitors at 50 fF, adders on v2 (ed074ac), worst draw | 74.78 dB |
 | v2 and the comparators' unit at 0.6, the amplifier's DC transfer and the evaluation kick (ab6bd94), worst draw | 74.18 dB |
+| the first integrator's even term in the draws, periodic Hann window (c1a3f23), worst draw | 74.12 dB |
 
 ## Open loop against the transistors
 
@@ -163,7 +166,7 @@ The row pulse_response holds the worst difference at every corner to 4.79 % of t
 
 ### At a crossed corner
 
-The loop study's single-pole picture flagged fast passives with a slow amplifier at low supply, so the model bench runs at ff_hot_lv (ff, 85 C, 1.08 V, passives bcs), outside CI (`signoff sim signoff/crossed/budra_crossed.toml model --corner ff_hot_lv` on commit 9034b31). The worst draw reads 73.01 dB and the dynamic range 71.68 dB, and the pulse response differs from the transistors' by 2.79 % of the peak, within the row's 4.79 %. With the first cut's loop it differed by 7.60 % there (commit e495546), 12 mV of 159 at the second decision after the pulse, where the comparators' evaluation at the falling edge, which the model did not have then, moves the nodes.
+The loop study's single-pole picture flagged fast passives with a slow amplifier at low supply, so the model bench runs at ff_hot_lv (ff, 85 C, 1.08 V, passives bcs), outside CI (`signoff sim signoff/crossed/budra_crossed.toml model --corner ff_hot_lv` on commit c1a3f23). The draws read 72.64, 73.34, 72.73, 74.99 and 72.81 dB, the dynamic range 71.66 dB at worst, and the pulse response differs from the transistors' by 2.79 % of the peak, within the row's 4.79 %. With the first cut's loop it differed by 7.60 % there (commit e495546), 12 mV of 159 at the second decision after the pulse, where the comparators' evaluation at the falling edge, which the model did not have then, moves the nodes.
 
 ## Model against the transistor sine
 
@@ -182,6 +185,21 @@ The sine bench (`signoff sim signoff/budra.toml sine --corner tt`, commit 9b1b96
 
 Only Rin and the DAC levels set the gain at 125 kHz, and the difference was the measurement of R1 (see R1 above), not the v1 capacitance. Over the 490 cycles of that record the transistors give code 0 in 45.7 % of the cycles and the model in 48.2 % (46.9 % before the R1 correction, 49.0 % with the model of 670e3ac and the 30 fF estimate).
 
+### One record at ff_hot_lv
+
+A transistor sine record is silent and one realization of the quantization noise, so its SNDR scatters from record to record as the model's does from seed to seed. `make record-spread` (tools/record_spread.py) runs the model on the crossed sine records' case, 4096 codes after 256 cycles at -3 dBFS and 31.25 kHz, over 32 realizations, each with a dither 40 dB below the noise estimate, and adds the estimate as power as the transistor bench does. From the settings of the ff_hot_lv model bench above (`python3 tools/record_spread.py build/model_bench_lv/spec/model/ff_hot_lv/model.settings --draw N` on c1a3f23):
+
+| case | SNDR without noise: power mean, standard deviation, lowest | with the noise estimate: power mean, lowest |
+|---|---|---|
+| no mismatch | 75.31, 1.64, 73.00 dB | 72.62, 71.23 dB |
+| draw 1 | 77.09, 1.50, 74.57 dB | 73.48, 72.20 dB |
+| draw 2 | 76.44, 1.77, 72.81 dB | 73.19, 71.10 dB |
+| draw 3 | 75.71, 1.89, 73.69 dB | 72.83, 71.67 dB |
+| draw 4 | 80.57, 1.17, 77.24 dB | 74.67, 73.55 dB |
+| draw 5 | 75.65, 1.72, 72.76 dB | 72.80, 71.07 dB |
+
+One record's SNDR without noise thus spreads by about 1.5 dB (one standard deviation), and by about 0.8 dB with the noise estimate. Without mismatch the transistor record at ff_hot_lv read 79.86 dB without noise (doc/crossed_sine.md), near the top of the model's spread, where the model clips v2 harder than the transistors (below). The model's draws do not hold the transistors' draws, so the crossed records with draws are compared with the spread, not draw by draw.
+
 ## What the model leaves out
 
 - The second integrator's large-signal dynamics. Its output follows the amplifier's DC transfer, which saturates at 0.41 V at ff_hot_lv, but on transistors v2 peaked well above that in transients, so where v2 reaches the saturation the model clips harder than the transistors.
@@ -189,5 +207,5 @@ Only Rin and the DAC levels set the gain at 125 kHz, and the difference was the 
 - The adder's distributed direct legs are two first-order paths, one for v2 and one for the direct step, matched at the next decision.
 - Comparator hysteresis, metastability, the evaluation kick of a comparator whose input is only a few mV, and any DAC error beyond the four state currents (switch resistance, edge shape, direct-path mismatch).
 - Flicker noise as such. The model spreads the .noise estimate white over the SNDR's bins, so the 1/f part within them is spread over the band, and the noise below 1.46 kHz, which the SNDR does not count, is left out.
-- Even-order terms of the PFA, because its conductance is read as the mean of both signs of v1, and of the second integrator's DC transfer, taken the same way. The transistors show HD2 near -76 dBc at ff_hot_lv without mismatch, whose source is not found (doc/failures.md).
+- The PFA's even-order terms beyond its static term in v1 squared, which the draws carry, and the even-order terms of the second integrator's DC transfer, taken as the mean of both signs. Mismatch in the second integrator, the adders' legs, the bias and the logic is not drawn. Runs of the transistors with a draw in one group of blocks at a time found none that sets the SNDR beyond one record's spread (doc/failures.md).
 - Clock jitter, supply and reference noise, and the common mode of every node.
