@@ -151,6 +151,6 @@ The records that issue 27 reported, 2048 codes with the tone on bin 2, read 71.6
 
 To find what a draw adds, four more records of seed 7 at 2048 codes kept the mismatch in one group of blocks and took it out of the rest (mm_ok = 0 on every device of the others, the standard cells of the logic copied with it; scratch worktrees of 432d7e6, not committed). They read, without noise: 78.56 dB with the draw in budra_int1 alone, 77.82 dB in the logic and the DAC, 75.49 dB in budra_int2, 80.22 dB in the adders, comparators and bias, against 78.52 dB without mismatch. None shows a harmonic above -82 dBc. The model puts one record's spread at about 1.5 dB (doc/model.md, One record at ff_hot_lv), so only the second integrator's 3 dB might be more than the spread, and it sits in the noise at the top of the band, not in a harmonic. The first integrator's even term, which a draw sets through the PFA's offset and compression (0.055/V on seed 7, from its static transfer), moves the model's second harmonic by less than 0.1 dB.
 
-The 4096-code records of `make crossed-sine` on 432d7e6, with the periodic window, read 74.16 dB with the noise estimate without mismatch (79.86 dB without it, HD2 -89.2 dBc), 74.59 dB on seed 7, 72.01 dB on seed 8 (HD2 -80.7 dBc) and 73.66 dB on seed 9. The row without mismatch took no figure in that run, because the shared model binary was rebuilt with a new setting while the record ran and its model part stopped; it ran again on c1a3f23 with seeds 10 and 11.
+The 4096-code records of `make crossed-sine` on 432d7e6, with the periodic window, read 74.16 dB with the noise estimate without mismatch (79.86 dB without it, HD2 -89.2 dBc), 74.59 dB on seed 7, 72.01 dB on seed 8 (HD2 -80.7 dBc) and 73.66 dB on seed 9. The row without mismatch took no figure in that run, because the shared model binary was rebuilt with a new setting while the record ran and its model part stopped. It ran again on c1a3f23 with two more draws: 74.16 dB without mismatch (the same codes as before, and the model beside it 76.94 dB without noise), 74.17 dB on seed 10 and 72.53 dB on seed 11 (doc/crossed_sine.md). Every row of the five draws meets 72 dB, seed 8 by 0.01 dB. Seeds 8 and 11 carry a second harmonic of -80.7 and -77.6 dBc that the circuit without mismatch does not, so a draw does add an even-order error on some parts; the runs with one group of blocks drawn were made on seed 7 only, which shows none, and its source is not found.
 
 The noise estimate alone limits the SNDR to 75.5 dB at ff_hot_lv. A copy of the record's .noise deck with the contributions printed puts 87 % of its power in budra_int1 (the PMOS tails, the PFA's NMOS pair with its flicker noise, the PFA's PMOS pair, the CMFB sinks, the NMOS trim tails, the degeneration resistors and R1, in that order), 7 % in budra_int2 and 5 % in the DAC. More margin at this corner needs a quieter first integrator, whose layout would change with it; the circuit is unchanged in this work.

@@ -198,7 +198,7 @@ A transistor sine record is silent and one realization of the quantization noise
 | draw 4 | 80.57, 1.17, 77.24 dB | 74.67, 73.55 dB |
 | draw 5 | 75.65, 1.72, 72.76 dB | 72.80, 71.07 dB |
 
-One record's SNDR without noise thus spreads by about 1.5 dB (one standard deviation), and by about 0.8 dB with the noise estimate. Without mismatch the transistor record at ff_hot_lv read 79.86 dB without noise (doc/crossed_sine.md), near the top of the model's spread, where the model clips v2 harder than the transistors (below). The model's draws do not hold the transistors' draws, so the crossed records with draws are compared with the spread, not draw by draw.
+One record's SNDR without noise thus spreads by about 1.5 dB (one standard deviation), and by about 0.8 dB with the noise estimate. Without mismatch the transistor record at ff_hot_lv read 79.86 dB without noise and the model beside it, on the same realization, 76.94 dB (doc/crossed_sine.md), near the top of the model's spread; the model clips v2 harder than the transistors (below). With the noise estimate the five transistor draws read 72.01 to 74.59 dB, within the model's spread. The model's draws do not hold the transistors' draws, so the crossed records with draws are compared with the spread, not draw by draw.
 
 ## What the model leaves out
 
