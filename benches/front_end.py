@@ -107,19 +107,23 @@ def _sweeps(sweeps, name, header):
     return points
 
 
+def _null_sweeps(codes, name, header):
+    """Each code's (input, v1) points of a rising DC sweep over the null search range."""
+    step = 2 * NULL_SPAN / (NULL_POINTS - 1)
+    return _sweeps({code: (-NULL_SPAN, NULL_SPAN, step) for code in codes}, name, header)
+
+
 def static_transfer(code, name, header=None):
     """The first integrator's static transfer in test mode at a code: the (input, v1)
     points of a rising DC sweep over the null search range."""
-    step = 2 * NULL_SPAN / (NULL_POINTS - 1)
-    points = np.array(_sweeps({code: (-NULL_SPAN, NULL_SPAN, step)}, name, header)[code])
+    points = np.array(_null_sweeps([code], name, header)[code])
     return points[:, 0], points[:, 1]
 
 
 def null_brackets(codes, name, header=None):
     """The two inputs between which v1 first rises through zero at each code, from
     a DC sweep over the null search range; None where it never does."""
-    step = 2 * NULL_SPAN / (NULL_POINTS - 1)
-    points = _sweeps({code: (-NULL_SPAN, NULL_SPAN, step) for code in codes}, name, header)
+    points = _null_sweeps(codes, name, header)
     return {code: trim.null_bracket(points[code]) for code in codes}
 
 

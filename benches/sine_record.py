@@ -37,7 +37,7 @@ def record(cycles, frequency, seed):
     (noise, _), = front_end.noise(chosen.code, [NOISE_BAND], name="record_noise", header=header)
 
     # the record's bin nearest the frequency, even or odd
-    tone = round(frequency * cycles * whole.PERIOD) / (cycles * whole.PERIOD)
+    tone = loop.nearest_bin(frequency, cycles)
     amplitude = loop.FULL_SCALE * 10 ** (LEVEL_DBFS / 20)
     # Without mismatch the model runs the same record from the settings that the
     # model bench measures beside the transient, silent as the transistors are.

@@ -63,6 +63,11 @@ def ideal_sqnr(ntf, amplitude_dbfs=-3.0, frequency=31e3, samples=2 ** 15):
     return sndr(v / 2, 1 / PERIOD, BANDWIDTH, frequency)
 
 
+def nearest_bin(frequency, samples):
+    """Nearest tone on any bin of the record, even or odd."""
+    return round(frequency * samples * PERIOD) / (samples * PERIOD)
+
+
 def coherent(frequency, samples):
     """Nearest tone on an odd bin of the record."""
     cycles = int(round(frequency * samples * PERIOD))

@@ -145,16 +145,23 @@ def nominal():
 EVEN_SPAN = 0.1
 
 
+def _dc_sweep(inputs, outputs, what, least=1):
+    """The inputs and outputs of a DC sweep as float arrays, one value each a point,
+    least points or more, every one finite."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != outputs.shape or inputs.size < least:
+        raise ModelError(f"a {what} needs matching inputs and outputs, {least} points or more")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise ModelError(f"{what} holds a value that is not finite")
+    return inputs, outputs
+
+
 def even_term(inputs, v1, span=EVEN_SPAN):
     """a2 of input = a0 + a1 v1 + a2 v1^2 + a3 v1^3, fitted to the first integrator's
     static transfer (a DC sweep of the differential input against v1) where |v1| is
     within span: the term in v1 squared that a mismatch draw of the PFA leaves, in 1/V."""
-    inputs = np.asarray(inputs, dtype=float)
-    v1 = np.asarray(v1, dtype=float)
-    if inputs.ndim != 1 or inputs.shape != v1.shape:
-        raise ModelError("a static transfer needs matching inputs and v1 readings")
-    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(v1))):
-        raise ModelError("static transfer holds a value that is not finite")
+    inputs, v1 = _dc_sweep(inputs, v1, "static transfer")
     if np.any(np.diff(v1) <= 0):
         raise ModelError("v1 does not rise with the input over the static transfer (latched)")
     kept = np.abs(v1) <= span
@@ -167,12 +174,7 @@ def compression_table(inputs, outputs):
     """An amplifier's output at each of INT2_SWINGS of the output that its gain at
     balance would give, from a DC sweep of its differential input through zero,
     as the mean of both signs. A swing beyond the sweep's reach fails."""
-    inputs = np.asarray(inputs, dtype=float)
-    outputs = np.asarray(outputs, dtype=float)
-    if inputs.ndim != 1 or inputs.shape != outputs.shape or inputs.size < 5:
-        raise ModelError("a compression sweep needs matching inputs and outputs, five points or more")
-    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
-        raise ModelError("compression sweep holds a value that is not finite")
+    inputs, outputs = _dc_sweep(inputs, outputs, "compression sweep", least=5)
     if np.any(np.diff(inputs) <= 0) or not inputs[0] < 0 < inputs[-1]:
         raise ModelError("compression sweep inputs must rise through zero")
     if np.any(np.diff(outputs) <= 0):
@@ -442,7 +444,7 @@ def sndr_over_draws(settings, draws, folder, seeds=NOISE_SEEDS, amplitude_dbfs=-
 
     jobs = [(number, draw, seed) for number, draw in enumerate(draws, 1) for seed in seeds]
     readings = np.reshape(_each(reading, jobs, workers), (len(draws), len(seeds)))
-    return [-10 * np.log10(np.mean(10 ** (-row / 10))) for row in readings]
+    return [spectrum.power_mean(row) for row in readings]
 
 
 def dr_over_draws(settings, draws, folder, levels=LEVELS_DBFS, seed=NOISE_SEEDS[0], frequency=31e3, workers=1):

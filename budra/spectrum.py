@@ -48,6 +48,17 @@ def sndr(code, rate, bandwidth, frequency, half_width=SIGNAL_HALF_WIDTH):
     return 10 * np.log10(signal / noise)
 
 
+def power_mean(values_db):
+    """The SNDR (or SQNR) of the mean error power of several records, which a longer
+    record would read; a record at minus infinity makes the whole so."""
+    values = np.asarray(values_db, dtype=float)
+    if values.ndim != 1 or values.size == 0 or np.any(np.isnan(values)):
+        raise ValueError("need one or more figures in dB")
+    if np.any(np.isneginf(values)):
+        return -np.inf
+    return float(-10 * np.log10(np.mean(10 ** (-values / 10))))
+
+
 def with_noise(sndr_db, signal_rms, noise_rms):
     """SNDR with a noise estimate added as power: a transient of the transistors is
     silent, so the .noise estimate, referred to the input, joins its SNDR so."""

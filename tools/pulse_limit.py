@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from budra import loop, pulse  # noqa: E402
-from budra.spectrum import sndr  # noqa: E402
+from budra.spectrum import power_mean, sndr  # noqa: E402
 
 LEVEL = -3.0
 TONE = 31e3
@@ -72,13 +72,8 @@ def seed_sqnr(job):
 
 def mean_sqnr(values):
     """SQNR of the mean noise power of several records; an unstable record
-    makes the whole -inf."""
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size == 0 or np.any(np.isnan(values)):
-        raise ValueError("need one or more SQNR values")
-    if np.any(np.isneginf(values)):
-        return -np.inf
-    return float(-10 * np.log10(np.mean(10 ** (-values / 10))))
+    makes the whole -inf (spectrum.power_mean)."""
+    return power_mean(values)
 
 
 def mean_spread(values, draws=2000):

@@ -24,8 +24,8 @@ LEVEL_DBFS = -3.0
 
 def spread(settings, draw, folder, cycles, settle, frequency, seeds):
     """SNDR without and with the noise estimate, one reading a seed."""
-    # the record's bin nearest the frequency, even or odd, as benches/sine_record.py takes it
-    tone = round(frequency * cycles * loop.PERIOD) / (cycles * loop.PERIOD)
+    # the record's bin nearest the frequency, as benches/sine_record.py takes it
+    tone = loop.nearest_bin(frequency, cycles)
     dithered = {**settings, **draw, "noise_vrms": DITHER * settings["noise_vrms"]}
     signal_rms = loop.FULL_SCALE * 10 ** (LEVEL_DBFS / 20) / np.sqrt(2)
     plain, noisy = [], []
@@ -69,8 +69,7 @@ def main():
           f"{tone / 1e3:.4g} kHz, {arguments.seeds} realizations (seeds 1 to {arguments.seeds})")
     print(f"noise estimate added as power: {1e6 * settings['noise_vrms']:.2f} uVrms")
     for label, values in (("without noise", plain), ("with the noise estimate", noisy)):
-        # the mean is taken in power, as a longer record would read it
-        mean = -10 * np.log10(np.mean(10 ** (-values / 10)))
+        mean = spectrum.power_mean(values)
         print(f"SNDR {label}: power mean {mean:.2f} dB, standard deviation {np.std(values):.2f} dB, "
               f"lowest {values.min():.2f} dB, highest {values.max():.2f} dB")
     below = int(np.count_nonzero(noisy < arguments.limit))
