@@ -196,7 +196,7 @@ These rows and parts are not met or not closed:
 - At the crossed corner ss_cold_bcs (ss, -20 C, 1.08 V, bcs resistors and capacitors) the largest step between trim codes is 0.0448 against 0.03, between codes 30 and 31 where Gm*R1 is 1.42 to 1.47. Steps exceed 0.03 only above code 27, and the codes that the trim can pick there step at most 0.011 (`make crossed` on 0b263bf, outside CI).
 - The pulse_response row holds the model within 4.79 % of the transistors' open-loop pulse response, the least difference that a 1 dB loop change made in the first cut's loop study. The same study of the current loop gives 3.53 %, which the model misses at tt (4.55 %) and ss_cold (4.77 %) (doc/model.md).
 - The second integrator's gain falls with its output swing: at ff_hot_lv 61.0 dB at balance and 50.3 dB at +-0.3 V differential, with saturation at +-0.41 V, because the cascodes and the output PMOS enter triode. The int2_dc_gain row reads the gain at balance. The loop keeps v2 at 0.6 of its first swing for that reason, about 0.21 V peak at nominal RC, but its peaks still reach the compression (doc/loop.md).
-- On transistors at the crossed corner ff_hot_lv, 4096-code records at -3 dBFS read the SNDR with the .noise estimate at 74.16 dB without mismatch and at 72.01 to 74.59 dB on five draws of every device, with HD2 up to -77.6 dBc on a draw (doc/crossed_sine.md). The noise estimate alone limits it to 75.5 dB there, and one record's SNDR spreads by about 0.8 dB (doc/model.md), so the margin on the 72 dB row is thin.
+- On transistors at the crossed corner ff_hot_lv (budra_int1 extracted, the other blocks schematic), 4096-code records at -3 dBFS read the SNDR with the .noise estimate at 74.16 dB without mismatch and at 72.01 to 74.59 dB on five draws of every device, with HD2 up to -77.6 dBc on a draw (doc/crossed_sine.md). The noise estimate alone limits it to 75.5 dB there, and one record's SNDR spreads by about 0.8 dB (doc/model.md), so the margin on the 72 dB row is thin.
 - The long transistor sine record and the supply record with a series impedance in each pin stopped on 'timestep too small' in every attempt (doc/long_record.md, doc/supply_record.md).
 - The clean-clone CI run of e8e1a10 took 1509 s of wall time on eight cores shared with three long transistor records, and 7208 s of CPU. On two cores it took 5340 s against the 30-minute aim (CI f0e3994).
 

@@ -147,7 +147,7 @@ The model now passes the amplifier's output through its measured DC transfer and
 budra/spectrum.py and budra/harmonics.py windowed records with numpy's hanning, the symmetric window whose period is one point short of the record. It leaks a tone coherent with the record into every bin: a pure sine reads HD2 -77.3 dBc and 77.1 dB SNDR in 2048 codes with the tone on bin 3, -78.3 dBc in the centre bin of HD2 and 77.5 dB with the tone on bin 2 (the case of issue 27), and 80.5 dB in 4096 codes on bin 4. The "HD2 near -76 dBc without mismatch" of the 2048-code runs at 46.9 kHz and 31.25 kHz, and the -77.3 dBc that the same record read with budra_int1 as its schematic, were mostly this leakage; the figures of those records read 1 to 3 dB low. Both now use the periodic Hann window (spectrum.hann), under which a coherent tone stays in its three bins, and tests/test_spectrum.py holds a pure tone's SNDR above 150 dB. Taking the leakage out of the issue's figures leaves the draw at about 73.0 dB without noise and 71.1 dB with it, still short of 72 dB, and the circuit without mismatch at about 78 and 73.7 dB.
 
 ## SNDR with a mismatch draw at ff_hot_lv (issue 27)
-The records that issue 27 reported, 2048 codes with the tone on bin 2, read 71.69 and 70.20 dB on one draw and 74.93 and 72.22 dB without mismatch, with HD2 near -74 and -76 dBc. We ran the same case again on 432d7e6 (seed 7, and without mismatch) and read each record with both windows. With numpy's symmetric window the draw read 73.74 dB (71.54 dB with 41.8 uVrms), HD2 -74.8 dBc in its centre bin, and the circuit without mismatch 73.25 dB, HD2 -73.4 dBc; with the periodic window the same codes read 78.49 and 78.52 dB (73.76 and 73.77 dB with the noise), HD2 -100.7 and -88.5 dBc. The second harmonic without mismatch was the window's leakage (section above), not the circuit.
+The records that issue 27 reported, 2048 codes with the tone on bin 2, read 71.69 and 70.20 dB on one draw and 74.93 and 72.22 dB without mismatch, with HD2 near -74 and -76 dBc. We ran the same case again on 432d7e6 (seed 7, and without mismatch; budra_int1 extracted, the other blocks schematic, as in every record below) and read each record with both windows. With numpy's symmetric window the draw read 73.74 dB (71.54 dB with 41.8 uVrms), HD2 -74.8 dBc in its centre bin, and the circuit without mismatch 73.25 dB, HD2 -73.4 dBc; with the periodic window the same codes read 78.49 and 78.52 dB (73.76 and 73.77 dB with the noise), HD2 -100.7 and -88.5 dBc. The second harmonic without mismatch was the window's leakage (section above), not the circuit.
 
 To find what a draw adds, four more records of seed 7 at 2048 codes kept the mismatch in one group of blocks and took it out of the rest (mm_ok = 0 on every device of the others, the standard cells of the logic copied with it; scratch worktrees of 432d7e6, not committed). They read, without noise: 78.56 dB with the draw in budra_int1 alone, 77.82 dB in the logic and the DAC, 75.49 dB in budra_int2, 80.22 dB in the adders, comparators and bias, against 78.52 dB without mismatch. None shows a harmonic above -82 dBc. The model puts one record's spread at about 1.5 dB (doc/model.md, One record at ff_hot_lv), so only the second integrator's 3 dB might be more than the spread, and it sits in the noise at the top of the band, not in a harmonic. The first integrator's even term, which a draw sets through the PFA's offset and compression (0.055/V on seed 7, from its static transfer), moves the model's second harmonic by less than 0.1 dB.
 
